@@ -1,0 +1,73 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+
+# Run benches/ac.sp on a case netlist and return its figures as a dict
+proc run_ac {case} {
+    global root
+    set work [file join [tcltest::temporaryDirectory] ac_[file rootname [file tail $case]]]
+    file delete -force $work
+    file mkdir $work
+    set bench [split [string trimright [read [set fd [open [file join $root benches ac.sp]]]] \n] \n]
+    close $fd
+    set deck [open [file join $work run.sp] w]
+    puts $deck [lindex $bench 0]
+    puts $deck ".param vdd=3.3"
+    puts $deck ".include [file join $root $case]"
+    puts $deck [join [lrange $bench 1 end] \n]
+    close $deck
+    if {[catch {exec ngspice -b [file join $work run.sp] 2>@1} log]} {
+        error "ngspice failed: $log"
+    }
+    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+        error "ngspice error: $line"
+    }
+    set figures [dict create]
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# SINGLE POLE, 1 KOHM AT 5 GHZ
+set figures [run_ac tests/cases/ac_single_pole.spice]
+
+test ac-zt "in-phase transimpedance within 2 % of 999.6 Ohm" -body {
+    near [expr {pow(10, [dict get $figures zt_dbohm] / 20.0)}] 999.6 0.02
+} -result 1
+
+test ac-bw "bandwidth within 2 % of 5.002 GHz" -body {
+    near [dict get $figures bw_ghz] 5.002 0.02
+} -result 1
+
+test ac-gd "group-delay variation within 2 % of 15.91 ps" -body {
+    near [dict get $figures gd_var_ps] 15.909 0.02
+} -result 1
+
+test ac-gd-lf "low-frequency group-delay variation within 2 % of 15.92 ps" -body {
+    near [dict get $figures gd_var_lf_ps] 15.922 0.02
+} -result 1
+
+# SWAPPED OUTPUTS
+test ac-swapped "swapped outputs print a failing transimpedance" -body {
+    set swapped [run_ac tests/cases/ac_swapped.spice]
+    expr {[dict get $swapped zt_dbohm] < 55}
+} -result 1
+
+# BROKEN INPUTS
+test ac-missing "a missing netlist fails" -body {
+    run_ac tests/cases/no_such_file.spice
+} -returnCodes error -match glob -result *
+
+test ac-garbled "a netlist without tia fails" -body {
+    run_ac tests/cases/ac_garbled.spice
+} -returnCodes error -match glob -result *
+
+cleanupTests
