@@ -2,24 +2,30 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 NETLIST = build/netlist/tia.spice
+GDS = build/gds/tia.gds
 
-.PHONY: all netlist test unit signoff clean
+.PHONY: all netlist layout test unit signoff clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLIST)
+
+layout: $(GDS)
 
 $(NETLIST): design/tia/tia.sch design/tia/netlist.sh
 	mkdir -p $(dir $@)
 	sh design/tia/netlist.sh $@
 
-test: unit netlist signoff
+$(GDS): $(NETLIST) layout/devices.py layout/tia.tcl layout/build.sh
+	sh layout/build.sh
+
+test: unit all signoff
 
 unit:
 	tclsh tests/all.tcl
 
 # The verdict is signoff's own. Pending rows are printed whatever it says.
-signoff: netlist
+signoff: all
 	status=0; signoff run signoff/tia.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

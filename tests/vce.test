@@ -2,6 +2,8 @@ package require tcltest
 namespace import tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+file mkdir [file join $here .. build tests]
+configure -tmpdir [file join $here .. build tests]
 source [file join $here .. benches vce.tcl]
 
 proc case_text {name} {
@@ -114,8 +116,36 @@ test log-values {values are read in device order} -body {
     vce::log_values "vce_device 2 1.19 1.30\nvce_device 1 0.65 0.83\n" 2
 } -result {{0.65 0.83} {1.19 1.30}}
 
+# WHOLE BENCH ON A KNOWN NETLIST
+test bench-known {the bench reports vdd - 2.0 V when QA is held there} -body {
+    set work [file join [tcltest::temporaryDirectory] vce_known]
+    file delete -force $work
+    file mkdir $work
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set header [file join $work header.spice]
+    set handle [open $header w]
+    foreach {file section} {cornerHBT.lib hbt_typ cornerRES.lib res_typ cornerCAP.lib cap_typ cornerMOShv.lib mos_tt} {
+        puts $handle ".lib [file join $models $file] $section"
+    }
+    puts $handle ".temp 27\n.param vdd=3.3"
+    close $handle
+    set saved [array get ::env]
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::here cases vce_known.spice] \
+        SIGNOFF_DIR $work SIGNOFF_IPP 0 SIGNOFF_VDD 3.3]
+    catch {unset ::env(SPICE_USERINIT_DIR)}
+    set status [catch {exec [info nameofexecutable] [file join $::here .. benches vce.tcl] 2>@1} output]
+    array unset ::env SIGNOFF_*
+    array set ::env $saved
+    if {$status} {
+        error $output
+    }
+    regexp -line {^vce_max_v = (\S+)$} $output -> value
+    expr {abs($value - 1.3) < 1e-3}
+} -result 1
+
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 cleanupTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
+

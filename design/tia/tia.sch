@@ -340,9 +340,9 @@ m=1}
 C {lab_pin.sym} 1180 270 0 1 {name=l57 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 1180 370 0 1 {name=l58 sig_type=std_logic lab=j6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 0 0 0 {name=MT
-l=1u
-w=120u
-ng=12
+l=0.5u
+w=240u
+ng=24
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -361,9 +361,9 @@ m=1}
 C {lab_pin.sym} 1660 -50 0 1 {name=l63 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1660 50 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 160 0 0 {name=M3
-l=1u
-w=30u
-ng=3
+l=0.5u
+w=60u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -372,9 +372,9 @@ C {lab_pin.sym} 1400 160 0 0 {name=l66 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1480 190 0 1 {name=l67 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1480 160 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 160 0 0 {name=M4
-l=1u
-w=30u
-ng=3
+l=0.5u
+w=60u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -403,9 +403,9 @@ m=1}
 C {lab_pin.sym} 1660 270 0 1 {name=l75 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1660 370 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 480 0 0 {name=M5
-l=1u
-w=40u
-ng=4
+l=0.5u
+w=80u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -414,9 +414,9 @@ C {lab_pin.sym} 1400 480 0 0 {name=l78 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1480 510 0 1 {name=l79 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1480 480 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1660 480 0 0 {name=M6
-l=1u
-w=40u
-ng=4
+l=0.5u
+w=80u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
@@ -568,8 +568,8 @@ C {lab_pin.sym} 1880 960 0 0 {name=l134 sig_type=std_logic lab=h1}
 C {lab_pin.sym} 1960 990 0 1 {name=l135 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1960 960 0 1 {name=l136 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2140 960 0 0 {name=MN
-l=1u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -600,7 +600,7 @@ C {lab_pin.sym} 2360 0 0 0 {name=l144 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2440 -30 0 1 {name=l145 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2440 0 0 1 {name=l146 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2620 0 0 0 {name=MND
-l=4u
+l=2u
 w=1u
 ng=1
 m=1
