@@ -72,3 +72,66 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - open
      - Measure them.
      - Row supply_current (CI). Noise: pending row ``tia:spec:noise``.
+
+Cases found while drawing
+-------------------------
+
+D1 was found while the bias cell was simulated. D2 to D4 come from a review of the bias-cell change by a helper that had no part in it and was given the specification, the plan and the change. D5 was found comparing the extracted run with the schematic run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the helper's collector on a diode stack or a divider, ngspice's operating point of the whole block diverged above about 70 C at every corner (NaN in the HBT thermal node), with or without nodesets.
+     - high
+     - RH (rppd 0.5u x 400u) from the helper's emitter to vss, MP4 at twice the reference leg, and a weaker start-up (MPU 0.5u/8u, MND 1u/2u, MSU 0.5u/2u).
+     - Rows transimpedance, bandwidth, group_delay and supply_current, whose runs need the operating point at all nine corners and in 30 mismatch samples (CI).
+   * - D2
+     - At 125 C nb reached 2.4 V and the tail and output sinks at l=1u left saturation (MT: VDS 0.64 V against vdss 0.96 V at slow_125); the tail copied 14 % less than its ratio.
+     - medium
+     - Sinks and MN at l=0.5u and twice the width. A hand run gave every sink at least 0.11 V inside saturation with no input at slow_125.
+     - No bench yet. Pending row ``bench:sink_headroom``, which also holds the case of M5 at the edge with 400 uA steady at slow_125.
+   * - D3
+     - RH makes the zero-current state stable (the loop gain near zero is below 1, with an unstable threshold near 1 uA), so the start-up alone starts the cell; a DC sweep of vdd at tt_125 folds between 1.05 and 1.10 V.
+     - medium
+     - Kept, because RH is what lets the operating point converge. The startup and loop-gain benches must show it.
+     - Not built. Pending rows ``tia:spec:startup`` and ``bench:loop_gain``.
+   * - D4
+     - A 1 ms or 100 ns ramp of vdd, or a release from a held dead state, aborts ngspice at 125 C with "Timestep too small" while the cell snaps on.
+     - low
+     - The startup bench must print a failing settle figure when its transient aborts.
+     - Not built. Pending row ``tia:spec:startup``.
+   * - D5
+     - The extracted block draws 0.95 mA less than the schematic at tt_27 (11.78 against 12.73 mA), although its sink and load node voltages agree within 3 %.
+     - open
+     - Not found yet.
+     - Pending row ``check:idd_extracted``.
+
+Cases from the second review of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The models lack the leakage that can hold the PTAT cell dead, so a start-up device left out, wired off or weaker than that leakage still passes the startup row.
+     - high
+     - The startup bench adds a stated leakage that holds the cell at zero without the device, and requires dead without it and started with it at every corner, on a slow ramp too.
+     - Not built. Pending row ``tia:spec:startup`` states the rule.
+   * - C2
+     - A 50 Ohm S22 port with no DC block draws about 12 mA from T5 and measures its output resistance at the wrong bias.
+     - medium
+     - A DC block between each 30 Ohm resistor and its port, and a check that the outputs' operating point equals the dc bench's.
+     - Not built. Pending row ``bench:s22`` states the rule.

@@ -10,7 +10,11 @@ mkdir -p build/gds
 rm -f build/gds/tia_devices.gds build/gds/tia_devices.tcl build/gds/tia.gds
 
 # Device cells from the kit's PCells, sized from the netlist
-KLAYOUT_PATH=$kit/klayout klayout -zz -r layout/devices.py
+# The kit's PCell library writes its preprocessed modules under TMPDIR and
+# deletes them again, so parallel builds (the fault copies) need their own.
+pcell_tmp=$(mktemp -d)
+trap 'rm -rf "$pcell_tmp"' EXIT
+TMPDIR=$pcell_tmp KLAYOUT_PATH=$kit/klayout klayout -zz -r layout/devices.py
 for file in build/gds/tia_devices.gds build/gds/tia_devices.tcl; do
     [ -f "$file" ] || { echo "devices.py did not write $file" >&2; exit 1; }
 done

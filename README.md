@@ -1,15 +1,15 @@
 # Elavi
 
-Elavi sizes shunt-feedback transimpedance front ends on IHP SG13G2 and proves the numbers on a real block. The reference block is `tia`, a fully differential 10 Gbit/s photodiode TIA for a 3.3 V supply, drawn in xschem with the kit's devices and judged over nine corners by the sign-off command.
+Elavi sizes shunt-feedback transimpedance front ends on IHP SG13G2 and proves the numbers on a real block. The reference block is `tia`, a fully differential 10 Gbit/s photodiode TIA for a 3.3 V supply. It is drawn in xschem with the kit's devices, laid out in Magic from the kit's KLayout PCells, and judged after RC extraction over nine corners by the sign-off command.
 
-The block is at its starting values. The sizing engine, the layout and most benches are not built yet; signoff/pending lists every part of the specification that is open, with its reason.
+The block is at its starting values. The sizing engine and the noise, eye, s22 and startup benches are not built yet. signoff/pending lists every part of the specification that is open, with its reason.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | builds the netlist of `tia` from its xschem schematic into build/netlist/ |
-| `make test` | runs the unit tests, builds the netlist, runs `signoff run signoff/tia.toml` and prints signoff/pending |
+| `make` | builds the netlist of `tia` from its xschem schematic and draws its layout into build/gds/ |
+| `make test` | runs the unit tests, builds the netlist and the layout, runs `signoff run signoff/tia.toml` and prints signoff/pending |
 
 ## Required tools
 
@@ -21,7 +21,8 @@ The block is at its starting values. The sizing engine, the layout and most benc
 
 | Path | Contents |
 |---|---|
-| design/tia/ | schematic (tia.sch), its netlist script, the starting values it was drawn from |
+| design/tia/ | schematic (tia.sch), its netlist script, the starting values it is drawn from and the script that draws it |
+| layout/ | device cells from the kit's PCells (devices.py), placement and wiring in Magic (tia.tcl) |
 | benches/ | ngspice decks and the vce command bench |
 | signoff/ | tia.toml, the locked limits, pending |
 | tests/ | tcltest suites, cases/, faults/ |
