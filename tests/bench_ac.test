@@ -55,6 +55,21 @@ test ac-gd-lf "low-frequency group-delay variation within 2 % of 15.92 ps" -body
     near [dict get $figures gd_var_lf_ps] 15.922 0.02
 } -result 1
 
+# TWO POLES, Q = 1: THE DELAY PEAKS INSIDE THE BAND
+set peaked [run_ac tests/cases/ac_two_pole.spice]
+
+test ac-peaked-zt "in-phase transimpedance within 2 % of 1000 Ohm" -body {
+    near [expr {pow(10, [dict get $peaked zt_dbohm] / 20.0)}] 1000.0 0.02
+} -result 1
+
+test ac-peaked-bw "bandwidth within 2 % of 6.359 GHz, past the peaking" -body {
+    near [dict get $peaked bw_ghz] 6.359 0.02
+} -result 1
+
+test ac-peaked-gd "group-delay variation within 2 % of 36.73 ps, largest inside the band" -body {
+    near [dict get $peaked gd_var_ps] 36.730 0.02
+} -result 1
+
 # SWAPPED OUTPUTS
 test ac-swapped "swapped outputs print a failing transimpedance" -body {
     set swapped [run_ac tests/cases/ac_swapped.spice]
@@ -70,4 +85,7 @@ test ac-garbled "a netlist without tia fails" -body {
     run_ac tests/cases/ac_garbled.spice
 } -returnCodes error -match glob -result *
 
+foreach folder [glob -nocomplain -directory [tcltest::temporaryDirectory] ac_*] {
+    file delete -force $folder
+}
 cleanupTests

@@ -145,6 +145,7 @@ test bench-known {the bench reports vdd - 2.0 V when QA is held there} -body {
 
 set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
+file delete -force [file join [tcltest::temporaryDirectory] vce_known]
 cleanupTests
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
