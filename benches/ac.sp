@@ -7,24 +7,26 @@ Cloadp outp 0 100f
 Cloadn outn 0 100f
 
 .control
-ac dec 50 1e6 50e9
+* LOW BAND, 1 MHZ TO 100 MHZ
+* A dec sweep from 1 MHz does not land on 100 MHz, so the band is split there.
+ac dec 50 1e6 100e6
+let delay = -deriv(cph(v(outp) - v(outn))) / (2 * pi)
+let lowmax = vecmax(delay)
+let lowmin = vecmin(delay)
+set lowmax = "$&lowmax"
+set lowmin = "$&lowmin"
+
+* MAIN BAND FROM EXACTLY 100 MHZ
+ac dec 200 100e6 50e9
 let zt = v(outp) - v(outn)
 let mag = mag(zt)
 let freq = real(frequency)
 let delay = -deriv(cph(zt)) / (2 * pi)
-
-* REFERENCE POINT AT 100 MHZ
-let ref = 0
 let n = length(freq)
-let k = 0
-while k < n
-  if freq[k] < 100e6
-    let ref = k + 1
-  end
-  let k = k + 1
-end
-let zref = zt[ref]
-let inphase = real(zref)
+let fref = freq[0]
+echo "reference point at $&fref Hz"
+
+let inphase = real(zt[0])
 if inphase < 1
   let inphase = 1
 end
@@ -32,9 +34,9 @@ let zt_dbohm = 20 * log10(inphase)
 echo "zt_dbohm = $&zt_dbohm"
 
 * -3 DB POINT, FIRST CROSSING ABOVE 100 MHZ
-let target = mag[ref] / sqrt(2)
+let target = mag[0] / sqrt(2)
 let cross = -1
-let k = ref + 1
+let k = 1
 while k < n
   if cross < 0
     if mag[k] < target
@@ -57,27 +59,25 @@ else
   echo "bw_ghz = $&bw_ghz"
 
 * GROUP-DELAY VARIATION UP TO THE -3 DB POINT
-  let gdmax = delay[ref]
-  let gdmin = delay[ref]
-  let lfmax = delay[0]
-  let lfmin = delay[0]
-  let k = 0
+  let gdmax = delay[0]
+  let gdmin = delay[0]
+  let k = 1
   while k < cross
-    if k >= ref
-      if delay[k] > gdmax
-        let gdmax = delay[k]
-      end
-      if delay[k] < gdmin
-        let gdmin = delay[k]
-      end
+    if delay[k] > gdmax
+      let gdmax = delay[k]
     end
-    if delay[k] > lfmax
-      let lfmax = delay[k]
-    end
-    if delay[k] < lfmin
-      let lfmin = delay[k]
+    if delay[k] < gdmin
+      let gdmin = delay[k]
     end
     let k = k + 1
+  end
+  let lfmax = $lowmax
+  let lfmin = $lowmin
+  if gdmax > lfmax
+    let lfmax = gdmax
+  end
+  if gdmin < lfmin
+    let lfmin = gdmin
   end
   let gd_var_ps = (gdmax - gdmin) * 1e12
   let gd_var_lf_ps = (lfmax - lfmin) * 1e12

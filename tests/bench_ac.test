@@ -29,6 +29,9 @@ proc run_ac {case} {
     foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
         dict set figures $name $value
     }
+    if {[regexp -line {^reference point at (\S+) Hz$} $log -> reference]} {
+        dict set figures reference_hz $reference
+    }
     return $figures
 }
 
@@ -38,6 +41,10 @@ proc near {value expected tolerance} {
 
 # SINGLE POLE, 1 KOHM AT 5 GHZ
 set figures [run_ac tests/cases/ac_single_pole.spice]
+
+test ac-reference "the reference point is the 100 MHz grid point" -body {
+    near [dict get $figures reference_hz] 100e6 1e-6
+} -result 1
 
 test ac-zt "in-phase transimpedance within 2 % of 999.6 Ohm" -body {
     near [expr {pow(10, [dict get $figures zt_dbohm] / 20.0)}] 999.6 0.02
