@@ -26,7 +26,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - Group-delay variation of 10.2 ps at slow_m40 on the schematic at the starting values.
      - high
      - The sizing engine is to size on group delay at every corner.
-     - Row group_delay (CI). It misses at fast_m40 on the starting values, so it stands on signoff/pending until the engine sizes the block.
+     - Row group_delay (CI). On the extracted block at the starting values it misses at slow_m40 (10.26 ps), fast_m40, slow_27 and slow_125, so it stands on signoff/pending until the engine sizes the block.
    * - 4
      - The intrinsic VBIC values predicted 19.1 GHz against 9.9 GHz simulated.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
 Cases found while drawing
 -------------------------
 
-D1 was found while the bias cell was simulated. D2 to D4 come from a review of the bias-cell change by a helper that had no part in it and was given the specification, the plan and the change. D5 was found comparing the extracted run with the schematic run.
+D1 was found while the bias cell was simulated. D2 to D4 come from a review of the bias-cell change by a helper that had no part in it and was given the specification, the plan and the change. D5 was found comparing the extracted run with the schematic run, and D6 while reading the change again.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,11 @@ D1 was found while the bias cell was simulated. D2 to D4 come from a review of t
      - open
      - Not found yet.
      - Pending row ``check:idd_extracted``.
+   * - D6
+     - The ac bench's decade sweep from 1 MHz has no point at 100 MHz, so its reference, the bandwidth search and the group-delay range started at 101.9 MHz. Taken at 100 MHz, the group-delay variation of the extracted block rises by up to 0.4 ps (slow_m40, 9.86 to 10.26 ps).
+     - medium
+     - The sweep is split at 100 MHz, and the part above runs at 200 points a decade.
+     - tests/bench_ac.test, case ac-reference.
 
 Cases from the second review of the plan
 ----------------------------------------

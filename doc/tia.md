@@ -59,13 +59,13 @@ The extracted capacitance of `in` is within its budget:
 
 ## Figures after extraction
 
-These are the figures of the first whole sign-off run on the RC-extracted layout, made by `bash .ci/run` (which runs `make test`, and so `signoff run signoff/tia.toml`) on a fresh clone of commit b44ce46. The rows as signoff judged them:
+These are the figures of the first whole sign-off run on the RC-extracted layout, made by `bash .ci/run` (which runs `make test`, and so `signoff run signoff/tia.toml`) on a fresh clone of commit 9cb0c2d. The rows as signoff judged them:
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
 | transimpedance | at least 55 dBOhm | 56.72 | fast_m40 | 56.72 | 58.11 | met |
-| bandwidth | at least 7.5 GHz | 8.51 | slow_125 | 8.51 | 10.67 | met |
-| group_delay | at most 10 ps | 10.04 | fast_m40 | 7.74 | 10.04 | missed |
+| bandwidth | at least 7.5 GHz | 8.52 | slow_125 | 8.52 | 10.67 | met |
+| group_delay | at most 10 ps | 10.26 | slow_m40 | 7.90 | 10.26 | missed |
 | supply_current | at most 25 mA | 17.58 | fast_125 | 8.13 | 17.58 | met |
 | vce | at most 1.5 V | 1.354 | slow_125, ipp 400u | 1.084 | 1.354 | met |
 | transimpedance_mismatch | at least 55 dBOhm | 57.26 | tt_27, sample 23 | 57.26 | 57.70 | met |
@@ -73,23 +73,23 @@ These are the figures of the first whole sign-off run on the RC-extracted layout
 | vce_mismatch | at most 1.5 V | 1.329 | tt_27, ipp 400u, sample 21 | 1.249 | 1.329 | met |
 | area (stretch) | at most 20000 um2 | 14648 | | | | met |
 | offset (stretch) | at most 10 mV, 3 sigma | 21.7 | tt_27, 30 samples | -24.7 | 21.7 | missed |
-| group_delay_thermal (stretch) | at most 10 ps | 41 | fast_125 | 7.86 | 41 | missed |
+| group_delay_thermal (stretch) | at most 10 ps | 41.0 | fast_125 | 7.90 | 41.0 | missed |
 
-Noise and startup have no bench yet, and neither have the stretch rows sensitivity, s22 and the eye rows. Group delay misses by 0.04 ps at fast_m40 and slow_27, as the plan expected of the starting values.
+Noise and startup have no bench yet, and neither have the stretch rows sensitivity, s22 and the eye rows. Group delay misses by up to 0.26 ps at four corners (slow_m40, fast_m40, slow_27 and slow_125), as the plan expected of the starting values.
 
 Per corner, no input unless an ipp is given:
 
 | Corner | ZT (dBOhm) | BW (GHz) | GD variation (ps) | Idd (mA) | VCE at 0 (V) | VCE at 15u (V) | VCE at 400u (V) |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 57.48 | 9.61 | 7.86 | 11.78 | 1.12 | 1.13 | 1.28 |
-| tt_m40 | 57.44 | 9.50 | 8.08 | 8.79 | 1.09 | 1.10 | 1.26 |
-| tt_125 | 57.53 | 9.43 | 7.74 | 16.09 | 1.16 | 1.17 | 1.32 |
-| slow_27 | 58.11 | 8.70 | 10.04 | 10.87 | 1.13 | 1.14 | 1.31 |
-| slow_m40 | 58.09 | 8.57 | 9.86 | 8.13 | 1.10 | 1.11 | 1.28 |
-| slow_125 | 58.10 | 8.51 | 9.78 | 14.73 | 1.17 | 1.18 | 1.35 |
-| fast_27 | 56.77 | 10.67 | 8.32 | 12.81 | 1.11 | 1.12 | 1.26 |
-| fast_m40 | 56.72 | 10.59 | 10.04 | 9.55 | 1.08 | 1.09 | 1.23 |
-| fast_125 | 56.84 | 10.45 | 7.90 | 17.57 | 1.15 | 1.16 | 1.29 |
+| tt_27 | 57.48 | 9.61 | 7.90 | 11.78 | 1.12 | 1.13 | 1.28 |
+| tt_m40 | 57.44 | 9.50 | 8.06 | 8.79 | 1.09 | 1.10 | 1.26 |
+| tt_125 | 57.53 | 9.43 | 8.07 | 16.09 | 1.16 | 1.17 | 1.32 |
+| slow_27 | 58.11 | 8.70 | 10.10 | 10.87 | 1.13 | 1.14 | 1.31 |
+| slow_m40 | 58.09 | 8.57 | 10.26 | 8.13 | 1.10 | 1.11 | 1.28 |
+| slow_125 | 58.10 | 8.52 | 10.07 | 14.73 | 1.17 | 1.18 | 1.35 |
+| fast_27 | 56.77 | 10.67 | 8.51 | 12.81 | 1.11 | 1.12 | 1.26 |
+| fast_m40 | 56.72 | 10.59 | 10.20 | 9.55 | 1.08 | 1.09 | 1.23 |
+| fast_125 | 56.84 | 10.45 | 7.93 | 17.57 | 1.15 | 1.16 | 1.29 |
 
 The largest VCE of each class of npn13G2 over the nine corners and the three ipp values, from the per-device lines that benches/vce.tcl writes into each run's log in the same run:
 
@@ -110,12 +110,12 @@ The extracted block draws 11.78 mA at tt_27, against 12.73 mA for the schematic 
 
 ## Benches
 
-- benches/ac.sp prints the part of (v(outp) - v(outn)) / i(in) at 100 MHz that is in phase with a correct output, floored at 0 dBOhm, so a swapped or shorted output prints a failing figure. The -3 dB point is the first crossing above 100 MHz, interpolated on a log scale, and a response with no crossing prints a bandwidth of 0. The group-delay variations run from 100 MHz and from 1 MHz to that point.
+- benches/ac.sp prints the part of (v(outp) - v(outn)) / i(in) at 100 MHz that is in phase with a correct output, floored at 0 dBOhm, so a swapped or shorted output prints a failing figure. The band is swept in two parts split at 100 MHz, because a decade sweep from 1 MHz has no point at 100 MHz, and the part above it runs at 200 points a decade so that the delay at its ends is taken closely. The -3 dB point is the first crossing above 100 MHz, interpolated on a log scale, and a response with no crossing prints a bandwidth of 0. The group-delay variations run from 100 MHz and from 1 MHz to that point.
 - benches/dc.sp prints the supply current and the differential offset at the operating point with no input.
 - benches/vce.tcl finds every npn13G2 in the netlist it is given, ramps vdd and the mean photocurrent (ipp/2) together over 10 us from zero with `uic`, takes each VCE at the settled operating point at 14 us, then runs a PRBS7 burst of 127 bits at 10 Gbit/s between 0 and ipp and takes the peak. It does not use `.op`, because the operating point of this cell is fragile in ngspice during a start from zero at 125 C.
 
-tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks transimpedance, bandwidth and group-delay variation within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance. tests/vce.test checks the vce bench's parsing and worst pick, and runs it on a netlist whose VCE is held at vdd - 2.0 V, where it must report 1.300 V.
+tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance. tests/vce.test checks the vce bench's parsing and worst pick, and runs it on a netlist whose VCE is held at vdd - 2.0 V, where it must report 1.300 V.
 
 ## CI time
 
-The whole `bash .ci/run` on a fresh clone of commit b44ce46 took 1463 s on this 8-core machine, of which the spec check took 516 s and the four faults 939 s. The processes used 107 minutes of CPU time in a local run of `make test` on the same tree, so a 2-core machine would need about an hour, which is the limit. That case has not been run.
+The whole `bash .ci/run` on a fresh clone of commit 9cb0c2d took 1060 s on this 8-core machine, of which the spec check took 408 s and the four faults 646 s. An earlier run on commit b44ce46, while other simulations shared the machine, took 1463 s. An earlier local `make test` used 107 minutes of CPU time, so a 2-core machine would need about an hour, which is the limit. That case has not been run.
