@@ -1,16 +1,16 @@
 namespace eval vce {
     variable top_nodes {in inr outp outn vcc 0}
-    variable ramp_end 10e-6
-    variable burst_start 14e-6
+    variable burst_start 100e-12
     variable bit_time 100e-12
     variable edge_time 20e-12
     variable tail_time 500e-12
     variable burst_step 5e-12
-    variable settle_step 1e-9
+    variable live_floor 1e-3    ;# supply current below which the bias cell is taken as dead
 }
 
 # NETLIST PARSING
 
+# Joins continuation lines and drops comments as ngspice does ($ and // after a space, ; anywhere)
 proc vce::logical_lines {text} {
     set lines {}
     set number 0
@@ -20,7 +20,12 @@ proc vce::logical_lines {text} {
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
-        regsub {\s\$.*$} $line "" line
+        regsub {;.*$} $line "" line
+        regsub {\s(\$|//).*$} $line "" line
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
         if {[string index $line 0] eq "+"} {
             if {[llength $lines] == 0} {
                 error "line $number continues nothing"
@@ -38,69 +43,124 @@ proc vce::words {line} {
     return [regexp -all -inline {\S+} $line]
 }
 
-# Returns {ports devices}, where each device is {name collector emitter}.
-proc vce::tia_devices {text} {
-    set ports {}
-    set devices {}
-    set depth 0
-    set inside 0
-    set found 0
+proc vce::positional {words} {
+    set result {}
+    foreach word $words {
+        if {[string first "=" $word] < 0 && [string tolower $word] ne "params:"} {
+            lappend result $word
+        }
+    }
+    return $result
+}
+
+# Every .subckt of the netlist, by lower-case name: {ports body}, where body is {number line ...}
+proc vce::subcircuits {text} {
+    set cells [dict create]
+    set stack {}
     foreach entry [logical_lines $text] {
         lassign $entry number line
         set words [words $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt"} {
-            if {$inside} {
-                incr depth
-            } elseif {[string tolower [lindex $words 1]] eq "tia"} {
-                if {$found} {
-                    error "line $number defines tia a second time"
-                }
-                set inside 1
-                set found 1
-                foreach word [lrange $words 2 end] {
-                    if {[string first "=" $word] < 0 && [string tolower $word] ne "params:"} {
-                        lappend ports $word
-                    }
-                }
+            set name [string tolower [lindex $words 1]]
+            if {$name eq ""} {
+                error "line $number: .subckt without a name"
             }
+            if {[dict exists $cells $name]} {
+                error "line $number defines $name a second time"
+            }
+            dict set cells $name [list [lrange [positional $words] 2 end] {}]
+            lappend stack $name
             continue
         }
         if {$first eq ".ends"} {
-            if {$depth > 0} {
-                incr depth -1
-            } elseif {$inside} {
-                set inside 0
+            if {[llength $stack] == 0} {
+                error "line $number: .ends without .subckt"
             }
+            set stack [lrange $stack 0 end-1]
             continue
         }
-        if {!$inside || $depth > 0 || [string index $first 0] ne "x"} {
-            continue
+        if {[llength $stack]} {
+            set name [lindex $stack end]
+            set body [lindex [dict get $cells $name] 1]
+            lappend body $number $line
+            dict set cells $name [list [lindex [dict get $cells $name] 0] $body]
         }
-        set positional {}
-        foreach word $words {
-            if {[string first "=" $word] < 0 && [string tolower $word] ne "params:"} {
-                lappend positional $word
-            }
-        }
-        if {[string tolower [lindex $positional end]] ne "npn13g2"} {
-            continue
-        }
-        set nodes [lrange $positional 1 end-1]
-        if {[llength $nodes] < 4} {
-            error "line $number: npn13G2 instance [lindex $words 0] has [llength $nodes] nodes, not 4"
-        }
-        lappend devices [list [lindex $words 0] [lindex $nodes 0] [lindex $nodes 2]]
     }
-    if {!$found} {
+    if {[llength $stack]} {
+        error ".subckt [lindex $stack end] has no .ends"
+    }
+    return $cells
+}
+
+# A net of a cell as a path below tia: a port takes its parent's net, ground stays global
+proc vce::net_in {node prefix map} {
+    set key [string tolower $node]
+    if {$key in {0 gnd}} {
+        return 0
+    }
+    if {[dict exists $map $key]} {
+        return [dict get $map $key]
+    }
+    return "$prefix$node"
+}
+
+# Appends {name collector emitter} for every npn13G2 below cell, through nested instances
+proc vce::expand {cells cell prefix map path devicesName} {
+    upvar 1 $devicesName devices
+    if {$cell in $path} {
+        error "subcircuit $cell instantiates itself"
+    }
+    lappend path $cell
+    foreach {number line} [lindex [dict get $cells $cell] 1] {
+        set words [words $line]
+        set name [lindex $words 0]
+        set first [string tolower [string index $name 0]]
+        set nodes [lrange [positional $words] 1 end]
+        set model [string tolower [lindex $nodes end]]
+        set nodes [lrange $nodes 0 end-1]
+        set names_npn [expr {[lsearch -exact [string tolower $words] npn13g2] >= 0}]
+        if {$first ne "x" || ($names_npn && $model ne "npn13g2")} {
+            if {$names_npn} {
+                error "line $number names npn13G2 but is not an npn13G2 instance"
+            }
+            continue
+        }
+        if {$model eq "npn13g2"} {
+            if {[llength $nodes] < 4} {
+                error "line $number: npn13G2 instance $name has [llength $nodes] nodes, not 4"
+            }
+            lappend devices [list $prefix$name [net_in [lindex $nodes 0] $prefix $map] \
+                [net_in [lindex $nodes 2] $prefix $map]]
+            continue
+        }
+        if {![dict exists $cells $model]} {
+            continue
+        }
+        set ports [lindex [dict get $cells $model] 0]
+        if {[llength $ports] != [llength $nodes]} {
+            error "line $number: $name has [llength $nodes] nodes for the [llength $ports] ports of $model"
+        }
+        set inner [dict create]
+        foreach port $ports node $nodes {
+            dict set inner [string tolower $port] [net_in $node $prefix $map]
+        }
+        expand $cells $model "$prefix[string tolower $name]." $inner $path devices
+    }
+}
+
+# Returns {ports devices}, where each device is {name collector emitter}
+proc vce::tia_devices {text} {
+    set cells [subcircuits $text]
+    if {![dict exists $cells tia]} {
         error "no .subckt tia in the netlist"
     }
-    if {$inside} {
-        error ".subckt tia has no .ends"
-    }
+    set ports [lindex [dict get $cells tia] 0]
     if {[llength $ports] != 6} {
         error ".subckt tia has [llength $ports] ports, not 6"
     }
+    set devices {}
+    expand $cells tia "" [dict create] {} devices
     if {[llength $devices] == 0} {
         error "no npn13G2 instance in .subckt tia"
     }
@@ -200,15 +260,13 @@ proc vce::seconds {time} {
     return "[expr {round($time * 1e12)}]p"
 }
 
-# PWL points of the input current: the mean, then the burst. The mean ramps up with the
-# supply, because held from zero it pumps the unpowered input until the models fail at 125 C.
+# PWL points of the input current: the mean from the operating point on, then the burst
 proc vce::input_points {ipp} {
-    variable ramp_end
     variable burst_start
     variable bit_time
     variable edge_time
     set mean [expr {$ipp / 2.0}]
-    set points [list 0 0 [seconds $ramp_end] $mean]
+    set points [list 0 $mean]
     set level $mean
     set time $burst_start
     foreach bit [prbs7] {
@@ -234,18 +292,6 @@ proc vce::stop_time {} {
     return [expr {[burst_end] + $tail_time}]
 }
 
-# Breakpoints every burst_step through the burst, on a source that drives nothing else
-proc vce::grid_points {} {
-    variable burst_start
-    variable burst_step
-    set points {}
-    set count [expr {int(round(([stop_time] - $burst_start) / $burst_step))}]
-    for {set index 0} {$index <= $count} {incr index} {
-        lappend points [seconds [expr {$burst_start + $index * $burst_step}]] [expr {$index % 2}]
-    }
-    return $points
-}
-
 proc vce::pwl {points} {
     set lines {}
     foreach {time value} $points {
@@ -257,11 +303,9 @@ proc vce::pwl {points} {
 # DECK
 
 proc vce::deck {header netlist ipp ports devices} {
-    variable ramp_end
-    variable burst_start
-    variable settle_step
+    variable burst_step
     set stop [stop_time]
-    set saved {}
+    set saved {i(vcc)}
     foreach device $devices {
         lassign $device name collector emitter
         foreach node [list $collector $emitter] {
@@ -275,23 +319,23 @@ proc vce::deck {header netlist ipp ports devices} {
     set lines [list "* vce: collector-emitter voltage of every npn13G2 in tia"]
     lappend lines ".include \"$header\"" ".include \"$netlist\"" ""
     lappend lines "Xdut in inr outp outn vcc 0 tia"
-    lappend lines "Vcc vcc 0 pwl(0 0 [seconds $ramp_end] {vdd})"
+    lappend lines "Vcc vcc 0 {vdd}"
     lappend lines "Cpd in 0 100f" "Cloadp outp 0 100f" "Cloadn outn 0 100f"
-    lappend lines "Iin 0 in pwl(" [pwl [input_points $ipp]] "+ )"
-    lappend lines "Vgrid grid 0 pwl(" [pwl [grid_points]] "+ )" "Rgrid grid 0 1k" ""
-    lappend lines ".save $saved" ""
+    lappend lines "Iin 0 in pwl(" [pwl [input_points $ipp]] "+ )" ""
+    lappend lines ".save [join $saved]" ""
 
-    # Keep Gear and the 1 ns step through the start-up. With the trapezoidal rule or a 2 ns step,
-    # the VBIC self-heating node went to NaN at 125 C and the run stopped.
-    lappend lines ".control" "set num_threads=1" "set norefvalue" "option method=gear"
-    lappend lines "tran [seconds $settle_step] [seconds $stop] 0 [seconds $settle_step] uic"
+    # The transient starts from the operating point, whose values are the first point.
+    # Trapezoidal rule at a 5 ps step: Gear at the same step read the output
+    # follower's peak 4 mV high against a 1 ps run.
+    lappend lines ".control" "set num_threads=1" "set norefvalue" "option method=trap"
+    lappend lines "tran [seconds $burst_step] [seconds $stop] 0 [seconds $burst_step]"
+    lappend lines "let supply = -i(vcc)\[0\]" "echo \"vce_supply \$&supply\""
     set index 0
     foreach device $devices {
         lassign $device name collector emitter
         incr index
         lappend lines "let vce$index = [difference $collector $emitter $ports]"
-        lappend lines "meas tran dc$index find vce$index at=[seconds $burst_start]"
-        lappend lines "meas tran peak$index max vce$index from=[seconds $burst_start] to=[seconds $stop]"
+        lappend lines "let dc$index = vce$index\[0\]" "let peak$index = vecmax(vce$index)"
         lappend lines "echo \"vce_device $index \$&dc$index \$&peak$index\""
     }
     lappend lines ".endc" ".end"
@@ -303,7 +347,7 @@ proc vce::deck {header netlist ipp ports devices} {
 proc vce::log_errors {text} {
     set found {}
     foreach line [split $text "\n"] {
-        if {[regexp {\mError\M|\mERROR\M|\merror:|\mfailed\M|^\s*Fatal|simulation\(s\) aborted|Timestep too small} $line]} {
+        if {[regexp {\mError\M|\mERROR\M|\merror:|^\s*Fatal|simulation\(s\) aborted|Timestep too small} $line]} {
             lappend found [string trim $line]
         }
     }
@@ -328,6 +372,25 @@ proc vce::log_values {text count} {
         lappend result [list $dc $peak]
     }
     return $result
+}
+
+# Supply current at the operating point. A bias cell that sits on its zero-current
+# state still has an operating point, so a run below the floor is refused.
+proc vce::log_supply {text} {
+    variable live_floor
+    set found [regexp -all -inline -line {^vce_supply (\S+)\s*$} $text]
+    if {[llength $found] != 2} {
+        error "no supply current in the ngspice log"
+    }
+    set supply [lindex $found 1]
+    if {![is_number $supply]} {
+        error "supply current is not a number: $supply"
+    }
+    if {$supply < $live_floor} {
+        error "supply current [format %.4g [expr {$supply * 1e3}]] mA at the operating point,\
+            below the [format %g [expr {$live_floor * 1e3}]] mA of a live bias cell"
+    }
+    return $supply
 }
 
 proc vce::setting {name} {
@@ -383,10 +446,12 @@ proc vce::main {} {
         error "ngspice reported: [lindex $errors 0], see $log"
     }
 
+    set supply [log_supply $output]
     set results {}
     foreach device $devices pair [log_values $output [llength $devices]] {
         lappend results [lindex $device 0] $pair
     }
+    puts "# supply [format %.4f [expr {$supply * 1e3}]] mA at the operating point"
     puts [join [report $results] "\n"]
 }
 

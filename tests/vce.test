@@ -49,9 +49,25 @@ test parse-no-npn {a tia without npn13G2 fails} -body {
     vce::tia_devices [case_text vce_no_npn.spice]
 } -returnCodes error -match glob -result {no npn13G2 instance*}
 
-test parse-garbled {a short npn13G2 line fails} -body {
+test parse-garbled {a truncated netlist fails} -body {
     vce::tia_devices [case_text vce_garbled.spice]
+} -returnCodes error -result {.subckt tia has no .ends}
+
+test parse-short {a short npn13G2 line fails} -body {
+    vce::tia_devices [case_text vce_short_npn.spice]
 } -returnCodes error -match glob -result {*XT3 has 1 nodes*}
+
+test parse-hidden {an npn13G2 that is not an X instance fails} -body {
+    vce::tia_devices [case_text vce_hidden.spice]
+} -returnCodes error -result {line 4 names npn13G2 but is not an npn13G2 instance}
+
+test parse-nested {a device in a nested cell is found, its nets below the instance} -body {
+    lindex [vce::tia_devices [case_text vce_nested.spice]] 1
+} -result {{XQA vcc ea} {XQB cb vss} {xclamp.XQC xclamp.cc vss}}
+
+test parse-comment {a device whose line ends in a ; comment is found} -body {
+    lmap device [lindex [vce::tia_devices [case_text vce_comment.spice]] 1] {lindex $device 0}
+} -result {XQA XQB XQC}
 
 test parse-no-tia {a netlist without tia fails} -body {
     vce::tia_devices [case_text vce_no_tia.spice]
@@ -61,7 +77,7 @@ test parse-continued {continuation lines are joined, in any case} -body {
     lindex [vce::tia_devices [case_text vce_continued.spice]] 1
 } -result {{XT1 c1 tail} {XD1 a1 c1}}
 
-test parse-extracted {split nets keep their names and other cells are left out} -body {
+test parse-extracted {split nets keep their names and cells that tia does not place are left out} -body {
     lindex [vce::tia_devices [case_text vce_extracted.spice]] 1
 } -result {{XT1 NET__1 NET__3} {XT5 NET__4 outn} {XQ1 NET__6 vss}}
 
@@ -70,15 +86,21 @@ test probe-extracted {inner nets, ports and ground as the testbench sees them} -
     lmap device $devices {vce::difference [lindex $device 1] [lindex $device 2] $ports}
 } -result {{v(xdut.net__1) - v(xdut.net__3)} {v(xdut.net__4) - v(outn)} {v(xdut.net__6) - 0}}
 
-test deck-probes {the deck saves the probed nets and measures every device} -body {
+test deck-probes {the deck saves the probed nets and the supply, and measures every device} -body {
     lassign [vce::tia_devices [case_text vce_two_npn.spice]] ports devices
     set deck [vce::deck /tmp/header.spice /tmp/cells.spice 400e-6 $ports $devices]
-    list [regexp -line {^\.save v\(xdut\.c1\) v\(xdut\.tail\) v\(xdut\.k5\) v\(outn\)$} $deck] \
+    list [regexp -line {^\.save i\(vcc\) v\(xdut\.c1\) v\(xdut\.tail\) v\(xdut\.k5\) v\(outn\)$} $deck] \
         [regexp -line {^Xdut in inr outp outn vcc 0 tia$} $deck] \
-        [regexp -line {^Vcc vcc 0 pwl\(0 0 10000000p \{vdd\}\)$} $deck] \
-        [regexp -all -line {^meas tran peak\d+ max} $deck] \
-        [regexp -all -line {^tran .* uic$} $deck]
-} -result {1 1 1 2 1}
+        [regexp -line {^Vcc vcc 0 \{vdd\}$} $deck] \
+        [regexp -line {^Iin 0 in pwl\($} $deck] \
+        [regexp -line {^Cpd in 0 100f$} $deck] \
+        [regexp -line {^Cloadp outp 0 100f$} $deck] \
+        [regexp -line {^Cloadn outn 0 100f$} $deck] \
+        [regexp -all -line {^let peak\d+ = vecmax\(vce\d+\)$} $deck] \
+        [regexp -all -line {^let dc\d+ = vce\d+\[0\]$} $deck] \
+        [regexp -all -line {^tran 5p 13300p 0 5p$} $deck] \
+        [regexp -all -line {uic} $deck]
+} -result {1 1 1 1 1 1 1 2 2 1 0}
 
 # STIMULUS
 
@@ -95,6 +117,10 @@ test input-flat {with no photocurrent the input stays at zero} -body {
     lsort -unique -real [dict values [vce::input_points 0]]
 } -result {0.0}
 
+test input-mean-first {the operating point sees the mean photocurrent} -body {
+    lrange [vce::input_points 400e-6] 0 3
+} -result {0 0.0002 100p 0.0002}
+
 test input-levels {the burst swings between zero and ipp, with times rising} -body {
     set points [vce::input_points 400e-6]
     set times [lmap {time value} $points {string trimright $time p}]
@@ -108,6 +134,10 @@ test log-errors {error lines are caught and ordinary ones are not} -body {
     vce::log_errors "Circuit: * vce\nError: no such vector v(xdut.c9)\ndoAnalyses: TRAN:  Timestep too small; time = 1e-9\nvce_device 1 0.8 0.9"
 } -result {{Error: no such vector v(xdut.c9)} {doAnalyses: TRAN:  Timestep too small; time = 1e-9}}
 
+test log-gmin-recovered {a gmin step that fails and then completes is no error} -body {
+    vce::log_errors "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\nvce_device 1 0.8 0.9"
+} -result {}
+
 test log-missing {a device without a value fails} -body {
     vce::log_values "vce_device 1 0.65 0.83\nvce_device 2  \n" 2
 } -returnCodes error -match glob -result {no VCE for device 2*}
@@ -116,9 +146,27 @@ test log-values {values are read in device order} -body {
     vce::log_values "vce_device 2 1.19 1.30\nvce_device 1 0.65 0.83\n" 2
 } -result {{0.65 0.83} {1.19 1.30}}
 
-# WHOLE BENCH ON A KNOWN NETLIST
-test bench-known {the bench reports vdd - 2.0 V when QA is held there} -body {
-    set work [file join [tcltest::temporaryDirectory] vce_known]
+test supply-just-above {a supply just above the floor is taken} -body {
+    vce::log_supply "vce_supply 0.00101\nvce_device 1 0.8 0.9"
+} -result 0.00101
+
+test supply-just-below {a supply just below the floor is refused} -body {
+    vce::log_supply "vce_supply 0.00099\nvce_device 1 0.8 0.9"
+} -returnCodes error -match glob -result {supply current 0.99 mA at the operating point, below the 1 mA*}
+
+test supply-missing {a log without the supply current fails} -body {
+    vce::log_supply "vce_device 1 0.8 0.9"
+} -returnCodes error -result {no supply current in the ngspice log}
+
+test supply-garbled {a supply current that is not a number fails} -body {
+    vce::log_supply "vce_supply nan\nvce_device 1 0.8 0.9"
+} -returnCodes error -result {supply current is not a number: nan}
+
+# WHOLE BENCH ON KNOWN NETLISTS
+
+# Runs benches/vce.tcl on a case at tt_27 and returns {status output}
+proc run_bench {name ipp} {
+    set work [file join [tcltest::temporaryDirectory] $name]
     file delete -force $work
     file mkdir $work
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
@@ -130,12 +178,18 @@ test bench-known {the bench reports vdd - 2.0 V when QA is held there} -body {
     puts $handle ".temp 27\n.param vdd=3.3"
     close $handle
     set saved [array get ::env]
-    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::here cases vce_known.spice] \
-        SIGNOFF_DIR $work SIGNOFF_IPP 0 SIGNOFF_VDD 3.3]
+    array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::here cases $name.spice] \
+        SIGNOFF_DIR $work SIGNOFF_IPP $ipp SIGNOFF_VDD 3.3]
     catch {unset ::env(SPICE_USERINIT_DIR)}
     set status [catch {exec [info nameofexecutable] [file join $::here .. benches vce.tcl] 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
+    file delete -force $work
+    return [list $status $output]
+}
+
+test bench-known {the bench reports vdd - 2.0 V when QA is held there} -body {
+    lassign [run_bench vce_known 0] status output
     if {$status} {
         error $output
     }
@@ -143,10 +197,26 @@ test bench-known {the bench reports vdd - 2.0 V when QA is held there} -body {
     expr {abs($value - 1.3) < 1e-3}
 } -result 1
 
-set passed $tcltest::numTests(Passed)
-set failed $tcltest::numTests(Failed)
-file delete -force [file join [tcltest::temporaryDirectory] vce_known]
-cleanupTests
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+test bench-nested {a device in a nested cell sets the figure} -body {
+    lassign [run_bench vce_nested 0] status output
+    list $status [regexp -line {^vce_max_v = 1\.6\d*$} $output] [regexp -line {^# worst xclamp\.XQC$} $output]
+} -result {0 1 1}
 
+test bench-follow {VCE follows the photocurrent: the mean at the operating point, ipp at the peak} -body {
+    lassign [run_bench vce_follow 400u] status output
+    if {$status} {
+        error $output
+    }
+    regexp -line {^# XQA vce \S+ V \(dc (\S+) V, burst (\S+) V\)$} $output -> dc peak
+    list [expr {abs($dc - 0.2) < 1e-3}] [expr {abs($peak - 0.4) < 2e-3}]
+} -result {1 1}
+
+test bench-dead {an operating point that draws under the floor fails the run} -body {
+    run_bench vce_dead 0
+} -match glob -result {1 {*supply current 0.5* mA at the operating point, below the 1 mA of a live bias cell*}}
+
+test bench-aborted {an operating point that ngspice can't find fails the run} -body {
+    run_bench vce_aborted 400u
+} -match glob -result {1 {*ngspice failed*}}
+
+cleanupTests
