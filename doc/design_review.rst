@@ -140,3 +140,56 @@ Cases from the second review of the plan
      - medium
      - A DC block between each 30 Ohm resistor and its port, and a check that the outputs' operating point equals the dc bench's.
      - Not built. Pending row ``bench:s22`` states the rule.
+
+Cases from the review of the changes after the first landing
+------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The first whole run used about 107 minutes of CPU time, most of it in the vce bench (57 runs, each settling a 10 us ramp of vdd at a 1 ns step), so a two-core machine could not end CI within 60 minutes once the remaining benches and faults were added.
+     - high
+     - The vce bench starts its transient from the operating point and runs only the burst (7.4 s a run against 45.6 s in the two-core runs). The design notes of tia keep a CPU budget for two cores that every later bench and fault is charged to.
+     - The two-core run of ``bash .ci/run`` on commit 4ee7a78 (489 s against 2602 s on 7b38fa0), in the design notes of tia (CI time and CPU budget).
+
+Cases from the review of the vce bench
+--------------------------------------
+
+A helper with no part in the new vce bench was given its requirements and the bench, and worked cases on the schematic and extracted netlists at several corners and mismatch samples. It found the figures within 2 mV of the old bench on every device, and the four faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - On the schematic at slow_27 with ipp 400u and on six mismatch samples, ngspice printed "Dynamic gmin stepping failed" and then completed true gmin stepping. The bench took the word "failed" for an error and refused a valid operating point.
+     - medium
+     - The bare word is no longer an error. A run that ngspice gives up prints "Error" and "simulation(s) aborted", which still fail it.
+     - tests/vce.test, cases log-gmin-recovered and bench-aborted.
+   * - V2
+     - An npn13G2 inside a subcircuit placed in tia was skipped, so a hierarchical netlist passed with devices unchecked.
+     - medium
+     - The parser expands every instance of a subcircuit that the netlist defines, maps its ports to the parent's nets, and probes inner nets below the instance.
+     - tests/vce.test, cases parse-nested and bench-nested.
+   * - V3
+     - An npn13G2 line ending in a ``;`` comment lost its model name and was skipped.
+     - low
+     - Comments are stripped as ngspice strips them, and a line that names npn13G2 without being an npn13G2 instance fails the run.
+     - tests/vce.test, cases parse-comment and parse-hidden.
+   * - V4
+     - The tests passed on copies of the bench with the photocurrent reversed, fed into ``inr``, or without the source capacitance.
+     - low
+     - The deck test checks the source and load lines, and a known case has a VCE equal to the photocurrent through 1 kOhm.
+     - tests/vce.test, cases deck-probes and bench-follow.

@@ -46,6 +46,8 @@ The sinks were first drawn at l=1u as in the starting values. At 125 C nb reache
 
 The device cells are drawn by the kit's KLayout PCells from layout/devices.py, which reads every size from the netlist. layout/tia.tcl places them in Magic with `getcell`, wires them and labels the ports, and writes build/gds/tia.gds. RH is drawn as four 100 um segments in series. R5 and R6 are 0.635 um long, the nearest length on the 5 nm grid.
 
+`make` draws the device cells and the placement in two steps, so a change to tia.tcl reruns only Magic (0.4 s) and not the PCells (2.1 s).
+
 The input pair sits on the mirror axis with RF and RC beside it, the followers and outputs on the outer edges, and the sinks and the bias cell along the bottom. The input pair is drawn as two whole devices; the common-centroid quad, its dummies and the guard ring are not drawn yet.
 
 The extracted capacitance of `in` is within its budget:
@@ -112,10 +114,65 @@ The extracted block draws 11.78 mA at tt_27, against 12.73 mA for the schematic 
 
 - benches/ac.sp prints the part of (v(outp) - v(outn)) / i(in) at 100 MHz that is in phase with a correct output, floored at 0 dBOhm, so a swapped or shorted output prints a failing figure. The band is swept in two parts split at 100 MHz, because a decade sweep from 1 MHz has no point at 100 MHz, and the part above it runs at 200 points a decade so that the delay at its ends is taken closely. The -3 dB point is the first crossing above 100 MHz, interpolated on a log scale, and a response with no crossing prints a bandwidth of 0. The group-delay variations run from 100 MHz and from 1 MHz to that point.
 - benches/dc.sp prints the supply current and the differential offset at the operating point with no input.
-- benches/vce.tcl finds every npn13G2 in the netlist it is given, ramps vdd and the mean photocurrent (ipp/2) together over 10 us from zero with `uic`, takes each VCE at the settled operating point at 14 us, then runs a PRBS7 burst of 127 bits at 10 Gbit/s between 0 and ipp and takes the peak. It does not use `.op`, because the operating point of this cell is fragile in ngspice during a start from zero at 125 C.
+- benches/vce.tcl finds every npn13G2 in the netlist it is given, in nested subcircuits too, and writes a deck that holds the mean photocurrent (ipp/2) at the operating point and then runs a PRBS7 burst of 127 bits at 10 Gbit/s between 0 and ipp, starting from that point. Each device's VCE at the operating point is the first point of the transient, and its peak is the largest value over the whole run. The transient uses the trapezoidal rule at a 5 ps maximum step. Gear at the same step read the output follower's peak 4 mV high at slow_125. The bench refuses a run whose supply current at the operating point is below 1 mA, because the bias cell's zero-current state is also a DC solution (row D3 of the review table) and a live block draws at least 8 mA.
 
-tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance. tests/vce.test checks the vce bench's parsing and worst pick, and runs it on a netlist whose VCE is held at vdd - 2.0 V, where it must report 1.300 V.
+The bench used to ramp vdd over 10 us from zero with `uic` and settle to 14 us at a 1 ns step before the burst, which took 46 s a run on a quiet core against 7 to 9 s now. We ran the new bench on the header and extracted netlist of each of the 57 vce runs (27 corner and ipp points and 30 mismatch samples) of the two-core run on commit 7b38fa0 below, and compared it with the old bench's per-device lines in the same folders. Every one of the 16 devices agrees within 1.61 mV at every point, both at the operating point (within 0.01 mV) and at the peak, and the new figure is never lower. The largest difference is T5's peak at fast_27 with 400u. Against a 1 ps step at that point the new bench reads 2.0 mV high and the old one 0.4 mV high.
 
-## CI time
+tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance.
 
-The whole `bash .ci/run` on a fresh clone of commit 9cb0c2d took 1060 s on this 8-core machine, of which the spec check took 408 s and the four faults 646 s. An earlier run on commit b44ce46, while other simulations shared the machine, took 1463 s. An earlier local `make test` used 107 minutes of CPU time, so a 2-core machine would need about an hour, which is the limit. That case has not been run.
+tests/vce.test checks the vce bench's parsing (split nets, nested cells, comments, short lines and an npn13G2 that is not an instance), its worst pick, the deck's source and loads, and the supply floor on both sides. It runs the whole bench on five netlists:
+
+| Case | Expected |
+|---|---|
+| VCE held at vdd - 2.0 V | 1.300 V |
+| a device in a nested cell held at 1.6 V | 1.6 V, that device named worst |
+| VCE equal to the photocurrent through 1 kOhm, ipp 400u | 0.200 V at the operating point, 0.400 V at the peak |
+| 0.5 mA from vcc | refused by the supply floor |
+| two unequal sources on one node | refused, ngspice finds no operating point |
+
+## CI time and CPU budget
+
+CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from two whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, and commit 4ee7a78. Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults two at a time with one core each.
+
+| Part | 7b38fa0 | 4ee7a78 |
+|---|---|---|
+| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) |
+| whole run, user CPU time | 3987 s | 793 s |
+| spec stage, wall time | 1362 s | 276 s |
+| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) |
+| ac, 39 runs | 88 s | 90 s |
+| dc, 39 runs | 20 s | 21 s |
+| drc, lvs and pex | 16 s | 22 s |
+| fault stage, wall time | 1232 s | 204 s |
+| diode_shorted (build, pex and 27 vce runs on one core) | 1231 s | 204 s |
+| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s |
+| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s |
+| rf_shorted_layout (build and lvs) | 4 s | 2 s |
+
+Both runs ended SIGNOFF OPEN with the same items open, all four faults caught and 46 unit tests passed. The vce figures of the second run lie within 1.61 mV of the first and never below them (worst 1.3538 V at slow_125 with 400u, 1.3297 V in sample 21). Every other figure is unchanged.
+
+Before the change, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies already redo only what the patch touched. The layout faults now also skip the device cells, which takes their build from 2.6 s to 0.5 s.
+
+### Budget
+
+Each bench and fault still to come is charged below. The estimates for the new benches come from one-core runs on the extracted netlist at slow_125 on commit 4ee7a78: a `.noise` sweep of 431 points took 1.6 s, and a transient of two PRBS7 patterns from the operating point at a 5 ps step took 17 s. The old vce bench's start-up, a 10 us ramp settled to 14 us at a 1 ns step, took about 39 s.
+
+| Part | Runs | Allowed CPU time | Two-core wall time |
+|---|---|---|---|
+| now, whole run | | 793 s | 8.2 min |
+| noise bench | 9 | 60 s | 0.5 min |
+| s22 bench | 9 | 60 s | 0.5 min |
+| eye bench, 15u and 400u | 18 | 400 s | 3.5 min |
+| startup bench | 9 corners | 360 s (40 s a corner) | 3 min |
+| engine characterisation, its hand checks and the comparison | about 30 | 360 s | 3 min |
+| startup_weak (startup row on one core) | 9 | 360 s | in the fault stage |
+| emitter_cut against the noise row | 9 | 40 s | in the fault stage |
+| emitter_cut and noise_factor against the engine's comparison | 2 | 300 s | in the fault stage |
+| fault stage, from 204 s now to about 950 s of CPU in two lanes | | | 5 to 7 min more |
+| total | | about 2700 s | about 25 min |
+
+The fault stage is set by its longer lane. startup_weak alone fills 6 minutes of one lane, and the other faults together fill about 10 minutes of the other if signoff starts them in the order of signoff/tia.toml, so the stage takes 8 to 10 minutes.
+
+The startup bench is the part that can break the budget. The plan asks for about four transients a corner (with and without the start-up device on the 10 us ramp, a slow ramp, and a release from a held dead state). At the old ramp's cost that is about 160 s a corner, or 1400 s in the spec stage and 1400 s on one core in startup_weak, which would take the whole run to about 47 minutes. That still ends inside 60 minutes on two cores, but not inside 40. The startup bench therefore has to come in at 40 s a corner, for example with a coarse step where the cell is dead or settled, or it has to state what it costs over this budget.
+
+These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 25-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
