@@ -55,7 +55,8 @@ proc vce::positional {words} {
 
 # Every .subckt of the netlist, by lower-case name: {ports body}, where body is {number line ...}
 proc vce::subcircuits {text} {
-    set cells [dict create]
+    set ports [dict create]
+    set bodies [dict create]
     set stack {}
     foreach entry [logical_lines $text] {
         lassign $entry number line
@@ -66,10 +67,11 @@ proc vce::subcircuits {text} {
             if {$name eq ""} {
                 error "line $number: .subckt without a name"
             }
-            if {[dict exists $cells $name]} {
+            if {[dict exists $ports $name]} {
                 error "line $number defines $name a second time"
             }
-            dict set cells $name [list [lrange [positional $words] 2 end] {}]
+            dict set ports $name [lrange [positional $words] 2 end]
+            dict set bodies $name {}
             lappend stack $name
             continue
         }
@@ -81,14 +83,15 @@ proc vce::subcircuits {text} {
             continue
         }
         if {[llength $stack]} {
-            set name [lindex $stack end]
-            set body [lindex [dict get $cells $name] 1]
-            lappend body $number $line
-            dict set cells $name [list [lindex [dict get $cells $name] 0] $body]
+            dict lappend bodies [lindex $stack end] $number $line
         }
     }
     if {[llength $stack]} {
         error ".subckt [lindex $stack end] has no .ends"
+    }
+    set cells [dict create]
+    dict for {name cell_ports} $ports {
+        dict set cells $name [list $cell_ports [dict get $bodies $name]]
     }
     return $cells
 }
@@ -120,10 +123,10 @@ proc vce::expand {cells cell prefix map path devicesName} {
         set model [string tolower [lindex $nodes end]]
         set nodes [lrange $nodes 0 end-1]
         set names_npn [expr {[lsearch -exact [string tolower $words] npn13g2] >= 0}]
-        if {$first ne "x" || ($names_npn && $model ne "npn13g2")} {
-            if {$names_npn} {
-                error "line $number names npn13G2 but is not an npn13G2 instance"
-            }
+        if {$names_npn && ($first ne "x" || $model ne "npn13g2")} {
+            error "line $number names npn13G2 but is not an npn13G2 instance"
+        }
+        if {$first ne "x"} {
             continue
         }
         if {$model eq "npn13g2"} {
@@ -221,7 +224,7 @@ proc vce::report {results} {
         lassign $pair dc peak
         set largest [lindex [worst [list dc $dc peak $peak]] 1]
         lappend each $name $largest
-        lappend lines "# $name vce $largest V (dc $dc V, burst $peak V)"
+        lappend lines "# $name vce $largest V (dc $dc V, peak $peak V)"
     }
     lassign [worst $each] name largest
     lappend lines "# worst $name" "vce_max_v = $largest"

@@ -207,7 +207,7 @@ test bench-follow {VCE follows the photocurrent: the mean at the operating point
     if {$status} {
         error $output
     }
-    regexp -line {^# XQA vce \S+ V \(dc (\S+) V, burst (\S+) V\)$} $output -> dc peak
+    regexp -line {^# XQA vce \S+ V \(dc (\S+) V, peak (\S+) V\)$} $output -> dc peak
     list [expr {abs($dc - 0.2) < 1e-3}] [expr {abs($peak - 0.4) < 2e-3}]
 } -result {1 1}
 
