@@ -318,13 +318,14 @@ rect m2 65.5 80.215 74.5 81.77
 via via2 69.6 80.4 70.4 81.6
 rect m3 69.5 63.9 70.5 81.7
 
-# replica capacitor, top plate up to inr and bottom plate down to vss
+# replica capacitor, top plate straight down onto T2's base strip and bottom plate down to vss
+# The stack sits under the base strip, so CR sees no more wire than the photodiode sees at T1.
 device CR 76.5 67.8
-rect m6 82.3 74.5 84.4 79.6
-rect m5 82.7 77.95 84.0 80.35
-via via5 82.8 78.05 83.9 79.15
-rect m1 82.8 79.5 83.9 80.3
-via {via1 via2 via3 via4} 82.95 79.6 83.75 80.2
+rect m1 77.8 78.75 81.8 79.98
+via {via1 via2 via3 via4} 77.95 78.8 81.65 79.9
+rect m5 77.7 77.5 81.9 79.94
+via via5 77.9 77.6 81.7 78.9
+rect m6 77.45 74.5 82.15 79.35
 via {via3 via4} 76.2 67.4 77.0 68.2
 rect m3 76.2 48.0 77.0 68.2
 via via2 76.3 48.1 76.9 49.6
@@ -401,7 +402,7 @@ device DS1 61.0 11.0
 device DS2 69.0 11.0
 device MC 75.5 8.5
 device MN [snap [expr {[right_edge MC] + 3.41}]] 9.0
-device RR [snap [expr {[right_edge MN] + 3.05}]] 8.0
+device RR [snap [expr {[right_edge MN] + 3.05}]] 8.6
 
 # ground rail under the bias cell
 rect m1 0.5 4.0 139.5 7.0
@@ -432,16 +433,22 @@ up $x [expr {($y1 + $y2) / 2}]
 drop vb $x [expr {($y1 + $y2) / 2}]
 
 # Q2 and RP
+# RP's head takes four cuts. Every ohm here adds to RP's 540 Ohm and comes off the PTAT current.
 drop vb 11.3 [base_pin 11.3 11.0]
 drop q2c 24.0 [collector_pin 24.0 11.0]
-rect m2 25.8 10.5 30.9 11.5
-via via1 30.2 10.96 30.8 11.26
+rect m2 25.8 10.3 31.05 12.0
+via via2 12.0 10.35 30.9 11.65
+rect m1 29.95 11.07 31.05 12.0
+via via1 30.1 11.15 30.9 11.95
 rect m1 30.02 6.8 30.98 8.87
 
 # Q1
+# Its emitter lands beside RP's ground end, at the vss port, so the bias rail's drop stays out of delta VBE.
 drop vb 36.3 [base_pin 36.3 11.0]
 drop q1c 37.7 [collector_pin 37.7 11.0]
-rect m2 37.3 6.5 37.9 10.5
+rect m2 37.0 7.3 37.9 10.5
+rect m2 31.2 7.3 37.9 8.5
+rect m2 31.2 6.5 32.2 8.5
 
 # DH
 base_pin 44.3 11.0
@@ -484,26 +491,40 @@ lassign [fingers MN] ws l ng
 set x [lindex $placed(MN) 1]
 set gate [mos $x 9.0 $ws $l 1]
 set drain [strip $x $l 1]
-set riser [expr {[right_edge MN] + 0.35}]
+set riser [expr {[right_edge MN] + 0.75}]
+set sense [expr {$riser + 1.2}]
+set middle [expr {([lindex $gate 2] + [lindex $gate 3]) / 2}]
 rect m1 $drain [expr {9.0 + $ws - 0.1}] [expr {$drain + 0.16}] [lindex $gate 3]
-rect m1 [lindex $gate 0] [lindex $gate 2] [expr {$riser + 0.2}] [lindex $gate 3]
-up $riser [expr {([lindex $gate 2] + [lindex $gate 3]) / 2}]
-rect m3 [expr {$riser - 0.15}] [expr {[lindex $gate 2] - 0.1}] [expr {$riser + 0.15}] 66.0
-via via2 [expr {$riser - 0.15}] [expr {$track(nb) - 0.15}] [expr {$riser + 0.15}] [expr {$track(nb) + 0.15}]
-via via2 [expr {$riser - 0.15}] 65.83 [expr {$riser + 0.15}] 66.13
-lappend span(nb) $riser
-set source [strip $x $l 0]
-rect m1 [expr {$source - 0.37}] 8.0 [expr {$source + 0.16}] 8.6
-rect m1 $source 8.5 [expr {$source + 0.16}] 9.1
-up [expr {$source - 0.17}] 8.3
-drop rs [expr {$source - 0.17}] 8.3
+rect m1 [lindex $gate 0] [lindex $gate 2] $riser [lindex $gate 3]
+rect m1 [expr {$riser - 0.45}] [expr {$middle - 0.45}] [expr {$sense + 0.45}] [expr {$middle + 0.45}]
 
-# RR
+# MP3 feeds MN up one riser, and the sinks' gate bus takes nb from MN on another that carries no current
+foreach column [list $riser $sense] {
+    via {via1 via2} [expr {$column - 0.4}] [expr {$middle - 0.4}] [expr {$column + 0.4}] [expr {$middle + 0.4}]
+}
+rect m3 [expr {$riser - 0.25}] [expr {$middle - 0.45}] [expr {$riser + 0.25}] [expr {$track(nb) + 0.25}]
+via via2 [expr {$riser - 0.25}] [expr {$track(nb) - 0.15}] [expr {$riser + 0.25}] [expr {$track(nb) + 0.15}]
+lappend span(nb) $riser
+rect m3 [expr {$sense - 0.25}] [expr {$middle - 0.45}] [expr {$sense + 0.25}] 66.21
+via via2 [expr {$sense - 0.25}] 65.83 [expr {$sense + 0.25}] 66.13
+
+# MN's source to RR's head on Metal2, four cuts at each end
+set source [strip $x $l 0]
+rect m1 [expr {$source - 1.1}] 7.6 [expr {$source + 0.16}] 8.6
+rect m1 $source 8.5 [expr {$source + 0.16}] 9.1
+via via1 [expr {$source - 1.0}] 7.7 [expr {$source - 0.2}] 8.5
 lassign [pin RR 1] x1 y1 x2 y2
-up [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
-drop rs [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect m1 $x1 $y1 $x2 [expr {$y1 + 0.95}]
+via via1 [expr {$x1 + 0.08}] [expr {$y1 + 0.08}] [expr {$x2 - 0.08}] [expr {$y1 + 0.88}]
+rect m2 [expr {$source - 1.06}] 7.66 [expr {$source - 0.14}] [expr {$y1 + 0.92}]
+rect m2 [expr {$source - 1.06}] [expr {$y1 + 0.04}] [expr {$x2 + 0.02}] [expr {$y1 + 0.92}]
+
+# RR's foot goes up to Metal4, which runs to the sinks' ground at the star and carries RR's current alone
 lassign [pin RR 0] x1 y1 x2 y2
-rect m1 $x1 6.8 $x2 $y2
+rect m1 $x1 [expr {$y2 - 0.97}] $x2 $y2
+set foot [list [expr {$x1 + 0.08}] [expr {$y2 - 0.87}] [expr {$x2 - 0.08}] [expr {$y2 - 0.07}]]
+via {via1 via2 via3} {*}$foot
+set sense_line [list [expr {$x1 - 0.12}] [lindex $foot 1] [expr {$x2 + 0.12}] 51.6]
 
 # Single finger NMOS with its gate contact on top, source to the rail and drain to its track
 proc bias_nmos {name x y gate_net drain_net} {
@@ -598,12 +619,38 @@ foreach x {8 25 42 58 82 97 115 131} {
     place PB$x ptap_1x1 $x 48.0
 }
 
-# SUPPLY AND GROUND RISERS
-foreach {x1 x2} {0.5 2.5 137.5 139.5} {
-    rect m3 $x1 4.0 $x2 50.0
-    via via2 [expr {$x1 + 0.1}] 4.2 [expr {$x2 - 0.1}] 6.8
-    via via2 [expr {$x1 + 0.1}] 47.2 [expr {$x2 - 0.1}] 49.8
+# GROUND RETURN
+# The sinks' rail meets vss only at the star in its middle. From there TopMetal1 takes the sink current
+# to the vss port, which sits where Q1's emitter and RP's foot land on the bias rail, so no sink current
+# runs along the bias rail. The two rails touch nowhere else.
+# RR senses the rail's Metal1 in the gap between the star's two halves, right under RT.
+set stars {56.0 47.4 68.0 49.6 72.0 47.4 84.0 49.6}
+set port {20.0 4.4 44.0 6.6}
+foreach {x1 y1 x2 y2} [concat $stars $port] {
+    via {via2 via3 via4} $x1 $y1 $x2 $y2
+    rect m5 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    via via5 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
+rect m6 26.0 44.0 84.5 50.5
+rect m6 26.0 3.5 38.0 50.5
+rect m6 19.5 3.5 44.5 7.5
+
+# Metal3 doubles the sinks' rail, open where MN's two risers cross it
+via via2 20.0 47.4 [expr {$riser - 0.8}] 49.6
+via via2 [expr {$sense + 0.8}] 47.4 120.0 49.6
+
+# RR's sense line, over the sinks' resistors and down to the rail
+lassign $sense_line x1 y1 x2 y2
+rect m4 $x1 $y1 $x2 51.6
+rect m4 69.4 50.8 $x2 51.6
+rect m4 69.4 47.4 70.6 51.6
+via {via1 via2 via3} 69.4 47.4 70.6 49.6
+
+# vss track down to the bias rail
+rect m3 0.5 4.0 2.5 [expr {$track(vss) + 0.2}]
+via via2 0.6 4.2 2.4 6.8
+
+# SUPPLY RISERS
 foreach {x1 x2} {3.5 5.5 134.5 136.5} {
     rect m3 $x1 44.3 $x2 102.0
     via via2 [expr {$x1 + 0.1}] 44.4 [expr {$x2 - 0.1}] 45.9
@@ -626,7 +673,7 @@ port_label inr m1 [flip 55.0] 79.74 [flip 54.0] 80.04 2
 port_label outp m3 [flip 34.0] 70.0 [flip 33.0] 71.0 3
 port_label outn m3 33.0 70.0 34.0 71.0 4
 port_label vcc m2 10.0 99.5 12.0 101.5 5
-port_label vss m2 10.0 4.5 12.0 6.5 6
+port_label vss m6 31.0 24.0 33.0 26.0 6
 
 select top cell
 file mkdir $root/build/gds
