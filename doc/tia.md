@@ -50,6 +50,21 @@ The device cells are drawn by the kit's KLayout PCells from layout/devices.py, w
 
 The input pair sits on the mirror axis with RF and RC beside it, the followers and outputs on the outer edges, and the sinks and the bias cell along the bottom. The input pair is drawn as two whole devices; the common-centroid quad, its dummies and the guard ring are not drawn yet.
 
+### Ground return and bias wiring
+
+About 11 mA of sink current returns to vss, and a few millivolts between the ground of a sink's degeneration resistor and the ground of RR move that sink's current by about 0.4 % per millivolt, because the degeneration drops are about 0.25 V. The layout therefore keeps the sink return apart from the bias cell and lets the reference sense the sinks' ground.
+
+- The sinks' rail (Metal1 and Metal2, doubled by Metal3 except where MN's risers cross it) meets vss only at a star of two via stacks under MT, symmetric about the mirror axis. From the star a TopMetal1 strap takes the sink current to the vss port.
+- The vss port is a label on that strap just above the bias rail, where Q1's emitter and RP's foot land side by side. Q1 and RP thus share one ground point, and the bias rail, which carries only the bias cell's own current (about 0.4 mA), meets the strap there through its own via stack. The two rails touch nowhere else, and the old Metal3 risers at the block's edges are gone.
+- RR's foot goes up to Metal4, which runs over the sinks' resistors and comes down onto the rail's Metal1 in the gap between the two halves of the star, right under RT. The line carries RR's current alone.
+- MN's source reaches RR's head on Metal2 with four cuts at each end, in place of two single-cut drops through the bias channel (71.5 Ohm in series with RR before, 13.8 Ohm now, most of it RR's own contacts). MP3's current reaches MN on one riser, and the sinks' gate bus takes nb from MN on a second riser that carries no current.
+- RP's head takes four Via1 cuts in place of one, and Q2's emitter strip is doubled by Metal3.
+- The via stack from CR's top plate lands on T2's base strip, so the replica sees no more wire than the photodiode does at T1 (4.0 Ohm between CR and T2's base in the extracted netlist, against 21.0 Ohm before).
+
+At tt_27 the extracted netlist puts the ground ends of RT and RS3 to RS6 5.5 to 6.7 mV above the port and RR's at 4.7 mV. Before the change they were 25 to 28 mV and 6.6 mV. The remaining 1 to 2 mV comes from the vias of the star and the rail between the sinks and the star.
+
+The bias cell still has single cuts on gate lines (nb, pg, the bases of Q1 and Q2, the start-up gates) and on collector drops (q1c, q2c, hb, h2, h1). None of them carries a current that sets a bias. A gate line carries none, and a resistance in series with a collector or with a diode-connected level shifter moves a voltage by well under a millivolt and leaves the currents alone. The sinks' sources reach their resistors on Metal1 with no via.
+
 The extracted capacitance of `in` is within its budget:
 
 | From `in` to | Extracted | Budget |
@@ -108,7 +123,22 @@ The largest VCE of each class of npn13G2 over the nine corners and the three ipp
 | DH | 0.852 | DH | slow_m40, 400u |
 | DS1, DS2 | 0.868 | DS2 | slow_m40, 400u |
 
-The extracted block draws 11.78 mA at tt_27, against 12.73 mA for the schematic in a `signoff sim ... dc --schematic` run, although the load and sink node voltages of the two agree within 3 %. We have not found the cause yet, and it stands on the pending list.
+### Supply current, extracted against schematic
+
+At tt_27 the extracted block draws 12.567 mA and the schematic 12.731 mA (`signoff sim signoff/tia.toml dc --corner tt_27`, with and without `--schematic`, on commit 1f3ffbc). The extracted netlist at commit 7b38fa0 drew 11.78 mA. To split the remaining 0.164 mA (1.3 %), we took the extracted netlist and its dc deck from that run and ran the operating point again while undoing the extraction one part at a time, in the order below. Undoing a part means setting its wire resistors to 1 uOhm and its rppd resistors back to postsim=0, which the schematic uses. The kit's rppd model takes part of the contact resistance of each head off the device when postsim=1, since the extraction is expected to supply it.
+
+| Part undone | Supply current (mA) | Step (mA) |
+|---|---|---|
+| none, extracted netlist | 12.567 | |
+| RP: 9.6 Ohm from Q2's emitter to RP's head, 11.5 Ohm from RP's foot to the port | 12.705 | +0.139 |
+| RR: 13.8 Ohm from MN's source, the sense line at its foot | 12.692 | -0.013 |
+| RT and RS3 to RS6 with the sinks' source wiring | 12.677 | -0.015 |
+| the rest of vss: the sinks' rail and star against RR's sense point, the bias rail | 12.710 | +0.033 |
+| every other wire and rppd (collectors, nb, pg, vcc, RC, RF, R3, R5) | 12.731 | +0.021 |
+
+The schematic's 12.731 mA is reached exactly when every part is undone, so no device differs. RP's ends account for 0.139 mA (1.1 %). Magic books 15 Ohm for each contact on poly, and the two heads of RP (1 um wide) come to 21.1 Ohm with their metal, while postsim=1 takes only 9 Ohm off the model. The extra 12 Ohm in series with RP's 540 Ohm lowers the PTAT current and every current copied from it. We removed check:idd_extracted from the pending list, because the gap is below 2 % and each part of it is accounted for above.
+
+The 30-sample mismatch run of the same dc bench at tt_27 gives a supply-current sigma of 0.698 mA on the extracted netlist and 1.09 mA on the schematic.
 
 ## Benches
 
