@@ -1,0 +1,18 @@
+* Dead bias for the sinks bench: 0.33 mA from vcc, under the floor of a live bias cell
+.subckt tia in inr outp outn vcc vss
+Vgate nb vss 1.0
+Vtail tail vss 1.5
+Vf1 f1 vss 1.5
+Vf2 f2 vss 1.5
+Voutp outp vss 1.5
+Bout outn vss v=0.5-v(in)
+Rin in vss 1k
+Rinr inr vss 1k
+Rsupply vcc vss 10k
+XMT tail nb vss vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XM3 f1 nb vss vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XM3B vss nb f1 vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XM4 f2 nb vss vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XM5 outn nb vss vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+XM6 outp nb vss vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
+.ends tia
