@@ -7,6 +7,10 @@ namespace eval sinks {
     variable live_floor 1e-3      ;# supply current below which the bias cell is taken as dead
 }
 
+proc sinks::current {input} {
+    return "[format %g [expr {$input * 1e6}]] uA"
+}
+
 # NETLIST PARSING
 
 # A net without the piece suffix that extraction adds (NET__*)
@@ -179,10 +183,6 @@ proc sinks::log_values {text input count} {
 }
 
 # LEAST PICK
-
-proc sinks::current {input} {
-    return "[format %g [expr {$input * 1e6}]] uA"
-}
 
 # Takes {label margin ...} and returns {label margin} of the smallest, its value as given
 proc sinks::least {margins} {

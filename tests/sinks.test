@@ -146,8 +146,9 @@ test supply-garbled {a supply current that is not a number fails} -body {
 
 # WHOLE BENCH ON KNOWN NETLISTS
 
-# Runs benches/sinks.tcl on a case at tt_27 and returns {status output}
-proc run_bench {name} {
+# Runs benches/sinks.tcl on a case at tt_27 and returns {status output}.
+# With a stub, the bench finds that script first on PATH as its ngspice.
+proc run_bench {name {stub ""}} {
     set work [file join [tcltest::temporaryDirectory] $name]
     file delete -force $work
     file mkdir $work
@@ -163,6 +164,11 @@ proc run_bench {name} {
     array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::here cases $name.spice] \
         SIGNOFF_DIR $work SIGNOFF_VDD 3.3]
     catch {unset ::env(SPICE_USERINIT_DIR)}
+    if {$stub ne ""} {
+        file mkdir [file join $work bin]
+        file link -symbolic [file join $work bin ngspice] [file join $::here cases $stub]
+        set ::env(PATH) "[file join $work bin]:$::env(PATH)"
+    }
     set status [catch {exec [info nameofexecutable] [file join $::here .. benches sinks.tcl] 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
@@ -210,6 +216,14 @@ test bench-dead {an operating point that draws under the floor fails the run} -b
 test bench-aborted {an operating point that ngspice can't find fails the run} -body {
     run_bench sinks_aborted
 } -match glob -result {1 {sinks: ngspice*}}
+
+test bench-log-error {an error in the ngspice log fails the run even when every value is there} -body {
+    run_bench sinks_known sinks_stub_ngspice.sh
+} -match glob -result {1 {sinks: ngspice reported: Error: no such vector*}}
+
+test bench-crash {an ngspice that exits with an error fails the run even when every value is there} -body {
+    run_bench sinks_known sinks_stub_crash.sh
+} -match glob -result {1 {sinks: ngspice failed*}}
 
 test bench-no-sink {a netlist without sinks fails before ngspice runs} -body {
     run_bench sinks_no_sink
