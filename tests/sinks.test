@@ -209,6 +209,16 @@ test bench-swapped {a sink drawn source first reads the same as its twin} -body 
         [expr {abs($vdss_swapped - $vdss) < 1e-6}]
 } -result {1 1 1}
 
+test bench-nested {a sink in a nested cell is read through its instance path and sets the figure} -body {
+    lassign [run_bench sinks_known_nested] status output
+    if {$status} {
+        error $output
+    }
+    regexp -line {^sink_margin_v = (\S+)$} $output -> figure
+    list [regexp -line {^# least xout\.XM5 outn at 400 uA$} $output] \
+        [expr {$figure == [lindex [device_line $output "400 uA" xout.XM5] 2]}] [expr {$figure < 0}]
+} -result {1 1 1}
+
 test bench-dead {an operating point that draws under the floor fails the run} -body {
     run_bench sinks_dead
 } -match glob -result {1 {*supply current 0.33* mA at 0 uA, below the 1 mA of a live bias cell*}}
