@@ -352,7 +352,7 @@ C {lab_pin.sym} 1480 30 0 1 {name=l61 sig_type=std_logic lab=st}
 C {lab_pin.sym} 1480 0 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1660 0 0 0 {name=RT
 w=10e-6
-l=1.47e-6
+l=0.95e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -384,7 +384,7 @@ C {lab_pin.sym} 1700 190 0 1 {name=l71 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1700 160 0 1 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1440 320 0 0 {name=RS3
 w=4e-6
-l=2.43e-6
+l=1.62e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -394,7 +394,7 @@ C {lab_pin.sym} 1440 270 0 1 {name=l73 sig_type=std_logic lab=s3}
 C {lab_pin.sym} 1440 370 0 1 {name=l74 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1660 320 0 0 {name=RS4
 w=4e-6
-l=2.43e-6
+l=1.62e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -426,7 +426,7 @@ C {lab_pin.sym} 1700 510 0 1 {name=l83 sig_type=std_logic lab=s6}
 C {lab_pin.sym} 1700 480 0 1 {name=l84 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1440 640 0 0 {name=RS5
 w=4e-6
-l=1.79e-6
+l=1.17e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -436,7 +436,7 @@ C {lab_pin.sym} 1440 590 0 1 {name=l85 sig_type=std_logic lab=s5}
 C {lab_pin.sym} 1440 690 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1660 640 0 0 {name=RS6
 w=4e-6
-l=1.79e-6
+l=1.17e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -580,7 +580,7 @@ C {lab_pin.sym} 2180 990 0 1 {name=l139 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 2180 960 0 1 {name=l140 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1920 1120 0 0 {name=RR
 w=1e-6
-l=9.54e-6
+l=6.595e-6
 model=rppd
 body=vss
 spiceprefix=X

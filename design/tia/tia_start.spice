@@ -23,15 +23,15 @@ XR5 vcc j5 vss rppd w=4e-6 l=0.635e-6 m=1 b=0
 XR6 vcc j6 vss rppd w=4e-6 l=0.635e-6 m=1 b=0
 * sinks
 XMT tail nb st vss sg13_hv_nmos w=240u l=0.5u ng=24 m=1
-XRT st vss vss rppd w=10e-6 l=1.47e-6 m=1 b=0
+XRT st vss vss rppd w=10e-6 l=0.95e-6 m=1 b=0
 XM3 f1 nb s3 vss sg13_hv_nmos w=60u l=0.5u ng=6 m=1
 XM4 f2 nb s4 vss sg13_hv_nmos w=60u l=0.5u ng=6 m=1
-XRS3 s3 vss vss rppd w=4e-6 l=2.43e-6 m=1 b=0
-XRS4 s4 vss vss rppd w=4e-6 l=2.43e-6 m=1 b=0
+XRS3 s3 vss vss rppd w=4e-6 l=1.62e-6 m=1 b=0
+XRS4 s4 vss vss rppd w=4e-6 l=1.62e-6 m=1 b=0
 XM5 outn nb s5 vss sg13_hv_nmos w=80u l=0.5u ng=8 m=1
 XM6 outp nb s6 vss sg13_hv_nmos w=80u l=0.5u ng=8 m=1
-XRS5 s5 vss vss rppd w=4e-6 l=1.79e-6 m=1 b=0
-XRS6 s6 vss vss rppd w=4e-6 l=1.79e-6 m=1 b=0
+XRS5 s5 vss vss rppd w=4e-6 l=1.17e-6 m=1 b=0
+XRS6 s6 vss vss rppd w=4e-6 l=1.17e-6 m=1 b=0
 * PTAT cell
 XMP1 pg pg vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1
 XMP2 hb pg vcc vcc sg13_hv_pmos w=40u l=2u ng=4 m=1
@@ -47,7 +47,7 @@ XRH vb vss vss rppd w=0.5e-6 l=400e-6 m=1 b=0
 XDS1 h2 h2 h1 vss npn13G2 Nx=1
 XDS2 h1 h1 vss vss npn13G2 Nx=1
 XMN nb nb rs vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1
-XRR rs vss vss rppd w=1e-6 l=9.54e-6 m=1 b=0
+XRR rs vss vss rppd w=1e-6 l=6.595e-6 m=1 b=0
 * start-up
 XMPU su vss vcc vcc sg13_hv_pmos w=0.5u l=8u ng=1 m=1
 XMND su nb vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1

@@ -140,6 +140,31 @@ The schematic's 12.731 mA is reached exactly when every part is undone, so no de
 
 The 30-sample mismatch run of the same dc bench at tt_27 gives a supply-current sigma of 0.698 mA on the extracted netlist and 1.09 mA on the schematic.
 
+### Wire resistance at the HBTs
+
+Magic extracts no resistance in the wires to an npn13G2 (signoff's pex prints this as a note), so an HBT's base and emitter land on the main node of their net. The pending row check:hbt_wires holds this open. As a stand-in we estimated the wire at the base and emitter of T1, T2, T5 and T6 from the drawn layout at commit a21a0aa, with the typical sheet and cut values of the kit's Magic extraction rules (Metal1 110 mOhm/sq, Metal2 and Metal3 88 mOhm/sq, 15 Ohm a contact on poly, 9 Ohm a Via1 or Via2 cut). We could not read the kit's process specification here, because this machine has no PDF reader. Cuts were counted in the GDS. A strip that collects current along its fingers counts one third of its end-to-end resistance.
+
+| Terminal | Path | Estimate (Ohm) |
+|---|---|---|
+| T1 base | `in` label along the input wire, base strip, 20 contacts | 3.24 |
+| T2 base | `inr` label to CR's stack on the base strip, strip beyond it, 20 contacts | 2.21 |
+| T1, T2 emitter | 32 Via1 cuts, Metal2 plate to the middle of the tail bar | 0.68 |
+| T5, T6 emitter | 32 Via1 cuts, Metal2 plate, 6 Via2 cuts, Metal3 to the output label | 3.11 |
+| T5, T6 base | 20 contacts, base strip, 4 Via1 cuts, Metal2, 4 Via2 cuts, the f1 riser to RF's via | 7.45 |
+
+The same rules applied to four wires that Magic did extract (from `outn` to M5's trunk, from `tail` to MT's trunk, from f1 to RF's via, from `in` to RF1's head) agree with Magic within 0.3 %, and a finite-difference solve of three strips on a 10 nm grid agrees within 7 %. On commit 1f3ffbc the output followers' bases went through one Via2 cut and two Via1 cuts (16.8 Ohm), so commit a21a0aa gave both vias four cuts. The contacts and the emitter Via1 cuts lie inside the device cell, and we do not know whether the model card already holds them.
+
+The eight resistors went in series with their pins in a copy of the extracted netlist of commit a21a0aa. The same copy lands Q1's emitter on the bias rail's Metal2 where its strap arrives, a node 0.27 Ohm from the port, which Magic's reduced network does not keep. The copy was written by a script outside the repository that rebuilds the vss network from Magic's unreduced resistor file, and was run with signoff's ac and dc decks of the same commit:
+
+| Netlist | Corner | ZT (dBOhm) | BW (GHz) | GD variation (ps) | GD from 1 MHz (ps) | Idd (mA) |
+|---|---|---|---|---|---|---|
+| extracted | tt_27 | 57.516 | 10.232 | 7.433 | 8.953 | 12.567 |
+| with the wires | tt_27 | 57.394 | 10.140 | 7.345 | 8.927 | 12.570 |
+| extracted | slow_125 | 58.118 | 8.954 | 9.477 | 31.704 | 15.570 |
+| with the wires | slow_125 | 57.994 | 8.866 | 9.346 | 31.421 | 15.562 |
+
+The wires cost 0.12 dB of transimpedance and 0.09 GHz of bandwidth, and the group-delay variation falls by 0.1 ps. Q1's landing on the rail adds 0.007 mA at tt_27. The copy of commit 1f3ffbc, with 16.8 Ohm at the output followers' bases, gave 10.245 GHz and 7.32 ps at tt_27, because the larger base resistance peaks the followers slightly. The noise run of this copy needs the noise bench.
+
 ## Benches
 
 - benches/ac.sp prints the part of (v(outp) - v(outn)) / i(in) at 100 MHz that is in phase with a correct output, floored at 0 dBOhm, so a swapped or shorted output prints a failing figure. The band is swept in two parts split at 100 MHz, because a decade sweep from 1 MHz has no point at 100 MHz, and the part above it runs at 200 points a decade so that the delay at its ends is taken closely. The -3 dB point is the first crossing above 100 MHz, interpolated on a log scale, and a response with no crossing prints a bandwidth of 0. The group-delay variations run from 100 MHz and from 1 MHz to that point.
