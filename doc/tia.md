@@ -23,11 +23,11 @@
 | followers | T3, T4 / T5, T6 | npn13G2 Nx=2 / Nx=4 |
 | follower collectors | R3, R4 / R5, R6 | rppd 130 Ohm / 50 Ohm |
 | replica | CR | cap_cmim 8.1u x 8.1u |
-| sinks | MT / M3, M4 / M5, M6 | sg13_hv_nmos l=0.5u, w=240u / 60u / 80u, with rppd degeneration RT, RS3 to RS6 |
+| sinks | MT / M3, M4 / M5, M6 | sg13_hv_nmos l=0.5u, w=240u / 60u / 80u, with rppd degeneration RT, RS3 to RS6 (31.7 / 122 / 93 Ohm) |
 | PTAT cell | Q1, Q2, RP | npn13G2 Nx=1 against Nx=8, rppd 537 Ohm |
 | mirror | MP1 to MP4 | sg13_hv_pmos 40u/2u (MP4 80u/2u) |
 | helper | QH, DH, DS1, DS2, RH | npn13G2 Nx=1, rppd 0.5u x 400u |
-| cascode, reference | MC, MN, RR | sg13_hv_nmos 40u/0.5u and 4u/0.5u, rppd 2.5 kOhm |
+| cascode, reference | MC, MN, RR | sg13_hv_nmos 40u/0.5u and 4u/0.5u, rppd 1.76 kOhm |
 | start-up | MPU, MND, MSU | sg13_hv_pmos 0.5u/8u, sg13_hv_nmos 1u/2u and 0.5u/2u |
 
 The schematic design/tia/tia.sch was written by design/tia/draw_schematic.py from design/tia/tia_start.spice, so a change of value is made in the .spice file and the schematic is written again. `make` turns the schematic into build/netlist/tia.spice with xschem and draws the layout from that netlist.
@@ -40,7 +40,54 @@ Where the plan left the helper's collector and the cascode's gate open, we put b
 
 RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. After start, MSU carries under 1 nA, and MPU and MND keep drawing 4 to 9 uA.
 
-The sinks were first drawn at l=1u as in the starting values. At 125 C nb reaches 2.4 V and the tail and output sinks left saturation (VDS 0.64 V against vdss 0.96 V at slow_125), so they are now l=0.5u at twice the width. With 400 uA steady into `in` at slow_125, M5 still sits at the edge (VDS 3 mV below vdss).
+The sinks were first drawn at l=1u as in the starting values. At 125 C nb reaches 2.4 V and the tail and output sinks left saturation (VDS 0.64 V against vdss 0.96 V at slow_125), so they are now l=0.5u at twice the width.
+
+With the layout's ground repaired the sinks carry their full ratio, and their drains move down. At slow_125 with 400 uA steady into `in`, M5's margin VDS - vdss fell to -21 mV on the extracted netlist (-2.8 mV on the schematic). A sink's lowest drain voltage is its degeneration drop plus vdss, and a wider sink would gain vdss back only by raising its source, since nb is fixed. We therefore took RR and every sink resistor down to 0.7 of its value, keeping their ratios, which lowers nb and every source by about 0.1 V at slow_125. The schematic's supply current at tt_27 moved from 12.731 to 12.754 mA. The degeneration drop is now about 0.18 V at tt_27.
+
+### Sink headroom
+
+benches/sinks.tcl prints the least saturation margin VDS - vdss over every sink finger, with no input and with 400 uA steady into `in`. signoff runs it at the nine corners through the project's stretch row sink_headroom, and a goal on that row's worst figure fails the run when any margin is below zero. The margins of each sink on the extracted netlist, in mV, the least over its fingers, from `signoff run signoff/tia.toml --only spec,goals` on commit 7ab19a4:
+
+| Corner | Input | MT | M3 | M4 | M5 | M6 | Least |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 0 uA | 570 | 1457 | 1457 | 638 | 638 | MT 570 |
+| tt_27 | 400 uA | 741 | 1314 | 1608 | 493 | 788 | M5 493 |
+| tt_m40 | 0 uA | 740 | 1656 | 1655 | 789 | 789 | MT 740 |
+| tt_m40 | 400 uA | 913 | 1514 | 1807 | 646 | 940 | M5 646 |
+| tt_125 | 0 uA | 306 | 1148 | 1147 | 403 | 403 | MT 306 |
+| tt_125 | 400 uA | 473 | 1000 | 1296 | 256 | 550 | M5 256 |
+| slow_27 | 0 uA | 396 | 1291 | 1291 | 463 | 463 | MT 396 |
+| slow_27 | 400 uA | 582 | 1137 | 1453 | 308 | 624 | M5 308 |
+| slow_m40 | 0 uA | 568 | 1489 | 1489 | 616 | 616 | MT 568 |
+| slow_m40 | 400 uA | 757 | 1337 | 1652 | 462 | 779 | M5 462 |
+| slow_125 | 0 uA | 136 | 989 | 989 | 234 | 234 | MT 136 |
+| slow_125 | 400 uA | 314 | 828 | 1144 | 74 | 387 | M5 74 |
+| fast_27 | 0 uA | 742 | 1623 | 1623 | 812 | 812 | MT 742 |
+| fast_27 | 400 uA | 898 | 1491 | 1763 | 678 | 950 | M5 678 |
+| fast_m40 | 0 uA | 911 | 1822 | 1822 | 962 | 962 | MT 911 |
+| fast_m40 | 400 uA | 1069 | 1692 | 1962 | 829 | 1101 | M5 829 |
+| fast_125 | 0 uA | 475 | 1310 | 1309 | 574 | 574 | MT 475 |
+| fast_125 | 400 uA | 629 | 1175 | 1448 | 439 | 711 | M5 439 |
+
+The output sink on the side that falls with input current (M5) is the one with least room, 74 mV at slow_125 with 400 uA. With no input the tail sink is the lowest, 136 mV at slow_125. Note that PSP's vdss lies inside the knee. A hand run of M5 alone on the schematic at slow_125 with 400 uA held its gate and source at the bench's voltages and swept its drain, and the current was already 7.6 % below its saturated line at VDS = vdss, so a margin near zero is the edge of saturation and not comfortable headroom.
+
+### Supply-current spread under mismatch
+
+The kit draws one area factor for each npn13G2 instance (a sigma of 10 %), whatever its Nx, and the PTAT current goes as VT ln(8 A2/A1)/RP. The area draw of Q1 and Q2 is therefore about 95 % of the supply-current variance. We ran the 30 samples of the dc bench at tt_27 with the mismatch of every device outside one group turned off (`mm_ok=0`, which gives the nominal value):
+
+| Group with mismatch | Sigma of the supply current, schematic | Extracted |
+|---|---|---|
+| Q1 and Q2 | 6.54 % | 6.59 % |
+| RP | 1.11 % | 1.04 % |
+| MN | 0.92 % | 0.91 % |
+| MP1, MP2 | 0.32 % | 0.26 % |
+| RR | 0.28 % | 0.26 % |
+| MP3 | 0.22 % | 0.14 % |
+| sinks MT, M3 to M6 | 0.20 % | 0.10 % |
+| RT, RS3 to RS6 | 0.11 % | 0.10 % |
+| every other device | 0.02 % or less each | 0.02 % or less each |
+
+With every device mismatched, 200 samples give 7.61 % on the schematic and 7.29 % on the extracted netlist. The 30-sample runs (1.09 mA on the schematic and 0.67 mA on the extracted netlist) differ only by chance. The two netlists list different numbers of kit devices (47 and 116) in different orders, so the same seed draws different areas for Q1 and Q2. The spread of ln(A2/A1) over seeds 1 to 30 happened to be 0.167 on the schematic and 0.118 on the extracted netlist, against 0.141 expected. These runs were made at commit fae3eb1, before the sink resistors were changed. On a copy of the schematic with Q2 drawn as eight Nx=1 instances, which the kit's model draws independently, 200 samples give 6.01 %. We have not changed the block, because it would only follow the model's way of drawing.
 
 ## Layout
 
@@ -138,7 +185,7 @@ At tt_27 the extracted block draws 12.567 mA and the schematic 12.731 mA (`signo
 
 The schematic's 12.731 mA is reached exactly when every part is undone, so no device differs. RP's ends account for 0.139 mA (1.1 %). Magic books 15 Ohm for each contact on poly, and the two heads of RP (1 um wide) come to 21.1 Ohm with their metal, while postsim=1 takes only 9 Ohm off the model. The extra 12 Ohm in series with RP's 540 Ohm lowers the PTAT current and every current copied from it. We removed check:idd_extracted from the pending list, because the gap is below 2 % and each part of it is accounted for above.
 
-The 30-sample mismatch run of the same dc bench at tt_27 gives a supply-current sigma of 0.698 mA on the extracted netlist and 1.09 mA on the schematic.
+The 30-sample mismatch run of the same dc bench at tt_27 gives a supply-current sigma of 0.698 mA on the extracted netlist and 1.10 mA on the schematic. The section on the supply-current spread under mismatch explains the difference.
 
 ### Wire resistance at the HBTs
 
@@ -172,6 +219,8 @@ The wires cost 0.12 dB of transimpedance and 0.09 GHz of bandwidth, and the grou
 - benches/vce.tcl finds every npn13G2 in the netlist it is given, in nested subcircuits too, and writes a deck that holds the mean photocurrent (ipp/2) at the operating point and then runs a PRBS7 burst of 127 bits at 10 Gbit/s between 0 and ipp, starting from that point. Each device's VCE at the operating point is the first point of the transient, and its peak is the largest value over the whole run. The transient uses the trapezoidal rule at a 5 ps maximum step. Gear at the same step read the output follower's peak 4 mV high at slow_125. The bench refuses a run whose supply current at the operating point is below 1 mA, because the bias cell's zero-current state is also a DC solution (row D3 of the review table) and a live block draws at least 8 mA.
 
 The bench used to ramp vdd over 10 us from zero with `uic` and settle to 14 us at a 1 ns step before the burst, which took 46 s a run on a quiet core against 7 to 9 s now. We ran the new bench on the header and extracted netlist of each of the 57 vce runs (27 corner and ipp points and 30 mismatch samples) of the two-core run on commit 7b38fa0 below, and compared it with the old bench's per-device lines in the same folders. Every one of the 16 devices agrees within 1.61 mV at every point, both at the operating point (within 0.01 mV) and at the peak, and the new figure is never lower. The largest difference is T5's peak at fast_27 with 400u. Against a 1 ps step at that point the new bench reads 2.0 mV high and the old one 0.4 mV high.
+
+- benches/sinks.tcl finds every sg13_hv_nmos finger whose gate is on nb and whose drain is on `tail`, f1, f2, `outn` or `outp`, in nested cells and in the pieces of an extracted net. It runs two operating points in one ngspice run, with no input and with 400 uA into `in`, reads each finger's vds, vdss and current from the PSP model and prints the least VDS - vdss as sink_margin_v, with one line per finger in its log. It refuses a run with no sink on one of the five drain nets, a value that is not a number, or a supply current below 1 mA.
 
 tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance.
 
