@@ -26,7 +26,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - Group-delay variation of 10.2 ps at slow_m40 on the schematic at the starting values.
      - high
      - The sizing engine is to size on group delay at every corner.
-     - Row group_delay (CI). On the extracted block at the starting values it misses at slow_m40 (10.26 ps), fast_m40, slow_27 and slow_125, so it stands on signoff/pending until the engine sizes the block.
+     - Row group_delay (CI). At the starting values it missed at four corners on the extracted netlist until the bias repairs (rows G1 to G5) gave the sinks their full current. Since commit 1f3ffbc it is met at all nine, worst 9.91 ps at fast_m40, with 0.09 ps to spare.
    * - 4
      - The intrinsic VBIC values predicted 19.1 GHz against 9.9 GHz simulated.
      - high
@@ -61,7 +61,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - The lowest sink node was stated at the wrong corner.
      - low
      - The plan names the tail (0.91 V) and the output (0.81 V) at slow_125.
-     - Not shown yet: the vce bench saves only collector and emitter nodes. Pending row ``tia:bench:sink_headroom``.
+     - benches/sinks.tcl, through the stretch row sink_headroom and its goal (CI). The tail node and the output under 400 uA at slow_125 are the lowest drains, as the plan now states.
    * - B1
      - CI time was not shown.
      - open
@@ -96,7 +96,7 @@ D1 was found while the bias cell was simulated. D2 to D4 come from a review of t
      - At 125 C nb reached 2.4 V and the tail and output sinks at l=1u left saturation (MT: VDS 0.64 V against vdss 0.96 V at slow_125); the tail copied 14 % less than its ratio.
      - medium
      - Sinks and MN at l=0.5u and twice the width. A hand run gave every sink at least 0.11 V inside saturation with no input at slow_125.
-     - No bench yet. Pending row ``bench:sink_headroom``, which also holds the case of M5 at the edge with 400 uA steady at slow_125.
+     - benches/sinks.tcl with its stretch row and goal (CI). M5 at slow_125 with 400 uA left saturation once the sinks' current was restored, and is mended by row G7.
    * - D3
      - RH makes the zero-current state stable (the loop gain near zero is below 1, with an unstable threshold near 1 uA), so the start-up alone starts the cell; a DC sweep of vdd at tt_125 folds between 1.05 and 1.10 V.
      - medium
@@ -109,9 +109,9 @@ D1 was found while the bias cell was simulated. D2 to D4 come from a review of t
      - Not built. Pending row ``tia:spec:startup``.
    * - D5
      - The extracted block draws 0.95 mA less than the schematic at tt_27 (11.78 against 12.73 mA), although its sink and load node voltages agree within 3 %.
-     - open
-     - Not found yet.
-     - Pending row ``check:idd_extracted``.
+     - medium
+     - Found to be the wiring (rows G1 to G5), mended in the layout.
+     - The split of the supply current in the design notes of tia. The extracted block now draws 1.3 % less than the schematic at tt_27, most of it RP's contact resistance as Magic books it.
    * - D6
      - The ac bench's decade sweep from 1 MHz has no point at 100 MHz, so its reference, the bandwidth search and the group-delay range started at 101.9 MHz. Taken at 100 MHz, the group-delay variation of the extracted block rises by up to 0.4 ps (slow_m40, 9.86 to 10.26 ps).
      - medium
@@ -193,3 +193,58 @@ A helper with no part in the new vce bench was given its requirements and the be
      - low
      - The deck test checks the source and load lines, and a known case has a VCE equal to the photocurrent through 1 kOhm.
      - tests/vce.test, cases deck-probes and bench-follow.
+
+Cases from the bias repairs
+---------------------------
+
+The first six come from runs on the extracted and schematic netlists at tt_27 with the layout at commit 7b38fa0, made for the review of the changes after the first landing. Each was checked again before it was mended. G7 and G8 were found while mending them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - About 11 mA of sink current returned through the bias cell's rail and two 2 um Metal3 risers. The ground ends of RT and RS3 to RS6 sat 25 to 28 mV above the port and RR's at 6.6 mV, so the sinks carried 7 to 8 % less than their ratio to MN.
+     - high
+     - The sinks' rail meets vss only at a star under MT, and a TopMetal1 strap takes the sink current to the vss port at the PTAT cell. RR's foot reaches the rail under RT on a Metal4 line that carries RR's current alone. The two rails touch nowhere else.
+     - The dc runs at tt_27 on commit 1f3ffbc (sink grounds 5.5 to 6.7 mV above the port, RR's at 4.7 mV) and the split of the supply current in the design notes of tia. Row supply_current (CI).
+   * - G2
+     - The wire from Q2's emitter to RP's head was 16.3 Ohm, 9 Ohm of it a single Via1 cut, in series with RP.
+     - medium
+     - Four Via1 cuts on a widened head, a wider Metal2 wire, and Metal3 over Q2's emitter strip.
+     - The extracted netlist of commit 1f3ffbc (9.6 Ohm left, which is RP's own contacts and metal) and the split of the supply current in the design notes of tia.
+   * - G3
+     - In the extracted netlist Q1's emitter landed on the ideal vss port while RP's foot sat 2.26 mV up the bias rail, which took about 4 % off the PTAT current in the extraction only.
+     - medium
+     - The vss port sits on the TopMetal1 strap where Q1's emitter and RP's foot land side by side on the bias rail, so the two share one point in the layout and in the extraction.
+     - The stand-in copy in the design notes of tia (wire resistance at the HBTs), which lands Q1 on the rail node 0.27 Ohm from the port and moves the supply current by 0.007 mA at tt_27.
+   * - G4
+     - A 21 Ohm wire ran from T2's base to CR, while the photodiode sees T1's base directly.
+     - low
+     - CR's via stack lands on T2's base strip, 27 cuts a level.
+     - The extracted netlist of commit 1f3ffbc (4.0 Ohm from CR to T2's base).
+   * - G5
+     - MN's source reached RR's head through two single-cut drops and a bias-channel track, 71.5 Ohm in series with RR.
+     - medium
+     - MN's source goes to RR's head on Metal2 with four cuts at each end, and the sinks' gate bus takes nb from MN on a riser that carries no current.
+     - The extracted netlist of commit 1f3ffbc (13.8 Ohm, most of it RR's contacts) and the split of the supply current.
+   * - G6
+     - The 30-sample dc run gave a supply-current sigma of 1.09 mA (8.6 %) on the schematic and 0.67 mA on the extracted netlist, and the cause was not known.
+     - low
+     - None needed. The area draw of Q1 and Q2 is about 95 % of the variance, and the two netlists differ by chance, because the same seed draws different areas for them.
+     - Runs with one device group mismatched and 200-sample runs, in the design notes of tia (supply-current spread under mismatch).
+   * - G7
+     - With the sinks' current restored, M5 left saturation at slow_125 with 400 uA steady into ``in`` (VDS 21 mV below vdss on the extracted netlist, 2.8 mV on the schematic).
+     - high
+     - RR and every sink resistor at 0.7 of their value, which lowers every sink's source by about 0.1 V at slow_125.
+     - benches/sinks.tcl at nine corners with no input and with 400 uA, through the stretch row sink_headroom and a goal on its least margin (CI). Least margin 74 mV, M5 at slow_125 with 400 uA.
+   * - G8
+     - Magic extracts no wire resistance at an npn13G2's terminals. The hand estimate then found one Via2 cut and two Via1 cuts (16.8 Ohm) between f1 and T5's base, and the same at T6.
+     - medium
+     - Four cuts on each of those vias. The extraction's gap stays open on the pending list as a 'tool:' row, with the stand-in's figures.
+     - Pending row ``check:hbt_wires`` and the stand-in copy in the design notes of tia, ac and dc at tt_27 and slow_125.
