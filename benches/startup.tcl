@@ -157,15 +157,17 @@ proc startup::deck {header netlist name ramp event hold} {
     }
     lappend lines ".save i(vcc) v(xdut.rs)" ""
 
-    # Backward Euler, reltol 1e-5 and a 100 ns step bound. With the trapezoidal rule the release at
-    # full supply stops with "Timestep too small". At the default reltol, or with a 200 ns bound, the
-    # slow ramp can stop at the fold where the start-up lets go near the cell's own threshold.
-    lappend lines ".control" "set num_threads=1" "option klu" "option method=gear" "option maxord=1" \
-        "option reltol=1e-5"
+    # Backward Euler, reltol 1e-5 and a 100 ns step bound for the transients. With the trapezoidal
+    # rule the release at full supply stops with "Timestep too small". At the default reltol, or with
+    # a 200 ns bound, the slow ramp can stop at the fold where the start-up lets go near the cell's
+    # own threshold. The operating point keeps the default reltol, which converged on a copy with a
+    # weaker MSU at fast_125 where KLU at 1e-5 did not.
+    lappend lines ".control" "set num_threads=1" "option klu"
     if {$name eq "ramp_10us"} {
         lappend lines "op" "let supply = -i(vcc)" "let rs = v(xdut.rs)" \
             "echo \"startup_reference \$&supply \$&rs\""
     }
+    lappend lines "option method=gear" "option maxord=1" "option reltol=1e-5"
     lappend lines "tran [seconds $max_step] [seconds $stop] 0 [seconds $max_step]"
     lappend lines "let supply = -i(vcc)" "let rs = v(xdut.rs)" "set wr_singlescale" "set wr_vecnames" \
         "wrdata $name.txt supply rs" ".endc" ".end"

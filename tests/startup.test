@@ -143,7 +143,7 @@ test nets-continued {a continued instance line is read whole} -body {
 
 # DECKS
 
-test deck-ramp {the 10 us ramp takes the operating point and saves only the supply and rs} -body {
+test deck-ramp {the 10 us ramp takes the operating point at the default reltol and saves only the supply and rs} -body {
     set deck [startup::deck /tmp/header.spice /tmp/cells.spice ramp_10us 10e-6 10e-6 0]
     list [regexp -line {^Vcc vcc 0 dc \{vdd\} pwl\(0 0 1e-05 \{vdd\}\)$} $deck] \
         [regexp -line {^Dleak xdut\.pg vcc dleak$} $deck] \
@@ -153,8 +153,9 @@ test deck-ramp {the 10 us ramp takes the operating point and saves only the supp
         [regexp -line {^tran 1e-07 3e-05 0 1e-07$} $deck] \
         [regexp -line {^option maxord=1$} $deck] \
         [regexp -line {^option reltol=1e-5$} $deck] \
-        [regexp {hold} $deck] [regexp {uic} $deck]
-} -result {1 1 1 1 1 1 1 1 0 0}
+        [regexp {hold} $deck] [regexp {uic} $deck] \
+        [expr {[string first "\nop\n" $deck] < [string first "option reltol=1e-5" $deck]}]
+} -result {1 1 1 1 1 1 1 1 0 0 1}
 
 test deck-release {the release holds su low through the ramp and lets go 20 us later} -body {
     set deck [startup::deck /tmp/header.spice /tmp/cells.spice release 10e-6 30e-6 1]
