@@ -119,6 +119,10 @@ test reference-dead {an operating point on the dead state is refused} -body {
     startup::log_reference "startup_reference 4.0e-06 1.0e-05\n"
 } -returnCodes error -match glob -result {v(rs) 0.01 mV at the operating point, below the 50 mV of a live cell*}
 
+test reference-garbled {an operating point that is not a number fails} -body {
+    startup::log_reference "startup_reference 1.2e-02 nan\n"
+} -returnCodes error -result {operating point is not a number: 1.2e-02 nan}
+
 test reference-missing {a log without the operating point fails} -body {
     startup::log_reference "startup_reference 1.0e-02\n"
 } -returnCodes error -result {no operating point in the ngspice log}
