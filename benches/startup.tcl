@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] vce.tcl]
+
 namespace eval startup {
     variable ramp_time 10e-6
     variable slow_ramp_time 1e-3
@@ -14,40 +16,12 @@ namespace eval startup {
 
 # NETLIST CHECKS
 
-# Joins continuation lines and drops comments as ngspice does ($ and // after a space, ; anywhere)
-proc startup::logical_lines {text} {
-    set lines {}
-    set number 0
-    foreach raw [split [string map {"\r" ""} $text] "\n"] {
-        incr number
-        set line [string trim $raw]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        regsub {;.*$} $line "" line
-        regsub {\s(\$|//).*$} $line "" line
-        set line [string trim $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} {
-                error "line $number continues nothing"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
-    return $lines
-}
-
 # Instances placed directly in tia, as {name model nodes}, everything in lower case
 proc startup::tia_instances {text} {
     set inside 0
     set found 0
     set instances {}
-    foreach entry [logical_lines $text] {
+    foreach entry [vce::logical_lines $text] {
         lassign $entry number line
         regsub -all {\s*=\s*} [string tolower $line] "=" line
         set words [regexp -all -inline {\S+} $line]
@@ -176,10 +150,6 @@ proc startup::deck {header netlist name ramp event hold} {
 
 # LOG AND WAVEFORMS
 
-proc startup::is_number {text} {
-    regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $text
-}
-
 # Returns "" for a clean log, the abort line for a transient that ngspice gave up, and fails on any other error
 proc startup::log_abort {text} {
     set abort ""
@@ -209,7 +179,7 @@ proc startup::log_reference {text} {
         error "no operating point in the ngspice log"
     }
     lassign [lrange $found 1 2] supply rs
-    if {![is_number $supply] || ![is_number $rs]} {
+    if {![vce::is_number $supply] || ![vce::is_number $rs]} {
         error "operating point is not a number: $supply $rs"
     }
     if {$rs < $live_rs} {
@@ -235,7 +205,7 @@ proc startup::read_waveform {text} {
             error "waveform line $number has [llength $values] values, not 3"
         }
         foreach value $values {
-            if {![is_number $value]} {
+            if {![vce::is_number $value]} {
                 error "waveform line $number holds $value, not a number"
             }
         }
@@ -335,7 +305,7 @@ proc startup::report {results} {
             lappend lines "# $name failed: $value"
             continue
         }
-        if {$kind ne "settle" || ![is_number $value]} {
+        if {$kind ne "settle" || ![vce::is_number $value]} {
             error "result of $name is not a settle time: $result"
         }
         lappend lines "# $name settle [format %.3f [expr {$value * 1e6}]] us"
@@ -355,24 +325,6 @@ proc startup::report {results} {
 }
 
 # RUN
-
-proc startup::setting {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-# signoff points SPICE_USERINIT_DIR at a start-up file that loads the OSDI models. Outside
-# signoff, the kit's own .spiceinit is copied into the run folder to do the same.
-proc startup::startup_file {folder} {
-    if {[info exists ::env(SPICE_USERINIT_DIR)] && [file exists [file join $::env(SPICE_USERINIT_DIR) .spiceinit]]} {
-        return
-    }
-    set source [file join [setting PDK_ROOT] ihp-sg13g2 libs.tech ngspice .spiceinit]
-    file copy -force $source [file join $folder .spiceinit]
-    set ::env(PDK) ihp-sg13g2
-}
 
 proc startup::read_file {path} {
     set handle [open $path]
@@ -410,13 +362,13 @@ proc startup::simulate {folder name deck} {
 }
 
 proc startup::main {} {
-    set header [file normalize [setting SIGNOFF_HEADER]]
-    set netlist [file normalize [setting SIGNOFF_NETLIST]]
-    set folder [file normalize [setting SIGNOFF_DIR]]
+    set header [file normalize [vce::setting SIGNOFF_HEADER]]
+    set netlist [file normalize [vce::setting SIGNOFF_NETLIST]]
+    set folder [file normalize [vce::setting SIGNOFF_DIR]]
 
     check_nets [tia_instances [read_file $netlist]]
     file mkdir $folder
-    startup_file $folder
+    vce::startup_file $folder
     set ::env(OMP_NUM_THREADS) 1
 
     set results {}

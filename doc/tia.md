@@ -38,7 +38,15 @@ The PTAT cell holds Q1 and Q2 at equal currents with the pmos mirror, so RP carr
 
 Where the plan left the helper's collector and the cascode's gate open, we put both on h2, a stack of two diode-connected npn13G2 fed by MP4. QH then runs at about one VBE, and Q2's collector sits at h2 minus VGS(MC). With the helper's collector on vcc its VCE would be about 2.5 V.
 
-RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. After start, MSU carries under 1 nA, and MPU and MND keep drawing 4 to 9 uA.
+RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. After start, MSU carries 0.07 fA to 68 pA, and MPU and MND keep drawing 3.6 to 8.4 uA (operating points with the bench's leakage on the extracted netlist of commit fae3eb1, before the sink resistors changed).
+
+### Start-up
+
+The startup bench proves the start-up against a stated leakage. It puts 30 nA from vcc into `pg`, a reverse-biased diode with no temperature dependence, which pushes the mirror off. This stands for MP1's drain junction, the only junction on `pg` that holds the cell dead. The drains of MC and MSU on `pg` leak out of it and help the start. The kit's JUNCAP2 model of sg13_hv_pmos gives MP1's drain (7.6 pm2 and 41.5 um of perimeter) 0.055 pA of diffusion current at 125 C by hand from IDSATRBOT and IDSATRSTI. With the generation terms at the gate edge, the whole junction model gives 0.235, 0.262 and 0.292 nA at slow_125, tt_125 and fast_125 with the full supply across it. The stated 30 nA is therefore 100 times the worst junction. It moves the live supply current by about 5 uA.
+
+The start-up has a wide margin over that leakage. With `pg` at full supply, MSU sinks 46 uA at slow_125 and up to 136 uA at fast_m40, 1500 to 4500 times the leakage. A constant pull held on `pg` must be at least 1 uA (3 uA at fast_m40) to start the cell at full supply, and 0.3 uA starts it at no corner. Even with no leakage at all, the cell stays dead at all nine corners while `su` is held low, because RH holds the zero state. The figures of this paragraph and the next come from runs on the extracted netlist of commit fae3eb1.
+
+The start-up lets go when MN carries only about 1 % of its live current, close to the cell's own point of regeneration. Slow ramps of the supply therefore show a fold in the DC curve (at slow_125 v(rs) jumps from 3.0 to 49.6 mV between 1.1600 and 1.1605 V of supply), and at tt_m40, slow_27 and slow_m40 the cell and the start-up go through 37 to 136 cycles of a relaxation oscillation between 0.73 and 1.05 V before the cell starts. The cell starts at every corner, but the oscillation costs simulation time and makes the runs sensitive to the solver's settings. A release threshold that does not fall with the supply would remove it, and we have not worked one out.
 
 The sinks were first drawn at l=1u as in the starting values. At 125 C nb reaches 2.4 V and the tail and output sinks left saturation (VDS 0.64 V against vdss 0.96 V at slow_125), so they are now l=0.5u at twice the width.
 
@@ -221,6 +229,8 @@ The wires cost 0.12 dB of transimpedance and 0.09 GHz of bandwidth, and the grou
 The bench used to ramp vdd over 10 us from zero with `uic` and settle to 14 us at a 1 ns step before the burst, which took 46 s a run on a quiet core against 7 to 9 s now. We ran the new bench on the header and extracted netlist of each of the 57 vce runs (27 corner and ipp points and 30 mismatch samples) of the two-core run on commit 7b38fa0 below, and compared it with the old bench's per-device lines in the same folders. Every one of the 16 devices agrees within 1.61 mV at every point, both at the operating point (within 0.01 mV) and at the peak, and the new figure is never lower. The largest difference is T5's peak at fast_27 with 400u. Against a 1 ps step at that point the new bench reads 2.0 mV high and the old one 0.4 mV high.
 
 - benches/sinks.tcl finds every sg13_hv_nmos finger whose gate is on nb and whose drain is on `tail`, f1, f2, `outn` or `outp`, in nested cells and in the pieces of an extracted net. It runs two operating points in one ngspice run, with no input and with 400 uA into `in`, reads each finger's vds, vdss and current from the PSP model and prints the least VDS - vdss as sink_margin_v, with one line per finger in its log. It refuses a run with no sink on one of the five drain nets, a value that is not a number, or a supply current below 1 mA.
+
+- benches/startup.tcl runs three transients per corner with the 30 nA leakage into `pg`: the 10 us ramp of vdd, a 1 ms ramp, and the 10 us ramp with `su` held low through a 1 mS conductance for 20 us after it and then released. Each run goes on for 20 us after the end of its ramp or its release. The settling reference is the supply current at an operating point, which is refused when v(rs) is below 50 mV (the dead state). A run counts as started only when v(rs) ends above half its value at that operating point, the held run fails if v(rs) reaches that floor while `su` is held, and a run that ngspice aborts fails. Any failure prints a settle time of 1000 us. Otherwise the bench prints the longest time from the end of a ramp or the release until the supply current stays within 2 % of the reference. The transients use backward Euler at reltol 1e-5 with a 100 ns step bound. The trapezoidal rule stopped with "Timestep too small" 10 to 30 ns after the release at the hot corners, and at the default reltol, or with a 200 ns bound, the slow ramp stopped at the fold where the start-up lets go.
 
 tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance.
 
