@@ -9,14 +9,19 @@ namespace eval startup {
     variable band 0.02              ;# of the supply current at the operating point
     variable floor_ratio 0.5        ;# of v(rs) at the operating point, below which the cell is dead
     variable live_rs 0.05           ;# v(rs) at the operating point below which it is the dead root
-    variable leakage 30e-9          ;# into pg, 100 times MP1's drain junction at fast_125
+    variable dead_ratio 0.05        ;# of v(rs) at the operating point, the most a held cell may reach
+    variable leakage 30e-9          ;# saturation current of the diode from vcc into pg
     variable hold_conductance 1e-3
+    variable kick 10e-6             ;# pulled from pg for the operating point that seeds the reference
+    variable dc_tolerance 0.005     ;# reference against the dc bench's operating point
+    variable seeded_nets {pg nb vb rs rpe hb h2 h1 q1c q2c su}
     variable failed 1000.0          ;# settle time printed when a run aborts, stays dead or starts unaided
 }
 
 # NETLIST CHECKS
 
-# Instances placed directly in tia, as {name model nodes}, everything in lower case
+# Instances placed directly in tia, as {name model nodes}, everything in lower case.
+# Resistors and capacitors have the model r or c and their two nodes.
 proc startup::tia_instances {text} {
     set inside 0
     set found 0
@@ -43,7 +48,12 @@ proc startup::tia_instances {text} {
             set inside 0
             continue
         }
-        if {[string index $first 0] ne "x"} {
+        set kind [string index $first 0]
+        if {$kind in {r c}} {
+            lappend instances [list $first $kind [lrange $words 1 2]]
+            continue
+        }
+        if {$kind ne "x"} {
             continue
         }
         set nodes {}
@@ -63,11 +73,11 @@ proc startup::tia_instances {text} {
     return $instances
 }
 
-# The bench forces su, injects into pg and reads rs, so each must be the net that reaches
-# its device, not a label piece of a split net.
+# The bench injects into pg and reads rs, so each must be the net that reaches its device,
+# not a label piece of a split net. su is not checked: a start-up that is missing or wired
+# elsewhere leaves the cell dead, and that must print the failing figure, not stop the bench.
 proc startup::check_nets {instances} {
     set wanted {
-        su {sg13_hv_nmos {1} "the gate of an sg13_hv_nmos (MSU)"}
         pg {sg13_hv_pmos {0 2} "a drain or source of an sg13_hv_pmos (MP1)"}
         rs {rppd {0 1} "a terminal of an rppd (RR)"}
     }
@@ -91,6 +101,17 @@ proc startup::check_nets {instances} {
     }
 }
 
+# Every node named in tia
+proc startup::nets {instances} {
+    set found [dict create]
+    foreach instance $instances {
+        foreach node [lindex $instance 2] {
+            dict set found $node 1
+        }
+    }
+    return [dict keys $found]
+}
+
 # DECKS
 
 proc startup::seconds {time} {
@@ -108,39 +129,68 @@ proc startup::runs {} {
         ramp_1ms $slow_ramp_time $slow_ramp_time 0]
 }
 
+# The dc bench's circuit, with the supply as given, the leakage into pg when asked for, and more lines
+proc startup::circuit {header netlist name supply leak extra} {
+    variable leakage
+    set lines [list "* startup: $name"]
+    lappend lines ".include \"$header\"" ".include \"$netlist\"" ""
+    lappend lines "Xdut in inr outp outn vcc 0 tia"
+    lappend lines "Vcc vcc 0 $supply"
+    lappend lines "Iin 0 in dc 0" "Cpd in 0 100f" "Cloadp outp 0 100f" "Cloadn outn 0 100f"
+    if {$leak} {
+        lappend lines "Dleak xdut.pg vcc dleak"
+        lappend lines ".model dleak d is=[format %g $leakage] n=1 xti=0 eg=1e-6"
+    }
+    return [concat $lines $extra]
+}
+
+# Operating point at full supply. With kick, a current pulled from pg puts the cell on its
+# live state and the bias nets are printed to seed the next operating point as nodesets.
+proc startup::operating_deck {header netlist name kicked leak nodesets {seeded {}}} {
+    variable kick
+    set extra {}
+    if {$kicked} {
+        lappend extra "Ikick xdut.pg 0 dc [format %g $kick]"
+    }
+    if {[dict size $nodesets]} {
+        set values {}
+        dict for {net value} $nodesets {
+            lappend values "v(xdut.$net)=[format %.6g $value]"
+        }
+        lappend extra ".nodeset [join $values]"
+    }
+    set lines [circuit $header $netlist $name "dc {vdd}" $leak $extra]
+    lappend lines "" ".control" "set num_threads=1" "op" "let supply = -i(vcc)" "let rs = v(xdut.rs)" \
+        "echo \"startup_op \$&supply \$&rs\""
+    foreach net $seeded {
+        lappend lines "let node = v(xdut.$net)" "echo \"startup_node $net \$&node\""
+    }
+    lappend lines ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
 proc startup::deck {header netlist name ramp event hold} {
     variable window
     variable release_edge
     variable max_step
-    variable leakage
     variable hold_conductance
     set stop [expr {$event + $window}]
 
-    set lines [list "* startup: $name"]
-    lappend lines ".include \"$header\"" ".include \"$netlist\"" ""
-    lappend lines "Xdut in inr outp outn vcc 0 tia"
-    lappend lines "Vcc vcc 0 dc {vdd} pwl(0 0 [seconds $ramp] {vdd})"
-    lappend lines "Iin 0 in dc 0" "Cpd in 0 100f" "Cloadp outp 0 100f" "Cloadn outn 0 100f"
-    lappend lines "Dleak xdut.pg vcc dleak"
-    lappend lines ".model dleak d is=[format %g $leakage] n=1 xti=0 eg=1e-6"
+    set extra {}
     # 1 mS from su to ground holds MSU off against the few microamps of MPU
     if {$hold} {
         set off [expr {$event + $release_edge}]
-        lappend lines "Vhold hold 0 pwl(0 1 [seconds $event] 1 [seconds $off] 0)"
-        lappend lines "Bhold xdut.su 0 i = v(hold) * v(xdut.su) * [format %g $hold_conductance]"
+        lappend extra "Vhold hold 0 pwl(0 1 [seconds $event] 1 [seconds $off] 0)"
+        lappend extra "Bhold xdut.su 0 i = v(hold) * v(xdut.su) * [format %g $hold_conductance]"
     }
-    lappend lines ".save i(vcc) v(xdut.rs)" ""
+    lappend extra ".save i(vcc) v(xdut.rs)" ""
+    set lines [circuit $header $netlist $name "dc {vdd} pwl(0 0 [seconds $ramp] {vdd})" 1 $extra]
 
-    # Backward Euler, reltol 1e-5 and a 100 ns step bound for the transients. With the trapezoidal
-    # rule the release at full supply stops with "Timestep too small". At the default reltol, or with
-    # a 200 ns bound, the slow ramp can stop at the fold where the start-up lets go near the cell's
-    # own threshold. The operating point keeps the default reltol, which converged on a copy with a
-    # weaker MSU at fast_125 where KLU at 1e-5 did not.
+    # Backward Euler, reltol 1e-5 and a 100 ns step bound. With the trapezoidal rule the release
+    # at full supply stops with "Timestep too small". At the default reltol, or with a 200 ns
+    # bound, the slow ramp can stop at the fold where the start-up lets go near the cell's own
+    # threshold.
     lappend lines ".control" "set num_threads=1" "option klu"
-    if {$name eq "ramp_10us"} {
-        lappend lines "op" "let supply = -i(vcc)" "let rs = v(xdut.rs)" \
-            "echo \"startup_reference \$&supply \$&rs\""
-    }
     lappend lines "option method=gear" "option maxord=1" "option reltol=1e-5"
     lappend lines "tran [seconds $max_step] [seconds $stop] 0 [seconds $max_step]"
     lappend lines "let supply = -i(vcc)" "let rs = v(xdut.rs)" "set wr_singlescale" "set wr_vecnames" \
@@ -150,18 +200,19 @@ proc startup::deck {header netlist name ramp event hold} {
 
 # LOG AND WAVEFORMS
 
-# Returns "" for a clean log, the abort line for a transient that ngspice gave up, and fails on any other error
+# Returns "" for a clean log, the first line of a run that ngspice gave up or cut short, and
+# fails on any other error
 proc startup::log_abort {text} {
     set abort ""
     foreach line [split $text "\n"] {
         set line [string trim $line]
-        if {[regexp -nocase {timestep too small} $line]} {
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|simulation interrupted|doAnalyses:.*iteration limit} $line]} {
             if {$abort eq ""} {
                 set abort $line
             }
             continue
         }
-        if {[regexp {simulation\(s\) aborted|incomplete or empty netlist|no simulations run} $line]} {
+        if {[regexp {incomplete or empty netlist|no simulations run} $line]} {
             continue
         }
         if {[regexp {\mError\M|\mERROR\M|\merror:|^Fatal} $line]} {
@@ -171,10 +222,9 @@ proc startup::log_abort {text} {
     return $abort
 }
 
-# Supply current and v(rs) at the operating point
-proc startup::log_reference {text} {
-    variable live_rs
-    set found [regexp -all -inline -line {^startup_reference (\S+) (\S+)\s*$} $text]
+# Supply current, v(rs) and the printed bias nets of an operating point, as {supply rs nodes}
+proc startup::log_operating {text} {
+    set found [regexp -all -inline -line {^startup_op (\S+) (\S+)\s*$} $text]
     if {[llength $found] != 3} {
         error "no operating point in the ngspice log"
     }
@@ -182,11 +232,45 @@ proc startup::log_reference {text} {
     if {![vce::is_number $supply] || ![vce::is_number $rs]} {
         error "operating point is not a number: $supply $rs"
     }
-    if {$rs < $live_rs} {
-        error "v(rs) [format %.4g [expr {$rs * 1e3}]] mV at the operating point,\
-            below the [format %g [expr {$live_rs * 1e3}]] mV of a live cell: it found the dead state"
+    set nodes [dict create]
+    foreach {-> net value} [regexp -all -inline -line {^startup_node (\S+) (\S+)\s*$} $text] {
+        if {![vce::is_number $value]} {
+            error "net $net is not a number at the operating point: $value"
+        }
+        dict set nodes $net $value
     }
-    return [list $supply $rs]
+    return [list $supply $rs $nodes]
+}
+
+# The reference must sit on the live state and agree with the dc bench's operating point,
+# which has no leakage. Returns "" or the reason it can't serve.
+proc startup::judge_reference {kick_rs rs supply dc_supply} {
+    variable live_rs
+    variable kick
+    variable dc_tolerance
+    set live [format %g [expr {$live_rs * 1e3}]]
+    if {$kick_rs < $live_rs} {
+        return "the cell stays dead at full supply even with [format %g [expr {$kick * 1e6}]] uA pulled from pg\
+            (v(rs) [format %.4g [expr {$kick_rs * 1e3}]] mV, below the $live mV of a live cell)"
+    }
+    if {$rs < $live_rs} {
+        return "the operating point fell to the dead state from the live nodesets\
+            (v(rs) [format %.4g [expr {$rs * 1e3}]] mV, below the $live mV of a live cell)"
+    }
+    if {abs($supply - $dc_supply) > $dc_tolerance * abs($dc_supply)} {
+        return "the reference [format %.4f [expr {$supply * 1e3}]] mA differs from the dc bench's\
+            [format %.4f [expr {$dc_supply * 1e3}]] mA by more than [format %g [expr {$dc_tolerance * 100}]] %"
+    }
+    return ""
+}
+
+# "" when the waveform reaches the stop time, or the reason it does not
+proc startup::ends_early {samples stop} {
+    set last [lindex $samples end-2]
+    if {$last < $stop * (1.0 - 1e-6)} {
+        return "the waveform ends at [format %.4g [expr {$last * 1e6}]] us, before the stop at [format %.4g [expr {$stop * 1e6}]] us"
+    }
+    return ""
 }
 
 # Reads wrdata output of time, supply and rs into a flat list {time supply rs ...}
@@ -275,11 +359,13 @@ proc startup::rs_levels {samples event} {
 # Judges one run and returns {settle seconds} or {failure reason}
 proc startup::judge {name samples reference rs_reference event hold} {
     variable floor_ratio
+    variable dead_ratio
     set floor [expr {$floor_ratio * $rs_reference}]
+    set dead [expr {$dead_ratio * $rs_reference}]
     lassign [rs_levels $samples $event] highest held final
-    if {$hold && $highest >= $floor} {
+    if {$hold && $highest >= $dead} {
         return [list failure "$name: the cell started with su held low\
-            (v(rs) [format %.4g [expr {$highest * 1e3}]] mV against a floor of [format %.4g [expr {$floor * 1e3}]] mV)"]
+            (v(rs) [format %.4g [expr {$highest * 1e3}]] mV against a limit of [format %.4g [expr {$dead * 1e3}]] mV)"]
     }
     if {$final < $floor} {
         return [list failure "$name: the cell stayed dead\
@@ -333,8 +419,9 @@ proc startup::read_file {path} {
     return $text
 }
 
-# Runs one deck and returns {abort log waveform}, with an empty waveform when the run aborted
-proc startup::simulate {folder name deck} {
+# Runs one deck and returns {abort log waveform}. The waveform is empty when the run aborted
+# or when the deck writes none.
+proc startup::simulate {folder name deck {waveform 1}} {
     set path [file join $folder $name.sp]
     set log [file join $folder $name.log]
     set data [file join $folder $name.txt]
@@ -355,43 +442,84 @@ proc startup::simulate {folder name deck} {
     if {$status} {
         error "ngspice failed on $name ($message), see $log"
     }
+    if {!$waveform} {
+        return [list "" $output {}]
+    }
     if {![file exists $data]} {
         error "ngspice wrote no waveform for $name, see $log"
     }
     return [list "" $output [read_waveform [read_file $data]]]
 }
 
+# The settling reference: an operating point kicked onto the live state seeds the nodesets of
+# the reference, with the leakage, and of the dc bench's operating point, without it.
+# Returns {failure supply rs}, where failure is "" when the reference can serve.
+proc startup::reference {folder header netlist seeded} {
+    set points {}
+    foreach {name kicked leak} {reference_kick 1 1 reference 0 1 reference_dc 0 0} {
+        if {$name eq "reference_kick"} {
+            set deck [operating_deck $header $netlist $name 1 1 {} $seeded]
+        } else {
+            set deck [operating_deck $header $netlist $name $kicked $leak $nodes]
+        }
+        lassign [simulate $folder $name $deck 0] abort output
+        if {$abort ne ""} {
+            return [list "$name: the operating point did not converge ($abort)" 0 0]
+        }
+        lassign [log_operating $output] supply rs found
+        if {$name eq "reference_kick"} {
+            set nodes $found
+        }
+        lappend points $supply $rs
+    }
+    lassign $points kick_supply kick_rs supply rs dc_supply dc_rs
+    puts "# reference [format %.4f [expr {$supply * 1e3}]] mA, v(rs) [format %.2f [expr {$rs * 1e3}]] mV\
+        at the operating point, [format %.4f [expr {$dc_supply * 1e3}]] mA without the leakage"
+    set problem [judge_reference $kick_rs $rs $supply $dc_supply]
+    if {$problem ne ""} {
+        set problem "reference: $problem"
+    }
+    return [list $problem $supply $rs]
+}
+
 proc startup::main {} {
+    variable seeded_nets
+    variable window
     set header [file normalize [vce::setting SIGNOFF_HEADER]]
     set netlist [file normalize [vce::setting SIGNOFF_NETLIST]]
     set folder [file normalize [vce::setting SIGNOFF_DIR]]
 
-    check_nets [tia_instances [read_file $netlist]]
+    set instances [tia_instances [read_file $netlist]]
+    check_nets $instances
+    set present [nets $instances]
+    set seeded [lmap net $seeded_nets {expr {$net in $present ? $net : [continue]}}]
     file mkdir $folder
     vce::startup_file $folder
     set ::env(OMP_NUM_THREADS) 1
 
     set results {}
-    set reference ""
-    foreach {name ramp event hold} [runs] {
-        lassign [simulate $folder $name [deck $header $netlist $name $ramp $event $hold]] abort output samples
-        if {$reference eq ""} {
-            lassign [log_reference $output] reference rs_reference
-            puts "# reference [format %.4f [expr {$reference * 1e3}]] mA, v(rs) [format %.2f [expr {$rs_reference * 1e3}]] mV\
-                at the operating point"
+    lassign [reference $folder $header $netlist $seeded] problem reference rs_reference
+    if {$problem ne ""} {
+        lappend results reference [list failure $problem]
+    } else {
+        foreach {name ramp event hold} [runs] {
+            lassign [simulate $folder $name [deck $header $netlist $name $ramp $event $hold]] abort output samples
+            if {$abort eq ""} {
+                set abort [ends_early $samples [expr {$event + $window}]]
+            }
+            if {$abort ne ""} {
+                lappend results $name [list failure "$name: the transient aborted ($abort)"]
+                continue
+            }
+            lassign [rs_levels $samples $event] highest held final
+            set line "# $name v(rs) [format %.2f [expr {$final * 1e3}]] mV at the end"
+            if {$hold} {
+                append line ", [format %.3f [expr {$held * 1e3}]] mV at the release\
+                    and at most [format %.3f [expr {$highest * 1e3}]] mV while held"
+            }
+            puts $line
+            lappend results $name [judge $name $samples $reference $rs_reference $event $hold]
         }
-        if {$abort ne ""} {
-            lappend results $name [list failure "$name: the transient aborted ($abort)"]
-            continue
-        }
-        lassign [rs_levels $samples $event] highest held final
-        set line "# $name v(rs) [format %.2f [expr {$final * 1e3}]] mV at the end"
-        if {$hold} {
-            append line ", [format %.3f [expr {$held * 1e3}]] mV at the release\
-                and at most [format %.3f [expr {$highest * 1e3}]] mV while held"
-        }
-        puts $line
-        lappend results $name [judge $name $samples $reference $rs_reference $event $hold]
     }
 
     lassign [report $results] lines failures

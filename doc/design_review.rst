@@ -51,7 +51,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - With no start-up device the cell started in 7 ns; the planned ratio could not fail.
      - medium
      - Row startup measures the settling time after the ramp; a broken-loop bench shows the loop gain.
-     - Not built. Pending rows ``tia:spec:startup`` and ``tia:bench:loop_gain``.
+     - Row startup by benches/startup.tcl at nine corners (CI), which also fails when the cell starts with ``su`` held low, and the fault startup_weak. The loop gain itself is not measured, pending row ``bench:loop_gain``.
    * - 9
      - At a 400 uA peak T1 soft-saturates (VCE 0.40 V at slow_125).
      - medium
@@ -101,12 +101,12 @@ D1 was found while the bias cell was simulated. D2 to D4 come from a review of t
      - RH makes the zero-current state stable (the loop gain near zero is below 1, with an unstable threshold near 1 uA), so the start-up alone starts the cell; a DC sweep of vdd at tt_125 folds between 1.05 and 1.10 V.
      - medium
      - Kept, because RH is what lets the operating point converge. The startup and loop-gain benches must show it.
-     - Not built. Pending rows ``tia:spec:startup`` and ``bench:loop_gain``.
+     - Row startup (CI): the cell stays dead at all nine corners while ``su`` is held low, with or without the bench's leakage. The loop gain itself stands on the pending row ``bench:loop_gain``.
    * - D4
      - A 1 ms or 100 ns ramp of vdd, or a release from a held dead state, aborts ngspice at 125 C with "Timestep too small" while the cell snaps on.
      - low
-     - The startup bench must print a failing settle figure when its transient aborts.
-     - Not built. Pending row ``tia:spec:startup``.
+     - The startup bench prints a failing settle figure when a transient aborts. Its transients run backward Euler at reltol 1e-5 with a 100 ns step bound (rows S1 and S2), and no run aborts.
+     - Row startup at all nine corners on the 10 us ramp, the 1 ms ramp and the release (CI), and tests/startup.test, case log-aborted.
    * - D5
      - The extracted block draws 0.95 mA less than the schematic at tt_27 (11.78 against 12.73 mA), although its sink and load node voltages agree within 3 %.
      - medium
@@ -134,7 +134,7 @@ Cases from the second review of the plan
      - The models lack the leakage that can hold the PTAT cell dead, so a start-up device left out, wired off or weaker than that leakage still passes the startup row.
      - high
      - The startup bench adds a stated leakage that holds the cell at zero without the device, and requires dead without it and started with it at every corner, on a slow ramp too.
-     - Not built. Pending row ``tia:spec:startup`` states the rule.
+     - Row startup by benches/startup.tcl with 30 nA into ``pg``, 100 times the worst junction of the kit's models at 125 C (CI), and the fault startup_weak against it (CI).
    * - C2
      - A 50 Ohm S22 port with no DC block draws about 12 mA from T5 and measures its output resistance at the wrong bias.
      - medium
@@ -158,6 +158,11 @@ Cases from the review of the changes after the first landing
      - high
      - The vce bench starts its transient from the operating point and runs only the burst (7.4 s a run against 45.6 s in the two-core runs). The design notes of tia keep a CPU budget for two cores that every later bench and fault is charged to.
      - The two-core run of ``bash .ci/run`` on commit 4ee7a78 (489 s against 2602 s on 7b38fa0), in the design notes of tia (CI time and CPU budget).
+   * - R2
+     - The startup bench could not tell a dead cell from a started one. A 1 ms ramp aborted ngspice at 125 C, so a clean block failed the slow ramp at the hot corners, and with RH the dead state is a DC solution too, so a reference taken from an operating point on the dead root would let a dead transient settle at once.
+     - high
+     - The transients run backward Euler at reltol 1e-5 with a 100 ns bound, and no run aborts. A run counts as started only when v(rs) ends above half its value at the operating point, and the reference operating point is refused when v(rs) is below 50 mV. Its supply current lies within 0.07 % of the dc bench's idd_ma at every corner.
+     - Row startup at nine corners (CI), the fault startup_weak (CI), and tests/startup.test, cases for a dead reference, a run that stays dead and a run that starts with ``su`` held.
 
 Cases from the review of the vce bench
 --------------------------------------
@@ -248,3 +253,31 @@ The first six come from runs on the extracted and schematic netlists at tt_27 wi
      - medium
      - Four cuts on each of those vias. The extraction's gap stays open on the pending list as a 'tool:' row, with the stand-in's figures.
      - Pending row ``check:hbt_wires`` and the stand-in copy in the design notes of tia, ac and dc at tt_27 and slow_125.
+
+Cases found while building the startup bench
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the trapezoidal rule, the release of ``su`` at full supply stopped ngspice with "Timestep too small" 10 to 30 ns later at tt_27, tt_125, slow_125 and fast_125 on the extracted netlist, with a NaN in an HBT's thermal node. It did so without MND, without self-heating, with KLU, and with other gmin, rshunt, cshunt and itl4 settings.
+     - high
+     - Backward Euler (``method=gear``, ``maxord=1``) for the transients.
+     - Row startup at nine corners (CI).
+   * - S2
+     - The start-up lets go when MN carries about 1 % of its live current, close to the cell's own regeneration point. A slow ramp meets a fold in the DC curve there, and at tt_m40, slow_27 and slow_m40 a relaxation oscillation of 37 to 136 cycles before the cell starts. At the default reltol, or with a step bound of 200 ns or more, ngspice stopped at the fold on ramps of 1 to 2 ms.
+     - medium
+     - reltol 1e-5 and a 100 ns step bound, which pass ramps of 1.0 to 2.0 ms at the three 125 C corners. The circuit is unchanged; a release threshold that does not fall with the supply is not worked out.
+     - Row startup on the 1 ms ramp at nine corners (CI). The oscillation is named on the pending row ``bench:loop_gain``.
+   * - S3
+     - The weakest MSU the kit's PCell draws (0.3u/10u) still sinks 6.1 to 16.8 uA at full supply, 200 to 560 times the 30 nA leakage and more than the 1 to 3 uA the cell needs, so a fault that only shrinks MSU cannot fall below the leakage.
+     - medium
+     - startup_weak moves MSU's drain from ``pg`` to vss in the schematic and the layout, so nothing pulls ``pg`` against the leakage.
+     - The fault startup_weak against row startup (CI).

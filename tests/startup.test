@@ -48,9 +48,21 @@ test dead-after-ramp {a run whose v(rs) ends under half its live value stayed de
     judge_case startup_dead.txt 10e-6 0
 } -match glob -result {failure {*the cell stayed dead (v(rs) 140 mV at the end against a floor of 150 mV)}}
 
-test started-unaided {a cell that passes the floor while su is held low started without the device} -body {
+test started-unaided {a cell that rises while su is held low started without the device} -body {
     judge_case startup_unaided.txt 30e-6 1
-} -match glob -result {failure {*the cell started with su held low (v(rs) 160 mV against a floor of 150 mV)}}
+} -match glob -result {failure {*the cell started with su held low (v(rs) 160 mV against a limit of 15 mV)}}
+
+test held-just-past {a held cell that peaks just past 5 % of its live v(rs) and falls back has started} -body {
+    judge_case startup_held_peak.txt 30e-6 1
+} -match glob -result {failure {*the cell started with su held low (v(rs) 15 mV against a limit of 15 mV)}}
+
+test held-just-within {a held cell that stays just under 5 % of its live v(rs) is dead} -body {
+    lindex [judge_case startup_held_within.txt 30e-6 1] 0
+} -result settle
+
+test started-then-collapsed {a cell that starts during the ramp and falls back under the floor stayed dead} -body {
+    judge_case startup_collapse.txt 10e-6 0
+} -match glob -result {failure {*the cell stayed dead (v(rs) 140 mV at the end against a floor of 150 mV)}}
 
 test released {a cell held dead and released settles from the release} -body {
     lassign [judge_case startup_released.txt 30e-6 1] kind value
@@ -107,35 +119,97 @@ test log-error {any other error fails the bench} -body {
     startup::log_abort "Circuit: * startup\nError: no such vector v(xdut.rs)\n"
 } -returnCodes error -result {ngspice reported: Error: no such vector v(xdut.rs)}
 
+test log-aborted-line {a run that ngspice reports as aborted is an abort} -body {
+    startup::log_abort "doAnalyses: TRAN: iteration limit reached\ntran simulation(s) aborted\n"
+} -result {doAnalyses: TRAN: iteration limit reached}
+
+test log-interrupted {a run that ngspice interrupted is an abort} -body {
+    startup::log_abort "Circuit: * startup\ntran simulation interrupted\n"
+} -result {tran simulation interrupted}
+
 test log-clean {a clean log has no abort} -body {
     startup::log_abort "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
 } -result {}
 
-test reference-live {the operating point is read from the log} -body {
-    startup::log_reference [case_text startup_aborted_log.txt]
-} -result {1.472664e-02 3.435328e-01}
+test operating-live {the operating point and the seeded nets are read from the log} -body {
+    startup::log_operating "startup_op 1.2e-02 3.0e-01\nstartup_node pg 2.5\nstartup_node nb 1.3\n"
+} -result {1.2e-02 3.0e-01 {pg 2.5 nb 1.3}}
 
-test reference-dead {an operating point on the dead state is refused} -body {
-    startup::log_reference "startup_reference 4.0e-06 1.0e-05\n"
-} -returnCodes error -match glob -result {v(rs) 0.01 mV at the operating point, below the 50 mV of a live cell*}
-
-test reference-garbled {an operating point that is not a number fails} -body {
-    startup::log_reference "startup_reference 1.2e-02 nan\n"
+test operating-garbled {an operating point that is not a number fails} -body {
+    startup::log_operating "startup_op 1.2e-02 nan\n"
 } -returnCodes error -result {operating point is not a number: 1.2e-02 nan}
 
-test reference-missing {a log without the operating point fails} -body {
-    startup::log_reference "startup_reference 1.0e-02\n"
+test operating-node-garbled {a seeded net that is not a number fails} -body {
+    startup::log_operating "startup_op 1.2e-02 3.0e-01\nstartup_node pg 2.5x\n"
+} -returnCodes error -result {net pg is not a number at the operating point: 2.5x}
+
+test operating-missing {a log without the operating point fails} -body {
+    startup::log_operating "startup_op 1.0e-02\n"
 } -returnCodes error -result {no operating point in the ngspice log}
+
+test reference-live {a live reference that agrees with the dc bench serves} -body {
+    startup::judge_reference 0.3 0.3 0.01 0.01001
+} -result {}
+
+test reference-kick-dead {a cell that stays dead with the kick can't give a reference} -body {
+    startup::judge_reference 0.04 0.04 0.0001 0.0001
+} -match glob -result {the cell stays dead at full supply even with 10 uA pulled from pg (v(rs) 40 mV*}
+
+test reference-fell-dead {an operating point that falls to the dead state from the nodesets can't serve} -body {
+    startup::judge_reference 0.3 0.00001 0.0001 0.0001
+} -match glob -result {the operating point fell to the dead state from the live nodesets (v(rs) 0.01 mV*}
+
+test reference-dc-past-high {a reference just over 0.5 % above the dc bench's fails} -body {
+    startup::judge_reference 0.3 0.3 0.010051 0.01
+} -match glob -result {the reference 10.0510 mA differs from the dc bench's 10.0000 mA by more than 0.5 %}
+
+test reference-dc-past-low {a reference just over 0.5 % below the dc bench's fails} -body {
+    startup::judge_reference 0.3 0.3 0.009949 0.01
+} -match glob -result {the reference 9.9490 mA differs*}
+
+test reference-dc-within {a reference just within 0.5 % of the dc bench's serves} -body {
+    list [startup::judge_reference 0.3 0.3 0.010049 0.01] [startup::judge_reference 0.3 0.3 0.009951 0.01]
+} -result {{} {}}
+
+test ends-early {a waveform that stops short of its run's end is cut} -body {
+    startup::ends_early {0 0 0 1e-5 0.01 0.3 2.9e-5 0.01 0.3} 3e-5
+} -result {the waveform ends at 29 us, before the stop at 30 us}
+
+test ends-complete {a waveform that reaches its run's end is whole} -body {
+    startup::ends_early {0 0 0 1e-5 0.01 0.3 3e-5 0.01 0.3} 3e-5
+} -result {}
+
+test runs {the three runs: the 10 us ramp, the release 20 us after it, and the 1 ms ramp} -body {
+    lmap value [startup::runs] {
+        if {[string is double $value]} {
+            format %g $value
+        } else {
+            set value
+        }
+    }
+} -result {ramp_10us 1e-05 1e-05 0 release 1e-05 3e-05 1 ramp_1ms 0.001 0.001 0}
 
 # NETLIST CHECKS
 
-test nets-split {split nets pass when su, pg and rs are on their devices} -body {
+test nets-split {split nets pass when pg and rs are on their devices} -body {
     startup::check_nets [startup::tia_instances [case_text startup_split.spice]]
 } -result {}
 
-test nets-label {su that only reaches MSU through a wire piece fails} -body {
+test nets-su-free {su is not checked, so a start-up wired elsewhere still gets judged} -body {
     startup::check_nets [startup::tia_instances [case_text startup_label.spice]]
-} -returnCodes error -result {net su is not the gate of an sg13_hv_nmos (MSU) in tia}
+} -result {}
+
+test nets-label-pg {pg that only reaches MP1 through a wire piece fails} -body {
+    startup::check_nets [startup::tia_instances [case_text startup_label_pg.spice]]
+} -returnCodes error -result {net pg is not a drain or source of an sg13_hv_pmos (MP1) in tia}
+
+test nets-label-rs {rs that only reaches RR through a wire piece fails} -body {
+    startup::check_nets [startup::tia_instances [case_text startup_label_rs.spice]]
+} -returnCodes error -result {net rs is not a terminal of an rppd (RR) in tia}
+
+test nets-all {every node of tia is known, resistors' included} -body {
+    lsort [startup::nets [startup::tia_instances [case_text startup_label_rs.spice]]]
+} -result {pg rs rs__a_16600_1800t0 su vcc vss}
 
 test nets-no-tia {a netlist without tia fails} -body {
     startup::tia_instances [case_text startup_no_tia.spice]
@@ -147,7 +221,7 @@ test nets-continued {a continued instance line is read whole} -body {
 
 # DECKS
 
-test deck-ramp {the 10 us ramp takes the operating point at the default reltol and saves only the supply and rs} -body {
+test deck-ramp {the 10 us ramp carries the leakage, saves only the supply and rs and takes no operating point} -body {
     set deck [startup::deck /tmp/header.spice /tmp/cells.spice ramp_10us 10e-6 10e-6 0]
     list [regexp -line {^Vcc vcc 0 dc \{vdd\} pwl\(0 0 1e-05 \{vdd\}\)$} $deck] \
         [regexp -line {^Dleak xdut\.pg vcc dleak$} $deck] \
@@ -157,9 +231,23 @@ test deck-ramp {the 10 us ramp takes the operating point at the default reltol a
         [regexp -line {^tran 1e-07 3e-05 0 1e-07$} $deck] \
         [regexp -line {^option maxord=1$} $deck] \
         [regexp -line {^option reltol=1e-5$} $deck] \
-        [regexp {hold} $deck] [regexp {uic} $deck] \
-        [expr {[string first "\nop\n" $deck] < [string first "option reltol=1e-5" $deck]}]
-} -result {1 1 1 1 1 1 1 1 0 0 1}
+        [regexp {hold|Ikick|nodeset} $deck] [regexp {uic} $deck]
+} -result {1 1 1 1 0 1 1 1 0 0}
+
+test deck-kick {the first operating point pulls 10 uA from pg and prints the seeded nets} -body {
+    set deck [startup::operating_deck /tmp/header.spice /tmp/cells.spice reference_kick 1 1 {} {pg nb}]
+    list [regexp -line {^Ikick xdut\.pg 0 dc 1e-05$} $deck] [regexp -line {^Dleak xdut\.pg vcc dleak$} $deck] \
+        [regexp -line {^Vcc vcc 0 dc \{vdd\}$} $deck] [regexp -line {^op$} $deck] \
+        [regexp -line {^echo "startup_node nb \$&node"$} $deck] [regexp {nodeset|tran|reltol} $deck]
+} -result {1 1 1 1 1 0}
+
+test deck-reference {the reference starts from the kicked nets, and the dc bench's point has no leakage} -body {
+    set reference [startup::operating_deck /tmp/header.spice /tmp/cells.spice reference 0 1 {pg 2.5 nb 1.3}]
+    set dc [startup::operating_deck /tmp/header.spice /tmp/cells.spice reference_dc 0 0 {pg 2.5 nb 1.3}]
+    list [regexp -line {^\.nodeset v\(xdut\.pg\)=2\.5 v\(xdut\.nb\)=1\.3$} $reference] \
+        [regexp {Ikick} $reference] [regexp -line {^Dleak} $reference] \
+        [regexp -line {^\.nodeset v\(xdut\.pg\)=2\.5 v\(xdut\.nb\)=1\.3$} $dc] [regexp {Dleak|Ikick} $dc]
+} -result {1 0 1 1 0}
 
 test deck-release {the release holds su low through the ramp and lets go 20 us later} -body {
     set deck [startup::deck /tmp/header.spice /tmp/cells.spice release 10e-6 30e-6 1]
@@ -177,8 +265,9 @@ test deck-slow {the slow ramp lasts 1 ms} -body {
 
 # WHOLE BENCH ON KNOWN NETLISTS
 
-# Runs benches/startup.tcl on a case at tt_27 and returns {status output}
-proc run_bench {name} {
+# Runs benches/startup.tcl on a case at tt_27 and returns {status output}.
+# With a stub, the bench finds that script first on PATH as its ngspice.
+proc run_bench {name {stub ""}} {
     set work [file join [tcltest::temporaryDirectory] $name]
     file delete -force $work
     file mkdir $work
@@ -194,6 +283,11 @@ proc run_bench {name} {
     array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::here cases $name.spice] \
         SIGNOFF_DIR $work SIGNOFF_VDD 3.3]
     catch {unset ::env(SPICE_USERINIT_DIR)}
+    if {$stub ne ""} {
+        file mkdir [file join $work bin]
+        file link -symbolic [file join $work bin ngspice] [file join $::here cases $stub]
+        set ::env(PATH) "[file join $work bin]:$::env(PATH)"
+    }
     set status [catch {exec [info nameofexecutable] [file join $::here .. benches startup.tcl] 2>@1} output]
     array unset ::env SIGNOFF_*
     array set ::env $saved
@@ -215,5 +309,17 @@ test bench-unaided {a cell that starts with su held low prints the failing value
     lassign [run_bench startup_unaided] status output
     list $status [regexp -line {^settle_us = 1000$} $output] [regexp -line {^startup: release: the cell started with su held low} $output]
 } -result {0 1 1}
+
+test bench-aborted {transients that ngspice gives up print the failing value, they don't stop the bench} -body {
+    lassign [run_bench startup_known startup_stub_abort.sh] status output
+    list $status [regexp -line {^settle_us = 1000$} $output] \
+        [regexp -all -line {^startup: \S+: the transient aborted \(doAnalyses: TRAN:  Timestep too small} $output]
+} -result {0 1 3}
+
+test bench-cut {transients whose waveforms stop short print the failing value} -body {
+    lassign [run_bench startup_known startup_stub_cut.sh] status output
+    list $status [regexp -line {^settle_us = 1000$} $output] \
+        [regexp -all -line {^startup: \S+: the transient aborted \(the waveform ends at} $output]
+} -result {0 1 3}
 
 cleanupTests

@@ -42,7 +42,7 @@ RH pulls the helper's emitter down with a few microamps. Without it, ngspice's o
 
 ### Start-up
 
-The startup bench proves the start-up against a stated leakage. It puts 30 nA from vcc into `pg`, a reverse-biased diode with no temperature dependence, which pushes the mirror off. This stands for MP1's drain junction, the only junction on `pg` that holds the cell dead. The drains of MC and MSU on `pg` leak out of it and help the start. The kit's JUNCAP2 model of sg13_hv_pmos gives MP1's drain (7.6 pm2 and 41.5 um of perimeter) 0.055 pA of diffusion current at 125 C by hand from IDSATRBOT and IDSATRSTI. With the generation terms at the gate edge, the whole junction model gives 0.235, 0.262 and 0.292 nA at slow_125, tt_125 and fast_125 with the full supply across it. The stated 30 nA is therefore 100 times the worst junction. It moves the live supply current by about 5 uA.
+The startup bench proves the start-up against a stated leakage. A diode from `pg` to vcc with a saturation current of 30 nA and no temperature dependence stands for MP1's drain junction, the only junction on `pg` that pushes the mirror off. The drains of MC and MSU on `pg` leak out of it and help the start. Like the junction, the diode passes its 30 nA once `pg` is a few VT below vcc, and next to nothing while the cell is dead and `pg` sits at vcc. The kit's models give MP1's drain junction, as the schematic draws it, at fast_125 (the worst corner) 11 pA at 50 mV of reverse bias, 0.116 nA at 1 V, 0.164 nA at 1.5 V and 0.59 nA at 3 V. `pg` is at most 1.34 V below vcc in the live cell at fast_125, so the stated leakage is about 190 times the junction at any bias that `pg` reaches, and 50 times the junction with 3 V across it. The leakage lowers the live supply current by about 5 uA.
 
 The start-up has a wide margin over that leakage. With `pg` at full supply, MSU sinks 46 uA at slow_125 and up to 136 uA at fast_m40, 1500 to 4500 times the leakage. A constant pull held on `pg` must be at least 1 uA (3 uA at fast_m40) to start the cell at full supply, and 0.3 uA starts it at no corner. Even with no leakage at all, the cell stays dead at all nine corners while `su` is held low, because RH holds the zero state. The figures of this paragraph and the next come from runs on the extracted netlist of commit fae3eb1.
 
@@ -230,7 +230,7 @@ The bench used to ramp vdd over 10 us from zero with `uic` and settle to 14 us a
 
 - benches/sinks.tcl finds every sg13_hv_nmos finger whose gate is on nb and whose drain is on `tail`, f1, f2, `outn` or `outp`, in nested cells and in the pieces of an extracted net. It runs two operating points in one ngspice run, with no input and with 400 uA into `in`, reads each finger's vds, vdss and current from the PSP model and prints the least VDS - vdss as sink_margin_v, with one line per finger in its log. It refuses a run with no sink on one of the five drain nets, a value that is not a number, or a supply current below 1 mA.
 
-- benches/startup.tcl runs three transients per corner with the 30 nA leakage into `pg`: the 10 us ramp of vdd, a 1 ms ramp, and the 10 us ramp with `su` held low through a 1 mS conductance for 20 us after it and then released. Each run goes on for 20 us after the end of its ramp or its release. The settling reference is the supply current at an operating point, which is refused when v(rs) is below 50 mV (the dead state). A run counts as started only when v(rs) ends above half its value at that operating point, the held run fails if v(rs) reaches that floor while `su` is held, and a run that ngspice aborts fails. Any failure prints a settle time of 1000 us. Otherwise the bench prints the longest time from the end of a ramp or the release until the supply current stays within 2 % of the reference. The transients use backward Euler at reltol 1e-5 with a 100 ns step bound. The trapezoidal rule stopped with "Timestep too small" 10 to 30 ns after the release at the hot corners, and at the default reltol, or with a 200 ns bound, the slow ramp stopped at the fold where the start-up lets go.
+- benches/startup.tcl runs three transients per corner with the 30 nA leakage into `pg`: the 10 us ramp of vdd, a 1 ms ramp, and the 10 us ramp with `su` held low through a 1 mS conductance for 20 us after it and then released. Each run goes on for 20 us after the end of its ramp or its release. The settling reference is the supply current at an operating point held on the live state. A first operating point pulls 10 uA from `pg`, which starts the cell at every corner, and its bias nets seed the nodesets of the reference, with the leakage, and of the dc bench's operating point, without it. The reference must lie within 0.5 % of the latter, and v(rs) at both points must be above 50 mV (the dead state has none). A run counts as started only when v(rs) ends above half its value at the reference. The held run fails if v(rs) reaches 5 % of that value while `su` is held. A run that ngspice aborts, interrupts or cuts short fails. Any failure prints a settle time of 1000 us. Otherwise the bench prints the longest time from the end of a ramp or the release until the supply current stays within 2 % of the reference. The transients use backward Euler at reltol 1e-5 with a 100 ns step bound. The trapezoidal rule stopped with "Timestep too small" 10 to 30 ns after the release at the hot corners, and at the default reltol, or with a 200 ns bound, the slow ramp stopped at the fold where the start-up lets go.
 
 tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance.
 
