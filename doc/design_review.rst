@@ -281,3 +281,63 @@ Cases found while building the startup bench
      - medium
      - startup_weak moves MSU's drain from ``pg`` to vss in the schematic and the layout, so nothing pulls ``pg`` against the leakage.
      - The fault startup_weak against row startup (CI).
+
+Cases from the review of the startup bench
+------------------------------------------
+
+A helper with no part in the startup bench was given its requirements and the plan, and worked cases on the extracted netlist of commit ce72113: copies with the start-up removed, wired off, weakened or made late, pulls from ``pg`` to vss, a stand-in ngspice with aborted, cut and interrupted runs, and 22 one-line mutants of the bench. It checked the settle times against its own script and found them within 1 ns. The faults it found are below. The reruns named in the last column used the review's netlist copies with the bench of commit 537ccae.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The fault startup_weak was neither built nor on the pending list.
+     - high
+     - Built (row S3).
+     - The fault startup_weak against row startup (CI).
+   * - U2
+     - With MSU's drain through 1 GOhm, the operating point landed on the dead state at slow_125 and fast_125 and the bench stopped with an error, which signoff counts as no catch.
+     - high
+     - The reference starts from nodesets taken from an operating point with 10 uA pulled from ``pg``. A reference that still cannot be found live prints the failing figure.
+     - The rerun prints 1000 us at both corners. tests/startup.test, cases deck-kick, deck-reference and reference-kick-dead.
+   * - U3
+     - With MSU removed or its gate on vss, the bench stopped with "net su is not the gate of an sg13_hv_nmos (MSU)", so the start-up's two commonest faults were not caught.
+     - high
+     - ``su`` is no longer checked. ``pg`` and ``rs`` still are, because the leakage and the floor need them.
+     - The reruns print 1000 us at slow_125 and fast_125. tests/startup.test, cases nets-su-free, nets-label-pg and nets-label-rs.
+   * - U4
+     - The reference was not checked against the dc bench's idd_ma.
+     - medium
+     - The bench also solves the dc bench's circuit without the leakage from the same nodesets and fails when the two differ by more than 0.5 %.
+     - tests/startup.test, cases reference-dc-past-high, reference-dc-past-low and reference-dc-within. The CI figures in the design notes of tia.
+   * - U5
+     - A transient that ngspice reported as aborted by its iteration limit, or whose waveform stopped short, was judged as complete.
+     - medium
+     - "simulation(s) aborted", "simulation interrupted" and an analysis's iteration limit count as aborts, and a waveform must reach its stop time.
+     - tests/startup.test, cases log-aborted-line, log-interrupted, ends-early, bench-aborted and bench-cut.
+   * - U6
+     - On a copy with 10 MOhm from ``pg`` to vss, which still starts, the 1 ms ramp stops with "Timestep too small" at slow_125 when the cell snaps on (366.7 us, at D1), so the bench prints 1000 us for a working cell. Gear of order 2 on the slow ramp passes that copy but stops on the clean block at tt_125 (314.8 us, again at D1), and backward Euler at a 50 ns bound passes it at twice the cost. The cause at the snap-on, near a NaN in the HBTs' temperature limiting, is not found.
+     - medium
+     - Not mended. The clean block passes at all nine corners.
+     - Open: pending row ``bench:startup_fold``. Listed as a miss, not run in CI.
+   * - U7
+     - The bench's comment called 30 nA "100 times MP1's drain junction at fast_125", and the design notes stated no leakage or margin.
+     - medium
+     - The design notes give the junction at the reverse bias that ``pg`` reaches and the margin, and the comment names the diode's saturation current.
+     - The design notes of tia (start-up).
+   * - U8
+     - Nine of the 22 mutants survived the tests, among them a 100 us slow ramp, the held state judged on its last sample, the abort branch removed, and the largest v(rs) taken as the final one.
+     - medium
+     - Tests of the three runs' timing, a held cell that peaks and falls back, a cell that starts and collapses, whole-bench runs through stand-in ngspice scripts that abort and cut, and wire-piece cases for ``pg`` and ``rs``.
+     - tests/startup.test. The mutants of the held check, the final value, the cut waveform and a 100 us slow ramp were run again on commit 537ccae, and each fails a test.
+   * - U9
+     - A cell that rose to 49 % of its live v(rs) with ``su`` held would have passed as dead.
+     - low
+     - The held cell is judged against 5 % of its live v(rs).
+     - tests/startup.test, cases held-just-past and held-just-within.

@@ -2,7 +2,7 @@
 
 Elavi sizes shunt-feedback transimpedance front ends on IHP SG13G2 and proves the numbers on a real block. The reference block is `tia`, a fully differential 10 Gbit/s photodiode TIA for a 3.3 V supply. It is drawn in xschem with the kit's devices, laid out in Magic from the kit's KLayout PCells, and judged after RC extraction over nine corners by the sign-off command.
 
-The block is at its starting values. The sizing engine and the noise, eye and s22 benches are not built yet. signoff/pending lists every part of the specification that is open, with its reason.
+The block is at its starting values, with the bias repaired after the first review. The sizing engine and the noise, eye and s22 benches are not built yet. signoff/pending lists every part of the specification that is open, with its reason.
 
 ## Commands
 
@@ -23,7 +23,7 @@ The block is at its starting values. The sizing engine and the noise, eye and s2
 |---|---|
 | design/tia/ | schematic (tia.sch), its netlist script, the starting values it is drawn from and the script that draws it |
 | layout/ | device cells from the kit's PCells (devices.py), placement and wiring in Magic (tia.tcl) |
-| benches/ | ngspice decks and the vce and startup command benches |
+| benches/ | ngspice decks and the vce, sinks and startup command benches |
 | signoff/ | tia.toml, the locked limits, pending |
 | tests/ | tcltest suites, cases/, faults/ |
 | doc/ | design notes and the review table |

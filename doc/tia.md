@@ -40,6 +40,10 @@ Where the plan left the helper's collector and the cascode's gate open, we put b
 
 RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. After start, MSU carries 0.07 fA to 68 pA, and MPU and MND keep drawing 3.6 to 8.4 uA (operating points with the bench's leakage on the extracted netlist of commit fae3eb1, before the sink resistors changed).
 
+The sinks were first drawn at l=1u as in the starting values. At 125 C nb reaches 2.4 V and the tail and output sinks left saturation (VDS 0.64 V against vdss 0.96 V at slow_125), so they are now l=0.5u at twice the width.
+
+With the layout's ground repaired the sinks carry their full ratio, and their drains move down. At slow_125 with 400 uA steady into `in`, M5's margin VDS - vdss fell to -21 mV on the extracted netlist (-2.8 mV on the schematic). A sink's lowest drain voltage is its degeneration drop plus vdss, and a wider sink would gain vdss back only by raising its source, since nb is fixed. We therefore took RR and every sink resistor down to 0.7 of its value, keeping their ratios, which lowers nb and every source by about 0.1 V at slow_125. The schematic's supply current at tt_27 moved from 12.731 to 12.754 mA. The degeneration drop is now about 0.18 V at tt_27.
+
 ### Start-up
 
 The startup bench proves the start-up against a stated leakage. A diode from `pg` to vcc with a saturation current of 30 nA and no temperature dependence stands for MP1's drain junction, the only junction on `pg` that pushes the mirror off. The drains of MC and MSU on `pg` leak out of it and help the start. Like the junction, the diode passes its 30 nA once `pg` is a few VT below vcc, and next to nothing while the cell is dead and `pg` sits at vcc. The kit's models give MP1's drain junction, as the schematic draws it, at fast_125 (the worst corner) 11 pA at 50 mV of reverse bias, 0.116 nA at 1 V, 0.164 nA at 1.5 V and 0.59 nA at 3 V. `pg` is at most 1.34 V below vcc in the live cell at fast_125, so the stated leakage is about 190 times the junction at any bias that `pg` reaches, and 50 times the junction with 3 V across it. The leakage lowers the live supply current by about 5 uA.
@@ -47,10 +51,6 @@ The startup bench proves the start-up against a stated leakage. A diode from `pg
 The start-up has a wide margin over that leakage. With `pg` at full supply, MSU sinks 46 uA at slow_125 and up to 136 uA at fast_m40, 1500 to 4500 times the leakage. A constant pull held on `pg` must be at least 1 uA (3 uA at fast_m40) to start the cell at full supply, and 0.3 uA starts it at no corner. Even with no leakage at all, the cell stays dead at all nine corners while `su` is held low, because RH holds the zero state. The figures of this paragraph and the next come from runs on the extracted netlist of commit fae3eb1.
 
 The start-up lets go when MN carries only about 1 % of its live current, close to the cell's own point of regeneration. Slow ramps of the supply therefore show a fold in the DC curve (at slow_125 v(rs) jumps from 3.0 to 49.6 mV between 1.1600 and 1.1605 V of supply), and at tt_m40, slow_27 and slow_m40 the cell and the start-up go through 37 to 136 cycles of a relaxation oscillation between 0.73 and 1.05 V before the cell starts. The cell starts at every corner, but the oscillation costs simulation time and makes the runs sensitive to the solver's settings. A release threshold that does not fall with the supply would remove it, and we have not worked one out.
-
-The sinks were first drawn at l=1u as in the starting values. At 125 C nb reaches 2.4 V and the tail and output sinks left saturation (VDS 0.64 V against vdss 0.96 V at slow_125), so they are now l=0.5u at twice the width.
-
-With the layout's ground repaired the sinks carry their full ratio, and their drains move down. At slow_125 with 400 uA steady into `in`, M5's margin VDS - vdss fell to -21 mV on the extracted netlist (-2.8 mV on the schematic). A sink's lowest drain voltage is its degeneration drop plus vdss, and a wider sink would gain vdss back only by raising its source, since nb is fixed. We therefore took RR and every sink resistor down to 0.7 of its value, keeping their ratios, which lowers nb and every source by about 0.1 V at slow_125. The schematic's supply current at tt_27 moved from 12.731 to 12.754 mA. The degeneration drop is now about 0.18 V at tt_27.
 
 ### Sink headroom
 
@@ -77,7 +77,7 @@ benches/sinks.tcl prints the least saturation margin VDS - vdss over every sink 
 | fast_125 | 0 uA | 475 | 1310 | 1309 | 574 | 574 | MT 475 |
 | fast_125 | 400 uA | 629 | 1175 | 1448 | 439 | 711 | M5 439 |
 
-The output sink on the side that falls with input current (M5) is the one with least room, 74 mV at slow_125 with 400 uA. With no input the tail sink is the lowest, 136 mV at slow_125. Note that PSP's vdss lies inside the knee. A hand run of M5 alone on the schematic at slow_125 with 400 uA held its gate and source at the bench's voltages and swept its drain, and the current was already 7.6 % below its saturated line at VDS = vdss, so a margin near zero is the edge of saturation and not comfortable headroom.
+The output sink on the side that falls with input current (M5) is the one with least room, 74 mV at slow_125 with 400 uA. With no input the tail sink is the lowest, 136 mV at slow_125. Note that PSP's vdss lies inside the knee. A hand run of M5 alone on the schematic of commit fae3eb1 at slow_125 with 400 uA held its gate and source at the bench's voltages and swept its drain, and the current was already 7.6 % below its saturated line at VDS = vdss, so a margin near zero is the edge of saturation and not comfortable headroom.
 
 ### Supply-current spread under mismatch
 
@@ -112,11 +112,11 @@ About 11 mA of sink current returns to vss, and a few millivolts between the gro
 - The sinks' rail (Metal1 and Metal2, doubled by Metal3 except where MN's risers cross it) meets vss only at a star of two via stacks under MT, symmetric about the mirror axis. From the star a TopMetal1 strap takes the sink current to the vss port.
 - The vss port is a label on that strap just above the bias rail, where Q1's emitter and RP's foot land side by side. Q1 and RP thus share one ground point, and the bias rail, which carries only the bias cell's own current (about 0.4 mA), meets the strap there through its own via stack. The two rails touch nowhere else, and the old Metal3 risers at the block's edges are gone.
 - RR's foot goes up to Metal4, which runs over the sinks' resistors and comes down onto the rail's Metal1 in the gap between the two halves of the star, right under RT. The line carries RR's current alone.
-- MN's source reaches RR's head on Metal2 with four cuts at each end, in place of two single-cut drops through the bias channel (71.5 Ohm in series with RR before, 13.8 Ohm now, most of it RR's own contacts). MP3's current reaches MN on one riser, and the sinks' gate bus takes nb from MN on a second riser that carries no current.
+- MN's source reaches RR's head on Metal2 with four cuts at each end, in place of two single-cut drops through the bias channel (71.5 Ohm in series with RR before, 13.5 Ohm at commit 537ccae, most of it RR's own contacts). MP3's current reaches MN on one riser, and the sinks' gate bus takes nb from MN on a second riser that carries no current.
 - RP's head takes four Via1 cuts in place of one, and Q2's emitter strip is doubled by Metal3.
 - The via stack from CR's top plate lands on T2's base strip, so the replica sees no more wire than the photodiode does at T1 (4.0 Ohm between CR and T2's base in the extracted netlist, against 21.0 Ohm before).
 
-At tt_27 the extracted netlist puts the ground ends of RT and RS3 to RS6 5.5 to 6.7 mV above the port and RR's at 4.7 mV. Before the change they were 25 to 28 mV and 6.6 mV. The remaining 1 to 2 mV comes from the vias of the star and the rail between the sinks and the star.
+At tt_27 the extracted netlist of commit 1f3ffbc puts the ground ends of RT and RS3 to RS6 5.5 to 6.7 mV above the port and RR's at 4.7 mV. Before the change they were 25 to 28 mV and 6.6 mV. The remaining 1 to 2 mV comes from the vias of the star and the rail between the sinks and the star.
 
 The bias cell still has single cuts on gate lines (nb, pg, the bases of Q1 and Q2, the start-up gates) and on collector drops (q1c, q2c, hb, h2, h1). None of them carries a current that sets a bias. A gate line carries none, and a resistance in series with a collector or with a diode-connected level shifter moves a voltage by well under a millivolt and leaves the currents alone. The sinks' sources reach their resistors on Metal1 with no via.
 
@@ -131,67 +131,71 @@ The extracted capacitance of `in` is within its budget:
 
 ## Figures after extraction
 
-These are the figures of the first whole sign-off run on the RC-extracted layout, made by `bash .ci/run` (which runs `make test`, and so `signoff run signoff/tia.toml`) on a fresh clone of commit 9cb0c2d. The rows as signoff judged them:
+These are the figures of the sign-off run on the RC-extracted layout made by `taskset -c 0,1 bash .ci/run` (which runs `make test`, and so `signoff run signoff/tia.toml`) on a fresh clone of commit 537ccae. The rows as signoff judged them:
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|
-| transimpedance | at least 55 dBOhm | 56.72 | fast_m40 | 56.72 | 58.11 | met |
-| bandwidth | at least 7.5 GHz | 8.52 | slow_125 | 8.52 | 10.67 | met |
-| group_delay | at most 10 ps | 10.26 | slow_m40 | 7.90 | 10.26 | missed |
-| supply_current | at most 25 mA | 17.58 | fast_125 | 8.13 | 17.58 | met |
-| vce | at most 1.5 V | 1.354 | slow_125, ipp 400u | 1.084 | 1.354 | met |
-| transimpedance_mismatch | at least 55 dBOhm | 57.26 | tt_27, sample 23 | 57.26 | 57.70 | met |
-| bandwidth_mismatch | at least 7.5 GHz | 8.92 | tt_27, sample 24 | 8.92 | 10.29 | met |
-| vce_mismatch | at most 1.5 V | 1.329 | tt_27, ipp 400u, sample 21 | 1.249 | 1.329 | met |
+| transimpedance | at least 55 dBOhm | 56.76 | fast_m40 | 56.76 | 58.14 | met |
+| bandwidth | at least 7.5 GHz | 9.00 | slow_m40 | 9.00 | 11.41 | met |
+| group_delay | at most 10 ps | 9.91 | fast_m40 | 7.44 | 9.91 | met |
+| supply_current | at most 25 mA | 19.00 | fast_125 | 8.56 | 19.00 | met |
+| vce | at most 1.5 V | 1.390 | slow_125, ipp 400u | 1.101 | 1.390 | met |
+| startup | at most 5 us | 0.066 | slow_27 | 0.055 | 0.066 | met |
+| transimpedance_mismatch | at least 55 dBOhm | 57.29 | tt_27, sample 23 | 57.29 | 57.73 | met |
+| bandwidth_mismatch | at least 7.5 GHz | 9.41 | tt_27, sample 24 | 9.41 | 10.97 | met |
+| vce_mismatch | at most 1.5 V | 1.358 | tt_27, ipp 400u, sample 21 | 1.271 | 1.358 | met |
 | area (stretch) | at most 20000 um2 | 14648 | | | | met |
-| offset (stretch) | at most 10 mV, 3 sigma | 21.7 | tt_27, 30 samples | -24.7 | 21.7 | missed |
-| group_delay_thermal (stretch) | at most 10 ps | 41.0 | fast_125 | 7.90 | 41.0 | missed |
+| offset (stretch) | at most 10 mV, 3 sigma | 22.1 | tt_27, 30 samples | -25.4 | 22.1 | missed |
+| group_delay_thermal (stretch) | at most 10 ps | 48.1 | fast_125 | 8.80 | 48.1 | missed |
+| sink_headroom (the project's own stretch row) | at least 0 V | 0.074 | slow_125 | 0.074 | 0.829 | met |
 
-Noise and startup have no bench yet, and neither have the stretch rows sensitivity, s22 and the eye rows. Group delay misses by up to 0.26 ps at four corners (slow_m40, fast_m40, slow_27 and slow_125), as the plan expected of the starting values.
+Noise has no bench yet, and neither have the stretch rows sensitivity, s22 and the eye rows. On the first whole run (commit 9cb0c2d) the extracted block reached 8.52 GHz at slow_125 and missed the group-delay row at four corners, worst 10.26 ps at slow_m40. The bias repairs gave the sinks their full current, and the group delay is now met at all nine corners, with 0.09 ps to spare at fast_m40.
 
-Per corner, no input unless an ipp is given:
+Per corner, no input unless an ipp is given. The sink margin is the least over both inputs:
 
-| Corner | ZT (dBOhm) | BW (GHz) | GD variation (ps) | Idd (mA) | VCE at 0 (V) | VCE at 15u (V) | VCE at 400u (V) |
-|---|---|---|---|---|---|---|---|
-| tt_27 | 57.48 | 9.61 | 7.90 | 11.78 | 1.12 | 1.13 | 1.28 |
-| tt_m40 | 57.44 | 9.50 | 8.06 | 8.79 | 1.09 | 1.10 | 1.26 |
-| tt_125 | 57.53 | 9.43 | 8.07 | 16.09 | 1.16 | 1.17 | 1.32 |
-| slow_27 | 58.11 | 8.70 | 10.10 | 10.87 | 1.13 | 1.14 | 1.31 |
-| slow_m40 | 58.09 | 8.57 | 10.26 | 8.13 | 1.10 | 1.11 | 1.28 |
-| slow_125 | 58.10 | 8.52 | 10.07 | 14.73 | 1.17 | 1.18 | 1.35 |
-| fast_27 | 56.77 | 10.67 | 8.51 | 12.81 | 1.11 | 1.12 | 1.26 |
-| fast_m40 | 56.72 | 10.59 | 10.20 | 9.55 | 1.08 | 1.09 | 1.23 |
-| fast_125 | 56.84 | 10.45 | 7.93 | 17.57 | 1.15 | 1.16 | 1.29 |
+| Corner | ZT (dBOhm) | BW (GHz) | GD variation (ps) | Idd (mA) | VCE at 0 (V) | VCE at 15u (V) | VCE at 400u (V) | Start-up (us) | Sink margin (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | 57.51 | 10.21 | 7.44 | 12.59 | 1.147 | 1.153 | 1.312 | 0.062 | 493 |
+| tt_m40 | 57.47 | 10.05 | 7.89 | 9.32 | 1.109 | 1.115 | 1.274 | 0.060 | 646 |
+| tt_125 | 57.57 | 10.02 | 7.52 | 17.29 | 1.199 | 1.205 | 1.364 | 0.063 | 256 |
+| slow_27 | 58.14 | 9.18 | 9.43 | 11.55 | 1.157 | 1.164 | 1.337 | 0.066 | 308 |
+| slow_m40 | 58.12 | 9.00 | 9.64 | 8.56 | 1.117 | 1.124 | 1.296 | 0.065 | 462 |
+| slow_125 | 58.13 | 9.02 | 9.50 | 15.75 | 1.208 | 1.215 | 1.390 | 0.055 | 74 |
+| fast_27 | 56.80 | 11.41 | 8.08 | 13.77 | 1.136 | 1.142 | 1.287 | 0.058 | 678 |
+| fast_m40 | 56.76 | 11.29 | 9.91 | 10.18 | 1.101 | 1.106 | 1.251 | 0.056 | 829 |
+| fast_125 | 56.88 | 11.18 | 7.81 | 19.00 | 1.188 | 1.193 | 1.338 | 0.060 | 439 |
 
 The largest VCE of each class of npn13G2 over the nine corners and the three ipp values, from the per-device lines that benches/vce.tcl writes into each run's log in the same run:
 
 | Devices | Largest VCE (V) | Device | Corner, ipp |
 |---|---|---|---|
-| T1, T2 | 0.989 | T2 | slow_m40, 400u |
-| D1, D2 | 0.967 | D1 | slow_m40, 400u |
-| T3, T4 | 1.321 | T3 | slow_125, 400u |
-| T5, T6 | 1.354 | T5 | slow_125, 400u |
-| D5, D6 | 0.941 | D5 | slow_m40, 400u |
+| T1, T2 | 0.993 | T2 | slow_m40, 400u |
+| D1, D2 | 0.970 | D1 | slow_m40, 400u |
+| T3, T4 | 1.349 | T3 | slow_125, 400u |
+| T5, T6 | 1.390 | T5 | slow_125, 400u |
+| D5, D6 | 0.944 | D5 | slow_m40, 400u |
 | Q1 | 0.792 | Q1 | slow_m40, 400u |
-| Q2 | 0.817 | Q2 | fast_m40, 400u |
-| QH | 0.884 | QH | slow_m40, 400u |
-| DH | 0.852 | DH | slow_m40, 400u |
-| DS1, DS2 | 0.868 | DS2 | slow_m40, 400u |
+| Q2 | 0.815 | Q2 | fast_m40, 400u |
+| QH | 0.885 | QH | slow_m40, 400u |
+| DH | 0.853 | DH | slow_m40, 400u |
+| DS1, DS2 | 0.869 | DS1 | slow_m40, 400u |
+
+The start-up figure at every corner is the release from a held dead state, because the cell starts within both ramps and the supply current is inside 2 % of its reference before the ramps end. The startup bench's reference lies 0.029 to 0.063 % below the dc bench's idd_ma at the same corner, which is the leakage, and its own operating point without the leakage equals idd_ma within 0.001 %. A helper that had no part in the bench checked its settle times against its own script on the waveforms of each corner and found them within 1 ns.
 
 ### Supply current, extracted against schematic
 
-At tt_27 the extracted block draws 12.567 mA and the schematic 12.731 mA (`signoff sim signoff/tia.toml dc --corner tt_27`, with and without `--schematic`, on commit 1f3ffbc). The extracted netlist at commit 7b38fa0 drew 11.78 mA. To split the remaining 0.164 mA (1.3 %), we took the extracted netlist and its dc deck from that run and ran the operating point again while undoing the extraction one part at a time, in the order below. Undoing a part means setting its wire resistors to 1 uOhm and its rppd resistors back to postsim=0, which the schematic uses. The kit's rppd model takes part of the contact resistance of each head off the device when postsim=1, since the extraction is expected to supply it.
+At tt_27 the extracted block draws 12.587 mA and the schematic 12.754 mA (`signoff sim signoff/tia.toml dc --corner tt_27`, with and without `--schematic`, on commit 537ccae). The extracted netlist at commit 7b38fa0 drew 11.78 mA against 12.73 mA. To split the remaining 0.167 mA (1.3 %), we took the extracted netlist and its dc deck from that run and ran the operating point again while undoing the extraction one part at a time, in the order below. Undoing a part means setting its wire resistors to 1 uOhm and its rppd resistors back to postsim=0, which the schematic uses. The kit's rppd model takes part of the contact resistance of each head off the device when postsim=1, since the extraction is expected to supply it.
 
 | Part undone | Supply current (mA) | Step (mA) |
 |---|---|---|
-| none, extracted netlist | 12.567 | |
-| RP: 9.6 Ohm from Q2's emitter to RP's head, 11.5 Ohm from RP's foot to the port | 12.705 | +0.139 |
-| RR: 13.8 Ohm from MN's source, the sense line at its foot | 12.692 | -0.013 |
-| RT and RS3 to RS6 with the sinks' source wiring | 12.677 | -0.015 |
-| the rest of vss: the sinks' rail and star against RR's sense point, the bias rail | 12.710 | +0.033 |
-| every other wire and rppd (collectors, nb, pg, vcc, RC, RF, R3, R5) | 12.731 | +0.021 |
+| none, extracted netlist | 12.587 | |
+| RP: 9.6 Ohm from Q2's emitter to RP's head, 11.5 Ohm from RP's foot to the port | 12.726 | +0.139 |
+| RR: 13.5 Ohm from MN's source, the sense line at its foot | 12.711 | -0.015 |
+| RT and RS3 to RS6 with the sinks' source wiring | 12.692 | -0.020 |
+| the rest of vss: the sinks' rail and star against RR's sense point, the bias rail | 12.731 | +0.039 |
+| every other wire and rppd (collectors, nb, pg, vcc, RC, RF, R3, R5) | 12.754 | +0.023 |
 
-The schematic's 12.731 mA is reached exactly when every part is undone, so no device differs. RP's ends account for 0.139 mA (1.1 %). Magic books 15 Ohm for each contact on poly, and the two heads of RP (1 um wide) come to 21.1 Ohm with their metal, while postsim=1 takes only 9 Ohm off the model. The extra 12 Ohm in series with RP's 540 Ohm lowers the PTAT current and every current copied from it. We removed check:idd_extracted from the pending list, because the gap is below 2 % and each part of it is accounted for above.
+The schematic's 12.754 mA is reached exactly when every part is undone, so no device differs. RP's ends account for 0.139 mA (1.1 %). Magic books 15 Ohm for each contact on poly, and the two heads of RP (1 um wide) come to 21.1 Ohm with their metal, while postsim=1 takes only 9 Ohm off the model. The extra 12 Ohm in series with RP's 540 Ohm lowers the PTAT current and every current copied from it. We removed check:idd_extracted from the pending list, because the gap is below 2 % and each part of it is accounted for above.
 
 The 30-sample mismatch run of the same dc bench at tt_27 gives a supply-current sigma of 0.698 mA on the extracted netlist and 1.10 mA on the schematic. The section on the supply-current spread under mismatch explains the difference.
 
@@ -246,47 +250,47 @@ tests/vce.test checks the vce bench's parsing (split nets, nested cells, comment
 
 ## CI time and CPU budget
 
-CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from two whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, and commit 4ee7a78. Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults two at a time with one core each.
+CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, and commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak. Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
 
-| Part | 7b38fa0 | 4ee7a78 |
-|---|---|---|
-| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) |
-| whole run, user CPU time | 3987 s | 793 s |
-| spec stage, wall time | 1362 s | 276 s |
-| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) |
-| ac, 39 runs | 88 s | 90 s |
-| dc, 39 runs | 20 s | 21 s |
-| drc, lvs and pex | 16 s | 22 s |
-| fault stage, wall time | 1232 s | 204 s |
-| diode_shorted (build, pex and 27 vce runs on one core) | 1231 s | 204 s |
-| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s |
-| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s |
-| rf_shorted_layout (build and lvs) | 4 s | 2 s |
+| Part | 7b38fa0 | 4ee7a78 | 537ccae |
+|---|---|---|---|
+| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) |
+| whole run, user CPU time | 3987 s | 793 s | 1518 s |
+| spec stage, wall time | 1362 s | 276 s | 537 s |
+| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) |
+| ac, 39 runs | 88 s | 90 s | 86 s |
+| dc, 39 runs | 20 s | 21 s | 22 s |
+| startup, 9 runs | | | 537 s (34 to 142 s a run) |
+| sinks, 9 runs | | | 10 s |
+| drc, lvs and pex | 16 s | 22 s | 16 s |
+| fault stage, wall time | 1232 s | 204 s | 250 s |
+| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation |
+| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation |
+| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s |
+| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s |
+| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s |
 
-Both runs ended SIGNOFF OPEN with the same items open, all four faults caught and 46 unit tests passed. The vce figures of the second run lie within 1.61 mV of the first and never below them (worst 1.3538 V at slow_125 with 400u, 1.3297 V in sample 21). Every other figure is unchanged.
+All three runs ended SIGNOFF OPEN with every open item on the pending list, every fault caught, and 46, 46 and 135 unit tests passed. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
 
-Before the change, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies already redo only what the patch touched. The layout faults now also skip the device cells, which takes their build from 2.6 s to 0.5 s.
+Before the vce bench changed, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies redo only what the patch touched, and the layout faults skip the device cells (0.5 s against 2.6 s).
+
+The startup bench costs 34 to 43 s a corner, except at the cold and slow corners, where the cell and the start-up go through a relaxation oscillation on the 1 ms ramp before the cell starts (tt_m40 65 s, slow_27 104 s, slow_m40 142 s). It takes 537 s for nine corners against the 360 s it was allowed, 177 s over, or about 1.5 minutes of wall time on two cores. startup_weak takes 19 to 48 s a corner (367 s), because the dead cell neither snaps on nor oscillates.
 
 ### Budget
 
-Each bench and fault still to come is charged below. The estimates for the new benches come from one-core runs on the extracted netlist at slow_125 on commit 4ee7a78: a `.noise` sweep of 431 points took 1.6 s, and a transient of two PRBS7 patterns from the operating point at a 5 ps step took 17 s. The old vce bench's start-up, a 10 us ramp settled to 14 us at a 1 ns step, took about 39 s.
+Each bench and fault still to come is charged below. The estimates for the new benches come from one-core runs on the extracted netlist at slow_125 on commit 4ee7a78: a `.noise` sweep of 431 points took 1.6 s, and a transient of two PRBS7 patterns from the operating point at a 5 ps step took 17 s.
 
 | Part | Runs | Allowed CPU time | Two-core wall time |
 |---|---|---|---|
-| now, whole run | | 793 s | 8.2 min |
+| now, whole run (537ccae) | | 1518 s | 13.3 min |
 | noise bench | 9 | 60 s | 0.5 min |
 | s22 bench | 9 | 60 s | 0.5 min |
 | eye bench, 15u and 400u | 18 | 400 s | 3.5 min |
-| startup bench | 9 corners | 360 s (40 s a corner) | 3 min |
 | engine characterisation, its hand checks and the comparison | about 30 | 360 s | 3 min |
-| startup_weak (startup row on one core) | 9 | 360 s | in the fault stage |
 | emitter_cut against the noise row | 9 | 40 s | in the fault stage |
 | emitter_cut and noise_factor against the engine's comparison | 2 | 300 s | in the fault stage |
-| fault stage, from 204 s now to about 950 s of CPU in two lanes | | | 5 to 7 min more |
-| total | | about 2700 s | about 25 min |
+| total | | about 2750 s | about 24 min |
 
-The fault stage is set by its longer lane. startup_weak alone fills 6 minutes of one lane, and the other faults together fill about 10 minutes of the other if signoff starts them in the order of signoff/tia.toml, so the stage takes 8 to 10 minutes.
+The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
-The startup bench is the part that can break the budget. The plan asks for about four transients a corner (with and without the start-up device on the 10 us ramp, a slow ramp, and a release from a held dead state). At the old ramp's cost that is about 160 s a corner, or 1400 s in the spec stage and 1400 s on one core in startup_weak, which would take the whole run to about 47 minutes. That still ends inside 60 minutes on two cores, but not inside 40. The startup bench therefore has to come in at 40 s a corner, for example with a coarse step where the cell is dead or settled, or it has to state what it costs over this budget.
-
-These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 25-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
+These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
