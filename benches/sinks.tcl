@@ -19,78 +19,42 @@ proc sinks::base {net} {
     return $net
 }
 
-# Appends {name drain_net drain source} for every sink finger below cell, through nested instances
-proc sinks::expand {cells cell prefix map path devicesName} {
+# {name drain_net drain source} of an sg13_hv_nmos instance that is a sink, or nothing
+proc sinks::sink {number name path nodes} {
     variable drain_nets
     variable gate_net
-    upvar 1 $devicesName devices
-    if {$cell in $path} {
-        error "subcircuit $cell instantiates itself"
+    if {[llength $nodes] != 4} {
+        error "line $number: sg13_hv_nmos instance $name has [llength $nodes] nodes, not 4"
     }
-    lappend path $cell
-    foreach {number line} [lindex [dict get $cells $cell] 1] {
-        set words [vce::words $line]
-        set name [lindex $words 0]
-        set first [string tolower [string index $name 0]]
-        set nodes [lrange [vce::positional $words] 1 end]
-        set model [string tolower [lindex $nodes end]]
-        set nodes [lrange $nodes 0 end-1]
-        set names_nmos [expr {[lsearch -exact [string tolower $words] sg13_hv_nmos] >= 0}]
-        if {$names_nmos && ($first ne "x" || $model ne "sg13_hv_nmos")} {
-            error "line $number names sg13_hv_nmos but is not an sg13_hv_nmos instance"
-        }
-        if {$first ne "x"} {
-            continue
-        }
-        if {$model eq "sg13_hv_nmos"} {
-            if {[llength $nodes] != 4} {
-                error "line $number: sg13_hv_nmos instance $name has [llength $nodes] nodes, not 4"
-            }
-            lassign [lmap node [lrange $nodes 0 2] {vce::net_in $node $prefix $map}] drain gate source
-            if {[base $gate] ne $gate_net} {
-                continue
-            }
-            if {[base $drain] in $drain_nets && [base $source] in $drain_nets} {
-                error "line $number: $name has both ends on sink drains, $drain and $source"
-            }
+    lassign $nodes drain gate source
+    if {[base $gate] ne $gate_net} {
+        return {}
+    }
+    if {[base $drain] in $drain_nets && [base $source] in $drain_nets} {
+        error "line $number: $name has both ends on sink drains, $drain and $source"
+    }
 
-            # Extraction orders drain and source either way round
-            if {[base $source] in $drain_nets} {
-                lassign [list $source $drain] drain source
-            }
-            if {[base $drain] in $drain_nets} {
-                lappend devices [list $prefix$name [base $drain] $drain $source]
-            }
-            continue
-        }
-        if {![dict exists $cells $model]} {
-            continue
-        }
-        set ports [lindex [dict get $cells $model] 0]
-        if {[llength $ports] != [llength $nodes]} {
-            error "line $number: $name has [llength $nodes] nodes for the [llength $ports] ports of $model"
-        }
-        set inner [dict create]
-        foreach port $ports node $nodes {
-            dict set inner [string tolower $port] [vce::net_in $node $prefix $map]
-        }
-        expand $cells $model "$prefix[string tolower $name]." $inner $path devices
+    # Extraction orders drain and source either way round
+    if {[base $source] in $drain_nets} {
+        lassign [list $source $drain] drain source
     }
+    if {[base $drain] in $drain_nets} {
+        return [list $path [base $drain] $drain $source]
+    }
+    return {}
 }
 
 # Returns {ports devices}, where each device is {name drain_net drain source}
 proc sinks::tia_sinks {text} {
     variable drain_nets
-    set cells [vce::subcircuits $text]
-    if {![dict exists $cells tia]} {
-        error "no .subckt tia in the netlist"
-    }
-    set ports [lindex [dict get $cells tia] 0]
-    if {[llength $ports] != 6} {
-        error ".subckt tia has [llength $ports] ports, not 6"
-    }
+    lassign [vce::tia_cell $text] cells ports
     set devices {}
-    expand $cells tia "" [dict create] {} devices
+    foreach instance [vce::instances $cells tia "" [dict create] {} sg13_hv_nmos] {
+        set device [sink {*}$instance]
+        if {[llength $device]} {
+            lappend devices $device
+        }
+    }
     if {[llength $devices] == 0} {
         error "no sink in .subckt tia (sg13_hv_nmos with its gate on nb and its drain on [join $drain_nets {, }])"
     }
@@ -241,29 +205,7 @@ proc sinks::main {} {
     close $handle
     lassign [tia_sinks $text] ports devices
 
-    file mkdir $folder
-    set deck [file join $folder sinks.sp]
-    set log [file join $folder sinks.log]
-    set handle [open $deck w]
-    puts -nonewline $handle [deck $header $netlist $devices]
-    close $handle
-    vce::startup_file $folder
-
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
-    if {$status} {
-        error "ngspice failed ($message), see $log"
-    }
-    set errors [vce::log_errors $output]
-    if {[llength $errors]} {
-        error "ngspice reported: [lindex $errors 0], see $log"
-    }
+    set output [vce::simulate $folder sinks [deck $header $netlist $devices]]
 
     set results {}
     foreach input $inputs {

@@ -108,52 +108,52 @@ proc vce::net_in {node prefix map} {
     return "$prefix$node"
 }
 
-# Appends {name collector emitter} for every npn13G2 below cell, through nested instances
-proc vce::expand {cells cell prefix map path devicesName} {
-    upvar 1 $devicesName devices
+# Every instance of model below cell, through nested instances, as {number name path nodes}:
+# the line number, the name in its own cell, the name seen from the top and the nodes mapped
+# to the nets seen from the top. A line that names model without being an instance of it fails.
+proc vce::instances {cells cell prefix map path model} {
     if {$cell in $path} {
         error "subcircuit $cell instantiates itself"
     }
     lappend path $cell
+    set key [string tolower $model]
+    set found {}
     foreach {number line} [lindex [dict get $cells $cell] 1] {
         set words [words $line]
         set name [lindex $words 0]
         set first [string tolower [string index $name 0]]
         set nodes [lrange [positional $words] 1 end]
-        set model [string tolower [lindex $nodes end]]
+        set kind [string tolower [lindex $nodes end]]
         set nodes [lrange $nodes 0 end-1]
-        set names_npn [expr {[lsearch -exact [string tolower $words] npn13g2] >= 0}]
-        if {$names_npn && ($first ne "x" || $model ne "npn13g2")} {
-            error "line $number names npn13G2 but is not an npn13G2 instance"
+        set named [expr {[lsearch -exact [string tolower $words] $key] >= 0}]
+        if {$named && ($first ne "x" || $kind ne $key)} {
+            error "line $number names $model but is not an $model instance"
         }
         if {$first ne "x"} {
             continue
         }
-        if {$model eq "npn13g2"} {
-            if {[llength $nodes] < 4} {
-                error "line $number: npn13G2 instance $name has [llength $nodes] nodes, not 4"
-            }
-            lappend devices [list $prefix$name [net_in [lindex $nodes 0] $prefix $map] \
-                [net_in [lindex $nodes 2] $prefix $map]]
+        if {$kind eq $key} {
+            lappend found [list $number $name $prefix$name [lmap node $nodes {net_in $node $prefix $map}]]
             continue
         }
-        if {![dict exists $cells $model]} {
+        if {![dict exists $cells $kind]} {
             continue
         }
-        set ports [lindex [dict get $cells $model] 0]
+        set ports [lindex [dict get $cells $kind] 0]
         if {[llength $ports] != [llength $nodes]} {
-            error "line $number: $name has [llength $nodes] nodes for the [llength $ports] ports of $model"
+            error "line $number: $name has [llength $nodes] nodes for the [llength $ports] ports of $kind"
         }
         set inner [dict create]
         foreach port $ports node $nodes {
             dict set inner [string tolower $port] [net_in $node $prefix $map]
         }
-        expand $cells $model "$prefix[string tolower $name]." $inner $path devices
+        lappend found {*}[instances $cells $kind "$prefix[string tolower $name]." $inner $path $model]
     }
+    return $found
 }
 
-# Returns {ports devices}, where each device is {name collector emitter}
-proc vce::tia_devices {text} {
+# The netlist's subcircuits and the six ports of tia, as {cells ports}
+proc vce::tia_cell {text} {
     set cells [subcircuits $text]
     if {![dict exists $cells tia]} {
         error "no .subckt tia in the netlist"
@@ -162,8 +162,20 @@ proc vce::tia_devices {text} {
     if {[llength $ports] != 6} {
         error ".subckt tia has [llength $ports] ports, not 6"
     }
+    return [list $cells $ports]
+}
+
+# Returns {ports devices}, where each device is {name collector emitter}
+proc vce::tia_devices {text} {
+    lassign [tia_cell $text] cells ports
     set devices {}
-    expand $cells tia "" [dict create] {} devices
+    foreach instance [instances $cells tia "" [dict create] {} npn13G2] {
+        lassign $instance number name path nodes
+        if {[llength $nodes] < 4} {
+            error "line $number: npn13G2 instance $name has [llength $nodes] nodes, not 4"
+        }
+        lappend devices [list $path [lindex $nodes 0] [lindex $nodes 2]]
+    }
     if {[llength $devices] == 0} {
         error "no npn13G2 instance in .subckt tia"
     }
@@ -414,22 +426,13 @@ proc vce::startup_file {folder} {
     set ::env(PDK) ihp-sg13g2
 }
 
-proc vce::main {} {
-    set header [file normalize [setting SIGNOFF_HEADER]]
-    set netlist [file normalize [setting SIGNOFF_NETLIST]]
-    set folder [file normalize [setting SIGNOFF_DIR]]
-    set ipp [number [setting SIGNOFF_IPP]]
-
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    lassign [tia_devices $text] ports devices
-
+# Writes NAME.sp in folder, runs it in one thread and returns its log, failing on any ngspice error
+proc vce::simulate {folder name text} {
     file mkdir $folder
-    set deck [file join $folder vce.sp]
-    set log [file join $folder vce.log]
+    set deck [file join $folder $name.sp]
+    set log [file join $folder $name.log]
     set handle [open $deck w]
-    puts -nonewline $handle [deck $header $netlist $ipp $ports $devices]
+    puts -nonewline $handle $text
     close $handle
     startup_file $folder
 
@@ -448,6 +451,21 @@ proc vce::main {} {
     if {[llength $errors]} {
         error "ngspice reported: [lindex $errors 0], see $log"
     }
+    return $output
+}
+
+proc vce::main {} {
+    set header [file normalize [setting SIGNOFF_HEADER]]
+    set netlist [file normalize [setting SIGNOFF_NETLIST]]
+    set folder [file normalize [setting SIGNOFF_DIR]]
+    set ipp [number [setting SIGNOFF_IPP]]
+
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    lassign [tia_devices $text] ports devices
+
+    set output [simulate $folder vce [deck $header $netlist $ipp $ports $devices]]
 
     set supply [log_supply $output]
     set results {}
