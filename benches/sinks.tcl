@@ -4,7 +4,6 @@ namespace eval sinks {
     variable drain_nets {tail f1 f2 outn outp}
     variable gate_net nb
     variable inputs {0 400e-6}    ;# DC current into in, in A
-    variable live_floor 1e-3      ;# supply current below which the bias cell is taken as dead
 }
 
 proc sinks::current {input} {
@@ -108,7 +107,7 @@ proc sinks::deck {header netlist devices} {
 # Supply current at each operating point. A bias cell that sits on its zero-current
 # state still has an operating point, so a run below the floor is refused.
 proc sinks::log_supply {text input} {
-    variable live_floor
+    set live_floor $vce::live_floor
     set found [regexp -all -inline -line "^sinks_supply [string map {. \\.} $input] (\\S+)\\s*\$" $text]
     if {[llength $found] != 2} {
         error "no supply current at [current $input] in the ngspice log"
@@ -200,10 +199,7 @@ proc sinks::main {} {
     set netlist [file normalize [vce::setting SIGNOFF_NETLIST]]
     set folder [file normalize [vce::setting SIGNOFF_DIR]]
 
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    lassign [tia_sinks $text] ports devices
+    lassign [tia_sinks [vce::read_file $netlist]] ports devices
 
     set output [vce::simulate $folder sinks [deck $header $netlist $devices]]
 

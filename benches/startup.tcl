@@ -23,52 +23,17 @@ namespace eval startup {
 # Instances placed directly in tia, as {name model nodes}, everything in lower case.
 # Resistors and capacitors have the model r or c and their two nodes.
 proc startup::tia_instances {text} {
-    set inside 0
-    set found 0
+    lassign [vce::tia_cell $text] cells ports
     set instances {}
-    foreach entry [vce::logical_lines $text] {
-        lassign $entry number line
-        regsub -all {\s*=\s*} [string tolower $line] "=" line
-        set words [regexp -all -inline {\S+} $line]
+    foreach {number line} [lindex [dict get $cells tia] 1] {
+        set words [vce::positional [vce::words [string tolower $line]]]
         set first [lindex $words 0]
-        if {$first eq ".subckt"} {
-            if {$inside} {
-                error "line $number: .subckt inside tia"
-            }
-            if {[lindex $words 1] eq "tia"} {
-                set inside 1
-                set found 1
-            }
-            continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
         set kind [string index $first 0]
         if {$kind in {r c}} {
             lappend instances [list $first $kind [lrange $words 1 2]]
-            continue
+        } elseif {$kind eq "x"} {
+            lappend instances [list $first [lindex $words end] [lrange $words 1 end-1]]
         }
-        if {$kind ne "x"} {
-            continue
-        }
-        set nodes {}
-        foreach word [lrange $words 1 end] {
-            if {[string first "=" $word] < 0} {
-                lappend nodes $word
-            }
-        }
-        lappend instances [list $first [lindex $nodes end] [lrange $nodes 0 end-1]]
-    }
-    if {!$found} {
-        error "no .subckt tia in the netlist"
-    }
-    if {$inside} {
-        error ".subckt tia has no .ends"
     }
     return $instances
 }
@@ -412,29 +377,12 @@ proc startup::report {results} {
 
 # RUN
 
-proc startup::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Runs one deck and returns {abort log waveform}. The waveform is empty when the run aborted
 # or when the deck writes none.
 proc startup::simulate {folder name deck {waveform 1}} {
-    set path [file join $folder $name.sp]
-    set log [file join $folder $name.log]
     set data [file join $folder $name.txt]
     file delete -force $data
-    set handle [open $path w]
-    puts -nonewline $handle $deck
-    close $handle
-
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b $path >& $log} message]
-    cd $here
-    set output [read_file $log]
+    lassign [vce::run $folder $name $deck] status message log output
     set abort [log_abort $output]
     if {$abort ne ""} {
         return [list $abort $output {}]
@@ -448,7 +396,7 @@ proc startup::simulate {folder name deck {waveform 1}} {
     if {![file exists $data]} {
         error "ngspice wrote no waveform for $name, see $log"
     }
-    return [list "" $output [read_waveform [read_file $data]]]
+    return [list "" $output [read_waveform [vce::read_file $data]]]
 }
 
 # The settling reference: an operating point kicked onto the live state seeds the nodesets of
@@ -456,18 +404,16 @@ proc startup::simulate {folder name deck {waveform 1}} {
 # Returns {failure supply rs}, where failure is "" when the reference can serve.
 proc startup::reference {folder header netlist seeded} {
     set points {}
+    set nodes {}
     foreach {name kicked leak} {reference_kick 1 1 reference 0 1 reference_dc 0 0} {
-        if {$name eq "reference_kick"} {
-            set deck [operating_deck $header $netlist $name 1 1 {} $seeded]
-        } else {
-            set deck [operating_deck $header $netlist $name $kicked $leak $nodes]
-        }
+        set printed [expr {$kicked ? $seeded : {}}]
+        set deck [operating_deck $header $netlist $name $kicked $leak $nodes $printed]
         lassign [simulate $folder $name $deck 0] abort output
         if {$abort ne ""} {
             return [list "$name: the operating point did not converge ($abort)" 0 0]
         }
         lassign [log_operating $output] supply rs found
-        if {$name eq "reference_kick"} {
+        if {$kicked} {
             set nodes $found
         }
         lappend points $supply $rs
@@ -489,14 +435,10 @@ proc startup::main {} {
     set netlist [file normalize [vce::setting SIGNOFF_NETLIST]]
     set folder [file normalize [vce::setting SIGNOFF_DIR]]
 
-    set instances [tia_instances [read_file $netlist]]
+    set instances [tia_instances [vce::read_file $netlist]]
     check_nets $instances
     set present [nets $instances]
     set seeded [lmap net $seeded_nets {expr {$net in $present ? $net : [continue]}}]
-    file mkdir $folder
-    vce::startup_file $folder
-    set ::env(OMP_NUM_THREADS) 1
-
     set results {}
     lassign [reference $folder $header $netlist $seeded] problem reference rs_reference
     if {$problem ne ""} {

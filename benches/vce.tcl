@@ -426,8 +426,15 @@ proc vce::startup_file {folder} {
     set ::env(PDK) ihp-sg13g2
 }
 
-# Writes NAME.sp in folder, runs it in one thread and returns its log, failing on any ngspice error
-proc vce::simulate {folder name text} {
+proc vce::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Writes NAME.sp in folder and runs it in one thread. Returns {status message log output}.
+proc vce::run {folder name text} {
     file mkdir $folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
@@ -441,9 +448,12 @@ proc vce::simulate {folder name text} {
     cd $folder
     set status [catch {exec ngspice -b $deck >& $log} message]
     cd $here
-    set handle [open $log]
-    set output [read $handle]
-    close $handle
+    return [list $status $message $log [read_file $log]]
+}
+
+# As run, but returns the log alone and fails on any ngspice error
+proc vce::simulate {folder name text} {
+    lassign [run $folder $name $text] status message log output
     if {$status} {
         error "ngspice failed ($message), see $log"
     }
@@ -460,10 +470,7 @@ proc vce::main {} {
     set folder [file normalize [setting SIGNOFF_DIR]]
     set ipp [number [setting SIGNOFF_IPP]]
 
-    set handle [open $netlist]
-    set text [read $handle]
-    close $handle
-    lassign [tia_devices $text] ports devices
+    lassign [tia_devices [read_file $netlist]] ports devices
 
     set output [simulate $folder vce [deck $header $netlist $ipp $ports $devices]]
 

@@ -201,7 +201,7 @@ proc sources {x y ws l ng y1 y2} {
 
 # BIAS CHANNEL
 # Every bias net has its own Metal2 track, and pins reach it on Metal3.
-set track_order {vb q2c q1c hb h2 h1 pg nb rs su vss}
+set track_order {vb q2c q1c hb h2 h1 pg nb su vss}
 set index 0
 foreach net $track_order {
     set track($net) [expr {20.8 + 0.9 * $index}]
@@ -621,8 +621,9 @@ foreach x {8 25 42 58 82 97 115 131} {
 
 # GROUND RETURN
 # The sinks' rail meets vss only at the star in its middle. From there TopMetal1 takes the sink current
-# to the vss port, which sits where Q1's emitter and RP's foot land on the bias rail, so no sink current
-# runs along the bias rail. The two rails touch nowhere else.
+# down to the stack where Q1's emitter and RP's foot land on the bias rail, so no sink current runs
+# along the bias rail. The two rails touch nowhere else. The vss label sits on the strap above that
+# stack, so the sink current reaches the port without crossing it.
 # RR senses the rail's Metal1 in the gap between the star's two halves, right under RT.
 set stars {56.0 47.4 68.0 49.6 72.0 47.4 84.0 49.6}
 set port {20.0 4.4 44.0 6.6}

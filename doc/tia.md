@@ -110,7 +110,7 @@ The input pair sits on the mirror axis with RF and RC beside it, the followers a
 About 11 mA of sink current returns to vss, and a few millivolts between the ground of a sink's degeneration resistor and the ground of RR move that sink's current by about 0.4 % per millivolt, because the degeneration drops are about 0.25 V. The layout therefore keeps the sink return apart from the bias cell and lets the reference sense the sinks' ground.
 
 - The sinks' rail (Metal1 and Metal2, doubled by Metal3 except where MN's risers cross it) meets vss only at a star of two via stacks under MT, symmetric about the mirror axis. From the star a TopMetal1 strap takes the sink current to the vss port.
-- The vss port is a label on that strap just above the bias rail, where Q1's emitter and RP's foot land side by side. Q1 and RP thus share one ground point, and the bias rail, which carries only the bias cell's own current (about 0.4 mA), meets the strap there through its own via stack. The two rails touch nowhere else, and the old Metal3 risers at the block's edges are gone.
+- The strap comes down onto a via stack on the bias rail where Q1's emitter and RP's foot land side by side, so Q1 and RP share one ground point. The bias rail carries only the bias cell's own current (about 0.4 mA). The vss port is a label on the strap about 18 um above that stack, so the sink current reaches the port without crossing the stack, and in the extracted netlist RP's foot does not sit on a drop made by sink current. The two rails touch nowhere else, and the old Metal3 risers at the block's edges are gone.
 - RR's foot goes up to Metal4, which runs over the sinks' resistors and comes down onto the rail's Metal1 in the gap between the two halves of the star, right under RT. The line carries RR's current alone.
 - MN's source reaches RR's head on Metal2 with four cuts at each end, in place of two single-cut drops through the bias channel (71.5 Ohm in series with RR before, 13.5 Ohm at commit 537ccae, most of it RR's own contacts). MP3's current reaches MN on one riser, and the sinks' gate bus takes nb from MN on a second riser that carries no current.
 - RP's head takes four Via1 cuts in place of one, and Q2's emitter strip is doubled by Metal3.
