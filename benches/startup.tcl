@@ -382,8 +382,8 @@ proc startup::report {results} {
 proc startup::simulate {folder name deck {waveform 1}} {
     set data [file join $folder $name.txt]
     file delete -force $data
-    lassign [vce::run $folder $name $deck] status message log output
-    set abort [log_abort $output]
+    lassign [vce::run $folder $name $deck] status message log output errors
+    set abort [log_abort "$errors\n$output"]
     if {$abort ne ""} {
         return [list $abort $output {}]
     }

@@ -433,11 +433,16 @@ proc vce::read_file {path} {
     return $text
 }
 
-# Writes NAME.sp in folder and runs it in one thread. Returns {status message log output}.
+# Writes NAME.sp in folder and runs it in one thread. Returns {status message log output errors}:
+# output is what ngspice wrote to standard output (NAME.log) and errors what it wrote to standard
+# error (NAME.err). The two are kept apart because ngspice buffers the first and not the second, so
+# in one file a note such as "Starting dynamic gmin stepping" can land inside a printed line, at a
+# place that moves with the length of the paths in the log.
 proc vce::run {folder name text} {
     file mkdir $folder
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
+    set err [file join $folder $name.err]
     set handle [open $deck w]
     puts -nonewline $handle $text
     close $handle
@@ -446,20 +451,25 @@ proc vce::run {folder name text} {
     set ::env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b $deck >& $log} message]
+    set status [catch {exec ngspice -b $deck > $log 2> $err} message]
     cd $here
-    return [list $status $message $log [read_file $log]]
+    foreach file [list $log $err] {
+        if {![file exists $file]} {
+            error "ngspice left no [file tail $file] in $folder"
+        }
+    }
+    return [list $status $message $log [read_file $log] [read_file $err]]
 }
 
-# As run, but returns the log alone and fails on any ngspice error
+# As run, but returns the standard output alone and fails on any ngspice error in either stream
 proc vce::simulate {folder name text} {
-    lassign [run $folder $name $text] status message log output
+    lassign [run $folder $name $text] status message log output errors
     if {$status} {
         error "ngspice failed ($message), see $log"
     }
-    set errors [log_errors $output]
-    if {[llength $errors]} {
-        error "ngspice reported: [lindex $errors 0], see $log"
+    set found [log_errors "$errors\n$output"]
+    if {[llength $found]} {
+        error "ngspice reported: [lindex $found 0], see $log and [file rootname $log].err"
     }
     return $output
 }

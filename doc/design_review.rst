@@ -341,3 +341,23 @@ A helper with no part in the startup bench was given its requirements and the pl
      - low
      - The held cell is judged against 5 % of its live v(rs).
      - tests/startup.test, cases held-just-past and held-just-within.
+
+Cases from the failed CI run of commit 6f83682
+-----------------------------------------------
+
+CI failed on commit 6f83682 although a two-core run of a fresh clone had passed. CI shows only the end of its output, so the run was repeated on a second fresh clone in an emptied environment (no PDK, PYTHON_EXE or user PATH), which failed the same way: the sinks bench gave no figure at slow_125, so the goal on ``sink_headroom`` had nothing to judge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The command benches ran ngspice with standard output and standard error in one file. ngspice buffers the first and not the second, so a note on standard error ("Starting dynamic gmin stepping", from the second operating point at slow_125) landed inside a printed line, ``sinks_devic`` + note + ``e 0 29 ...``, and the bench found no values for sink 29. Where the note lands follows the byte count of the output, which follows the length of the paths in the log, so one clone passed and another with a shorter folder name failed. The startup bench's operating-point lines and the ac bench's test read a merged stream too.
+     - high
+     - ``vce::run`` writes standard output to NAME.log and standard error to NAME.err; the values are read from the first, and errors and aborts are looked for in both. The ac bench's test keeps the two apart in the same way.
+     - tests/sinks.test, cases bench-split-line (fails on the merged stream) and bench-stderr-error; tests/startup.test, case bench-aborted-stderr; CI.

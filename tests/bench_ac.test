@@ -19,10 +19,15 @@ proc run_ac {case} {
     puts $deck ".include [file join $root $case]"
     puts $deck [join [lrange $bench 1 end] \n]
     close $deck
-    if {[catch {exec ngspice -b [file join $work run.sp] 2>@1} log]} {
+    # Standard error goes to a file of its own: ngspice buffers its standard output and not its
+    # standard error, so in one stream a note can land inside a printed figure
+    set err [file join $work run.err]
+    if {[catch {exec ngspice -b [file join $work run.sp] 2> $err} log]} {
         error "ngspice failed: $log"
     }
-    if {[regexp -line {^.*(Error|error:).*$} $log line]} {
+    set errors [read [set fd [open $err]]]
+    close $fd
+    if {[regexp -line {^.*(Error|error:).*$} "$errors\n$log" line]} {
         error "ngspice error: $line"
     }
     set figures [dict create]

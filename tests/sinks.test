@@ -235,6 +235,18 @@ test bench-crash {an ngspice that exits with an error fails the run even when ev
     run_bench sinks_known sinks_stub_crash.sh
 } -match glob -result {1 {sinks: ngspice failed*}}
 
+test bench-split-line {a note on standard error in the middle of a printed line leaves the values whole} -body {
+    lassign [run_bench sinks_known sinks_stub_split.sh] status output
+    if {$status} {
+        error $output
+    }
+    list [regexp -line {^# least XM5 outn at 400 uA$} $output] [regexp -all -line {^# (0|400) uA X\S+ \S+: vds } $output]
+} -result {1 12}
+
+test bench-stderr-error {an error on standard error alone fails the run even when every value is there} -body {
+    run_bench sinks_known sinks_stub_stderr.sh
+} -match glob -result {1 {sinks: ngspice reported: Error: no such vector*}}
+
 test bench-no-sink {a netlist without sinks fails before ngspice runs} -body {
     run_bench sinks_no_sink
 } -match glob -result {1 {sinks: no sink in .subckt tia*}}

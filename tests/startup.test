@@ -316,6 +316,12 @@ test bench-aborted {transients that ngspice gives up print the failing value, th
         [regexp -all -line {^startup: \S+: the transient aborted \(doAnalyses: TRAN:  Timestep too small} $output]
 } -result {0 1 3}
 
+test bench-aborted-stderr {an abort said on standard error alone is still an abort} -body {
+    lassign [run_bench startup_known startup_stub_abort_stderr.sh] status output
+    list $status [regexp -line {^settle_us = 1000$} $output] \
+        [regexp -all -line {^startup: \S+: the transient aborted \(doAnalyses: TRAN:  Timestep too small} $output]
+} -result {0 1 3}
+
 test bench-cut {transients whose waveforms stop short print the failing value} -body {
     lassign [run_bench startup_known startup_stub_cut.sh] status output
     list $status [regexp -line {^settle_us = 1000$} $output] \
