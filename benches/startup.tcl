@@ -166,9 +166,10 @@ proc startup::deck {header netlist name ramp event hold} {
 # LOG AND WAVEFORMS
 
 # Returns "" for a clean log, the first line of a run that ngspice gave up or cut short, and
-# fails on any other error
+# fails on any other error that vce::log_errors finds
 proc startup::log_abort {text} {
     set abort ""
+    set rest {}
     foreach line [split $text "\n"] {
         set line [string trim $line]
         if {[regexp -nocase {timestep too small|simulation\(s\) aborted|simulation interrupted|doAnalyses:.*iteration limit} $line]} {
@@ -177,12 +178,13 @@ proc startup::log_abort {text} {
             }
             continue
         }
-        if {[regexp {incomplete or empty netlist|no simulations run} $line]} {
-            continue
+        if {![regexp {incomplete or empty netlist|no simulations run} $line]} {
+            lappend rest $line
         }
-        if {[regexp {\mError\M|\mERROR\M|\merror:|^Fatal} $line]} {
-            error "ngspice reported: $line"
-        }
+    }
+    set errors [vce::log_errors [join $rest "\n"]]
+    if {[llength $errors]} {
+        error "ngspice reported: [lindex $errors 0]"
     }
     return $abort
 }

@@ -453,11 +453,6 @@ proc vce::run {folder name text} {
     cd $folder
     set status [catch {exec ngspice -b $deck > $log 2> $err} message]
     cd $here
-    foreach file [list $log $err] {
-        if {![file exists $file]} {
-            error "ngspice left no [file tail $file] in $folder"
-        }
-    }
     return [list $status $message $log [read_file $log] [read_file $err]]
 }
 
