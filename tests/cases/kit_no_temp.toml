@@ -1,0 +1,13 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "fast_m40"
+process = "ff"
+vdd = 3.465
+
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 3.3
+temp = 27

@@ -1,0 +1,8 @@
+kind = "analog"
+kit = "nokit"
+
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 3.3
+temp = 27

@@ -1,0 +1,15 @@
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "odd_27"
+process = "tt"
+hbt = "odd"
+vdd = 3.3
+temp = 27
