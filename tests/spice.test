@@ -100,6 +100,14 @@ test run-seed {a seed of the caller's is written} -body {
     lindex [file_lines [file join [folder seed] deck.sp]] 1
 } -result {.options seed=7 itl1=100 itl2=50 itl4=10 gminsteps=1 srcsteps=1}
 
+test run-seed-drawn {the same seed draws the same number, another seed another} -body {
+    set deck [case_text spice_random.sp]
+    set first [dict get [elavi::spice::run [folder draw_1] $deck] draw]
+    set again [dict get [elavi::spice::run [folder draw_2] $deck] draw]
+    set other [dict get [elavi::spice::run [folder draw_7] $deck -seed 7] draw]
+    list [expr {$first == $again}] [expr {$first != $other}]
+} -result {1 1}
+
 test run-startup-file {the start-up file sets one thread and ten digits} -body {
     elavi::spice::run [folder init] [case_text spice_divider.sp]
     file_lines [file join [folder init] .spiceinit]
