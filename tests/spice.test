@@ -175,6 +175,36 @@ test gmin-recovered {gmin stepping that fails and then completes is no error} -b
     elavi::spice::log_errors "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed"
 } -result {}
 
+# As ngspice 45 writes it for the engine's deck at 125 C
+set searched "Note: Starting dynamic gmin stepping
+The temperature limiting function received NaN.
+Warning: singular matrix:  check node q.xb55.qnpn13g2#baseBI
+Note: Dynamic gmin stepping completed"
+
+test singular-in-search {a singular matrix inside gmin stepping that completes is no error} -body {
+    elavi::spice::log_errors $searched
+} -result {}
+
+test singular-before-search {a singular matrix before any stepping is an error} -body {
+    elavi::spice::log_errors "Warning: singular matrix:  check node a\n$searched"
+} -result {{Warning: singular matrix:  check node a}}
+
+test singular-in-failed-search {a singular matrix inside gmin stepping that fails is an error} -body {
+    elavi::spice::log_errors "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node b\nWarning: Dynamic gmin stepping failed"
+} -result {{Warning: singular matrix:  check node b}}
+
+test singular-in-open-search {a singular matrix inside gmin stepping that never ends is an error} -body {
+    elavi::spice::log_errors "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node c"
+} -result {{Warning: singular matrix:  check node c}}
+
+test singular-after-search {a singular matrix after a completed stepping is an error} -body {
+    elavi::spice::log_errors "$searched\nWarning: singular matrix:  check node d"
+} -result {{Warning: singular matrix:  check node d}}
+
+test error-in-search {an error inside gmin stepping that completes is still an error} -body {
+    elavi::spice::log_errors "Note: Starting dynamic gmin stepping\nError: no such vector x\nNote: Dynamic gmin stepping completed"
+} -result {{Error: no such vector x}}
+
 test missing-tool {a run without ngspice on PATH fails} -body {
     set env(PATH) /usr/bin:/bin
     try {

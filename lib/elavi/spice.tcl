@@ -180,18 +180,50 @@ proc elavi::spice::exit_problem {outcome} {
 
 # CHECKS
 
+# A singular matrix met while dynamic gmin stepping searches for the operating
+# point is part of that search when the stepping completes; VBIC's self-heating
+# node puts such a step in most runs at 125 C. One anywhere else, or in a
+# stepping that fails, is an error.
 proc elavi::spice::log_errors {text} {
     variable error_patterns
     set found {}
+    set searching 0
+    set held {}
     foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {[regexp {^Note: Starting dynamic gmin stepping} $line]} {
+            set searching 1
+            set held {}
+            continue
+        }
+        if {$searching && [regexp {^Note: Dynamic gmin stepping completed} $line]} {
+            set searching 0
+            set held {}
+            continue
+        }
         foreach pattern $error_patterns {
             if {[regexp $pattern $line]} {
-                set line [string trim $line]
-                if {$line ni $found} {
+                if {$searching && [regexp {(?i)singular matrix} $line]} {
+                    lappend held $line
+                } elseif {$line ni $found} {
                     lappend found $line
                 }
                 break
             }
+        }
+        if {$searching && [regexp {(?i)stepping failed} $line]} {
+            set searching 0
+            foreach kept $held {
+                if {$kept ni $found} {
+                    lappend found $kept
+                }
+            }
+            set held {}
+        }
+    }
+    foreach kept $held {
+        if {$kept ni $found} {
+            lappend found $kept
         }
     }
     return $found
@@ -241,7 +273,7 @@ proc elavi::spice::result {job outcome} {
     if {$problem ne ""} {
         lappend problems $problem
     }
-    set found [log_errors "$errors\n$output"]
+    set found [concat [log_errors $errors] [log_errors $output]]
     if {[llength $found]} {
         lappend problems "ngspice reported: [join [lrange $found 0 2] " / "]"
     }
