@@ -2,12 +2,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 NETLIST = build/netlist/tia.spice
+ENGINE = build/elavi/npn13G2/tt_27.tsv
 DEVICES = build/gds/tia_devices.gds
 GDS = build/gds/tia.gds
 
-.PHONY: all netlist devices layout test unit signoff clean
+.PHONY: all netlist devices layout engine bench-engine test unit signoff clean
 
-all: netlist layout
+all: netlist layout engine
 
 netlist: $(NETLIST)
 
@@ -25,6 +26,15 @@ $(DEVICES): $(NETLIST) layout/devices.py layout/build.sh
 
 $(GDS): $(DEVICES) layout/tia.tcl layout/build.sh
 	sh layout/build.sh top
+
+# The nine corners' tables are written together, so one stands for all
+engine: $(ENGINE)
+
+$(ENGINE): bin/elavi $(wildcard lib/elavi/*.tcl) signoff/tia.limits.toml
+	tclsh bin/elavi characterise
+
+bench-engine:
+	tclsh bin/elavi characterise
 
 test: unit all signoff
 
