@@ -31,7 +31,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - The intrinsic VBIC values predicted 19.1 GHz against 9.9 GHz simulated.
      - high
      - Terminal values from two-port admittances of the lone subcircuit.
-     - Not built. Pending row ``engine:characterise``.
+     - ``bin/elavi characterise`` (nine corners, in ``make`` and CI). At Nx 4, 3 mA and tt_27 the terminal gm is 55.07 mS against the intrinsic 90.17 mS, and fT 278.6 GHz against 410.8 GHz from the intrinsic values (design notes of the engine). tests/hand.test checks gm, fT, Cmu and Ccs at 1 mA against hand runs, and test ft-intrinsic shows the intrinsic route missing the current-gain run. The model's bandwidth against ngspice waits for the comparison (pending ``engine:compare``).
    * - 5
      - 10 fF more on ``in`` took slow_125 below 7.5 GHz; 2 fF from ``in`` to F cost 0.55 GHz.
      - medium
@@ -163,6 +163,11 @@ Cases from the review of the changes after the first landing
      - high
      - The transients run backward Euler at reltol 1e-5 with a 100 ns bound, and no run aborts. A run counts as started only when v(rs) ends above half its value at the operating point, and the reference operating point is refused when v(rs) is below 50 mV. Its supply current lies within 0.07 % of the dc bench's idd_ma at every corner.
      - Row startup at nine corners (CI), the fault startup_weak (CI), and tests/startup.test, cases for a dead reference, a run that stays dead and a run that starts with ``su`` held.
+   * - R4
+     - fT depends on Cpi + Cmu only (about 25 fF at Nx 4 and 1 mA), so Cpi and Cmu swapped still pass an fT check, and the collector admittance with base and emitter grounded (12.7 fF) holds Cmu as well as Ccs (3.1 fF).
+     - medium
+     - Cmu is checked on its own from a common-emitter stage's input capacitance at two loads, and Ccs against the AC current in the substrate lead with the collector driven. The engine takes Ccs from that lead too.
+     - tests/hand.test: cmu-miller and its wrong input cmu-swapped, ccs-substrate and its wrong input ccs-collector, and ft-blind-to-swap, which shows the fT check passing with the two swapped.
 
 Cases from the review of the vce bench
 --------------------------------------
@@ -361,3 +366,63 @@ CI failed on commit 6f83682 although a two-core run of a fresh clone had passed.
      - high
      - ``vce::run`` writes standard output to NAME.log and standard error to NAME.err; the values are read from the first, and errors and aborts are looked for in both. The ac bench's test keeps the two apart in the same way.
      - tests/sinks.test, cases bench-split-line (fails on the merged stream) and bench-stderr-error; tests/startup.test, case bench-aborted-stderr; CI.
+
+Cases found while building the engine's characterisation
+---------------------------------------------------------
+
+E1 to E4 were found while the characterisation was built and run. E5 to E9 come from the helpers that wrote the kit and ngspice steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - At the three 125 C corners the deck of 460 devices found its operating point only through dynamic gmin stepping, with singular-matrix warnings on the way, so the runner refused it. One device biased by a fixed VBE at 125 C already sent VBIC's thermal node to NaN on the first iteration.
+     - high
+     - Nodesets at one VBE on each emitter and at the self-heating rise on each thermal node. The runner takes a singular matrix inside a dynamic gmin stepping that completes as part of ngspice's search, and any other, or one in a stepping that fails or never ends, as an error.
+     - ``bin/elavi characterise`` at nine corners (CI). tests/spice.test, cases singular-in-search, singular-before-search, singular-in-failed-search, singular-in-open-search, singular-after-search and error-in-search, and op-singular, which keeps a truly singular circuit an error.
+   * - E2
+     - gm at Nx 4, 1 mA and tt_27 is 8.8 % under IC/(VT + IC re), against 5 %, because the intrinsic gm is already 11 % under IC/VT there (high-injection knee at 9 mA, nf 1.018, 2.7 K of self-heating).
+     - medium
+     - The textbook case stays as a listed miss, and a second check puts the intrinsic gm in series with re, which agrees within 0.01 % and refuses gm without re.
+     - tests/hand.test, gm-textbook (listed miss, row ``test:hand:gm-textbook``), gm-operating and gm-operating-without-re.
+   * - E3
+     - Ccs from y22 less Cmu, after the fit's rb correction, gave 2.0 fF at 1 GHz and moved with frequency, against 3.1 fF in the substrate lead, because one rb cannot place VBIC's split base-collector capacitance.
+     - medium
+     - Ccs from the substrate lead of copy b in the same AC run. The collector admittance stays in the table as cout.
+     - tests/hand.test, ccs-substrate and ccs-collector.
+   * - E4
+     - ``ac lin 2 1e9 10e9`` gave one point in ngspice 45, and a second AC run solved the operating point a third time (72 s more at 125 C).
+     - low
+     - One ``ac dec 1 1e9 10e9``, read at indices 0 and 1.
+     - tests/hbt.test, extract-known (the extraction reads both frequencies), and tests/hand.test against independent decks.
+   * - E5
+     - ``echo "name = $&x"`` writes six digits whatever numdgt says, and only the real part of a complex vector, so a deck that echoes its values passes with lost precision.
+     - low
+     - Every deck of the engine writes its values with ``print``.
+     - Open as a rule, not a test: the runner cannot see it.
+   * - E6
+     - A values file cut exactly at a line end looks complete.
+     - low
+     - Every run of the engine names the values it expects.
+     - tests/hbt.test, stub-truncated; tests/spice.test, values-expect-absent.
+   * - E7
+     - A deck's own ``.options`` line after the runner's overrides its seed and iteration limits, and ngspice ignores unknown option names without a word.
+     - low
+     - None yet; the engine's decks carry no ``.options`` line.
+     - Open.
+   * - E8
+     - The engine loads the nominal sections only, while signoff's mismatch samples load the ``*_mismatch`` sections, so the engine's figures match signoff's nominal corner runs only.
+     - low
+     - None needed until the engine characterises mismatch.
+     - Open.
+   * - E9
+     - .ci/run did not install tcllib or check for Python's tomllib, which the kit step needs.
+     - medium
+     - .ci/run installs tcllib and python3 and stops when ``package require json`` or ``import tomllib`` fails.
+     - CI.

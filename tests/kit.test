@@ -4,7 +4,8 @@ namespace import tcltest::*
 set here [file dirname [file normalize [info script]]]
 file mkdir [file join $here .. build tests]
 configure -tmpdir [file join $here .. build tests]
-source [file join $here .. lib elavi kit.tcl]
+lappend auto_path [file join $here .. lib]
+package require elavi
 
 set limits [file join $here .. signoff tia.limits.toml]
 set caller_pdk $::env(PDK_ROOT)
@@ -250,7 +251,7 @@ test osdi-signoff {the OSDI models of signoff's start-up file, in its order} -bo
 
 test osdi-kit {the OSDI models that the kit's own start-up file loads} -body {
     set loaded {}
-    foreach {-> model} [regexp -all -inline -line {^\s*osdi\s+'([^']+)'} [elavi::kit::read_file \
+    foreach {-> model} [regexp -all -inline -line {^\s*osdi\s+'([^']+)'} [elavi::spice::read_file \
             [file join $kit libs.tech ngspice .spiceinit]]] {
         lappend loaded [string map [list {$PDK_ROOT} $::env(PDK_ROOT) {$PDK} ihp-sg13g2] $model]
     }

@@ -33,11 +33,6 @@ namespace eval elavi::hbt {
 
 # GRID
 
-# A finite decimal number, as ngspice and format print it
-proc elavi::hbt::is_number {text} {
-    expr {[regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $text] && abs($text) < 1e300}
-}
-
 proc elavi::hbt::check_nx {nx} {
     variable nx_values
     if {![string is integer -strict $nx] || $nx < [lindex $nx_values 0] || $nx > [lindex $nx_values end]} {
@@ -240,7 +235,7 @@ proc elavi::hbt::extract {values index corner point} {
             error "$name: no value ${key}_$index for Nx $nx at $current A"
         }
         set $key [dict get $values ${key}_$index]
-        if {![is_number [set $key]]} {
+        if {![elavi::spice::is_number [set $key]]} {
             error "$name: ${key}_$index is not a number: [set $key]"
         }
     }
@@ -306,7 +301,7 @@ proc elavi::hbt::check_row {row name} {
             error "$name: no $column"
         }
         set value [dict get $row $column]
-        if {![is_number $value]} {
+        if {![elavi::spice::is_number $value]} {
             error "$name: $column is not a number: $value"
         }
         set where "Nx [dict get $row nx] at [format %.4g [dict get $row ic_a]] A"
@@ -460,7 +455,7 @@ proc elavi::hbt::row_at {rows nx current vce} {
 
 # True when value lies within tolerance (a fraction) of reference
 proc elavi::hbt::agrees {value reference tolerance} {
-    if {![is_number $value] || ![is_number $reference] || $reference == 0} {
+    if {![elavi::spice::is_number $value] || ![elavi::spice::is_number $reference] || $reference == 0} {
         error "cannot compare $value with $reference"
     }
     expr {abs($value / $reference - 1) <= $tolerance}

@@ -123,13 +123,6 @@ proc elavi::kit::root {path} {
 
 # MODEL SECTIONS
 
-proc elavi::kit::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # Library file and section per line, in signoff's order. signoff takes the
 # diode section from the process, and dio_tt for any process but ss and ff.
 proc elavi::kit::sections {corner} {
@@ -148,7 +141,7 @@ proc elavi::kit::sections {corner} {
 # another library and defines nothing, so only one-word .lib lines count.
 proc elavi::kit::defined_sections {file} {
     set names {}
-    foreach {-> name} [regexp -all -inline -line -nocase {^\s*\.lib\s+(\S+)\s*$} [string map {"\r" ""} [read_file $file]]] {
+    foreach {-> name} [regexp -all -inline -line -nocase {^\s*\.lib\s+(\S+)\s*$} [string map {"\r" ""} [elavi::spice::read_file $file]]] {
         lappend names [string tolower $name]
     }
     return $names

@@ -229,8 +229,9 @@ proc elavi::spice::log_errors {text} {
     return $found
 }
 
+# A finite decimal number, as ngspice and format print it
 proc elavi::spice::is_number {text} {
-    regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $text
+    expr {[regexp {^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$} $text] && abs($text) < 1e300}
 }
 
 # Reads the text of values.txt into a dict name -> double
