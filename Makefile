@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 NETLIST = build/netlist/tia.spice
-ENGINE = build/elavi/npn13G2/tt_27.tsv
+ENGINE = build/elavi/npn13G2/complete
 DEVICES = build/gds/tia_devices.gds
 GDS = build/gds/tia.gds
 
@@ -27,7 +27,7 @@ $(DEVICES): $(NETLIST) layout/devices.py layout/build.sh
 $(GDS): $(DEVICES) layout/tia.tcl layout/build.sh
 	sh layout/build.sh top
 
-# The nine corners' tables are written together, so one stands for all
+# bin/elavi writes the stamp after a whole characterisation of every corner
 engine: $(ENGINE)
 
 $(ENGINE): bin/elavi $(wildcard lib/elavi/*.tcl) signoff/tia.limits.toml

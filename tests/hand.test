@@ -75,10 +75,18 @@ test ccs-collector {the whole collector admittance taken for Ccs misses} -body {
     verdict ccs [list ccs_f [dict get $row cout_f]]
 } -result MISS
 
+test ccs-follow {Ccs within 10 % of the collector admittance that a substrate following the collector takes away} -body {
+    verdict ccs_follow
+} -result pass
+
+test ccs-follow-collector {the whole collector admittance taken for Ccs misses the second route too} -body {
+    verdict ccs_follow [list ccs_f [dict get $row cout_f]]
+} -result MISS
+
 # BIAS OF THE HAND RUNS
 
-test hand-bias {the engine's point sits at 1 mA within 1 %} -body {
-    elavi::hbt::agrees [dict get $row ic_a] 1e-3 0.01
+test hand-bias {the engine's point sits at 1 mA within 0.01 %} -body {
+    elavi::hbt::agrees [dict get $row ic_a] 1e-3 1e-4
 } -result 1
 
 cleanupTests

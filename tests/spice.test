@@ -205,6 +205,10 @@ test error-in-search {an error inside gmin stepping that completes is still an e
     elavi::spice::log_errors "Note: Starting dynamic gmin stepping\nError: no such vector x\nNote: Dynamic gmin stepping completed"
 } -result {{Error: no such vector x}}
 
+test index-past-end {an index past a vector's end, which ngspice clamps with a warning, fails} -body {
+    elavi::spice::run [folder index] [case_text spice_index.sp]
+} -returnCodes error -match glob -result "[folder index]: ngspice reported: Warning: upper limit 2 should be 1*"
+
 test missing-tool {a run without ngspice on PATH fails} -body {
     set env(PATH) /usr/bin:/bin
     try {

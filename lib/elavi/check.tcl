@@ -1,5 +1,5 @@
 namespace eval elavi::check {
-    variable re_typical 7.13            ;# Ohm at Nx 4, the model card's re
+    variable re_typical 7.13            ;# Ohm at Nx 4 and 27 C, the model card's re
     variable miller_loads {100 500}     ;# Ohm
     variable frequency 1e9
     variable tolerances {
@@ -8,6 +8,7 @@ namespace eval elavi::check {
         ft           0.20
         cmu          0.15
         ccs          0.10
+        ccs_follow   0.10
     }
 }
 
@@ -20,8 +21,8 @@ proc elavi::check::header {title corner model_lines} {
 # fT extrapolated at -20 dB per decade from the frequency where |h21| is 10
 proc elavi::check::gain_deck {corner model_lines nx current vce} {
     set lines [header "npn13G2 current gain, collector shorted" $corner $model_lines]
-    lappend lines {*}[elavi::hbt::bias_lines g $nx $current $vce 0]
-    lappend lines "Lbg bg 0 1" "Iing 0 bg dc 0 ac 1" \
+    lappend lines {*}[elavi::hbt::bias_lines g $nx $current $vce 0 0 0 kg]
+    lappend lines "Lbg kg 0 1" "Iing 0 bg dc 0 ac 1" \
         ".control" "op" \
         "let ic = -i(vcg)" \
         "print ic > values.txt" \
@@ -42,8 +43,7 @@ proc elavi::check::miller_deck {corner model_lines nx current vce} {
     set index 0
     foreach load $miller_loads {
         incr index
-        lappend lines {*}[elavi::hbt::bias_lines m$index $nx $current $vce 0 $load] \
-            "Vbm$index bm$index 0 dc 0 ac 1"
+        lappend lines {*}[elavi::hbt::bias_lines m$index $nx $current $vce 1 0 $load]
     }
     lappend lines ".control" "op"
     set names {}
@@ -63,15 +63,25 @@ proc elavi::check::miller_deck {corner model_lines nx current vce} {
     return "[join $lines \n]\n"
 }
 
-# The AC current in the substrate lead, with base and emitter at AC ground
+# Ccs two ways, with base and emitter at AC ground and the collector driven:
+# the AC current in the substrate lead of copy s, and the collector admittance
+# of copy s less that of copy t, whose substrate follows the collector in AC
+# through a VCVS and so draws nothing through the collector-substrate path
 proc elavi::check::substrate_deck {corner model_lines nx current vce} {
     variable frequency
     set lines [header "npn13G2 substrate-lead current, collector driven" $corner $model_lines]
-    lappend lines {*}[elavi::hbt::bias_lines s $nx $current $vce 1] \
-        "Vbs bs 0 dc 0 ac 0" \
-        ".control" "op" "ac lin 1 $frequency $frequency" \
+    lappend lines {*}[elavi::hbt::bias_lines s $nx $current $vce 0 1]
+    foreach line [elavi::hbt::bias_lines t $nx $current $vce 0 1] {
+        if {[string match "Vst *" $line]} {
+            set line "Vst st ft dc [expr {-$vce - $elavi::hbt::emitter_height}]"
+            lappend lines "Eft ft 0 ct 0 1"
+        }
+        lappend lines $line
+    }
+    lappend lines ".control" "op" "ac lin 1 $frequency $frequency" \
         "let ccs_lead = imag(i(vss)) / (2 * pi * $frequency)" \
-        "print ccs_lead > values.txt" \
+        "let ccs_follow = imag(i(vct) - i(vcs)) / (2 * pi * $frequency)" \
+        "print ccs_lead ccs_follow > values.txt" \
         ".endc" ".end"
     return "[join $lines \n]\n"
 }
@@ -82,9 +92,14 @@ proc elavi::check::thermal_voltage {temp} {
     expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}
 }
 
-proc elavi::check::emitter_resistance {nx} {
+# The model card's re, scaled by the corner's vbic_re and by VBIC's
+# temperature exponent xre (-0.42) at the corner's ambient temperature
+proc elavi::check::emitter_resistance {limits name nx} {
     variable re_typical
-    expr {$re_typical * 4.0 / $nx}
+    set corner [elavi::kit::corner $limits $name]
+    set scale [elavi::kit::section_parameter $limits $name cornerHBT.lib vbic_re]
+    set ratio [expr {([dict get $corner temp] + 273.15) / 300.15}]
+    expr {$re_typical * 4.0 / $nx * $scale * pow($ratio, -0.42)}
 }
 
 # Collects the engine's row and the three hand runs at one point. The engine's
@@ -104,7 +119,7 @@ proc elavi::check::measure {limits name nx current vce folder} {
         [list [file join $folder miller] [miller_deck $corner $models $nx $current $vce] \
             -osdi $osdi -expect {vce1 vce2 cin1 gain1 cin2 gain2}] \
         [list [file join $folder substrate] [substrate_deck $corner $models $nx $current $vce] \
-            -osdi $osdi -expect {ccs_lead}]]
+            -osdi $osdi -expect {ccs_lead ccs_follow}]]
     lassign [elavi::spice::run_many $jobs] engine gain miller substrate
 
     set row [elavi::hbt::extract $engine 1 $corner $point]
@@ -118,14 +133,15 @@ proc elavi::check::measure {limits name nx current vce folder} {
         / ([dict get $miller gain2] - [dict get $miller gain1])}]
 
     set ic [dict get $row ic_a]
-    set re [emitter_resistance $nx]
+    set re [emitter_resistance $limits $name $nx]
     return [dict create row $row \
         gm_textbook [expr {$ic / ([thermal_voltage [dict get $corner temp]] + $ic * $re)}] \
         gm_operating [expr {1.0 / (1.0 / [dict get $row gm_op_s] + $re)}] \
         ft [dict get $gain ft_gain] \
         cmu $cmu \
         cpi_miller [expr {[dict get $miller cin1] - $cmu * (1 + [dict get $miller gain1])}] \
-        ccs [dict get $substrate ccs_lead]]
+        ccs [dict get $substrate ccs_lead] \
+        ccs_follow [dict get $substrate ccs_follow]]
 }
 
 # The engine's figure that each hand value checks
@@ -134,7 +150,7 @@ proc elavi::check::engine_value {row check} {
         gm_textbook - gm_operating { return [dict get $row gm_s] }
         ft { return [dict get $row ft_hz] }
         cmu { return [dict get $row cmu_f] }
-        ccs { return [dict get $row ccs_f] }
+        ccs - ccs_follow { return [dict get $row ccs_f] }
     }
     error "no check $check"
 }

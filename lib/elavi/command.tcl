@@ -57,15 +57,26 @@ proc elavi::command::characterise {arguments} {
     set workers [expr {[dict exists $options workers] ? [positive_integer workers [dict get $options workers]] : 0}]
 
     set points [elavi::hbt::grid $nx_list]
+    set used [expr {$workers > 0 ? $workers : [elavi::spice::cores]}]
+    set used [expr {min($used, [llength $corners])}]
     set start [clock milliseconds]
     set files [elavi::hbt::characterise $limits $corners $folder $points $workers]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     foreach path $files {
         puts $path
     }
-    puts [format "%d ngspice runs, %d points a corner (%d in all), %.1f s wall time on %d cores" \
+    puts [format "%d ngspice runs, %d points a corner (%d in all), %.1f s wall time, %d at once" \
         [llength $corners] [llength $points] [expr {[llength $corners] * [llength $points]}] \
-        $seconds [elavi::spice::cores]]
+        $seconds $used]
+
+    # make's stamp, written only by a run of every corner and the whole grid
+    set stamp [file join $folder npn13G2 complete]
+    file delete $stamp
+    if {$corners eq [elavi::kit::corners $limits] && $nx_list eq {}} {
+        set handle [open $stamp w]
+        puts $handle [join $files \n]
+        close $handle
+    }
 }
 
 # TABLE

@@ -3,7 +3,7 @@ namespace eval elavi::hbt {
     variable currents {0.1e-3 0.2e-3 0.5e-3 1e-3 1.5e-3 2e-3 2.5e-3 3e-3 4e-3 5e-3 6e-3 8e-3}
     variable vce_values {0.85 1.1}      ;# input pair and followers, tt_27
     variable emitter_height 1.1         ;# the tail above vss
-    variable band_frequency 1e9         ;# ten times the thermal pole
+    variable band_frequency 1e9         ;# about 30 times the thermal pole
     variable high_frequency 10e9        ;# for rb only
     variable current_per_nx 3e-3        ;# the kit's stated range
     variable current_tolerance 0.01
@@ -78,14 +78,19 @@ proc elavi::hbt::grid {{nx_list {}} {current_list {}} {vce_list {}}} {
 # DECK
 
 # The emitter current is forced and the emitter held at AC ground by 1 F, so
-# the operating point needs no servo loop. The collector and substrate sources
-# ride on the emitter through a unity VCVS. A collector load, when given, is fed
-# from a source raised by its drop at the forced current.
-proc elavi::hbt::bias_lines {tag nx current vce collector_ac {load 0}} {
+# the operating point needs no servo loop. A CCCS adds the base current, which
+# flows through the meter Vb, to the emitter's, so the collector carries the
+# grid's current exactly. The collector and substrate sources ride on the
+# emitter through a unity VCVS. A collector load, when given, is fed from a
+# source raised by its drop. The base meter returns to node base, ground
+# unless given.
+proc elavi::hbt::bias_lines {tag nx current vce base_ac collector_ac {load 0} {base 0}} {
     variable emitter_height
     set lines [list \
         "X$tag c$tag b$tag e$tag s$tag npn13G2 Nx=$nx" \
+        "Vb$tag b$tag $base dc 0 ac $base_ac" \
         "Ie$tag e$tag 0 dc $current" \
+        "Fb$tag e$tag 0 Vb$tag -1" \
         "Ce$tag e$tag 0 1" \
         "Er$tag r$tag 0 e$tag 0 1"]
     if {$load > 0} {
@@ -97,9 +102,10 @@ proc elavi::hbt::bias_lines {tag nx current vce collector_ac {load 0}} {
     lappend lines "Vs$tag s$tag r$tag dc [expr {-$emitter_height}] ac 0"
 
     # Newton starts near one VBE and near the self-heating rise (the model
-    # card's Rth times IC VCE). From zero, a point near 3 mA per emitter at
-    # 125 C sends VBIC's thermal node to NaN, and ngspice finds the point only
-    # after singular-matrix warnings.
+    # card's Rth times IC VCE). From zero, the first Newton attempt at 125 C met
+    # singular matrices before ngspice turned to gmin stepping. With these
+    # nodesets the warnings that remain come inside a gmin stepping that
+    # completes, and VBIC's thermal node still reports a NaN on the way.
     set rise [expr {3.26e3 * pow(4.0 / $nx, 0.9) * $current * $vce}]
     lappend lines [format ".nodeset v(e%s)=-0.8 v(x%s.t)=%.3g" $tag $tag $rise]
     return $lines
@@ -109,10 +115,8 @@ proc elavi::hbt::bias_lines {tag nx current vce collector_ac {load 0}} {
 # y11 and y21, copy b has the collector driven and gives y12, y22 and the
 # substrate lead's current.
 proc elavi::hbt::device_lines {index nx current vce copy} {
-    set tag $copy$index
-    set lines [bias_lines $tag $nx $current $vce [expr {$copy eq "b" ? 1 : 0}]]
-    lappend lines "Vb$tag b$tag 0 dc 0 ac [expr {$copy eq "a" ? 1 : 0}]"
-    return $lines
+    return [bias_lines $copy$index $nx $current $vce \
+        [expr {$copy eq "a" ? 1 : 0}] [expr {$copy eq "b" ? 1 : 0}]]
 }
 
 proc elavi::hbt::control_lines {index} {

@@ -170,6 +170,30 @@ proc elavi::kit::model_lines {path name} {
     return $lines
 }
 
+# A .param of the section that a corner loads from one library
+proc elavi::kit::section_parameter {path name library parameter} {
+    set corner [corner $path $name]
+    set section [dict get [sections $corner] $library]
+    set file [file join [root $path] libs.tech ngspice models $library]
+    if {![file isfile $file]} {
+        error "corner $name: model library $file is missing"
+    }
+    set inside 0
+    foreach line [split [string map {"\r" ""} [elavi::spice::read_file $file]] \n] {
+        if {[regexp -nocase {^\s*\.lib\s+(\S+)\s*$} $line -> found]} {
+            set inside [string equal -nocase $found $section]
+        } elseif {[regexp -nocase {^\s*\.endl} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase "^\\s*\\.param\\s+$parameter\\s*=\\s*(\\S+)\\s*\$" $line -> value]} {
+            if {![elavi::spice::is_number $value]} {
+                error "corner $name: $parameter in section $section of $file is not a number: $value"
+            }
+            return $value
+        }
+    }
+    error "corner $name: section $section of $file sets no $parameter"
+}
+
 # OSDI
 
 proc elavi::kit::osdi {path} {

@@ -9,7 +9,7 @@ namespace eval elavi::spice {
         {could not be simulated} {interrupted due to error} {(?i)undefined parameter}
         {(?i)unknown (parameter|subckt|model)} {can't find model} {(?i)could not find}
         {not a valid .* line} {unrecognized parameter} {no such (vector|command)}
-        {is not available} {Too (few|many) parameters}
+        {is not available} {Too (few|many) parameters} {(?i)limit \S+ should be}
     }
 
     variable calls 0
