@@ -426,3 +426,68 @@ E1 to E4 were found while the characterisation was built and run. E5 to E9 come 
      - medium
      - .ci/run installs tcllib and python3 and stops when ``package require json`` or ``import tomllib`` fails.
      - CI.
+
+Cases from the review of the engine's characterisation
+-------------------------------------------------------
+
+A helper with no part in the engine was given the work order, the plan's sizing engine section, findings 4 and R4 and the paper's half-circuit equations, and reviewed commit 89f8968. It ran the full characterisation on three cores, the hand checks at tt_27, slow_125 and fast_m40 and at 3 mA, AC sweeps of its own from 0.1 GHz to 1 THz at six points (the engine's fit reproduced at the 1 and 10 GHz pair), a linear network rebuilt from the operating point, copies of the model card with self-heating, ikf and nf taken out one by one, and an out-of-range vector index. It found the admittance signs, ports and indices, the hybrid-pi algebra, the Cmu check, the kit lines and the failure handling sound, and the cases below. Its first finding, that the design notes of the engine and rows 4 and R4 did not exist, was true of that commit; they came in commit d72f064.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The Ccs hand check ran the engine's own circuit and expression (the substrate lead's current) in a deck of its own, so it agreed to the last digit and could not catch a wrong Ccs route.
+     - medium
+     - A second route in the same hand deck: the collector admittance that a substrate following the collector in AC removes. Both are kept, the first because the work order names it.
+     - tests/hand.test, ccs-follow and its wrong input ccs-follow-collector (3.1175 fF on both routes at 1 mA).
+   * - V2
+     - The terminal rb is not rbx + 1/gx: 17.82 against 24.14 Ohm at tt_27 and 1 mA, and at fast_m40 13.95 Ohm, below 1/gx alone (15.01 Ohm). It is Re(1/y11) at high frequency, because cbeo, cbco and cbep sit in front of rbi or rbx. The check command's label suggested that the terminal rb adds rbx.
+     - medium
+     - The design notes of the engine say what rb is, that it serves the input pole, and that the noise step must not take 4kT rb from it without a check against ngspice's noise.
+     - Open for the noise step (pending ``engine:model``).
+   * - V3
+     - Without ``--workers`` the engine starts one ngspice per core the process may use, eight here, and the summary printed the core count rather than the runs at once.
+     - medium
+     - The summary prints the runs at once. The default stays at the cores the process may use, because CI's ``taskset`` sets it to two and ``make bench-engine`` is meant to use the machine.
+     - ``make bench-engine`` (8 at once) and CI (2 at once).
+   * - V4
+     - The gm checks took re at its typical value at every corner, so at fast_m40 the check with the intrinsic gm came out at 1.048, and the textbook check passed there only for that reason.
+     - low
+     - re from the corner's vbic_re in the kit's HBT library and VBIC's temperature exponent. The check with the intrinsic gm now gives 1.0006 at fast_m40 and 0.9990 at slow_125.
+     - ``bin/elavi check --corner fast_m40`` and ``--corner slow_125`` (design notes of the engine). Not a test.
+   * - V5
+     - The collector current sat below the grid by the base current (0.08 to 0.84 %, 0.16 % from the 1 % stop at slow_125, Nx 2, 6 mA, 1.1 V).
+     - low
+     - A CCCS adds the base current to the forced emitter current.
+     - tests/hand.test, hand-bias (within 0.01 %), and the table in the design notes of the engine (every IC 1.000 or 3.000 mA).
+   * - V6
+     - An AC vector read past its end is clamped by ngspice with a warning and exit 0, and the runner took it.
+     - low
+     - The runner's error patterns include "limit ... should be".
+     - tests/spice.test, index-past-end.
+   * - V7
+     - The nodeset comment claimed that the nodesets stop the NaN at 125 C; the NaN and singular matrices remain, inside a gmin stepping that completes. The three points named in the warnings agreed to ten digits when run alone without nodesets.
+     - low
+     - The comment and the design notes say what the nodesets do.
+     - tests/spice.test, the singular cases of row E1.
+   * - V8
+     - make's stamp was tt_27.tsv, the first table written, which ``characterise --corner tt_27`` alone also refreshes.
+     - low
+     - bin/elavi writes build/elavi/npn13G2/complete last, and only after every corner and the whole grid.
+     - Makefile, target engine. Not a test.
+   * - V9
+     - The hybrid-pi built from the table's own columns puts Im(y22)/omega at 14.2 fF where the device shows 12.7 fF, so Ccs from the lead plus the hybrid-pi's rb gm Cmu term overstates the collector's loading.
+     - low
+     - The design notes tell the model step to load the collector with cout.
+     - Open for the model step (pending ``engine:model``).
+   * - V10
+     - The textbook gm check misses on the right input and on the wrong one alike, so it separates nothing; the check with the intrinsic gm does the work.
+     - low
+     - Kept as a listed miss, as the work order asks for it.
+     - tests/hand.test, gm-textbook (listed miss) and gm-operating.

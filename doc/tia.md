@@ -57,7 +57,7 @@ The start-up lets go when MN carries only about 1 % of its live current, close t
 benches/sinks.tcl prints the least saturation margin VDS - vdss over every sink finger, with no input and with 400 uA steady into `in`. signoff runs it at the nine corners through the project's stretch row sink_headroom, and a goal on that row's worst figure fails the run when any margin is below zero. The margins of each sink on the extracted netlist, in mV, the least over its fingers, from `signoff run signoff/tia.toml --only spec,goals` on commit 7ab19a4:
 
 | Corner | Input | MT | M3 | M4 | M5 | M6 | Least |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | tt_27 | 0 uA | 570 | 1457 | 1457 | 638 | 638 | MT 570 |
 | tt_27 | 400 uA | 741 | 1314 | 1608 | 493 | 788 | M5 493 |
 | tt_m40 | 0 uA | 740 | 1656 | 1655 | 789 | 789 | MT 740 |
@@ -250,27 +250,28 @@ tests/vce.test checks the vce bench's parsing (split nets, nested cells, comment
 
 ## CI time and CPU budget
 
-CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, and commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak. Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
+CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, and commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
 
-| Part | 7b38fa0 | 4ee7a78 | 537ccae |
+| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 |
 |---|---|---|---|
-| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) |
-| whole run, user CPU time | 3987 s | 793 s | 1518 s |
-| spec stage, wall time | 1362 s | 276 s | 537 s |
-| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) |
-| ac, 39 runs | 88 s | 90 s | 86 s |
-| dc, 39 runs | 20 s | 21 s | 22 s |
-| startup, 9 runs | | | 537 s (34 to 142 s a run) |
-| sinks, 9 runs | | | 10 s |
-| drc, lvs and pex | 16 s | 22 s | 16 s |
-| fault stage, wall time | 1232 s | 204 s | 250 s |
-| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation |
-| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation |
-| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s |
-| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s |
-| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s |
+| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) |
+| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken |
+| engine characterisation, 9 runs, wall time | | | | 181 s |
+| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s |
+| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) |
+| ac, 39 runs | 88 s | 90 s | 86 s | 95 s |
+| dc, 39 runs | 20 s | 21 s | 22 s | 24 s |
+| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s |
+| sinks, 9 runs | | | 10 s | 9 s |
+| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s |
+| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s |
+| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation |
+| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation |
+| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s |
+| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s |
+| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s |
 
-All three runs ended SIGNOFF OPEN with every open item on the pending list, every fault caught, and 46, 46 and 135 unit tests passed. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
+All four runs ended SIGNOFF OPEN with every open item on the pending list and every fault caught, and 46, 46, 135 and 280 unit tests passed (the last with one listed miss). The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
 
 Before the vce bench changed, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies redo only what the patch touched, and the layout faults skip the device cells (0.5 s against 2.6 s).
 
@@ -286,11 +287,13 @@ Each bench and fault still to come is charged below. The estimates for the new b
 | noise bench | 9 | 60 s | 0.5 min |
 | s22 bench | 9 | 60 s | 0.5 min |
 | eye bench, 15u and 400u | 18 | 400 s | 3.5 min |
-| engine characterisation, its hand checks and the comparison | about 30 | 360 s | 3 min |
+| engine characterisation (built, 89f8968) | 9 | 362 s | 3 min |
+| engine hand checks (built) | 4 | 2 s | |
+| engine comparison | about 20 | 60 s | 0.5 min |
 | emitter_cut against the noise row | 9 | 40 s | in the fault stage |
 | emitter_cut and noise_factor against the engine's comparison | 2 | 300 s | in the fault stage |
-| total | | about 2750 s | about 24 min |
+| total | | about 2810 s | about 24.5 min |
 
 The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
-These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
+The characterisation's CPU time is taken as about twice its two-core wall time; it was allowed 360 s together with the comparison, so the comparison now has 60 s of its own. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24.5-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
