@@ -123,6 +123,9 @@ proc elavi::check::measure {limits name nx current vce folder} {
     lassign [elavi::spice::run_many $jobs] engine gain miller substrate
 
     set row [elavi::hbt::extract $engine 1 $corner $point]
+    if {![elavi::hbt::agrees [dict get $gain ic] $current 0.01]} {
+        error "$name: the current-gain run sits at [dict get $gain ic] A, not $current A"
+    }
     foreach index {1 2} {
         set held [dict get $miller vce$index]
         if {abs($held - $vce) > 0.01} {

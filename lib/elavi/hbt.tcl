@@ -121,7 +121,6 @@ proc elavi::hbt::device_lines {index nx current vce copy} {
 
 proc elavi::hbt::control_lines {index} {
     set a a$index
-    set b b$index
     set device q.x$a.qnpn13g2
     set lines {}
     lappend lines \
@@ -173,6 +172,7 @@ proc elavi::hbt::deck {corner model_lines points} {
     for {set index 1} {$index <= [llength $points]} {incr index} {
         lappend lines {*}[control_lines $index]
     }
+
     # One AC run holds both frequencies, because each run solves the
     # operating point again
     if {abs($high_frequency / $band_frequency - 10) > 1e-9} {

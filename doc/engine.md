@@ -14,11 +14,11 @@ The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 
 
 ## Characterisation
 
-One deck a corner holds the whole grid, so the nine corners are nine ngspice runs. The grid is Nx 1 to 10, collector currents of 0.1, 0.2, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6 and 8 mA, and VCE of 0.85 V (the input pair and D1 at tt_27) and 1.1 V (the followers). Points above 3 mA per emitter are left out, because the kit states the model only up to there. That leaves 230 points a corner.
+One deck a corner holds the whole grid, so the nine corners are nine ngspice runs. The grid is Nx 1 to 10, collector currents of 0.1, 0.2, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6 and 8 mA, and VCE of 0.85 V (the input pair and D1 at tt_27) and 1.1 V (the followers). Points above 3 mA per emitter are left out, because the kit states the model only up to there. That leaves 230 points a corner. VCE is the same at every corner, although T1's VCE follows its VBE (about 0.89 V at -40 C in the plan's budget).
 
 Each point has two copies of the lone subcircuit. The emitter current is forced by a current source and the emitter is held at AC ground by 1 F, so the operating point needs no servo loop. A CCCS adds the base current (read in the base's 0 V meter) to the forced current, so the collector carries the grid's current exactly. The collector and substrate sources ride on the emitter through a unity VCVS, and the substrate sits 1.1 V below the emitter, as T1's substrate sits below the tail. Copy a has 1 V AC on its base and gives y11 and y21. Copy b has 1 V AC on its collector and gives y12, y22 and the current in the substrate lead. One `.op` gives the operating point and the intrinsic VBIC values, and one `ac dec 1 1e9 10e9` gives the admittances at 1 GHz and 10 GHz.
 
-The terminal values come from a hybrid-pi with rb in series with the base, fitted to the admittances at 1 GHz. That is thirty times the self-heating pole (about 30 MHz at every Nx) and inside the TIA's band. rb is the real part of the input impedance at 10 GHz less what gpi and Cpi + Cmu still leave there, found together with the intrinsic input admittance in a few rounds. With y' the admittances behind rb:
+The terminal values come from a hybrid-pi with rb in series with the base, fitted to the admittances at 1 GHz. That is thirty times the self-heating pole (about 30 MHz at every Nx) and inside the TIA's band. rb is the real part of the input impedance at 10 GHz less what gpi and Cpi + Cmu still leave there, found together with the intrinsic input admittance in a few rounds. gm, Cpi and Cmu are flat from 0.5 to 10 GHz, and rb taken with a 1 GHz band point lies 1.8 % above the value that higher band points settle to at slow_125 (Nx 4, 3 mA) and 3.4 % above at Nx 1 and 3 mA (the reviewer's sweeps). With y' the admittances behind rb:
 
 | Value | From |
 |---|---|
@@ -93,7 +93,7 @@ The terminal gm is the intrinsic gm in series with re (7.13 Ohm at Nx 4), as the
 | Ccs against the substrate-lead current | 3.12 fF | 3.12 fF | 1.000 | 10 % | the whole collector admittance (12.7 fF): misses |
 | Ccs against the collector admittance that a following substrate removes | 3.12 fF | 3.12 fF | 1.000 | 10 % | the whole collector admittance: misses |
 
-- The current-gain run drives the base with an AC current through a 1 H choke, shorts the collector, and takes fT as ten times the frequency where |h21| falls to 10.
+- The current-gain run drives the base with an AC current through a 1 H choke, shorts the collector, and takes fT as ten times the frequency where |h21| falls to 10. It sees the same ratio y21/y11 that the fit reads (rb cancels in it), so it guards gm and the sum Cpi + Cmu, and the Cmu check guards their split.
 - The common-emitter stage runs at 100 and 500 Ohm loads with the same bias and VCE, and Cmu is the change of Cin = Im(Yin)/omega over the change of the measured gain. Cpi + Cmu alone cannot tell the two apart, and tests/hand.test shows that the fT check passes with Cpi and Cmu swapped.
 - The substrate-lead run drives the collector with base and emitter at AC ground, and reads the AC current in a 0 V source in the substrate lead. That is the engine's own route in a deck of its own, so it guards the deck writer's signs and indices and not the route. A second copy in the same deck has its substrate follow the collector in AC through a VCVS, and the collector admittance that this removes is Ccs by a route the engine does not use.
 - re in both gm checks is the model card's 7.13 Ohm at Nx 4, scaled by the corner's vbic_re and by VBIC's temperature exponent (-0.42) at the corner's temperature. At fast_m40 and slow_125 the check with the intrinsic gm gives 1.0006 and 0.9990 (`bin/elavi check --corner NAME`).
