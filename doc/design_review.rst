@@ -430,7 +430,7 @@ E1 to E4 were found while the characterisation was built and run. E5 to E9 come 
 Cases from the review of the engine's characterisation
 -------------------------------------------------------
 
-A helper with no part in the engine was given the work order, the plan's sizing engine section, findings 4 and R4 and the paper's half-circuit equations, and reviewed commit 89f8968. It ran the full characterisation on three cores, the hand checks at tt_27, slow_125 and fast_m40 and at 3 mA, AC sweeps of its own from 0.1 GHz to 1 THz at six points (the engine's fit reproduced at the 1 and 10 GHz pair), a linear network rebuilt from the operating point, copies of the model card with self-heating, ikf and nf taken out one by one, and an out-of-range vector index. It found the admittance signs, ports and indices, the hybrid-pi algebra, the Cmu check, the kit lines and the failure handling sound, and the cases below. Its first finding, that the design notes of the engine and rows 4 and R4 did not exist, was true of that commit; they came in commit d72f064.
+A helper with no part in the engine was given the work order, the plan's sizing engine section, findings 4 and R4 and the paper's half-circuit equations, and worked cases on commit 89f8968. It ran the full characterisation on three cores, the hand checks at tt_27, slow_125 and fast_m40 and at 3 mA, AC sweeps of its own from 0.1 GHz to 1 THz at six points (the engine's fit reproduced at the 1 and 10 GHz pair), a linear network rebuilt from the operating point, copies of the model card with self-heating, ikf and nf taken out one by one, and an out-of-range vector index. It found the admittance signs, ports and indices, the hybrid-pi algebra, the Cmu check, the kit lines and the failure handling sound, and the cases below. Its first finding, that the design notes of the engine and rows 4 and R4 did not exist, was true of that commit; they came in commit d72f064.
 
 .. list-table::
    :header-rows: 1
