@@ -36,6 +36,10 @@ proc elavi::command::options {arguments allowed} {
     return $options
 }
 
+proc elavi::command::option {options key default} {
+    expr {[dict exists $options $key] ? [dict get $options $key] : $default}
+}
+
 proc elavi::command::positive_integer {name value} {
     if {![string is integer -strict $value] || $value < 1} {
         error "--$name takes a positive whole number, not $value"
@@ -48,13 +52,13 @@ proc elavi::command::positive_integer {name value} {
 proc elavi::command::characterise {arguments} {
     set options [options $arguments {corner nx out workers}]
     set limits [limits]
-    set corners [expr {[dict exists $options corner] ? [dict get $options corner] : [elavi::kit::corners $limits]}]
-    foreach name $corners {
-        elavi::kit::corner $limits $name
+    set corners [option $options corner [elavi::kit::corners $limits]]
+    set nx_list [option $options nx {}]
+    set folder [option $options out [output]]
+    set workers 0
+    if {[dict exists $options workers]} {
+        set workers [positive_integer workers [dict get $options workers]]
     }
-    set nx_list [expr {[dict exists $options nx] ? [dict get $options nx] : {}}]
-    set folder [expr {[dict exists $options out] ? [dict get $options out] : [output]}]
-    set workers [expr {[dict exists $options workers] ? [positive_integer workers [dict get $options workers]] : 0}]
 
     set points [elavi::hbt::grid $nx_list]
     set used [expr {$workers > 0 ? $workers : [elavi::spice::cores]}]
@@ -83,9 +87,9 @@ proc elavi::command::characterise {arguments} {
 
 proc elavi::command::table {arguments} {
     set options [options $arguments {out nx vce}]
-    set folder [expr {[dict exists $options out] ? [dict get $options out] : [output]}]
-    set nx [expr {[dict exists $options nx] ? [dict get $options nx] : 4}]
-    set vce [expr {[dict exists $options vce] ? [dict get $options vce] : [lindex $elavi::hbt::vce_values 0]}]
+    set folder [option $options out [output]]
+    set nx [option $options nx 4]
+    set vce [option $options vce [lindex $elavi::hbt::vce_values 0]]
     elavi::hbt::check_nx $nx
 
     puts "| Corner | IC (mA) | gm (mS) | r_pi (kOhm) | rb (Ohm) | Cpi (fF) | Cmu (fF) | Ccs (fF) | fT (GHz) |"
@@ -107,11 +111,11 @@ proc elavi::command::table {arguments} {
 
 proc elavi::command::check {arguments} {
     set options [options $arguments {corner nx ic vce out}]
-    set name [expr {[dict exists $options corner] ? [lindex [dict get $options corner] end] : "tt_27"}]
-    set nx [expr {[dict exists $options nx] ? [dict get $options nx] : 4}]
-    set current [expr {[dict exists $options ic] ? [dict get $options ic] : 1e-3}]
-    set vce [expr {[dict exists $options vce] ? [dict get $options vce] : [lindex $elavi::hbt::vce_values 0]}]
-    set folder [expr {[dict exists $options out] ? [dict get $options out] : [file join [output] check]}]
+    set name [lindex [option $options corner tt_27] end]
+    set nx [option $options nx 4]
+    set current [option $options ic 1e-3]
+    set vce [option $options vce [lindex $elavi::hbt::vce_values 0]]
+    set folder [option $options out [file join [output] check]]
     elavi::hbt::grid [list $nx] [list $current] [list $vce]
 
     set measured [elavi::check::measure [limits] $name $nx $current $vce $folder]

@@ -1,15 +1,7 @@
 #!/bin/sh
-# Stands in for an ngspice whose operating points are live and whose transients all stop with
-# "Timestep too small", said on standard error alone. The deck's path is the last argument.
+# As startup_stub_abort.sh, but the aborted transients say so on standard error alone
+stub=$(dirname "$(readlink -f "$0")")/startup_stub_abort.sh
 case "$(basename "$2")" in
-reference*)
-    echo "Circuit: * startup"
-    echo "startup_op 1.0e-02 3.0e-01"
-    echo "startup_node pg 2.5"
-    exit 0 ;;
-*)
-    echo "Circuit: * startup"
-    echo "doAnalyses: TRAN:  Timestep too small; time = 3.6e-07, timestep = 1.25e-20: trouble with node \"xdut.q1c\"" >&2
-    echo "tran simulation(s) aborted" >&2
-    exit 1 ;;
+reference*) exec "$stub" "$@" ;;
+*) exec "$stub" "$@" >&2 ;;
 esac
