@@ -64,6 +64,18 @@ while k < n
 end
 
 * FIGURES
+* A zero or nan power means that no noise source reaches the output, which no working circuit
+* gives, so the run is refused rather than printed as a pass.
+if band > 0
+else
+  echo "no noise power in the band"
+  quit 1
+end
+if wide > 0
+else
+  echo "no noise power up to 14 GHz"
+  quit 1
+end
 let in_avg_pa = sqrt(band / (fband - fstart)) * 1e12
 let sens_uapp = 2 * q * sqrt(wide) * 1e6
 echo "in_avg_pa = $&in_avg_pa"

@@ -5,43 +5,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 file mkdir [file join $root build tests]
 configure -tmpdir [file join $root build tests]
 
-# Run benches/ac.sp on a case netlist and return its figures as a dict
-proc run_ac {case} {
-    global root
-    set work [file join [tcltest::temporaryDirectory] ac_[file rootname [file tail $case]]]
-    file delete -force $work
-    file mkdir $work
-    set bench [split [string trimright [read [set fd [open [file join $root benches ac.sp]]]] \n] \n]
-    close $fd
-    set deck [open [file join $work run.sp] w]
-    puts $deck [lindex $bench 0]
-    puts $deck ".param vdd=3.3"
-    puts $deck ".include [file join $root $case]"
-    puts $deck [join [lrange $bench 1 end] \n]
-    close $deck
-    # Standard error goes to a file of its own: ngspice buffers its standard output and not its
-    # standard error, so in one stream a note can land inside a printed figure
-    set err [file join $work run.err]
-    if {[catch {exec ngspice -b [file join $work run.sp] 2> $err} log]} {
-        error "ngspice failed: $log"
-    }
-    set errors [read [set fd [open $err]]]
-    close $fd
-    if {[regexp -line {^.*(Error|error:).*$} "$errors\n$log" line]} {
-        error "ngspice error: $line"
-    }
-    set figures [dict create]
-    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        dict set figures $name $value
-    }
-    if {[regexp -line {^reference point at (\S+) Hz$} $log -> reference]} {
-        dict set figures reference_hz $reference
-    }
-    return $figures
-}
+source [file join $root tests deck.tcl]
 
-proc near {value expected tolerance} {
-    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+proc run_ac {case} {
+    run_deck benches/ac.sp $case
 }
 
 # SINGLE POLE, 1 KOHM AT 5 GHZ
@@ -97,7 +64,5 @@ test ac-garbled "a netlist without tia fails" -body {
     run_ac tests/cases/ac_garbled.spice
 } -returnCodes error -match glob -result *
 
-foreach folder [glob -nocomplain -directory [tcltest::temporaryDirectory] ac_*] {
-    file delete -force $folder
-}
+clear_decks benches/ac.sp
 cleanupTests
