@@ -41,7 +41,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - The emitter_cut fault could not fail the noise row and could not be drawn as two halves.
      - high
      - The engine's noise comparison catches it, the copy draws each input device whole.
-     - Not built. Pending rows ``tia:fault:emitter_cut`` and ``tia:spec:noise``.
+     - The fault emitter_cut (tests/faults/emitter_cut.patch, T1 and T2 whole at Nx=1, DRC and LVS clean) against row noise in CI. As the review expected, it is not caught: 12.45 pA/sqrt(Hz) at worst (slow_125) against 15, listed as ``tia:faults:emitter_cut`` with its figures. Row noise itself is met at all nine corners, worst 9.47 pA/sqrt(Hz) at slow_125 (CI). The second entry, against the engine's comparison, is pending as ``fault:emitter_cut_compare``.
    * - 7
      - RF shorted gave 12 dBOhm at 177 degrees and a void run.
      - medium
@@ -491,3 +491,33 @@ A helper with no part in the engine was given the work order, the plan's sizing 
      - low
      - Kept as a listed miss, as the work order asks for it.
      - tests/hand.test, gm-textbook (listed miss) and gm-operating.
+
+Cases found while building the noise bench
+------------------------------------------
+
+N1 and N2 were named by a review run before the bench was written and checked with probe decks on the bench's one-resistor case. N3 was found while writing the bench's tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A ``noise ... dec`` sweep stops at its last whole step below the stop frequency: 13.80 GHz at 100 points a decade and 12.59 GHz at 10 for a 14 GHz stop, where ``ac`` ends on 14 GHz. A band taken to the last point reads low, by 2.1 % at 14 GHz on a density that rises as f.
+     - medium
+     - The sweep runs to 20 GHz (last point 19.95 GHz), each band edge is cut at the density interpolated there, and the deck refuses a sweep that does not start on 1 MHz or end above 14 GHz.
+     - tests/bench_noise.test, noise-rising-edges (0.3 %), noise-stop-past, noise-stop-short and noise-start-late.
+   * - N2
+     - ngspice's own inoise_total on a flat 4kT/R density read 8.6 % above the exact integral to 14 GHz at 10 points a decade and 0.5 % above it at 100, and 21 % and 2.0 % above the integral to the sweep's last point.
+     - medium
+     - The deck integrates the square of inoise_spectrum with trapezoids and does not read inoise_total.
+     - tests/bench_noise.test, the resistor, halves and rising cases within 2 % of hand integrals.
+   * - N3
+     - A netlist line that ngspice cannot read is dropped with a warning and the run goes on. On the bench's garbled case (a resistor of no value, the only noise source) the deck printed in_avg_pa = 0, which meets a row with a lone maximum. Outputs with no gain gave no number either.
+     - medium
+     - The deck refuses a run whose noise power in either band is zero or not a number.
+     - tests/bench_noise.test, noise-garbled and noise-dead.

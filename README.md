@@ -2,7 +2,7 @@
 
 Elavi sizes shunt-feedback transimpedance front ends on IHP SG13G2 and proves the numbers on a real block. The reference block is `tia`, a fully differential 10 Gbit/s photodiode TIA for a 3.3 V supply. It is drawn in xschem with the kit's devices, laid out in Magic from the kit's KLayout PCells, and judged after RC extraction over nine corners by the sign-off command.
 
-The block is at its starting values, with the bias repaired after the first review. The sizing engine (`bin/elavi`) characterises npn13G2 at every corner; its model, sizing and comparison, and the noise, eye and s22 benches, are not built yet. signoff/pending lists every part of the specification that is open, with its reason.
+The block is at its starting values, with the bias repaired after the first review. Its benches cover transimpedance, bandwidth, group delay, noise and sensitivity, supply current, VCE, start-up and sink headroom. The sizing engine (`bin/elavi`) characterises npn13G2 at every corner; its model, sizing and comparison, and the eye and s22 benches, are not built yet. signoff/pending lists every part of the specification that is open, with its reason.
 
 ## Commands
 

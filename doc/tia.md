@@ -148,8 +148,10 @@ These are the figures of the sign-off run on the RC-extracted layout made by `ta
 | offset (stretch) | at most 10 mV, 3 sigma | 22.1 | tt_27, 30 samples | -25.4 | 22.1 | missed |
 | group_delay_thermal (stretch) | at most 10 ps | 48.1 | fast_125 | 8.80 | 48.1 | missed |
 | sink_headroom (the project's own stretch row) | at least 0 V | 0.074 | slow_125 | 0.074 | 0.829 | met |
+| noise | at most 15 pA/sqrt(Hz) | 9.47 | slow_125 | 6.98 | 9.47 | met |
+| sensitivity (stretch) | at most 15 uApp | 22.00 | slow_125 | 15.03 | 22.00 | missed |
 
-Noise has no bench yet, and neither have the stretch rows sensitivity, s22 and the eye rows. On the first whole run (commit 9cb0c2d) the extracted block reached 8.52 GHz at slow_125 and missed the group-delay row at four corners, worst 10.26 ps at slow_m40. The bias repairs gave the sinks their full current, and the group delay is now met at all nine corners, with 0.09 ps to spare at fast_m40.
+The noise and sensitivity rows come from `signoff run signoff/tia.toml` on commit f40b8bd, on this machine's cores 0 to 2; the design was the same as at 537ccae, and every other row of that run gave the figures above. The stretch rows s22 and the eye rows have no bench yet. On the first whole run (commit 9cb0c2d) the extracted block reached 8.52 GHz at slow_125 and missed the group-delay row at four corners, worst 10.26 ps at slow_m40. The bias repairs gave the sinks their full current, and the group delay is now met at all nine corners, with 0.09 ps to spare at fast_m40.
 
 Per corner, no input unless an ipp is given. The sink margin is the least over both inputs:
 
@@ -181,6 +183,42 @@ The largest VCE of each class of npn13G2 over the nine corners and the three ipp
 | DS1, DS2 | 0.869 | DS1 | slow_m40, 400u |
 
 The start-up figure at every corner is the release from a held dead state, because the cell starts within both ramps and the supply current is inside 2 % of its reference before the ramps end. The startup bench's reference lies 0.029 to 0.063 % below the dc bench's idd_ma at the same corner, which is the leakage, and its own operating point without the leakage equals idd_ma within 0.001 %. A helper that had no part in the bench checked its settle times against its own script on the waveforms of each corner and found them within 1 ns.
+
+### Noise
+
+The noise row is met at every corner with at least 5.5 pA/sqrt(Hz) to spare. The input-referred density is nearly flat up to about 1 GHz and then rises, because the input node's capacitance turns the input stage's voltage noise into a current that grows with frequency. Sensitivity integrates that rise up to 14 GHz, and about 70 % of its power lies above 7 GHz, so it misses its stretch row at every corner while the averaged row has wide margin. The figures below come from the same run of commit f40b8bd. The density columns were read from each corner's run folder by a copy of the deck that also prints the spectrum at four of its points.
+
+| Corner | in_avg_pa | sens_uapp | Density at 10 MHz | at 1 GHz | at 6.92 GHz | at 13.8 GHz |
+|---|---|---|---|---|---|---|
+| tt_27 | 7.95 | 17.79 | 6.94 | 6.92 | 9.77 | 15.67 |
+| tt_m40 | 6.98 | 15.73 | 6.04 | 6.04 | 8.63 | 13.93 |
+| tt_125 | 9.31 | 20.73 | 8.21 | 8.14 | 11.40 | 18.21 |
+| slow_27 | 8.02 | 18.86 | 6.88 | 6.79 | 10.22 | 17.15 |
+| slow_m40 | 7.02 | 16.74 | 5.91 | 5.87 | 9.05 | 15.34 |
+| slow_125 | 9.47 | 22.00 | 8.34 | 8.10 | 11.94 | 19.87 |
+| fast_27 | 8.03 | 17.06 | 7.10 | 7.14 | 9.54 | 14.44 |
+| fast_m40 | 7.05 | 15.03 | 6.22 | 6.25 | 8.39 | 12.75 |
+| fast_125 | 9.35 | 19.88 | 8.28 | 8.31 | 11.11 | 16.84 |
+
+Densities are in pA/sqrt(Hz). The low-frequency density was checked by hand at tt_27. Each half contributes 4kT/RF (800 Ohm), the shot noise of T1's base current (3.99 uA at that corner's operating point) and the input stage's voltage noise over RF, which is about 2qIC/gm^2 + 4kT rb with gm about 50 mS and rb about 18 Ohm. That gives 2.30e-23 A^2/Hz a half. The photocurrent enters one half, and the other half's noise reaches the differential output with the same transimpedance, so the two powers add to 6.78 pA/sqrt(Hz) against 6.94 pA/sqrt(Hz) from ngspice at 10 MHz (2.3 % apart). One half alone would give 4.80 pA/sqrt(Hz). The rest is mainly RC, D1 and the followers, which the hand sum leaves out.
+
+### The emitter_cut fault
+
+The fault emitter_cut draws T1 and T2 whole as single Nx=1 devices at the same currents, in the starting values, the schematic and the layout. The layout copy moves each collector via onto the narrower collector strip and stretches the tail strap to both emitter plates, and it passes DRC, LVS and pex. The review of the plan expected the noise row to survive this cut, and it does. The figures are from `signoff sim` of the noise and ac benches on the extracted netlists of a clean clone of commit cb5491f and of a copy with the patch of commit 58d9b0b applied:
+
+| Corner | in_avg_pa, clean | in_avg_pa, cut | sens_uapp, cut | ZT (dBOhm), cut | BW (GHz), cut | GD variation (ps), cut |
+|---|---|---|---|---|---|---|
+| tt_27 | 7.95 | 9.86 | 24.79 | 56.24 | 8.21 | 10.25 |
+| tt_m40 | 6.98 | 8.71 | 22.27 | 56.15 | 7.79 | 13.00 |
+| tt_125 | 9.31 | 11.65 | 28.80 | 56.27 | 8.39 | 9.09 |
+| slow_27 | 8.02 | 10.45 | 27.49 | 56.68 | 7.23 | 11.79 |
+| slow_m40 | 7.02 | 9.24 | 24.83 | 56.62 | 6.82 | 12.37 |
+| slow_125 | 9.47 | 12.45 | 31.90 | 56.61 | 7.43 | 11.15 |
+| fast_27 | 8.03 | 9.46 | 22.50 | 55.74 | 9.55 | 11.41 |
+| fast_m40 | 7.05 | 8.34 | 20.04 | 55.64 | 9.13 | 14.26 |
+| fast_125 | 9.35 | 11.12 | 26.23 | 55.82 | 9.68 | 8.87 |
+
+The cut raises the averaged noise by 18 to 31 %, to 12.45 pA/sqrt(Hz) at worst, which is inside the 15 pA/sqrt(Hz) row. The fault entry against spec:noise therefore stays as the listed miss tia:faults:emitter_cut, and signoff's fault run of the copy reported that no item of spec:noise went from pass to fail (noise at 12.45 pA/sqrt(Hz) there). The same copy misses bandwidth at three corners and group delay at seven, and the transimpedance row still holds (55.64 dBOhm at fast_m40). The engine's noise comparison is meant to be the second entry, and it is not built yet. We did not change the design to catch the cut.
 
 ### Supply current, extracted against schematic
 
@@ -227,6 +265,7 @@ The wires cost 0.12 dB of transimpedance and 0.09 GHz of bandwidth, and the grou
 ## Benches
 
 - benches/ac.sp prints the part of (v(outp) - v(outn)) / i(in) at 100 MHz that is in phase with a correct output, floored at 0 dBOhm, so a swapped or shorted output prints a failing figure. The band is swept in two parts split at 100 MHz, because a decade sweep from 1 MHz has no point at 100 MHz, and the part above it runs at 200 points a decade so that the delay at its ends is taken closely. The -3 dB point is the first crossing above 100 MHz, interpolated on a log scale, and a response with no crossing prints a bandwidth of 0. The group-delay variations run from 100 MHz and from 1 MHz to that point.
+- benches/noise.sp runs `.noise` of v(outp, outn) with the photocurrent source as input, the 100 fF source and the 100 fF loads of the ac bench, at 100 points a decade from 1 MHz to 20 GHz. It integrates the square of ngspice's input-referred density with trapezoids in the deck, cutting the step that holds each band edge at the density interpolated there. in_avg_pa is the square root of that power from 1 MHz to 7 GHz over the band, and sens_uapp is 2 Q times the square root of the power from 1 MHz to 14 GHz, with Q = 7.035. Two hazards set this form, and we checked both with probe decks on the one-resistor case of the bench's tests. A `noise ... dec` sweep stops at its last whole step below the stop frequency (13.80 GHz at 100 points a decade and 12.59 GHz at 10 for a 14 GHz stop, where `ac` ends on 14 GHz), so the sweep runs past 14 GHz and the deck refuses one that does not start on 1 MHz or end above 14 GHz. ngspice's own inoise_total was 0.5 % above the exact integral to 14 GHz on the flat case at 100 points a decade and 8.6 % above it at 10 points, and it is not used. The deck refuses a run whose noise power is zero or not a number, because a netlist line that ngspice drops with a warning, or outputs with no gain, would otherwise print a zero that meets the row.
 - benches/dc.sp prints the supply current and the differential offset at the operating point with no input.
 - benches/vce.tcl finds every npn13G2 in the netlist it is given, in nested subcircuits too, and writes a deck that holds the mean photocurrent (ipp/2) at the operating point and then runs a PRBS7 burst of 127 bits at 10 Gbit/s between 0 and ipp, starting from that point. Each device's VCE at the operating point is the first point of the transient, and its peak is the largest value over the whole run. The transient uses the trapezoidal rule at a 5 ps maximum step. Gear at the same step read the output follower's peak 4 mV high at slow_125. The bench refuses a run whose supply current at the operating point is below 1 mA, because the bias cell's zero-current state is also a DC solution (row D3 of the review table) and a live block draws at least 8 mA.
 
@@ -237,6 +276,8 @@ The bench used to ramp vdd over 10 us from zero with `uic` and settle to 14 us a
 - benches/startup.tcl runs three transients per corner with the 30 nA leakage into `pg`: the 10 us ramp of vdd, a 1 ms ramp, and the 10 us ramp with `su` held low through a 1 mS conductance for 20 us after it and then released. Each run goes on for 20 us after the end of its ramp or its release. The settling reference is the supply current at an operating point held on the live state. A first operating point pulls 10 uA from `pg`, which starts the cell at every corner, and its bias nets seed the nodesets of the reference, with the leakage, and of the dc bench's operating point, without it. The reference must lie within 0.5 % of the latter, and v(rs) at both points must be above 50 mV (the dead state has none). A run counts as started only when v(rs) ends above half its value at the reference. The held run fails if v(rs) reaches 5 % of that value while `su` is held. A run that ngspice aborts, interrupts or cuts short fails. Any failure prints a settle time of 1000 us. Otherwise the bench prints the longest time from the end of a ramp or the release until the supply current stays within 2 % of the reference. The transients use backward Euler at reltol 1e-5 with a 100 ns step bound. The trapezoidal rule stopped with "Timestep too small" 10 to 30 ns after the release at the hot corners, and at the default reltol, or with a 200 ns bound, the slow ramp stopped at the fold where the start-up lets go.
 
 tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance.
+
+tests/bench_noise.test runs the noise deck on netlists with known answers, each within 2 % of a hand calculation: one 1 kOhm resistor as the only noise source (4.071 pA/sqrt(Hz), 6.778 uApp), two halves that both reach the differential output while the signal enters one input (twice the power, where a reading of outp alone gives once), and an input whose voltage noise is referred through the 100 fF source, so the density rises as f. On the last case a band that stops at the last sweep point below 7 or 14 GHz reads 1.8 or 2.1 % low, so both figures are held to 0.3 % there. Copies of the deck with the sweep ending just past and just below 14 GHz, or starting above 1 MHz, pass and fail as they must, and a missing, a garbled and a dead netlist fail. Copies of the deck with the edge interpolation left out, with a single-ended output, with the average taken over the wide band or with the sensitivity 3 % high each fail at least one test (tried by hand, not kept as tests).
 
 tests/vce.test checks the vce bench's parsing (split nets, nested cells, comments, short lines and an npn13G2 that is not an instance), its worst pick, the deck's source and loads, and the supply floor on both sides. It runs the whole bench on five netlists:
 
