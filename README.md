@@ -25,7 +25,7 @@ The block is at its starting values, with the bias repaired after the first revi
 | bin/elavi, lib/elavi/ | the sizing engine: kit and corners, ngspice runner, characterisation of npn13G2 and its hand checks |
 | design/tia/ | schematic (tia.sch), its netlist script, the starting values it is drawn from and the script that draws it |
 | layout/ | device cells from the kit's PCells (devices.py), placement and wiring in Magic (tia.tcl) |
-| benches/ | ngspice decks and the vce, sinks and startup command benches |
+| benches/ | ngspice decks, the vce, sinks and startup command benches, and hbt_wires, the stand-in for the wire resistance at the HBTs that the extraction leaves out |
 | signoff/ | tia.toml, the locked limits, pending |
 | tests/ | tcltest suites (a test listed in signoff/pending as test:FILE:NAME is a listed miss), cases/, fixtures/, faults/ |
 | doc/ | design notes of tia and of the engine, and the review table |

@@ -260,7 +260,18 @@ The eight resistors went in series with their pins in a copy of the extracted ne
 | extracted | slow_125 | 58.118 | 8.954 | 9.477 | 31.704 | 15.570 |
 | with the wires | slow_125 | 57.994 | 8.866 | 9.346 | 31.421 | 15.562 |
 
-The wires cost 0.12 dB of transimpedance and 0.09 GHz of bandwidth, and the group-delay variation falls by 0.1 ps. Q1's landing on the rail adds 0.007 mA at tt_27. The copy of commit 1f3ffbc, with 16.8 Ohm at the output followers' bases, gave 10.245 GHz and 7.32 ps at tt_27, because the larger base resistance peaks the followers slightly. The noise run of this copy needs the noise bench.
+The wires cost 0.12 dB of transimpedance and 0.09 GHz of bandwidth, and the group-delay variation falls by 0.1 ps. Q1's landing on the rail adds 0.007 mA at tt_27. The copy of commit 1f3ffbc, with 16.8 Ohm at the output followers' bases, gave 10.245 GHz and 7.32 ps at tt_27, because the larger base resistance peaks the followers slightly. benches/hbt_wires.tcl now writes the same eight resistors into a copy of whatever extracted netlist signoff hands it. It finds T1, T2, T5 and T6 by their base and emitter nets rather than by name, runs the ac and noise decks on the copy and on the extracted netlist, and prints the copy's figures with the differences. No row names it, so signoff runs it only on request (`signoff sim signoff/tia.toml hbt_wires --corner tt_27`). It leaves Q1's landing out, because that moves only the supply current. On commit c876f6b it gave:
+
+| Netlist | Corner | ZT (dBOhm) | BW (GHz) | GD variation (ps) | GD from 1 MHz (ps) | in_avg_pa | sens_uapp |
+|---|---|---|---|---|---|---|---|
+| extracted | tt_27 | 57.514 | 10.206 | 7.441 | 8.804 | 7.951 | 17.790 |
+| with the wires | tt_27 | 57.476 | 10.032 | 7.372 | 8.960 | 8.071 | 18.184 |
+| extracted | slow_125 | 58.133 | 9.015 | 9.503 | 33.013 | 9.473 | 21.996 |
+| with the wires | slow_125 | 58.093 | 8.875 | 9.495 | 33.114 | 9.604 | 22.439 |
+
+The wires add 0.12 and 0.13 pA/sqrt(Hz) to the averaged noise, against 5.5 pA/sqrt(Hz) of margin. As a hand check, T1's and T2's base wires alone (5.45 Ohm, 0.30 nV/sqrt(Hz)) referred to the input through RF at low frequency and through about 100 fF at high frequency add 0.86 pA/sqrt(Hz) in power over the band, or 0.05 pA/sqrt(Hz) on 7.95. A run with only those two resistors gave +0.047 pA/sqrt(Hz).
+
+The committed script does not reproduce the ac differences of the earlier copy. Run on a clone of commit a21a0aa, it gives the extracted figures of the table above exactly, but the copy loses 0.038 dB and 0.17 GHz where the earlier copy lost 0.12 dB and 0.09 GHz. Runs with one group of resistors at a time put -0.19 GHz on the input pair's emitters, -0.13 GHz on the output followers' emitters, and +0.07 and +0.09 GHz on the input and follower bases. The earlier script also rebuilt the vss network from Magic's unreduced resistor file, and it was not kept, so we could not tell which part of it made the difference. Both copies cost under 0.2 GHz against 1.5 GHz of bandwidth margin at slow_125.
 
 ## Benches
 
