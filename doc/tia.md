@@ -302,28 +302,30 @@ tests/vce.test checks the vce bench's parsing (split nets, nested cells, comment
 
 ## CI time and CPU budget
 
-CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, and commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
+CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it), and commit 8303024 with the noise bench and the fault emitter_cut (in an emptied environment, with other ngspice runs on cores 2 to 4). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
 
-| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 |
-|---|---|---|---|
-| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) |
-| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken |
-| engine characterisation, 9 runs, wall time | | | | 181 s |
-| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s |
-| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) |
-| ac, 39 runs | 88 s | 90 s | 86 s | 95 s |
-| dc, 39 runs | 20 s | 21 s | 22 s | 24 s |
-| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s |
-| sinks, 9 runs | | | 10 s | 9 s |
-| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s |
-| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s |
-| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation |
-| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation |
-| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s |
-| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s |
-| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s |
+| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 | 8303024 |
+|---|---|---|---|---|---|
+| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) | 998 s (16.6 min) |
+| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken | not taken |
+| engine characterisation, 9 runs, wall time | | | | 181 s | 168 s |
+| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s | 576 s |
+| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) | 465 s (8.1 s a run) |
+| ac, 39 runs | 88 s | 90 s | 86 s | 95 s | 89 s |
+| dc, 39 runs | 20 s | 21 s | 22 s | 24 s | 24 s |
+| noise, 9 runs | | | | | 11 s (0.9 to 1.6 s a run) |
+| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s | 532 s |
+| sinks, 9 runs | | | 10 s | 9 s | 12 s |
+| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s | 16 s |
+| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s | 240 s |
+| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation | 213 s wall, 402 s of simulation |
+| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation | 186 s wall, 338 s of simulation |
+| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s | 30 s |
+| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s | 20 s |
+| emitter_cut (build, pex and 9 noise runs) | | | | | 18 s wall, 22 s of simulation |
+| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s | 2 s |
 
-All four runs ended SIGNOFF OPEN with every open item on the pending list and every fault caught, and 46, 46, 135 and 280 unit tests passed (the last with one listed miss). The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
+All five runs ended SIGNOFF OPEN with every open item on the pending list, and 46, 46, 135, 280 and 298 unit tests passed (the last two with one listed miss). Every fault was caught in the first four. In the fifth, emitter_cut was not caught, as the review of the plan expected, and it is listed on the pending list. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
 
 Before the vce bench changed, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies redo only what the patch touched, and the layout faults skip the device cells (0.5 s against 2.6 s).
 
@@ -336,16 +338,16 @@ Each bench and fault still to come is charged below. The estimates for the new b
 | Part | Runs | Allowed CPU time | Two-core wall time |
 |---|---|---|---|
 | now, whole run (537ccae) | | 1518 s | 13.3 min |
-| noise bench | 9 | 60 s | 0.5 min |
+| noise bench (built, 8303024) | 9 | 11 s | 0.1 min |
 | s22 bench | 9 | 60 s | 0.5 min |
 | eye bench, 15u and 400u | 18 | 400 s | 3.5 min |
 | engine characterisation (built, 89f8968) | 9 | 362 s | 3 min |
 | engine hand checks (built) | 4 | 2 s | |
 | engine comparison | about 20 | 60 s | 0.5 min |
-| emitter_cut against the noise row | 9 | 40 s | in the fault stage |
+| emitter_cut against the noise row (built, 8303024) | 9 | 25 s | in the fault stage |
 | emitter_cut and noise_factor against the engine's comparison | 2 | 300 s | in the fault stage |
-| total | | about 2810 s | about 24.5 min |
+| total | | about 2746 s | about 24 min |
 
-The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
+The noise bench adds 11 s of CPU to the spec stage and emitter_cut about 25 s to the fault stage (3 s of build, pex and 22 s in nine noise runs), so together they add about 0.3 minutes of two-core wall time. The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
-The characterisation's CPU time is taken as about twice its two-core wall time; it was allowed 360 s together with the comparison, so the comparison now has 60 s of its own. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24.5-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
+The characterisation's CPU time is taken as about twice its two-core wall time; it was allowed 360 s together with the comparison, so the comparison now has 60 s of its own. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
