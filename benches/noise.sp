@@ -9,7 +9,7 @@ Cloadn outn 0 100f
 .control
 * A dec sweep stops at its last whole step below the stop frequency, so it runs past 14 GHz
 * and the band edges are interpolated. ngspice's own inoise_total is not used, because it
-* reads about 9 % high on one pole at 10 points a decade.
+* read 8.6 % high on a flat density at 10 points a decade and 0.5 % at 100.
 noise v(outp,outn) Iin dec 100 1e6 20e9
 setplot noise1
 let freq = real(frequency)
