@@ -24,12 +24,6 @@ namespace eval hbt_wires {
 
 # NETLIST PARSING
 
-# A net without the piece suffix that extraction adds (NET__*)
-proc hbt_wires::net_name {node} {
-    regsub {__.*$} [string tolower $node] "" node
-    return $node
-}
-
 # What picks a role out, such as "base on f1 and emitter on outn (T5)"
 proc hbt_wires::describe {role} {
     variable wires
@@ -56,10 +50,10 @@ proc hbt_wires::devices {text} {
             error "line $number: npn13G2 instance $name has [llength $nodes] nodes, not 4"
         }
         foreach {role base emitter base_ohms emitter_ohms} $wires {
-            if {[net_name [lindex $nodes 1]] ne $base} {
+            if {[vce::base_net [lindex $nodes 1]] ne $base} {
                 continue
             }
-            if {$emitter ne "" && [net_name [lindex $nodes 2]] ne $emitter} {
+            if {$emitter ne "" && [vce::base_net [lindex $nodes 2]] ne $emitter} {
                 continue
             }
             if {$path ne $name} {

@@ -12,12 +12,6 @@ proc sinks::current {input} {
 
 # NETLIST PARSING
 
-# A net without the piece suffix that extraction adds (NET__*)
-proc sinks::base {net} {
-    regsub {__.*$} [string tolower $net] "" net
-    return $net
-}
-
 # {name drain_net drain source} of an sg13_hv_nmos instance that is a sink, or nothing
 proc sinks::sink {number name path nodes} {
     variable drain_nets
@@ -26,19 +20,19 @@ proc sinks::sink {number name path nodes} {
         error "line $number: sg13_hv_nmos instance $name has [llength $nodes] nodes, not 4"
     }
     lassign $nodes drain gate source
-    if {[base $gate] ne $gate_net} {
+    if {[vce::base_net $gate] ne $gate_net} {
         return {}
     }
-    if {[base $drain] in $drain_nets && [base $source] in $drain_nets} {
+    if {[vce::base_net $drain] in $drain_nets && [vce::base_net $source] in $drain_nets} {
         error "line $number: $name has both ends on sink drains, $drain and $source"
     }
 
     # Extraction orders drain and source either way round
-    if {[base $source] in $drain_nets} {
+    if {[vce::base_net $source] in $drain_nets} {
         lassign [list $source $drain] drain source
     }
-    if {[base $drain] in $drain_nets} {
-        return [list $path [base $drain] $drain $source]
+    if {[vce::base_net $drain] in $drain_nets} {
+        return [list $path [vce::base_net $drain] $drain $source]
     }
     return {}
 }

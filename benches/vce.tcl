@@ -38,6 +38,12 @@ proc vce::logical_lines {text} {
     return $lines
 }
 
+# A net without the piece suffix that extraction adds (NET__*)
+proc vce::base_net {net} {
+    regsub {__.*$} [string tolower $net] "" net
+    return $net
+}
+
 proc vce::words {line} {
     regsub -all {\s*=\s*} $line "=" line
     return [regexp -all -inline {\S+} $line]

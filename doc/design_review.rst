@@ -519,5 +519,5 @@ N1 and N2 were named by a review run before the bench was written and checked wi
    * - N3
      - A netlist line that ngspice cannot read is dropped with a warning and the run goes on. On the bench's garbled case (a resistor of no value, the only noise source) the deck printed in_avg_pa = 0, which meets a row with a lone maximum. Outputs with no gain gave no number either.
      - medium
-     - The deck refuses a run whose noise power in either band is zero or not a number.
-     - tests/bench_noise.test, noise-garbled and noise-dead.
+     - The deck refuses a run whose noise power in either band is zero or not a number. The bench tests judge ngspice's output by the engine runner's error rules, which fail a dropped line. The command benches' runner (vce::log_errors) does not have that rule yet, and the one runner of the engine's benches is to bring it (pending ``bench:one_runner``).
+     - tests/bench_noise.test, noise-garbled, noise-dead and noise-dropped-line.

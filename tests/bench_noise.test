@@ -108,6 +108,10 @@ test noise-garbled "a resistor of no value fails: ngspice drops the line, no noi
     run_noise tests/cases/noise_garbled.spice
 } -returnCodes error -match glob -result {*no noise power in the band*}
 
+test noise-dropped-line "a line that ngspice drops while the rest still gives a figure fails" -body {
+    run_noise tests/cases/noise_dropped_line.spice
+} -returnCodes error -match glob -result {*not a valid resistor instance line*}
+
 test noise-no-tia "a netlist without tia fails" -body {
     run_noise tests/cases/ac_garbled.spice
 } -returnCodes error -match glob -result *

@@ -1,6 +1,9 @@
 # Runs a bench deck from benches/ on a case netlist in its own folder under the test's
 # temporary directory, and returns the figures it printed as a dict. A title line, vdd and
-# an include of the case go in front of the deck's own lines, as signoff puts them.
+# an include of the case go in front of the deck's own lines, as signoff puts them. ngspice's
+# errors are judged by the engine runner's rules.
+source [file join [file dirname [file normalize [info script]]] .. lib elavi spice.tcl]
+
 proc run_deck {bench case {edit {}}} {
     global root
     set name [file rootname [file tail $bench]]_[file rootname [file tail $case]]
@@ -29,8 +32,9 @@ proc run_deck {bench case {edit {}}} {
     set fd [open $err]
     set errors [read $fd]
     close $fd
-    if {[regexp -line {^.*(Error|error:).*$} "$errors\n$log" line]} {
-        error "ngspice error: $line"
+    set found [elavi::spice::log_errors "$errors\n$log"]
+    if {[llength $found]} {
+        error "ngspice error: [lindex $found 0]"
     }
     set figures [dict create]
     foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {

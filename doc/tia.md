@@ -288,7 +288,7 @@ The bench used to ramp vdd over 10 us from zero with `uic` and settle to 14 us a
 
 tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance.
 
-tests/bench_noise.test runs the noise deck on netlists with known answers, each within 2 % of a hand calculation: one 1 kOhm resistor as the only noise source (4.071 pA/sqrt(Hz), 6.778 uApp), two halves that both reach the differential output while the signal enters one input (twice the power, where a reading of outp alone gives once), and an input whose voltage noise is referred through the 100 fF source, so the density rises as f. On the last case a band that stops at the last sweep point below 7 or 14 GHz reads 1.8 or 2.1 % low, so both figures are held to 0.3 % there. Copies of the deck with the sweep ending just past and just below 14 GHz, or starting above 1 MHz, pass and fail as they must, and a missing, a garbled and a dead netlist fail. Copies of the deck with the edge interpolation left out, with a single-ended output, with the average taken over the wide band or with the sensitivity 3 % high each fail at least one test (tried by hand, not kept as tests).
+tests/bench_noise.test runs the noise deck on netlists with known answers, each within 2 % of a hand calculation: one 1 kOhm resistor as the only noise source (4.071 pA/sqrt(Hz), 6.778 uApp), two halves that both reach the differential output while the signal enters one input (twice the power, where a reading of outp alone gives once), and an input whose voltage noise is referred through the 100 fF source, so the density rises as f. On the last case a band that stops at the last sweep point below 7 or 14 GHz reads 1.8 or 2.1 % low, so both figures are held to 0.3 % there. Copies of the deck with the sweep ending just past and just below 14 GHz, or starting above 1 MHz, pass and fail as they must, and a missing, a garbled and a dead netlist fail. The tests judge ngspice's output by the engine runner's error rules, so a netlist line that ngspice drops with a warning fails even where the rest of the case still prints a figure. Copies of the deck with the edge interpolation left out, with a single-ended output, with the average taken over the wide band or with the sensitivity 3 % high each fail at least one test (tried by hand, not kept as tests).
 
 tests/vce.test checks the vce bench's parsing (split nets, nested cells, comments, short lines and an npn13G2 that is not an instance), its worst pick, the deck's source and loads, and the supply floor on both sides. It runs the whole bench on five netlists:
 
