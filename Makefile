@@ -6,7 +6,7 @@ ENGINE = build/elavi/npn13G2/complete
 DEVICES = build/gds/tia_devices.gds
 GDS = build/gds/tia.gds
 
-.PHONY: all netlist devices layout engine bench-engine test unit signoff clean
+.PHONY: all netlist devices layout engine bench-engine compare test unit signoff clean
 
 all: netlist layout engine
 
@@ -30,13 +30,21 @@ $(GDS): $(DEVICES) layout/tia.tcl layout/build.sh
 # bin/elavi writes the stamp after a whole characterisation of every corner
 engine: $(ENGINE)
 
-$(ENGINE): bin/elavi $(wildcard lib/elavi/*.tcl) signoff/tia.limits.toml
+# Only the characterisation's own sources remake it, so a change to the model
+# or a fault planted in it reuses the tables
+$(ENGINE): bin/elavi lib/elavi/kit.tcl lib/elavi/spice.tcl lib/elavi/hbt.tcl signoff/tia.limits.toml
 	tclsh bin/elavi characterise
 
 bench-engine:
 	tclsh bin/elavi characterise
 
-test: unit all signoff
+# Prediction against the ngspice benches on the schematic, and against the
+# last signoff run's extracted figures where one exists. Fails on a miss that
+# signoff/pending does not list.
+compare: $(NETLIST) $(ENGINE)
+	tclsh bin/elavi compare
+
+test: unit all signoff compare
 
 unit:
 	tclsh tests/all.tcl

@@ -3,7 +3,9 @@ namespace eval elavi::command {
     variable usage {usage: elavi COMMAND ?options?
   characterise ?--corner NAME ...? ?--nx LIST? ?--out DIR? ?--workers N?
   table ?--out DIR? ?--nx N? ?--vce V?
-  check ?--corner NAME? ?--nx N? ?--ic A? ?--vce V? ?--out DIR?}
+  check ?--corner NAME? ?--nx N? ?--ic A? ?--vce V? ?--out DIR?
+  model ?--corner NAME ...? ?--workers N?
+  compare ?--corner NAME ...? ?--workers N?}
 }
 
 proc elavi::command::limits {} {
@@ -151,6 +153,109 @@ proc elavi::command::check {arguments} {
     return $missed
 }
 
+# MODEL AND COMPARE
+
+proc elavi::command::project {args} {
+    variable root
+    file join $root {*}$args
+}
+
+proc elavi::command::workers {options} {
+    if {[dict exists $options workers]} {
+        return [positive_integer workers [dict get $options workers]]
+    }
+    return 0
+}
+
+# Characterisation tables of the corners, which make's engine target builds
+proc elavi::command::tables {corners} {
+    set tables [dict create]
+    foreach name $corners {
+        dict set tables $name [elavi::hbt::read_rows [file join [output] npn13G2 $name.tsv]]
+    }
+    return $tables
+}
+
+proc elavi::command::simulated {corners workers folder} {
+    set netlist [project build netlist tia.spice]
+    if {![file readable $netlist]} {
+        error "no schematic netlist at $netlist (make netlist)"
+    }
+    set record [elavi::sizing::read [elavi::sizing::path]]
+    set runs [elavi::compare::simulate [limits] $corners $netlist $record [project benches] $folder $workers]
+    list $record $runs
+}
+
+proc elavi::command::model {arguments} {
+    set options [options $arguments {corner workers}]
+    set corners [option $options corner [elavi::kit::corners [limits]]]
+    set tables [tables $corners]
+    lassign [simulated $corners [workers $options] [file join [output] model]] record runs
+
+    puts "Paper's model, Eq. 3 to 10, at T1's point"
+    puts ""
+    puts "| Corner | IC(T1) mA | gm mS | Ao | Reff Ohm | Ct fF | tau_c ps | R'f Ohm | poles (GHz) | damping | fn GHz | f-3dB GHz | Eq. 10 GHz | Eq. 10 with Rf GHz |"
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach name $corners {
+        set point [dict get $runs $name point]
+        set model [elavi::halfcircuit::paper $point [dict get $tables $name] $record]
+        set poles [lmap pole [dict get $model poles] {
+            format "%.2f%+.2fj" [expr {[lindex $pole 0] / (2 * acos(-1)) / 1e9}] [expr {[lindex $pole 1] / (2 * acos(-1)) / 1e9}]
+        }]
+        set rf_form [expr {1.07 * [dict get $model ao] / (2 * acos(-1) * [dict get $model rf] * [dict get $model ct])}]
+        puts [format "| %s | %.3f | %.2f | %.2f | %.1f | %.1f | %.2f | %.0f | %s | %.3f | %.2f | %.2f | %.1f (%+.0f %%) | %.2f (%+.0f %%) |" $name             [expr {[dict get $point ic_t1] * 1e3}] [expr {[dict get $model gm] * 1e3}] [dict get $model ao]             [dict get $model reff] [expr {[dict get $model ct] * 1e15}] [expr {[dict get $model tau] * 1e12}]             [dict get $model rfp] [join $poles ", "] [dict get $model zeta] [expr {[dict get $model natural_hz] / 1e9}]             [expr {[dict get $model f3db_hz] / 1e9}] [expr {[dict get $model eq10_hz] / 1e9}]             [expr {([dict get $model eq10_hz] / [dict get $model f3db_hz] - 1) * 100}]             [expr {$rf_form / 1e9}] [expr {($rf_form / [dict get $model f3db_hz] - 1) * 100}]]
+    }
+    puts ""
+    puts "Figures of the ac and noise benches from each model"
+    puts ""
+    puts "| Corner | Model | zt dBOhm | bw GHz | gd var ps | noise pA/sqrt(Hz) | sensitivity uApp |"
+    puts "|---|---|---|---|---|---|---|"
+    foreach name $corners {
+        set point [dict get $runs $name point]
+        set rows [dict get $tables $name]
+        set bare [elavi::compare::predict $point $rows $record 0]
+        set budget [elavi::compare::predict $point $rows $record 1]
+        foreach {label figures} [list paper [dict get $bare paper] extended [dict get $bare extended]                 "extended with budget" [dict get $budget extended]] {
+            puts [format "| %s | %s | %.2f | %.2f | %.2f | %.2f | %.2f |" $name $label                 [dict get $figures zt_dbohm] [dict get $figures bw_ghz] [dict get $figures gd_var_ps]                 [dict get $figures in_avg_pa] [dict get $figures sens_uapp]]
+        }
+    }
+    return 0
+}
+
+proc elavi::command::compare {arguments} {
+    set options [options $arguments {corner workers}]
+    set corners [option $options corner [elavi::kit::corners [limits]]]
+    set tables [tables $corners]
+    set start [clock milliseconds]
+    lassign [simulated $corners [workers $options] [file join [output] compare]] record runs
+    set simulated_ms [expr {[clock milliseconds] - $start}]
+
+    set values [project build signoff tia spec values.csv]
+    set extracted {}
+    if {[file exists $values]} {
+        set extracted [elavi::compare::extracted $values {transimpedance bandwidth group_delay noise} $corners]
+    }
+    set report [elavi::compare::report $corners $tables $record $runs $extracted $values]
+    set text [dict get $report text]
+    set path [file join [output] compare.md]
+    file mkdir [output]
+    set handle [open $path.tmp w]
+    puts -nonewline $handle $text
+    close $handle
+    file rename -force $path.tmp $path
+    puts -nonewline $text
+
+    set listed [elavi::compare::listed [project signoff pending]]
+    set messages [elavi::compare::judge [dict get $report misses] $listed $corners]
+    foreach message $messages {
+        puts $message
+    }
+    set status [expr {[llength $messages] > 0}]
+    set keys [lmap miss [dict get $report misses] {lindex $miss 0}]
+    puts [format "%d corners, %d ngspice runs in %.1f s, %.1f s in all; %d misses, all listed: %s"         [llength $corners] [expr {3 * [llength $corners]}] [expr {$simulated_ms / 1000.0}]         [expr {([clock milliseconds] - $start) / 1000.0}] [llength $keys] [expr {$status ? "no" : "yes"}]]
+    return $status
+}
+
 # MAIN
 
 proc elavi::command::main {arguments} {
@@ -161,6 +266,8 @@ proc elavi::command::main {arguments} {
         characterise { characterise $rest; return 0 }
         table { table $rest; return 0 }
         check { return [expr {[check $rest] > 0}] }
+        model { return [model $rest] }
+        compare { return [compare $rest] }
         default { error $usage }
     }
 }

@@ -1,0 +1,324 @@
+namespace eval elavi::compare {
+    # Agreement asked of the extended model: dB, fraction of the bandwidth,
+    # fraction of the noise power. Group delay is printed with no target.
+    variable targets {transimpedance 1.5 bandwidth 0.25 noise 0.20}
+
+    # Figure of each bench, the specification's row it feeds, and its unit
+    variable figures {
+        transimpedance ac    zt_dbohm  dBOhm
+        bandwidth      ac    bw_ghz    GHz
+        group_delay    ac    gd_var_ps ps
+        noise          noise in_avg_pa pA/sqrt(Hz)
+    }
+}
+
+# BENCH DECKS
+
+# A bench of benches/ as signoff puts it together: its title, the corner's
+# model sections, temperature, supply and the netlist, then the bench's own
+# lines. One line before .endc prints the figures to values.txt, because echo
+# keeps six digits only.
+proc elavi::compare::bench_deck {limits name netlist bench names} {
+    set corner [elavi::kit::corner $limits $name]
+    set lines [split [string trimright [elavi::spice::read_file $bench] \n] \n]
+    set end [lsearch -exact [lmap line $lines {string tolower [string trim $line]}] .endc]
+    if {$end < 0} {
+        error "$bench has no .endc line"
+    }
+    set deck [list [lindex $lines 0] {*}[elavi::kit::model_lines $limits $name] \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" ".include $netlist"]
+    lappend deck {*}[lrange $lines 1 $end-1] "print [join $names] > values.txt" {*}[lrange $lines $end end]
+    return "[join $deck \n]\n"
+}
+
+proc elavi::compare::bench_names {bench} {
+    variable figures
+    set names {}
+    foreach {row name figure unit} $figures {
+        if {$name eq $bench} {
+            lappend names $figure
+        }
+    }
+    return $names
+}
+
+# SIMULATION
+
+# One operating point, one ac and one noise run of the netlist a corner, all
+# at once. Returns corner -> {point ac noise}.
+proc elavi::compare::simulate {limits corners netlist record benches folder {workers 0}} {
+    set jobs {}
+    set osdi [elavi::kit::osdi $limits]
+    foreach name $corners {
+        set corner [elavi::kit::corner $limits $name]
+        set models [elavi::kit::model_lines $limits $name]
+        lappend jobs [list [file join $folder $name op] \
+            [elavi::halfcircuit::op_deck $corner $models $netlist $record] \
+            -osdi $osdi -expect [elavi::halfcircuit::op_expected $record]]
+        foreach bench {ac noise} {
+            set names [bench_names $bench]
+            lappend jobs [list [file join $folder $name $bench] \
+                [bench_deck $limits $name $netlist [file join $benches $bench.sp] $names] \
+                -osdi $osdi -expect $names]
+        }
+    }
+    set options {}
+    if {$workers > 0} {
+        lappend options -workers $workers
+    }
+    set results [elavi::spice::run_many $jobs {*}$options]
+
+    set runs [dict create]
+    foreach name $corners {
+        set results [lassign $results point ac noise]
+        dict set point temp [dict get [elavi::kit::corner $limits $name] temp]
+        dict set runs $name [dict create point $point ac $ac noise $noise]
+    }
+    return $runs
+}
+
+# PREDICTION
+
+# The paper's two-pole model and the extended model, each with the figures
+# of the ac and noise benches
+proc elavi::compare::predict {point rows record {with_budget 0}} {
+    set paper [elavi::halfcircuit::paper $point $rows $record]
+    set values [dict create]
+    foreach {role class} {t1 input t3 feedback_follower t5 output_follower} {
+        dict set values $role [elavi::halfcircuit::lookup $rows [dict get $record nx $class] \
+            [dict get $point ic_$role] [dict get $point vce_$role]]
+    }
+    set figures [dict remove [elavi::halfcircuit::ac_figures [list elavi::halfcircuit::paper_zt $paper]] delays]
+    set paper_figures [dict merge $figures [elavi::noise::figures [list elavi::noise::paper $values $point]]]
+
+    set circuit [elavi::halfcircuit::circuit $point $rows $record $with_budget]
+    set system [elavi::halfcircuit::matrices $circuit]
+    set figures [dict remove [elavi::halfcircuit::ac_figures [list elavi::halfcircuit::extended_zt $system]] delays]
+    set extended [dict merge $figures [elavi::noise::figures [list elavi::noise::extended $circuit $system]]]
+    dict create paper $paper_figures extended $extended model $paper
+}
+
+# ERRORS
+
+# Error of a prediction against ngspice in the unit of its target
+proc elavi::compare::error_of {row predicted simulated} {
+    foreach value [list $predicted $simulated] {
+        if {![elavi::spice::is_number $value]} {
+            error "$row: $value is not a number"
+        }
+    }
+    switch -- $row {
+        transimpedance { return [expr {$predicted - $simulated}] }
+        group_delay { return [expr {$predicted - $simulated}] }
+        bandwidth {
+            if {$simulated <= 0} {
+                error "bandwidth: ngspice gives $simulated GHz"
+            }
+            return [expr {$predicted / $simulated - 1}]
+        }
+        noise {
+            if {$simulated <= 0} {
+                error "noise: ngspice gives $simulated pA/sqrt(Hz)"
+            }
+            return [expr {($predicted / $simulated) ** 2 - 1}]
+        }
+        default { error "no error rule for $row" }
+    }
+}
+
+# True when the error lies outside the row's target; false for a row with none
+proc elavi::compare::missed {row error} {
+    variable targets
+    if {![dict exists $targets $row]} {
+        return 0
+    }
+    expr {abs($error) > [dict get $targets $row]}
+}
+
+proc elavi::compare::error_text {row error} {
+    switch -- $row {
+        transimpedance { format "%+.2f dB" $error }
+        group_delay { format "%+.2f ps" $error }
+        default { format "%+.1f %%" [expr {$error * 100}] }
+    }
+}
+
+proc elavi::compare::target_text {row} {
+    variable targets
+    if {![dict exists $targets $row]} {
+        return none
+    }
+    set target [dict get $targets $row]
+    expr {$row eq "transimpedance" ? [format "%.1f dB" $target] : [format "%.0f %%" [expr {$target * 100}]]}
+}
+
+# EXTRACTED FIGURES
+
+# The corner rows of signoff's values.csv: corner -> row -> value, layout only
+proc elavi::compare::extracted {path rows corners} {
+    set text [elavi::spice::read_file $path]
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$path: the header is not row,where,value,unit,netlist"
+    }
+    set table [dict create]
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [csv_fields $line]
+        if {[llength $fields] != 5} {
+            error "$path:$number: [llength $fields] fields, not 5"
+        }
+        lassign $fields row where value unit netlist
+        if {$row ni $rows || $where ni $corners} {
+            continue
+        }
+        if {$netlist ne "layout"} {
+            error "$path:$number: $row at $where is from the $netlist netlist, not the extracted one"
+        }
+        if {![elavi::spice::is_number $value]} {
+            error "$path:$number: $row at $where is not a number: $value"
+        }
+        if {[dict exists $table $where $row]} {
+            error "$path:$number: $row at $where a second time"
+        }
+        dict set table $where $row $value
+    }
+    foreach corner $corners {
+        foreach row $rows {
+            if {![dict exists $table $corner $row]} {
+                error "$path: no $row at $corner"
+            }
+        }
+    }
+    return $table
+}
+
+# Fields of one CSV line, a quoted field holding commas or doubled quotes
+proc elavi::compare::csv_fields {line} {
+    set fields {}
+    set rest $line
+    while 1 {
+        if {[string index $rest 0] eq "\""} {
+            if {![regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $rest -> field comma rest]} {
+                error "unbalanced quotes in $line"
+            }
+            lappend fields [string map {\"\" \"} $field]
+        } else {
+            regexp {^([^,]*)(,|$)(.*)$} $rest -> field comma rest
+            if {[string first \" $field] >= 0} {
+                error "a quote inside an unquoted field in $line"
+            }
+            lappend fields $field
+        }
+        if {$comma eq ""} {
+            return $fields
+        }
+    }
+}
+
+# PENDING LIST
+
+# A message for every miss that signoff/pending does not list, and for every
+# listed row of a corner that was run and no longer misses
+proc elavi::compare::judge {misses listed corners} {
+    set messages {}
+    set keys {}
+    foreach miss $misses {
+        lassign $miss key row corner text
+        lappend keys $key
+        if {$key ni $listed} {
+            lappend messages "unlisted miss of $row at $corner: $key, $text"
+        }
+    }
+    foreach key $listed {
+        set corner [lindex [split $key :] 1]
+        if {$corner in $corners && $key ni $keys} {
+            lappend messages "listed $key is met now: take its row off signoff/pending"
+        }
+    }
+    return $messages
+}
+
+# Keys of signoff/pending that start with engine:
+proc elavi::compare::listed {path} {
+    set keys {}
+    foreach line [split [elavi::spice::read_file $path] \n] {
+        if {[regexp {^(engine:\S+)} $line -> key]} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
+# REPORT
+
+# The table of every corner and figure, and the misses as
+# {key row corner text}. extracted is empty when no signoff run exists.
+proc elavi::compare::report {corners tables record runs extracted values_path} {
+    variable figures
+    variable targets
+    set lines [list "# Prediction against ngspice" "" \
+        "The models take their values from the sizing record and the characterisation, and T1's, T3's and T5's operating points from one .op of the schematic a corner. The extended model is the one the sizing uses, and its targets are [target_text transimpedance] of transimpedance, [target_text bandwidth] of bandwidth and [target_text noise] of noise power. Group delay has no target. Errors are the prediction less ngspice, as a ratio for bandwidth and for noise power." \
+        "" "## Without the parasitic budget, against the schematic" "" \
+        "| Corner | Figure | ngspice | Paper | Error | Extended | Error | Target | Verdict |" \
+        "|---|---|---|---|---|---|---|---|---|"]
+    set misses {}
+    set budgeted [dict create]
+    foreach name $corners {
+        set run [dict get $runs $name]
+        set rows [dict get $tables $name]
+        set bare [predict [dict get $run point] $rows $record 0]
+        if {[dict size $extracted]} {
+            dict set budgeted $name [dict get [predict [dict get $run point] $rows $record 1] extended]
+        }
+        foreach {row bench figure unit} $figures {
+            set simulated [dict get $run $bench $figure]
+            set paper [dict get $bare paper $figure]
+            set extended [dict get $bare extended $figure]
+            set error [error_of $row $extended $simulated]
+            set verdict [verdict $row $error]
+            lappend lines [format "| %s | %s | %.3g %s | %.3g | %s | %.3g | %s | %s | %s |" $name $row \
+                $simulated $unit $paper [error_text $row [error_of $row $paper $simulated]] \
+                $extended [error_text $row $error] [target_text $row] $verdict]
+            if {$verdict eq "miss"} {
+                lappend misses [list engine:$name:$row $row $name \
+                    [format "extended %.3g against %.3g %s on the schematic, %s against %s" \
+                        $extended $simulated $unit [error_text $row $error] [target_text $row]]]
+            }
+        }
+    }
+
+    lappend lines "" "## With the parasitic budget, against the extracted netlist" ""
+    if {![dict size $extracted]} {
+        lappend lines "Not made: there is no signoff run at $values_path."
+    } else {
+        lappend lines "Extracted figures from $values_path, written [clock format [file mtime $values_path] -format {%Y-%m-%d %H:%M} -gmt 1] UTC." "" \
+            "| Corner | Figure | Extracted | Extended with budget | Error | Target | Verdict |" \
+            "|---|---|---|---|---|---|---|"
+        foreach name $corners {
+            foreach {row bench figure unit} $figures {
+                set simulated [dict get $extracted $name $row]
+                set predicted [dict get $budgeted $name $figure]
+                set error [error_of $row $predicted $simulated]
+                set verdict [verdict $row $error]
+                lappend lines [format "| %s | %s | %.3g %s | %.3g | %s | %s | %s |" $name $row \
+                    $simulated $unit $predicted [error_text $row $error] [target_text $row] $verdict]
+                if {$verdict eq "miss"} {
+                    lappend misses [list engine:$name:${row}_extracted $row $name \
+                        [format "extended with budget %.3g against %.3g %s extracted, %s against %s" \
+                            $predicted $simulated $unit [error_text $row $error] [target_text $row]]]
+                }
+            }
+        }
+    }
+    dict create text "[join $lines \n]\n" misses $misses
+}
+
+proc elavi::compare::verdict {row error} {
+    variable targets
+    if {![dict exists $targets $row]} {
+        return "no target"
+    }
+    expr {[missed $row $error] ? "miss" : "within"}
+}

@@ -1,0 +1,348 @@
+package require tcltest
+namespace import tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+file mkdir [file join $root build tests]
+configure -tmpdir [file join $root build tests]
+lappend auto_path [file join $root lib]
+package require elavi
+
+proc near {value reference tolerance} {
+    expr {abs($value / $reference - 1) <= $tolerance}
+}
+
+proc case {name} {
+    global here
+    file join $here cases $name
+}
+
+# A characterisation row with every column; values are the terminal values
+# of Nx 4 at 3 mA and tt_27 from the design notes of the engine, unless given
+proc row {nx current vce args} {
+    set row [dict create nx $nx ic_a $current vce_v $vce vbe_v 0.9 gm_s 0.05511 rpi_ohm 10410 \
+        rb_ohm 17.97 cpi_f 23.92e-15 cmu_f 7.55e-15 ccs_f 3.13e-15 cout_f 20e-15 go_s 1e-4 \
+        ft_hz 2.79e11 gm_op_s 0.09 rbi_op_ohm 14.6 cpi_op_f 29.8e-15 cmu_op_f 5.2e-15 ccs_op_f 3.1e-15]
+    dict merge $row $args
+}
+
+# Transimpedance as a command prefix
+proc single_pole {dc pole frequency} {
+    set x [expr {$frequency / $pole}]
+    set scale [expr {$dc / (1 + $x * $x)}]
+    list $scale [expr {-$scale * $x}]
+}
+
+proc flat {density frequency} {
+    return $density
+}
+
+proc rising {slope frequency} {
+    expr {$slope * $frequency}
+}
+
+set kt27 [expr {1.380649e-23 * 300.15}]
+set charge 1.602176634e-19
+
+# LOOKUP
+
+set rows [list \
+    [row 4 1e-3 0.85 gm_s 0.02765 rpi_ohm 27050] \
+    [row 4 3e-3 0.85] \
+    [row 4 1e-3 1.1 gm_s 0.02865 rpi_ohm 28050] \
+    [row 4 3e-3 1.1 gm_s 0.05711] \
+    [row 2 1e-3 0.85 gm_s 0.02 rpi_ohm 20000]]
+
+test lookup-point {a grid point gives its own row} -body {
+    set values [elavi::halfcircuit::lookup $rows 4 3e-3 0.85]
+    list [dict get $values gm_s] [dict get $values rpi_ohm]
+} -result {0.05511 10410.0}
+
+test lookup-between {halfway between two currents gives the mean, whatever the order of the rows} -body {
+    set forward [elavi::halfcircuit::lookup $rows 4 2e-3 0.85]
+    set backward [elavi::halfcircuit::lookup [lreverse $rows] 4 2e-3 0.85]
+    list [format %.5f [dict get $forward gm_s]] [format %.5f [dict get $backward gm_s]]
+} -result {0.04138 0.04138}
+
+test lookup-vce {a VCE between the two levels blends them, and one above the top is held there} -body {
+    list [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 0.975] gm_s]] \
+        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 1.4] gm_s]] \
+        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 0.7] gm_s]]
+} -result {0.05611 0.05711 0.05511}
+
+test lookup-above {a current past the characterised range fails} -body {
+    elavi::halfcircuit::lookup $rows 4 3.1e-3 0.85
+} -returnCodes error -match glob -result {Nx 4 at 0.0031 A lies outside*}
+
+test lookup-below {a current below the characterised range fails} -body {
+    elavi::halfcircuit::lookup $rows 4 0.9e-3 0.85
+} -returnCodes error -match glob -result {*outside*}
+
+test lookup-one-current {an Nx with one current can't be interpolated and fails} -body {
+    elavi::halfcircuit::lookup $rows 2 1e-3 0.85
+} -returnCodes error -match glob -result {*outside*}
+
+test lookup-nx {an Nx that was not characterised fails} -body {
+    elavi::halfcircuit::lookup $rows 6 1e-3 0.85
+} -returnCodes error -result {no characterisation for Nx 6}
+
+# NODAL SOLUTION
+
+test solve-divider {a current into in through 1 kOhm into 250 Ohm to ground gives 250 Ohm at outn} -body {
+    set circuit [dict create g {{in outn 1e-3} {outn 0 4e-3}} c {} gm {} noise {}]
+    set system [elavi::halfcircuit::matrices $circuit]
+    set z [elavi::halfcircuit::transfers $system 1e6 outn]
+    list [format %.6f [lindex [dict get $z in] 0]] [format %.6f [lindex [dict get $z outn] 0]] \
+        [format %.6f [lindex [elavi::halfcircuit::extended_zt $system 1e6] 0]]
+} -result {250.000000 250.000000 -250.000000}
+
+test solve-gm-sense {a transconductance from outn to ground inverts: v(outn) = -gm Rin RL per amp} -body {
+    set circuit [dict create g {{in 0 1e-3} {outn 0 2e-3}} c {} gm {{outn 0 in 0 0.05}} noise {}]
+    set z [elavi::halfcircuit::transfers [elavi::halfcircuit::matrices $circuit] 1e6 outn]
+    format %.4f [lindex [dict get $z in] 0]
+} -result {-25000.0000}
+
+test solve-pole {R against C at outn is down 3 dB with -45 degrees at 1/(2 pi R C)} -body {
+    set circuit [dict create g {{outn 0 1e-3}} c {{outn 0 1e-12}} gm {} noise {}]
+    set system [elavi::halfcircuit::matrices $circuit]
+    set pole [expr {1 / (2 * acos(-1) * 1e3 * 1e-12)}]
+    lassign [dict get [elavi::halfcircuit::transfers $system $pole outn] outn] re im
+    list [format %.3f [expr {hypot($re, $im)}]] [format %.3f [expr {atan2($im, $re) * 180 / acos(-1)}]]
+} -result {707.107 -45.000}
+
+test solve-floating {a node with no path to ground is a singular matrix and fails} -body {
+    set circuit [dict create g {{in outn 1e-3}} c {} gm {} noise {}]
+    elavi::halfcircuit::transfers [elavi::halfcircuit::matrices $circuit] 1e6 outn
+} -returnCodes error -match glob -result {*singular*}
+
+# DEVICE
+
+test substrate-cout {the stamped device alone, base and emitter grounded, shows the characterised cout} -body {
+    set values [row 4 3e-3 0.85]
+    set circuit [dict create g {} c {} gm {} noise {}]
+    set circuit [elavi::halfcircuit::hbt $circuit q c 0 0 $values 3e-3 4e-6 27]
+    set system [elavi::halfcircuit::matrices $circuit]
+    lassign [dict get [elavi::halfcircuit::transfers $system 1e9 c] c] zr zi
+    set magnitude [expr {$zr * $zr + $zi * $zi}]
+    set cout [expr {-$zi / $magnitude / (2 * acos(-1) * 1e9)}]
+    list [near $cout 20e-15 1e-9] [expr {[elavi::halfcircuit::substrate $values] < 20e-15 - 7.55e-15}]
+} -result {1 1}
+
+test substrate-short {a cout below what the hybrid-pi alone gives fails} -body {
+    elavi::halfcircuit::substrate [row 4 3e-3 0.85 cout_f 10e-15]
+} -returnCodes error -match glob -result {the hybrid-pi alone gives*}
+
+# PAPER'S MODEL
+
+set point [dict create ic_t1 3e-3 vce_t1 0.85 ib_t1 6e-6 ohm_rc 150.0 ohm_rf 800.0 temp 27 \
+    ic_t3 1.5e-3 vce_t3 1.1 ib_t3 3e-6 ic_t5 2e-3 vce_t5 1.1 ib_t5 4e-6]
+set record {nx {input 4}}
+
+test paper-equations {Eq. 4 to 8 at a point worked by hand} -body {
+    set model [elavi::halfcircuit::paper $point $rows $record]
+
+    # Hand values: gm 55.11 mS, rpi 10410, rb 17.97, Cpi 23.92 fF, Cmu 7.55 fF, Ccs 3.13 fF
+    set ao [expr {0.05511 * 150 * 10410 / (17.97 + 10410)}]
+    set reff [expr {10410 * 800 / (10410 * (1 + $ao) + 800)}]
+    set ct [expr {100e-15 + 23.92e-15 + 7.55e-15 * (1 + $ao)}]
+    set tau [expr {150 * (2 * 7.55e-15 + 3.13e-15)}]
+    set rfp [expr {800.0 * 10410 / (800 + 10410)}]
+    list [near [dict get $model ao] $ao 1e-9] [near [dict get $model reff] $reff 1e-9] \
+        [near [dict get $model ct] $ct 1e-9] [near [dict get $model tau] $tau 1e-9] \
+        [near [dict get $model rfp] $rfp 1e-9] [format %.3f $ao] [format %.2f $reff]
+} -result {1 1 1 1 1 8.252 85.75}
+
+test paper-zt {Eq. 3 at low frequency is Ao Reff, and its -3 dB point on the bench's grid is the closed form's} -body {
+    set model [elavi::halfcircuit::paper $point $rows $record]
+    set figures [elavi::halfcircuit::ac_figures [list elavi::halfcircuit::paper_zt $model]]
+    list [near [lindex [elavi::halfcircuit::paper_zt $model 1e3] 0] [dict get $model rt] 1e-9] \
+        [near [expr {[dict get $figures bw_ghz] * 1e9}] [dict get $model f3db_hz] 0.003]
+} -result {1 1}
+
+test paper-bessel {at a damping of sqrt(3)/2 the -3 dB point is 0.786 of the natural frequency} -body {
+    set b [expr {1 / pow(2 * acos(-1) * 20e9, 2)}]
+    set a [expr {sqrt(3) * sqrt($b)}]
+    set f3db [elavi::halfcircuit::two_pole_f3db $a $b]
+    set figures [elavi::halfcircuit::ac_figures [list elavi::halfcircuit::paper_zt [dict create a $a b $b rt 750.0]]]
+    list [near $f3db [expr {0.786 * 20e9}] 0.001] [near [expr {[dict get $figures bw_ghz] * 1e9}] $f3db 0.003]
+} -result {1 1}
+
+# BENCH FIGURES
+
+test ac-single-pole {one pole at 5 GHz: bandwidth 5 GHz and the group delay's fall to it} -body {
+    set figures [elavi::halfcircuit::ac_figures {single_pole 1000.0 5e9}]
+    set tau [expr {1 / (2 * acos(-1) * 5e9)}]
+    set delays [dict get $figures delays]
+    set last [expr {100e6 * pow(10, ([llength $delays] - 1) / 200.0)}]
+    set hand [expr {$tau / (1 + pow(100e6 / 5e9, 2)) - $tau / (1 + pow($last / 5e9, 2))}]
+    list [near [dict get $figures bw_ghz] 5.0 0.001] [near [dict get $figures gd_var_ps] [expr {$hand * 1e12}] 0.01] \
+        [format %.2f [dict get $figures zt_dbohm]]
+} -result {1 1 60.00}
+
+test ac-swapped {an inverted output prints 0 dBOhm, as the bench does} -body {
+    dict get [elavi::halfcircuit::ac_figures {single_pole -1000.0 5e9}] zt_dbohm
+} -result 0.0
+
+test ac-flat {no -3 dB point below 50 GHz prints a bandwidth of 0} -body {
+    dict get [elavi::halfcircuit::ac_figures {single_pole 1000.0 1e15}] bw_ghz
+} -result 0
+
+# NOISE
+
+test noise-flat {a flat density averages to itself and integrates to its band} -body {
+    set figures [elavi::noise::figures {flat 1e-22}]
+    list [near [dict get $figures in_avg_pa] 10.0 1e-9] \
+        [near [dict get $figures sens_uapp] [expr {2 * 7.035 * sqrt(1e-22 * (14e9 - 1e6)) * 1e6}] 1e-9]
+} -result {1 1}
+
+test noise-rising {a density rising as f integrates exactly with the edges cut} -body {
+    set figures [elavi::noise::figures {rising 1e-32}]
+    set band [expr {1e-32 * (7e9 * 7e9 - 1e6 * 1e6) / 2}]
+    near [dict get $figures in_avg_pa] [expr {sqrt($band / (7e9 - 1e6)) * 1e12}] 1e-9
+} -result 1
+
+test noise-negative {a negative density fails} -body {
+    elavi::noise::figures {flat -1e-22}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test noise-garbled {a density that is not a number fails} -body {
+    elavi::noise::figures {flat nan}
+} -returnCodes error -match glob -result {*not a positive number*}
+
+test noise-full-twice {the full circuit's density is twice the half's, in both models} -body {
+    set circuit [dict create g {{in outn 1e-3} {outn 0 4e-3}} c {} gm {} noise {{in outn 1e-23} {outn 0 2e-23}}]
+    set system [elavi::halfcircuit::matrices $circuit]
+    set values [dict create t1 [row 4 3e-3 0.85] t3 [row 2 1.5e-3 1.1] t5 [row 4 2e-3 1.1]]
+    list [expr {[elavi::noise::extended $circuit $system 1e9] / [elavi::noise::extended_half $circuit $system 1e9]}] \
+        [expr {[elavi::noise::paper $values $point 1e9] / [elavi::noise::paper_half $values $point 1e9]}]
+} -result {2.0 2.0}
+
+test noise-rf-paper {Eq. 11 with every source but RF at zero is 4kT/RF} -body {
+    set quiet [dict merge $point {ic_t1 0 ib_t1 0 ic_t3 0 ib_t3 0 ic_t5 0 ib_t5 0 ohm_rc 1e300}]
+    set values [dict create t1 [row 4 3e-3 0.85 rb_ohm 0] t3 [row 2 1.5e-3 1.1 rb_ohm 0] \
+        t5 [row 4 2e-3 1.1 rb_ohm 0]]
+    set half [elavi::noise::paper_half $values $quiet 1e9]
+    near $half [expr {4 * $kt27 / 800.0}] 1e-12
+} -result 1
+
+test noise-rf-extended {the half circuit with RF's source alone gives 4kT/RF at 1 MHz} -body {
+    set tables [list [row 4 1e-3 0.85] [row 4 3e-3 0.85] [row 4 1e-3 1.1] [row 4 3e-3 1.1] \
+        [row 2 1e-3 0.85] [row 2 3e-3 0.85] [row 2 1e-3 1.1] [row 2 3e-3 1.1]]
+    set full [dict merge $point {ic_d1 3e-3 ib_d1 6e-6 vce_d1 0.9 ic_d5 2e-3 ib_d5 4e-6 vce_d5 0.9
+        ohm_r3 130.0 ohm_r5 50.0}]
+    set record {nx {input 4 load_diode 2 feedback_follower 2 output_follower 4 output_diode 2}}
+    set circuit [elavi::halfcircuit::circuit $full $tables $record]
+    set kept [lsearch -all -inline -index 0 [dict get $circuit noise] f1]
+    set kept [lsearch -all -inline -index 1 $kept in]
+    dict set circuit noise $kept
+    set system [elavi::halfcircuit::matrices $circuit]
+    list [llength $kept] [near [elavi::noise::extended_half $circuit $system 1e6] [expr {4 * $kt27 / 800.0}] 0.03]
+} -result {1 1}
+
+# ERRORS AND TARGETS
+
+test target-transimpedance {1.49 dB is within, 1.51 dB either way misses} -body {
+    lmap predicted {57.49 57.51 54.49} {
+        elavi::compare::missed transimpedance [elavi::compare::error_of transimpedance $predicted 56.0]
+    }
+} -result {0 1 1}
+
+test target-bandwidth {24.9 % is within, 25.1 % either way misses} -body {
+    lmap predicted {12.49 12.51 7.49} {
+        elavi::compare::missed bandwidth [elavi::compare::error_of bandwidth $predicted 10.0]
+    }
+} -result {0 1 1}
+
+test target-noise {19.9 % of noise power is within, 20.1 % either way misses} -body {
+    lmap ratio {1.199 1.201 0.799} {
+        elavi::compare::missed noise [elavi::compare::error_of noise [expr {8.0 * sqrt($ratio)}] 8.0]
+    }
+} -result {0 1 1}
+
+test target-group-delay {group delay has no target and never misses} -body {
+    list [elavi::compare::missed group_delay [elavi::compare::error_of group_delay 20.0 8.0]] \
+        [elavi::compare::verdict group_delay 12.0]
+} -result {0 {no target}}
+
+test target-garbled {a figure that is not a number fails} -body {
+    elavi::compare::error_of bandwidth 9.5 nan
+} -returnCodes error -match glob -result {bandwidth: nan is not a number}
+
+test target-no-bandwidth {a bandwidth of 0 from ngspice fails rather than dividing} -body {
+    elavi::compare::error_of bandwidth 9.5 0
+} -returnCodes error -match glob -result {bandwidth: ngspice gives 0 GHz}
+
+# PENDING LIST
+
+set misses {
+    {engine:tt_27:noise noise tt_27 {extended 6 against 8}}
+    {engine:slow_125:bandwidth bandwidth slow_125 {extended 6 against 9}}
+}
+
+test judge-unlisted {a miss that is not listed is named with its figure and corner} -body {
+    elavi::compare::judge $misses {engine:slow_125:bandwidth} {tt_27 slow_125}
+} -result {{unlisted miss of noise at tt_27: engine:tt_27:noise, extended 6 against 8}}
+
+test judge-order {the same misses in the other order give the same messages} -body {
+    lsort [elavi::compare::judge [lreverse $misses] {} {tt_27 slow_125}]
+} -result [lsort [elavi::compare::judge $misses {} {tt_27 slow_125}]]
+
+test judge-listed {misses that are all listed give no message} -body {
+    elavi::compare::judge $misses {engine:tt_27:noise engine:slow_125:bandwidth} {tt_27 slow_125}
+} -result {}
+
+test judge-met {a listed row of a corner that was run and met is named} -body {
+    elavi::compare::judge {} {engine:tt_27:noise engine:fast_m40:noise} {tt_27}
+} -result {{listed engine:tt_27:noise is met now: take its row off signoff/pending}}
+
+test listed-keys {only engine rows of the pending list are read} -body {
+    elavi::compare::listed [case compare_pending.txt]
+} -result {engine:tt_27:noise engine:slow_125:bandwidth_extracted}
+
+# EXTRACTED FIGURES
+
+set four {transimpedance bandwidth group_delay noise}
+
+test extracted-good {the corner rows are read, quoted fields and other rows passed over} -body {
+    set table [elavi::compare::extracted [case compare_values.csv] $four {tt_27 slow_125}]
+    list [dict get $table tt_27 bandwidth] [dict get $table slow_125 noise]
+} -result {10.2 9.47296}
+
+foreach {name file message} {
+    header   compare_values_header.csv   {*the header is not*}
+    missing  compare_values_missing.csv  {*no noise at slow_125}
+    twice    compare_values_twice.csv    {*bandwidth at tt_27 a second time}
+    garbled  compare_values_garbled.csv  {*is not a number: 9.1x}
+    schematic compare_values_schematic.csv {*from the schematic netlist*}
+    quote    compare_values_quote.csv    {*unbalanced quotes*}
+} {
+    test extracted-$name "a values file with a fault ($name) fails" -body {
+        elavi::compare::extracted [case $file] $four {tt_27 slow_125}
+    } -returnCodes error -match glob -result $message
+}
+
+test extracted-absent {a values file that does not exist fails} -body {
+    elavi::compare::extracted [case compare_values_none.csv] $four {tt_27}
+} -returnCodes error -match glob -result {*no such file*}
+
+# BENCH DECKS
+
+test bench-deck-header {the deck carries signoff's model, temperature and supply lines, and prints before .endc} -body {
+    global root
+    set deck [split [elavi::compare::bench_deck [file join $root signoff tia.limits.toml] slow_125 \
+        /tmp/tia.spice [file join $root benches ac.sp] {zt_dbohm bw_ghz}] \n]
+    set fixture [split [string trim [elavi::spice::read_file [file join $root tests fixtures slow_125.sp]]] \n]
+    set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+    set expected [lmap line [lrange $fixture 1 end] {string map [list /opt/pdk/ihp-sg13g2 $kit] [string trim $line]}]
+    set expected [lsearch -all -inline -not -glob $expected .option*]
+    set end [lsearch -exact $deck .endc]
+    list [expr {[lrange $deck 1 [llength $expected]] eq $expected}] [lindex $deck [llength $expected]+1] \
+        [lindex $deck $end-1] [lindex $deck 0]
+} -result {1 {.include /tmp/tia.spice} {print zt_dbohm bw_ghz > values.txt} {* tia ac: transimpedance, bandwidth and group delay}}
+
+test bench-deck-no-control {a bench without .endc fails} -body {
+    elavi::compare::bench_deck [file join $root signoff tia.limits.toml] tt_27 /tmp/tia.spice \
+        [case compare_bench_no_control.sp] {x}
+} -returnCodes error -match glob -result {*has no .endc line}
+
+cleanupTests

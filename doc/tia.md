@@ -300,6 +300,21 @@ tests/vce.test checks the vce bench's parsing (split nets, nested cells, comment
 | 0.5 mA from vcc | refused by the supply floor |
 | two unequal sources on one node | refused, ngspice finds no operating point |
 
+## Faults
+
+Each fault is a patch applied by signoff to a copy of the project, and each entry must turn a passing check into a failing one. The build reads only design/tia/tia.sch (drawn from tia_start.spice) and the engine reads only design/tia/sizing.tcl, and tests/sizing.test holds the two equal. A fault in the drawn block therefore patches the schematic and its source netlist, and the layout where it must be extracted, and never sizing.tcl, whose values the engine predicts from.
+
+| Entry | Patch | Touches | Must fail |
+|---|---|---|---|
+| rf_tripled | rf_tripled.patch | RF1, RF2 at three times their length in tia.sch and tia_start.spice | spec:bandwidth |
+| diode_shorted | diode_shorted.patch | D1 shorted in the schematic and the layout | spec:vce |
+| rf_shorted_layout | rf_shorted_layout.patch | a metal strap across RF1 in the layout only | lvs |
+| rf_shorted_layout_zt | rf_shorted_layout.patch | the same | spec:transimpedance |
+| startup_weak | startup_weak.patch | MSU's drain on vss in the schematic and the layout | spec:startup |
+| emitter_cut | emitter_cut.patch | T1, T2 at Nx=1 in tia.sch, tia_start.spice and the layout | spec:noise (listed miss, not caught) |
+| emitter_cut_compare | emitter_cut.patch | the same, sizing.tcl untouched | `make compare`, which must print "unlisted miss of noise" |
+| noise_factor | noise_factor.patch | lib/elavi/noise.tcl takes the full circuit's noise as one half's | `make compare`, which must print "unlisted miss of noise" |
+
 ## CI time and CPU budget
 
 CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it), and commit 8303024 with the noise bench and the fault emitter_cut (in an emptied environment, with other ngspice runs on cores 2 to 4). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
