@@ -31,7 +31,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - The intrinsic VBIC values predicted 19.1 GHz against 9.9 GHz simulated.
      - high
      - Terminal values from two-port admittances of the lone subcircuit.
-     - ``bin/elavi characterise`` (nine corners, in ``make`` and CI). At Nx 4, 3 mA and tt_27 the terminal gm is 55.07 mS against the intrinsic 90.17 mS, and fT 278.6 GHz against 410.8 GHz from the intrinsic values (design notes of the engine). tests/hand.test checks gm, fT, Cmu and Ccs at 1 mA against hand runs, and test ft-intrinsic shows the intrinsic route missing the current-gain run. The model's bandwidth against ngspice waits for the comparison (pending ``engine:compare``).
+     - ``bin/elavi characterise`` (nine corners, in ``make`` and CI). At Nx 4, 3 mA and tt_27 the terminal gm is 55.07 mS against the intrinsic 90.17 mS, and fT 278.6 GHz against 410.8 GHz from the intrinsic values (design notes of the engine). tests/hand.test checks gm, fT, Cmu and Ccs at 1 mA against hand runs, and test ft-intrinsic shows the intrinsic route missing the current-gain run. ``bin/elavi compare`` on commit 2474dfe puts the extended model's bandwidth within 9.6 % under to 5.9 % over the schematic's at all nine corners, and the paper's two-pole model 0.7 to 12.8 % over (design notes of the engine, comparison). ``make compare`` runs in CI.
    * - 5
      - 10 fF more on ``in`` took slow_125 below 7.5 GHz; 2 fF from ``in`` to F cost 0.55 GHz.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - The emitter_cut fault could not fail the noise row and could not be drawn as two halves.
      - high
      - The engine's noise comparison catches it, the copy draws each input device whole.
-     - The fault emitter_cut (tests/faults/emitter_cut.patch, T1 and T2 whole at Nx=1, DRC and LVS clean) against row noise in CI. As the review expected, it is not caught: 12.45 pA/sqrt(Hz) at worst (slow_125) against 15, listed as ``tia:faults:emitter_cut`` with its figures. Row noise itself is met at all nine corners, worst 9.47 pA/sqrt(Hz) at slow_125 (CI). The second entry, against the engine's comparison, is pending as ``fault:emitter_cut_compare``.
+     - The fault emitter_cut (tests/faults/emitter_cut.patch, T1 and T2 whole at Nx=1, DRC and LVS clean) against row noise in CI. As the review expected, it is not caught: 12.45 pA/sqrt(Hz) at worst (slow_125) against 15, listed as ``tia:faults:emitter_cut`` with its figures. Row noise itself is met at all nine corners, worst 9.47 pA/sqrt(Hz) at slow_125 (CI). The second entry, emitter_cut_compare, applies the same patch and runs ``make compare``, which predicts from the sizing record (Nx=4) and must print an unlisted noise miss (CI; its figures in the design notes of tia).
    * - 7
      - RF shorted gave 12 dBOhm at 177 degrees and a void run.
      - medium
@@ -163,11 +163,34 @@ Cases from the review of the changes after the first landing
      - high
      - The transients run backward Euler at reltol 1e-5 with a 100 ns bound, and no run aborts. A run counts as started only when v(rs) ends above half its value at the operating point, and the reference operating point is refused when v(rs) is below 50 mV. Its supply current lies within 0.07 % of the dc bench's idd_ma at every corner.
      - Row startup at nine corners (CI), the fault startup_weak (CI), and tests/startup.test, cases for a dead reference, a run that stays dead and a run that starts with ``su`` held.
+   * - R3
+     - The extended model holds the parasitic budget's lumped capacitors and the schematic holds none, so a comparison of the two measures the budget (about 10 % of bandwidth at slow_125) rather than the model.
+     - medium
+     - The model without the budget is compared with the schematic, and the model with the budget with the extracted figures of the last signoff run. The budget alone moves the model's bandwidth by 7.5 to 8.8 %.
+     - ``bin/elavi compare``, both tables, on commit 2474dfe (design notes of the engine) and in CI through ``make compare``.
    * - R4
      - fT depends on Cpi + Cmu only (about 25 fF at Nx 4 and 1 mA), so Cpi and Cmu swapped still pass an fT check, and the collector admittance with base and emitter grounded (12.7 fF) holds Cmu as well as Ccs (3.1 fF).
      - medium
      - Cmu is checked on its own from a common-emitter stage's input capacitance at two loads, and Ccs against the AC current in the substrate lead with the collector driven. The engine takes Ccs from that lead too.
      - tests/hand.test: cmu-miller and its wrong input cmu-swapped, ccs-substrate and its wrong input ccs-collector, and ft-blind-to-swap, which shows the fT check passing with the two swapped.
+
+Cases from the review of the changes after the first landing, continued
+------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - The plan patched RF in sizing.tcl for rf_tripled while the build reads only tia.sch, so the patched copy kept its RF and the fault could not be caught. Once ``make`` writes the schematic, a patched schematic could be rewritten from sizing.tcl and emitter_cut undone.
+     - medium
+     - One source for each value in each phase: the build reads tia.sch, the engine reads design/tia/sizing.tcl, and tests/sizing.test holds them equal. Faults of the drawn block patch tia.sch and tia_start.spice, never sizing.tcl (fault table in the design notes of tia).
+     - tests/sizing.test (netlist-equal, schematic-equal and their changed copies), and every fault entry caught in CI or listed with its figures.
 
 Cases from the review of the vce bench
 --------------------------------------
@@ -450,7 +473,7 @@ A helper with no part in the engine was given the work order, the plan's sizing 
      - The terminal rb is not rbx + 1/gx: 17.82 against 24.14 Ohm at tt_27 and 1 mA, and at fast_m40 13.95 Ohm, below 1/gx alone (15.01 Ohm). It is Re(1/y11) at high frequency, because cbeo, cbco and cbep sit in front of rbi or rbx. The check command's label suggested that the terminal rb adds rbx.
      - medium
      - The design notes of the engine say what rb is, that it serves the input pole, and that the noise step must not take 4kT rb from it without a check against ngspice's noise.
-     - Open for the noise step (pending ``engine:model``).
+     - The extended model takes 4kT/rb from the terminal rb, and its noise lies within 9.1 % of ngspice's in power at all nine corners on the schematic (``bin/elavi compare`` on commit 2474dfe, design notes of the engine). ``make compare`` in CI.
    * - V3
      - Without ``--workers`` the engine starts one ngspice per core the process may use, eight here, and the summary printed the core count rather than the runs at once.
      - medium
@@ -485,7 +508,7 @@ A helper with no part in the engine was given the work order, the plan's sizing 
      - The hybrid-pi built from the table's own columns puts Im(y22)/omega at 14.2 fF where the device shows 12.7 fF, so Ccs from the lead plus the hybrid-pi's rb gm Cmu term overstates the collector's loading.
      - low
      - The design notes tell the model step to load the collector with cout.
-     - Open for the model step (pending ``engine:model``).
+     - halfcircuit.tcl sets the collector's substrate capacitance so that the stamped device alone shows cout. tests/model.test, substrate-cout and substrate-short.
    * - V10
      - The textbook gm check misses on the right input and on the wrong one alike, so it separates nothing; the check with the intrinsic gm does the work.
      - low

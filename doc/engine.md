@@ -1,16 +1,24 @@
 # Sizing engine
 
-The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 8.6 and tcllib. Its first step characterises npn13G2 at every corner of the specification, as the subcircuit's terminals see it. The half-circuit model, the noise expressions, the sizing and the comparison against ngspice come next and are on the pending list.
+The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 8.6 and tcllib. It characterises npn13G2 at every corner of the specification as the subcircuit's terminals see it, evaluates the half-circuit model and its noise at each corner from the sizing record, and compares the predictions with the ngspice benches. The sizing itself is not built yet and stands on the pending list.
 
 | File | Namespace | Role |
 |---|---|---|
 | kit.tcl | `elavi::kit` | corners of signoff/tia.limits.toml (read through Python's tomllib into JSON, then tcllib's json), and for a corner the model-library lines of exactly the sections that signoff loads |
 | spice.tcl | `elavi::spice` | runs decks, one folder and one thread each, as many at once as the process has cores |
+| sizing.tcl | `elavi::sizing` | reads design/tia/sizing.tcl in a safe interpreter and checks every key |
 | hbt.tcl | `elavi::hbt` | the characterisation deck, the extraction of the terminal values and the result files |
 | check.tcl | `elavi::check` | the hand checks of the extracted values |
-| command.tcl | `elavi::command` | `bin/elavi characterise`, `table` and `check` |
+| halfcircuit.tcl | `elavi::halfcircuit` | the operating-point deck, the paper's two-pole model, the extended nodal model and the ac bench's figures from either |
+| noise.tcl | `elavi::noise` | Eq. 11 to 13, the extended model's noise, the doubling for the full circuit and the noise bench's band figures |
+| compare.tcl | `elavi::compare` | the bench decks as signoff builds them, the errors against their targets, the report and the pending list |
+| command.tcl | `elavi::command` | `bin/elavi characterise`, `table`, `check`, `model` and `compare` |
 
-`make` runs `bin/elavi characterise` once its sources change, and `make bench-engine` runs it whatever has changed.
+`make` runs `bin/elavi characterise` once its own sources change (bin/elavi, kit.tcl, spice.tcl, hbt.tcl or the limits file), and `make bench-engine` runs it whatever has changed. `make compare` reuses the tables in build/elavi/npn13G2, so a change to the model or a fault planted in it does not characterise again.
+
+## Sizing record
+
+design/tia/sizing.tcl holds the block's values as drawn: the Nx of every npn13G2 class, RC, RF, R3 and R5 (and so R4, R6) as rppd width and length, the replica's size, and the drain current of each sink at tt_27 with no input. The engine reads its values only from there. Until the engine writes the schematic, the build reads only design/tia/tia.sch, and tests/sizing.test holds the record equal to tia.sch and tia_start.spice device by device and its currents within 1 % of an operating point of tia_start.spice at tt_27. The file may hold only `dict set` lines of the known keys.
 
 ## Characterisation
 
@@ -114,3 +122,83 @@ Each of these stops with a message that names the corner and the value, and leav
 | `bin/elavi characterise` in `taskset -c 0,1 bash .ci/run` on commit 89f8968 | 9 | 2070 | 181.2 s | |
 
 The three 125 C decks set the wall time on eight cores. The `make` target runs the characterisation only when lib/elavi, bin/elavi or the limits file change, behind a stamp (build/elavi/npn13G2/complete) that only a run of every corner and the whole grid writes. The hand checks in tests/hand.test cost four small decks, about a second.
+
+## Half-circuit model
+
+`bin/elavi model` prints both models at every corner. Each corner has one operating point of the schematic netlist with the ac bench's source and loads and no input. It gives IC, IB and VCE of T1, D1, T3, T5 and D5, and probe copies of the record's rppd resistors and replica give their values at the corner, so nothing is read from the netlist but the bias. The terminal values of each device come from its corner's table at the record's Nx, linear between the grid's currents and between its two VCE, and held at the nearer VCE outside them. A current outside the characterised range stops the run.
+
+The paper's model takes T1's values into Eq. 4 to 8 and writes Eq. 3 as Ao Reff / (1 + a s + b s^2), with a = Reff (tau_c / R'f + Ct) and b = tau_c Ct Reff. Ct holds the 100 fF photodiode, and tau_c takes T1's Cmu twice, as the paper's 2 Cmu + Ccs does. The engine prints the two poles, the damping, the natural frequency and the exact -3 dB frequency of that polynomial. At the drawn values the damping is 1.22 to 1.29, so the block is overdamped, as the plan says of its starting values. Eq. 10 as the paper prints it, 1.07 Ao / (2 pi Reff Ct), gives 62 to 103 GHz, 6.9 to 8.3 times the exact value, because Reff already carries the loop's 1 + Ao. With RF in place of Reff the same form gives 7.3 to 10.4 GHz, 17 to 20 % under the exact value. The engine prints both beside the exact one.
+
+The extended model is the one the sizing is to use. It solves the small-signal circuit of half 1 by nodes at each frequency: T1, D1, T3, T5 and D5 as hybrid-pi devices with rb in series with the base, RC, RF, R3 and R5 at the corner's resistance, 100 fF on `in` and on `outn`, and the tail, vcc and the sinks at AC ground or open. It therefore holds the poles that the paper leaves out (D1, T3's input, the followers and the output load). The collector's capacitance to the substrate is set so that the stamped device alone shows the characterised cout at 1 GHz (review row V9), which is 1.5 to 2 fF less than Ccs plus the hybrid-pi's own rb gm Cmu term. With the plan's parasitic budget it adds 3 fF from `in` to ground, 0.5 fF from `in` to A, C1 and F, 5 fF on F and 10 fF on the output. The differential transimpedance of matched halves equals the half's, because the common-mode part of the photocurrent leaves no differential output. One transposed solution a frequency gives the transfer from every node to `outn`, so the transimpedance and every noise source's gain come out together. The ac bench's figures are then taken from the model's transimpedance exactly as the deck takes them: the in-phase part at 100 MHz, the first -3 dB crossing on a grid of 200 points a decade interpolated in log frequency, and the peak-to-peak delay from the parabola through each grid point and its neighbours, below the crossing.
+
+What the extended model leaves out:
+
+- The replica's imbalance. The model is one half, and the replica moves with the MIM corner while the photodiode does not (review finding S1). This is the largest departure in group delay, 4.19 ps at fast_m40.
+- The sinks' drain capacitance on F, the output and the tail.
+- The HBTs' thermal pole near 30 MHz, because the terminal values are fitted at 1 GHz.
+
+## Noise
+
+The extended model's noise carries every source of the nodal model to `outn` and divides by the transimpedance: 4kT/R in each resistor, 4kT/rb across each device's terminal rb, and 2q IB and 2q IC across each device's base-emitter and collector-emitter, with IB and IC from the operating point. The full differential circuit has twice the half's power, because each half's sources reach the differential output against the same transimpedance. elavi::noise::full does the doubling for both models, and the fault noise_factor removes it. The band figures are taken on the noise bench's grid (100 points a decade from 1 MHz to 20 GHz) with its trapezoids and its edges at 7 and 14 GHz.
+
+Eq. 11 to 13 are evaluated as the paper writes them, with Zpi as rpi against Cpi, Ze as 1/gm and Cp in the rb term as the photodiode. Read that way they give 25 to 32 % less noise power than ngspice. Most of the gap is the collector shot noise of T1, which Eq. 11 refers to the input through Zpi1 alone, while the photodiode's 100 fF sits on the same node. With the photodiode added to Cpi in that term the paper's form gives 7.72 against 8.02 pA/sqrt(Hz) at tt_27 and 9.44 against 9.52 at slow_125 (a probe run, not kept). Eq. 13 also charges 4kT RF a second time through T3, which we keep as written.
+
+The terminal rb is the input's high-frequency resistance and not rbx + 1/gx (review row V2). Taken as the noise resistance it gives the extended model's noise within 9.1 % of ngspice's in power at every corner, so the comparison below is the check against ngspice's noise that the characterisation asked for.
+
+tests/model.test checks the solver on hand cases (a divider, an inverting transconductance, a pole at 45 degrees, a floating node), the device stamp against cout, Eq. 4 to 8 at a point worked by hand, the two-pole -3 dB point against the grid's and at a damping of sqrt(3)/2 against 0.786 of the natural frequency, the bench figures on a single pole, a swapped output and a flat response, the noise figures on a flat and a rising density, Eq. 11 with every source but RF silenced (4kT/RF), the extended model with RF's source alone (4kT/RF within 3 % at 1 MHz), and the full circuit at twice the half in both models.
+
+## Comparison against ngspice
+
+`bin/elavi compare` (and `make compare`) runs one operating point, the ac bench and the noise bench on the schematic netlist at each corner, 27 ngspice runs, and compares both models with them. The bench decks are put together as signoff does (its title, the corner's model sections, temperature, supply and the netlist, then the bench's lines), with one `print` line before `.endc` so that the figures come to values.txt with ten digits. The extended model without the budget is held against the schematic, and the extended model with the budget against the extracted figures of the last signoff run in build/signoff/tia/spec/values.csv, where one exists. The budget alone costs 7.5 to 8.8 % of the model's bandwidth, so a table that mixed the two would measure the budget (review finding R3).
+
+The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25 % of bandwidth and 20 % of noise power, each either way. Group delay is printed with no target. The table goes to build/elavi/compare.md. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
+
+The first whole run, `tclsh bin/elavi compare` on commit 2474dfe (two cores), with the extracted figures of a `signoff run signoff/tia.toml --only spec` of commit 72181a6, whose block is the same:
+
+| Corner | Figure | ngspice, schematic | Paper | Error | Extended | Error | Extracted | Extended with budget | Error |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_27 | transimpedance | 57.2 dBOhm | 57.3 | +0.08 dB | 57.3 | +0.03 dB | 57.5 dBOhm | 57.3 | -0.25 dB |
+| tt_27 | bandwidth | 10.1 GHz | 10.7 | +5.4 % | 9.72 | -4.1 % | 10.2 GHz | 8.94 | -12.4 % |
+| tt_27 | group_delay | 7.65 ps | 6.79 | -0.86 ps | 8.16 | +0.51 ps | 7.44 ps | 8.95 | +1.51 ps |
+| tt_27 | noise | 8.02 pA/sqrt(Hz) | 6.85 | -27.2 % | 7.82 | -5.1 % | 7.95 pA/sqrt(Hz) | 7.89 | -1.5 % |
+| tt_m40 | transimpedance | 57.2 dBOhm | 57.3 | +0.08 dB | 57.2 | +0.03 dB | 57.5 dBOhm | 57.2 | -0.24 dB |
+| tt_m40 | bandwidth | 9.97 GHz | 10.6 | +6.3 % | 9.54 | -4.4 % | 10 GHz | 8.78 | -12.7 % |
+| tt_m40 | group_delay | 9.33 ps | 6.93 | -2.40 ps | 8.27 | -1.06 ps | 7.89 ps | 9.04 | +1.15 ps |
+| tt_m40 | noise | 7.03 pA/sqrt(Hz) | 5.93 | -29.0 % | 6.79 | -6.9 % | 6.98 pA/sqrt(Hz) | 6.85 | -3.5 % |
+| tt_125 | transimpedance | 57.3 dBOhm | 57.4 | +0.09 dB | 57.3 | +0.03 dB | 57.6 dBOhm | 57.3 | -0.24 dB |
+| tt_125 | bandwidth | 9.95 GHz | 10.5 | +5.9 % | 9.73 | -2.2 % | 10 GHz | 8.95 | -10.7 % |
+| tt_125 | group_delay | 7.63 ps | 6.85 | -0.77 ps | 8.14 | +0.51 ps | 7.52 ps | 8.94 | +1.42 ps |
+| tt_125 | noise | 9.4 pA/sqrt(Hz) | 8.1 | -25.7 % | 9.24 | -3.3 % | 9.31 pA/sqrt(Hz) | 9.33 | +0.3 % |
+| slow_27 | transimpedance | 57.9 dBOhm | 58 | +0.09 dB | 57.9 | +0.03 dB | 58.1 dBOhm | 57.9 | -0.22 dB |
+| slow_27 | bandwidth | 9.17 GHz | 9.23 | +0.7 % | 8.31 | -9.4 % | 9.18 GHz | 7.68 | -16.3 % |
+| slow_27 | group_delay | 9 ps | 7.87 | -1.12 ps | 9.56 | +0.56 ps | 9.43 ps | 10.5 | +1.04 ps |
+| slow_27 | noise | 8.06 pA/sqrt(Hz) | 6.77 | -29.4 % | 7.92 | -3.3 % | 8.02 pA/sqrt(Hz) | 8.01 | -0.3 % |
+| slow_m40 | transimpedance | 57.9 dBOhm | 58 | +0.09 dB | 57.9 | +0.03 dB | 58.1 dBOhm | 57.9 | -0.23 dB |
+| slow_m40 | bandwidth | 8.99 GHz | 9.12 | +1.5 % | 8.12 | -9.6 % | 9 GHz | 7.51 | -16.5 % |
+| slow_m40 | group_delay | 9.2 ps | 8.04 | -1.16 ps | 9.74 | +0.54 ps | 9.64 ps | 10.6 | +1.01 ps |
+| slow_m40 | noise | 7.05 pA/sqrt(Hz) | 5.8 | -32.3 % | 6.84 | -6.0 % | 7.02 pA/sqrt(Hz) | 6.92 | -3.0 % |
+| slow_125 | transimpedance | 57.9 dBOhm | 58 | +0.12 dB | 57.9 | +0.05 dB | 58.1 dBOhm | 57.9 | -0.20 dB |
+| slow_125 | bandwidth | 9.01 GHz | 9.11 | +1.1 % | 8.3 | -7.9 % | 9.02 GHz | 7.68 | -14.8 % |
+| slow_125 | group_delay | 9.12 ps | 7.84 | -1.28 ps | 9.59 | +0.47 ps | 9.5 ps | 10.5 | +1.00 ps |
+| slow_125 | noise | 9.52 pA/sqrt(Hz) | 8.15 | -26.8 % | 9.49 | -0.8 % | 9.47 pA/sqrt(Hz) | 9.59 | +2.5 % |
+| fast_27 | transimpedance | 56.5 dBOhm | 56.6 | +0.07 dB | 56.5 | +0.03 dB | 56.8 dBOhm | 56.5 | -0.28 dB |
+| fast_27 | bandwidth | 11.2 GHz | 12.6 | +12.2 % | 11.6 | +3.6 % | 11.4 GHz | 10.6 | -6.9 % |
+| fast_27 | group_delay | 9.24 ps | 5.83 | -3.41 ps | 6.79 | -2.44 ps | 8.08 ps | 7.48 | -0.60 ps |
+| fast_27 | noise | 8.14 pA/sqrt(Hz) | 7.01 | -25.9 % | 7.81 | -8.1 % | 8.03 pA/sqrt(Hz) | 7.87 | -4.1 % |
+| fast_m40 | transimpedance | 56.5 dBOhm | 56.5 | +0.07 dB | 56.5 | +0.03 dB | 56.8 dBOhm | 56.5 | -0.27 dB |
+| fast_m40 | bandwidth | 11.1 GHz | 12.5 | +12.8 % | 11.4 | +2.7 % | 11.3 GHz | 10.4 | -7.6 % |
+| fast_m40 | group_delay | 11.1 ps | 5.85 | -5.25 ps | 6.9 | -4.19 ps | 9.91 ps | 7.57 | -2.35 ps |
+| fast_m40 | noise | 7.15 pA/sqrt(Hz) | 6.11 | -26.9 % | 6.81 | -9.1 % | 7.05 pA/sqrt(Hz) | 6.87 | -5.2 % |
+| fast_125 | transimpedance | 56.6 dBOhm | 56.6 | +0.07 dB | 56.6 | +0.03 dB | 56.9 dBOhm | 56.6 | -0.28 dB |
+| fast_125 | bandwidth | 11 GHz | 12.4 | +12.6 % | 11.7 | +5.9 % | 11.2 GHz | 10.6 | -4.8 % |
+| fast_125 | group_delay | 8.87 ps | 5.86 | -3.01 ps | 6.75 | -2.12 ps | 7.81 ps | 7.46 | -0.35 ps |
+| fast_125 | noise | 9.48 pA/sqrt(Hz) | 8.19 | -25.3 % | 9.15 | -6.9 % | 9.35 pA/sqrt(Hz) | 9.22 | -2.8 % |
+
+
+
+No figure of the extended model misses its target, so signoff/pending holds no `engine:` row of a corner. Its transimpedance lies within 0.05 dB of the schematic's, and its bandwidth between 9.6 % under (slow_m40) and 5.9 % over (fast_125). The paper's model reads 0.07 to 0.12 dB high, because it leaves out the followers' loss, and its bandwidth 0.7 to 12.8 % high. Both models run low on group delay at the fast corners (by 2.1 to 4.2 ps for the extended model), where the replica is 10 % small, and 0.5 to 1.1 ps off elsewhere. Against the extracted netlist the budgeted model's bandwidth is 4.8 to 16.5 % low, because the drawn block came in under the budget (its extracted bandwidth is within 2 % of the schematic's), and its noise within 5.2 %.
+
+The comparison catches the fault emitter_cut_compare, which draws T1 and T2 at Nx=1 in the schematic while the record keeps Nx=4, and the fault noise_factor. Their figures are in the design notes of tia.
+
+Each run writes its decks under build/elavi/compare/CORNER/{op,ac,noise}, and `bin/elavi model` under build/elavi/model.
+
