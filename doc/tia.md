@@ -218,7 +218,9 @@ The fault emitter_cut draws T1 and T2 whole as single Nx=1 devices at the same c
 | fast_m40 | 7.05 | 8.34 | 20.04 | 55.64 | 9.13 | 14.26 |
 | fast_125 | 9.35 | 11.12 | 26.23 | 55.82 | 9.68 | 8.87 |
 
-The cut raises the averaged noise by 18 to 31 %, to 12.45 pA/sqrt(Hz) at worst, which is inside the 15 pA/sqrt(Hz) row. The fault entry against spec:noise therefore stays as the listed miss tia:faults:emitter_cut, and signoff's fault run of the copy reported that no item of spec:noise went from pass to fail (noise at 12.45 pA/sqrt(Hz) there). The same copy misses bandwidth at three corners and group delay at seven, and the transimpedance row still holds (55.64 dBOhm at fast_m40). The engine's noise comparison is meant to be the second entry, and it is not built yet. We did not change the design to catch the cut.
+The cut raises the averaged noise by 18 to 31 %, to 12.45 pA/sqrt(Hz) at worst, which is inside the 15 pA/sqrt(Hz) row. The fault entry against spec:noise therefore stays as the listed miss tia:faults:emitter_cut, and signoff's fault run of the copy reported that no item of spec:noise went from pass to fail (noise at 12.45 pA/sqrt(Hz) there). The same copy misses bandwidth at three corners and group delay at seven, and the transimpedance row still holds (55.64 dBOhm at fast_m40). We did not change the design to catch the cut.
+
+The second entry, emitter_cut_compare, runs `make compare` on the same copy. The engine predicts from the sizing record, which keeps Nx=4, while the ac and noise benches run on the cut schematic, so the drawn circuit's extra noise shows as a miss. In a trial `signoff run signoff/tia.toml --only faults` on a clone of commit 72181a6 with the engine's model and comparison of commit 2474dfe, before the sizing reader was merged (a stand-in reader gave the same values), the copy printed an unlisted noise miss at all nine corners, from 30.7 % (fast_125) to 44.6 % (slow_m40) less predicted noise power than the cut schematic gives, and also transimpedance misses at slow_m40 and slow_125 (1.52 and 1.58 dB) and a bandwidth miss at fast_m40 (26.1 %). The fault noise_factor, which drops the factor of 2 in the engine's noise, printed noise misses of 50.4 to 54.6 % at every corner. Both were caught, and `make compare` on the clean copy passed with no miss.
 
 ### Supply current, extracted against schematic
 
@@ -358,11 +360,11 @@ Each bench and fault still to come is charged below. The estimates for the new b
 | eye bench, 15u and 400u | 18 | 400 s | 3.5 min |
 | engine characterisation (built, 89f8968) | 9 | 362 s | 3 min |
 | engine hand checks (built) | 4 | 2 s | |
-| engine comparison | about 20 | 60 s | 0.5 min |
+| engine comparison, `make compare` after signoff (built, 2474dfe) | 27 | 33 s | 0.5 min |
 | emitter_cut against the noise row (built, 8303024) | 9 | 25 s | in the fault stage |
-| emitter_cut and noise_factor against the engine's comparison | 2 | 300 s | in the fault stage |
-| total | | about 2746 s | about 24 min |
+| emitter_cut_compare and noise_factor, and the clean `make compare` that signoff runs before them (built, 2474dfe) | 81 | 100 s | in the fault stage |
+| total | | about 2519 s | about 22 min |
 
 The noise bench adds 11 s of CPU to the spec stage and emitter_cut about 25 s to the fault stage (3 s of build, pex and 22 s in nine noise runs), so together they add about 0.3 minutes of two-core wall time. The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
-The characterisation's CPU time is taken as about twice its two-core wall time; it was allowed 360 s together with the comparison, so the comparison now has 60 s of its own. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
+The characterisation's CPU time is taken as about twice its two-core wall time. `tclsh bin/elavi compare` on commit 2474dfe under `taskset -c 0,1` took 26.7 s of wall time and 32.9 s of CPU (user and system, ngspice included): 27 ngspice runs of about 19 s wall on the two cores and 6 s of the engine's own Tcl for both models at nine corners. signoff runs a command fault's command once on a clean copy and once on each patched copy, so the two engine faults cost three such runs (28, 30 and 31 s of wall time each on four cores in the trial fault run), about 100 s of CPU in the fault stage, against the 300 s they were allowed. The copies reuse the characterisation tables, because make remakes them only from the characterisation's own sources. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
