@@ -467,75 +467,90 @@ test currents-no-sink {a netlist without M5 can't be measured} -body {
 
 # BAD RECORDS
 
+# A copy of the record with one edit, in a folder of the test's own. Lines
+# are added after the last Nx line, so their number is known.
+set record_lines [split [project_text design/tia/sizing.tcl] \n]
+set last_nx [lindex $record_lines [lsearch -glob $record_lines {dict set nx stack_diode*}]]
+set added_line [expr {[lsearch -exact $record_lines $last_nx] + 2}]
+
+proc edited_record {name old new} {
+    set text [project_text design/tia/sizing.tcl]
+    if {[string first $old $text] < 0} {
+        error "the record holds no \"$old\" to edit"
+    }
+    set path [file join [makeDirectory sizing_records] $name.tcl]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $old $new] $text]
+    close $handle
+    return $path
+}
+
+proc added_record {name line} {
+    edited_record $name $::last_nx "$::last_nx\n$line"
+}
+
 test bad-missing-file {a missing record fails} -body {
     elavi::sizing::read [case_path sizing_none.tcl]
 } -returnCodes error -result "[case_path sizing_none.tcl]: no sizing record there"
 
 test bad-missing-key {a record without r5 fails} -body {
-    elavi::sizing::read [case_path sizing_missing_key.tcl]
-} -returnCodes error -result "[case_path sizing_missing_key.tcl]: key resistors r5 is missing"
+    set path [edited_record missing_key "dict set resistors r5 {w 4e-6 l 0.635e-6}" ""]
+    list [catch {elavi::sizing::read $path} message] $message
+} -result [list 1 "[file join [temporaryDirectory] sizing_records missing_key.tcl]: key resistors r5 is missing"]
 
-test bad-unknown-key {a record with a role that tia lacks fails} -body {
-    elavi::sizing::read [case_path sizing_unknown_key.tcl]
-} -returnCodes error -result "[case_path sizing_unknown_key.tcl]: unknown key nx bias_diode"
+foreach {name line message} {
+    unknown-key    {dict set nx bias_diode 1}  {: unknown key nx bias_diode}
+    twice          {dict set nx input 2}       { line LINE: key nx input is set twice}
+    loose-variable {set vdd 3.3}               {: variable vdd is set outside dict set, and only dict set is read}
+    loop           {while 1 {}}                { line LINE: time limit exceeded}
+} {
+    test bad-$name "a record with the line \"$line\" fails" -body {
+        set path [added_record $name $line]
+        list [catch {elavi::sizing::read $path} message] $message
+    } -result [list 1 "[file join [temporaryDirectory] sizing_records $name.tcl][string map [list LINE $added_line] $message]"]
+}
 
-test bad-nx-zero {Nx 0 fails} -body {
-    elavi::sizing::read [case_path sizing_nx_zero.tcl]
-} -returnCodes error -result "[case_path sizing_nx_zero.tcl]: key nx input is 0, not a whole number from 1 to 10"
-
-test bad-nx-fraction {Nx 2.5 fails} -body {
-    elavi::sizing::read [case_path sizing_nx_fraction.tcl]
-} -returnCodes error -result "[case_path sizing_nx_fraction.tcl]: key nx input is 2.5, not a whole number from 1 to 10"
-
-test bad-negative-length {a negative length fails} -body {
-    elavi::sizing::read [case_path sizing_negative_length.tcl]
-} -returnCodes error -result "[case_path sizing_negative_length.tcl]: key resistors rf l is -2.96e-6, not a positive number"
-
-test bad-current-text {a current written with a unit fails} -body {
-    elavi::sizing::read [case_path sizing_current_text.tcl]
-} -returnCodes error -result "[case_path sizing_current_text.tcl]: key currents output_sink_1 is 1.87mA, not a positive number"
-
-test bad-garbled-size {a resistor size without its length value fails} -body {
-    elavi::sizing::read [case_path sizing_garbled_size.tcl]
-} -returnCodes error -result "[case_path sizing_garbled_size.tcl]: key resistors rf is not a list of keys and values: w 1e-6 l"
-
-test bad-twice {a key set twice fails} -body {
-    elavi::sizing::read [case_path sizing_twice.tcl]
-} -returnCodes error -result "[case_path sizing_twice.tcl] line 7: key nx input is set twice"
-
-test bad-loose-variable {a variable set outside dict set fails} -body {
-    elavi::sizing::read [case_path sizing_loose_variable.tcl]
-} -returnCodes error -result "[case_path sizing_loose_variable.tcl]: variable vdd is set outside dict set, and only dict set is read"
+foreach {name old new message} {
+    nx-zero         {nx input             4} {nx input             0}   {key nx input is 0, not a whole number from 1 to 10}
+    nx-fraction     {nx input             4} {nx input           2.5}   {key nx input is 2.5, not a whole number from 1 to 10}
+    negative-length {l 2.96e-6}              {l -2.96e-6}               {key resistors rf l is -2.96e-6, not a positive number}
+    current-text    {output_sink_1   1.87e-3} {output_sink_1   1.87mA}  {key currents output_sink_1 is 1.87mA, not a positive number}
+    garbled-size    {{w 1e-6 l 2.96e-6}}     {{w 1e-6 l}}               {key resistors rf is not a list of keys and values: w 1e-6 l}
+} {
+    test bad-$name "a record with \"$new\" fails" -body {
+        set path [edited_record $name $old $new]
+        list [catch {elavi::sizing::read $path} message] $message
+    } -result [list 1 "[file join [temporaryDirectory] sizing_records $name.tcl]: $message"]
+}
 
 test bad-syntax {an unclosed brace fails at the line it opens} -body {
-    elavi::sizing::read [case_path sizing_syntax.tcl]
-} -returnCodes error -result "[case_path sizing_syntax.tcl] line 16: the command is not closed (a brace, bracket or quote is missing)"
-
-test bad-loop {an endless loop is stopped} -body {
-    elavi::sizing::read [case_path sizing_loop.tcl]
-} -returnCodes error -result "[case_path sizing_loop.tcl] line 12: time limit exceeded"
+    set path [edited_record syntax "r3 \{w 4e-6 l 1.87e-6\}" "r3 \{w 4e-6 l 1.87e-6"]
+    set opened [expr {[lsearch -glob $record_lines {dict set resistors r3*}] + 1}]
+    list [catch {elavi::sizing::read $path} message] \
+        [expr {$message eq "$path line $opened: the command is not closed (a brace, bracket or quote is missing)"}]
+} -result {1 1}
 
 # The working directory is a folder of the test's own, where the file would act
 test bad-exec {a record that calls exec is refused and runs nothing} -setup {
     set saved [pwd]
+    set path [added_record exec {exec touch sizing_exec_ran.txt}]
     cd [makeDirectory sizing_exec]
     file delete sizing_exec_ran.txt
 } -body {
-    list [catch {elavi::sizing::read [case_path sizing_exec.tcl]} message] $message \
-        [file exists sizing_exec_ran.txt]
+    list [catch {elavi::sizing::read $path} message] $message [file exists sizing_exec_ran.txt]
 } -cleanup {
     cd $saved
-} -result [list 1 "[case_path sizing_exec.tcl] line 12: invalid command name \"exec\"" 0]
+} -result [list 1 "[file join [temporaryDirectory] sizing_records exec.tcl] line $added_line: invalid command name \"exec\"" 0]
 
 test bad-file-delete {a record that deletes a file is refused and the file stays} -setup {
     set saved [pwd]
+    set path [added_record file_delete {file delete sizing_marker.txt}]
     cd [makeDirectory sizing_delete]
     makeFile kept sizing_marker.txt [pwd]
 } -body {
-    list [catch {elavi::sizing::read [case_path sizing_file_delete.tcl]} message] $message \
-        [file exists sizing_marker.txt]
+    list [catch {elavi::sizing::read $path} message] $message [file exists sizing_marker.txt]
 } -cleanup {
     cd $saved
-} -result [list 1 "[case_path sizing_file_delete.tcl] line 12: invalid command name \"file\"" 1]
+} -result [list 1 "[file join [temporaryDirectory] sizing_records file_delete.tcl] line $added_line: invalid command name \"file\"" 1]
 
 cleanupTests
