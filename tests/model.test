@@ -120,13 +120,41 @@ test solve-floating {a node with no path to ground is a singular matrix and fail
 test substrate-cout {the stamped device alone, base and emitter grounded, shows the characterised cout} -body {
     set values [row 4 3e-3 0.85]
     set circuit [dict create g {} c {} gm {} noise {}]
-    set circuit [elavi::halfcircuit::hbt $circuit q c 0 0 $values 3e-3 4e-6 27]
+    set circuit [elavi::halfcircuit::hbt $circuit q c 0 0 $values 3e-3 4e-6 27 6.93]
     set system [elavi::halfcircuit::matrices $circuit]
     lassign [dict get [elavi::halfcircuit::transfers $system 1e9 c] c] zr zi
     set magnitude [expr {$zr * $zr + $zi * $zi}]
     set cout [expr {-$zi / $magnitude / (2 * acos(-1) * 1e9)}]
     list [near $cout 20e-15 1e-9] [expr {[elavi::halfcircuit::substrate $values] < 20e-15 - 7.55e-15}]
 } -result {1 1}
+
+test hbt-noise {each device's noise: rbx, rbi and re behind rb, 2q IB, and 2q IC degenerated as gm is} -body {
+    set values [row 4 3e-3 0.85]
+    set circuit [dict create g {} c {} gm {} noise {}]
+    set circuit [elavi::halfcircuit::hbt $circuit q c b e $values 3e-3 4e-6 27 6.93]
+    set re [expr {1 / 0.05511 - 1 / 0.09}]
+    set hand [list \
+        [list b q_b [expr {4 * $kt27 * (6.93 + 14.6 + $re) / (17.97 * 17.97)}]] \
+        [list q_b e [expr {2 * $charge * 4e-6}]] \
+        [list c e [expr {2 * $charge * 3e-3 * pow(0.05511 / 0.09, 2)}]]]
+    set found {}
+    foreach source [dict get $circuit noise] expected $hand {
+        lappend found [expr {[lrange $source 0 1] eq [lrange $expected 0 1] && [near [lindex $source 2] [lindex $expected 2] 1e-9]}]
+    }
+    list [llength [dict get $circuit noise]] {*}$found
+} -result {3 1 1 1}
+
+test hbt-no-re {a terminal gm at or above the intrinsic one fails, as it leaves no re} -body {
+    set circuit [dict create g {} c {} gm {} noise {}]
+    elavi::halfcircuit::hbt $circuit q c b e [row 4 3e-3 0.85 gm_op_s 0.05] 3e-3 4e-6 27 6.93
+} -returnCodes error -match glob -result {q: the terminal gm*}
+
+test rbx-card {rbx is the card's 6.93 Ohm at Nx 4, scaled by Nx, the section and the temperature} -body {
+    list [format %.3f [elavi::halfcircuit::extrinsic_base 4 1.0 27]] \
+        [format %.3f [elavi::halfcircuit::extrinsic_base 2 0.88 27]] \
+        [format %.3f [elavi::halfcircuit::extrinsic_base 4 1.0 125]]
+} -result [list 6.930 [format %.3f [expr {6.93 * pow(2, 0.95) * 0.88}]] \
+    [format %.3f [expr {6.93 * pow(398.15 / 300.15, 0.9)}]]]
 
 test substrate-short {a cout below what the hybrid-pi alone gives fails} -body {
     elavi::halfcircuit::substrate [row 4 3e-3 0.85 cout_f 10e-15]
@@ -173,11 +201,11 @@ test ac-single-pole {one pole at 5 GHz: bandwidth 5 GHz and the group delay's fa
     set figures [elavi::halfcircuit::ac_figures {single_pole 1000.0 5e9}]
     set tau [expr {1 / (2 * acos(-1) * 5e9)}]
     set delays [dict get $figures delays]
-    set last [expr {100e6 * pow(10, ([llength $delays] - 1) / 200.0)}]
+    set last [expr {100e6 * pow(500, ([llength $delays] - 1) / 539.0)}]
     set hand [expr {$tau / (1 + pow(100e6 / 5e9, 2)) - $tau / (1 + pow($last / 5e9, 2))}]
     list [near [dict get $figures bw_ghz] 5.0 0.001] [near [dict get $figures gd_var_ps] [expr {$hand * 1e12}] 0.01] \
-        [format %.2f [dict get $figures zt_dbohm]]
-} -result {1 1 60.00}
+        [format %.2f [dict get $figures zt_dbohm]] [llength $delays]
+} -result {1 1 60.00 340}
 
 test ac-swapped {an inverted output prints 0 dBOhm, as the bench does} -body {
     dict get [elavi::halfcircuit::ac_figures {single_pole -1000.0 5e9}] zt_dbohm
@@ -225,19 +253,73 @@ test noise-rf-paper {Eq. 11 with every source but RF at zero is 4kT/RF} -body {
     near $half [expr {4 * $kt27 / 800.0}] 1e-12
 } -result 1
 
+set tables [list [row 4 1e-3 0.85] [row 4 3e-3 0.85] [row 4 1e-3 1.1] [row 4 3e-3 1.1] \
+    [row 2 1e-3 0.85] [row 2 3e-3 0.85] [row 2 1e-3 1.1] [row 2 3e-3 1.1]]
+set full [dict merge $point {ic_d1 3e-3 ib_d1 6e-6 vce_d1 0.9 ic_d5 2e-3 ib_d5 4e-6 vce_d5 0.9
+    ohm_r3 130.0 ohm_r5 50.0 vbic_rbx 1.0}]
+set whole_record {nx {input 4 load_diode 2 feedback_follower 2 output_follower 4 output_diode 2}}
+
 test noise-rf-extended {the half circuit with RF's source alone gives 4kT/RF at 1 MHz} -body {
-    set tables [list [row 4 1e-3 0.85] [row 4 3e-3 0.85] [row 4 1e-3 1.1] [row 4 3e-3 1.1] \
-        [row 2 1e-3 0.85] [row 2 3e-3 0.85] [row 2 1e-3 1.1] [row 2 3e-3 1.1]]
-    set full [dict merge $point {ic_d1 3e-3 ib_d1 6e-6 vce_d1 0.9 ic_d5 2e-3 ib_d5 4e-6 vce_d5 0.9
-        ohm_r3 130.0 ohm_r5 50.0}]
-    set record {nx {input 4 load_diode 2 feedback_follower 2 output_follower 4 output_diode 2}}
-    set circuit [elavi::halfcircuit::circuit $full $tables $record]
+    set circuit [elavi::halfcircuit::circuit $full $tables $whole_record]
     set kept [lsearch -all -inline -index 0 [dict get $circuit noise] f1]
     set kept [lsearch -all -inline -index 1 $kept in]
     dict set circuit noise $kept
     set system [elavi::halfcircuit::matrices $circuit]
     list [llength $kept] [near [elavi::noise::extended_half $circuit $system 1e6] [expr {4 * $kt27 / 800.0}] 0.03]
 } -result {1 1}
+
+test noise-paper-hand {Eq. 11 to 13 at a point worked by hand} -body {
+    set values [dict create t1 [row 4 3e-3 0.85] t3 [row 2 1.5e-3 1.1 gm_s 0.04 rpi_ohm 20000 rb_ohm 30.0] \
+        t5 [row 4 2e-3 1.1 gm_s 0.045 rpi_ohm 15000 rb_ohm 20.0]]
+    set w [expr {2 * acos(-1) * 5e9}]
+    set kt $kt27
+    set q $charge
+
+    # T3, Eq. 13: Ze3 = 1/gm3 against RF, base shot through Cmu3 against Zpi3, rb3 + RF
+    set ze3 [expr {1 / 0.04 * 800 / (1 / 0.04 + 800)}]
+    set zb3 [expr {1 / (pow(1 / 20000.0, 2) + pow($w * (23.92e-15 + 7.55e-15), 2))}]
+    set vn3 [expr {2 * $q * 1.5e-3 * $ze3 * $ze3 + 2 * $q * 3e-6 * $zb3 + 4 * $kt * (30 + 800)}]
+
+    # T5, Eq. 12
+    set zb5 [expr {1 / (pow(1 / 15000.0, 2) + pow($w * (23.92e-15 + 7.55e-15), 2))}]
+    set vn5 [expr {2 * $q * 2e-3 / (0.045 * 0.045) + 2 * $q * 4e-6 * $zb5 + 4 * $kt * 20}]
+
+    # Eq. 11
+    set ypi [expr {pow(1 / 10410.0, 2) + pow($w * 23.92e-15, 2)}]
+    set hand [expr {4 * $kt / 800 + 4 * $kt * 17.97 * pow($w * 100e-15, 2) + 2 * $q * 6e-6 \
+        + $ypi / pow(0.05511, 2) * (2 * $q * 3e-3 + 4 * $kt / 150 + $vn3 / 22500 + $vn5 / 22500)}]
+    near [elavi::noise::paper_half $values $point 5e9] $hand 1e-9
+} -result 1
+
+# BUDGET
+
+test budget-nodes {the budget adds exactly the plan's six capacitors, and the loads are there without it} -body {
+    set bare [dict get [elavi::halfcircuit::circuit $full $tables $whole_record 0] c]
+    set budgeted [dict get [elavi::halfcircuit::circuit $full $tables $whole_record 1] c]
+    set added [lrange $budgeted [llength $bare] end]
+    set loads [lmap element $bare {
+        lassign $element a b farad
+        expr {$b eq "0" && $a in {in outn} && $farad == 100e-15 ? $a : [continue]}
+    }]
+    list [expr {[lrange $budgeted 0 [llength $bare]-1] eq $bare}] \
+        [lmap element $added {list {*}[lrange $element 0 1] [expr {[lindex $element 2] * 1e15}]}] $loads
+} -result {1 {{in 0 3.0} {in a1 0.5} {in c1 0.5} {in f1 0.5} {f1 0 5.0} {outn 0 10.0}} {in outn}}
+
+test report-budget {the extracted table holds the budgeted model and the schematic table the bare one} -body {
+    set run [dict create point $full ac {zt_dbohm 57.0 bw_ghz 9.0 gd_var_ps 8.0} noise {in_avg_pa 8.0 sens_uapp 17.0}]
+    set extracted [dict create tt_27 {transimpedance 57.0 bandwidth 9.0 group_delay 8.0 noise 8.0}]
+    set report [elavi::compare::report tt_27 [dict create tt_27 $tables] $whole_record \
+        [dict create tt_27 $run] $extracted [case compare_values.csv]]
+    set bare [dict get [elavi::compare::predict $full $tables $whole_record 0] extended bw_ghz]
+    set budgeted [dict get [elavi::compare::predict $full $tables $whole_record 1] extended bw_ghz]
+    set text [dict get $report text]
+    set split [string first "## With the parasitic budget" $text]
+    list [expr {abs($bare / $budgeted - 1) > 0.02}] \
+        [expr {[string first [format "| %.3g |" $bare] [string range $text 0 $split]] >= 0}] \
+        [expr {[string first [format "| %.3g |" $budgeted] [string range $text $split end]] >= 0}] \
+        [expr {[string first [format "| %.3g |" $bare] [string range $text $split end]] >= 0}] \
+        [llength [dict get $report compared]]
+} -result {1 1 1 0 8}
 
 # ERRORS AND TARGETS
 
@@ -274,25 +356,26 @@ test target-no-bandwidth {a bandwidth of 0 from ngspice fails rather than dividi
 
 # PENDING LIST
 
+set compared {engine:tt_27:noise engine:tt_27:bandwidth engine:slow_125:noise engine:slow_125:bandwidth}
 set misses {
     {engine:tt_27:noise noise tt_27 {extended 6 against 8}}
     {engine:slow_125:bandwidth bandwidth slow_125 {extended 6 against 9}}
 }
 
 test judge-unlisted {a miss that is not listed is named with its figure and corner} -body {
-    elavi::compare::judge $misses {engine:slow_125:bandwidth} {tt_27 slow_125}
+    elavi::compare::judge $misses {engine:slow_125:bandwidth} $compared
 } -result {{unlisted miss of noise at tt_27: engine:tt_27:noise, extended 6 against 8}}
 
 test judge-order {the same misses in the other order give the same messages} -body {
-    lsort [elavi::compare::judge [lreverse $misses] {} {tt_27 slow_125}]
-} -result [lsort [elavi::compare::judge $misses {} {tt_27 slow_125}]]
+    lsort [elavi::compare::judge [lreverse $misses] {} $compared]
+} -result [lsort [elavi::compare::judge $misses {} $compared]]
 
 test judge-listed {misses that are all listed give no message} -body {
-    elavi::compare::judge $misses {engine:tt_27:noise engine:slow_125:bandwidth} {tt_27 slow_125}
+    elavi::compare::judge $misses {engine:tt_27:noise engine:slow_125:bandwidth} $compared
 } -result {}
 
-test judge-met {a listed row of a corner that was run and met is named} -body {
-    elavi::compare::judge {} {engine:tt_27:noise engine:fast_m40:noise} {tt_27}
+test judge-met {a listed row that was compared and met is named, one not compared is not} -body {
+    elavi::compare::judge {} {engine:tt_27:noise engine:fast_m40:noise engine:tt_27:noise_extracted} $compared
 } -result {{listed engine:tt_27:noise is met now: take its row off signoff/pending}}
 
 test listed-keys {only engine rows of the pending list are read} -body {

@@ -191,20 +191,40 @@ proc elavi::command::model {arguments} {
     set corners [option $options corner [elavi::kit::corners [limits]]]
     set tables [tables $corners]
     lassign [simulated $corners [workers $options] [file join [output] model]] record runs
+    set giga [expr {2 * acos(-1) * 1e9}]
 
     puts "Paper's model, Eq. 3 to 10, at T1's point"
     puts ""
-    puts "| Corner | IC(T1) mA | gm mS | Ao | Reff Ohm | Ct fF | tau_c ps | R'f Ohm | poles (GHz) | damping | fn GHz | f-3dB GHz | Eq. 10 GHz | Eq. 10 with Rf GHz |"
-    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    puts [join {"| Corner | IC(T1) mA | gm mS | Ao | Reff Ohm | Ct fF | tau_c ps | R'f Ohm"
+        "poles GHz | damping | fn GHz | f-3dB GHz | Eq. 10 GHz | Eq. 10 with RF GHz | replica fF |"} " | "]
+    puts "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach name $corners {
         set point [dict get $runs $name point]
         set model [elavi::halfcircuit::paper $point [dict get $tables $name] $record]
         set poles [lmap pole [dict get $model poles] {
-            format "%.2f%+.2fj" [expr {[lindex $pole 0] / (2 * acos(-1)) / 1e9}] [expr {[lindex $pole 1] / (2 * acos(-1)) / 1e9}]
+            format "%.2f%+.2fj" [expr {[lindex $pole 0] / $giga}] [expr {[lindex $pole 1] / $giga}]
         }]
-        set rf_form [expr {1.07 * [dict get $model ao] / (2 * acos(-1) * [dict get $model rf] * [dict get $model ct])}]
-        puts [format "| %s | %.3f | %.2f | %.2f | %.1f | %.1f | %.2f | %.0f | %s | %.3f | %.2f | %.2f | %.1f (%+.0f %%) | %.2f (%+.0f %%) |" $name             [expr {[dict get $point ic_t1] * 1e3}] [expr {[dict get $model gm] * 1e3}] [dict get $model ao]             [dict get $model reff] [expr {[dict get $model ct] * 1e15}] [expr {[dict get $model tau] * 1e12}]             [dict get $model rfp] [join $poles ", "] [dict get $model zeta] [expr {[dict get $model natural_hz] / 1e9}]             [expr {[dict get $model f3db_hz] / 1e9}] [expr {[dict get $model eq10_hz] / 1e9}]             [expr {([dict get $model eq10_hz] / [dict get $model f3db_hz] - 1) * 100}]             [expr {$rf_form / 1e9}] [expr {($rf_form / [dict get $model f3db_hz] - 1) * 100}]]
+        set exact [dict get $model f3db_hz]
+        set printed [dict get $model eq10_hz]
+        set with_rf [expr {1.07 * [dict get $model ao] / (2 * acos(-1) * [dict get $model rf] * [dict get $model ct])}]
+        set cells [list $name \
+            [format %.3f [expr {[dict get $point ic_t1] * 1e3}]] \
+            [format %.2f [expr {[dict get $model gm] * 1e3}]] \
+            [format %.2f [dict get $model ao]] \
+            [format %.1f [dict get $model reff]] \
+            [format %.1f [expr {[dict get $model ct] * 1e15}]] \
+            [format %.2f [expr {[dict get $model tau] * 1e12}]] \
+            [format %.0f [dict get $model rfp]] \
+            [join $poles ", "] \
+            [format %.3f [dict get $model zeta]] \
+            [format %.2f [expr {[dict get $model natural_hz] / 1e9}]] \
+            [format %.2f [expr {$exact / 1e9}]] \
+            [format "%.1f (%+.0f %%)" [expr {$printed / 1e9}] [expr {($printed / $exact - 1) * 100}]] \
+            [format "%.2f (%+.0f %%)" [expr {$with_rf / 1e9}] [expr {($with_rf / $exact - 1) * 100}]] \
+            [format %.1f [expr {[dict get $point cap_cr] * 1e15}]]]
+        puts "| [join $cells { | }] |"
     }
+
     puts ""
     puts "Figures of the ac and noise benches from each model"
     puts ""
@@ -215,8 +235,13 @@ proc elavi::command::model {arguments} {
         set rows [dict get $tables $name]
         set bare [elavi::compare::predict $point $rows $record 0]
         set budget [elavi::compare::predict $point $rows $record 1]
-        foreach {label figures} [list paper [dict get $bare paper] extended [dict get $bare extended]                 "extended with budget" [dict get $budget extended]] {
-            puts [format "| %s | %s | %.2f | %.2f | %.2f | %.2f | %.2f |" $name $label                 [dict get $figures zt_dbohm] [dict get $figures bw_ghz] [dict get $figures gd_var_ps]                 [dict get $figures in_avg_pa] [dict get $figures sens_uapp]]
+        foreach {label figures} [list paper [dict get $bare paper] extended [dict get $bare extended] \
+                "extended with budget" [dict get $budget extended]] {
+            set cells [list $name $label]
+            foreach figure {zt_dbohm bw_ghz gd_var_ps in_avg_pa sens_uapp} {
+                lappend cells [format %.2f [dict get $figures $figure]]
+            }
+            puts "| [join $cells { | }] |"
         }
     }
     return 0
@@ -246,13 +271,15 @@ proc elavi::command::compare {arguments} {
     puts -nonewline $text
 
     set listed [elavi::compare::listed [project signoff pending]]
-    set messages [elavi::compare::judge [dict get $report misses] $listed $corners]
+    set messages [elavi::compare::judge [dict get $report misses] $listed [dict get $report compared]]
     foreach message $messages {
         puts $message
     }
     set status [expr {[llength $messages] > 0}]
     set keys [lmap miss [dict get $report misses] {lindex $miss 0}]
-    puts [format "%d corners, %d ngspice runs in %.1f s, %.1f s in all; %d misses, all listed: %s"         [llength $corners] [expr {3 * [llength $corners]}] [expr {$simulated_ms / 1000.0}]         [expr {([clock milliseconds] - $start) / 1000.0}] [llength $keys] [expr {$status ? "no" : "yes"}]]
+    puts [format "%d corners, %d ngspice runs in %.1f s, %.1f s in all; %d misses, all listed: %s" \
+        [llength $corners] [expr {3 * [llength $corners]}] [expr {$simulated_ms / 1000.0}] \
+        [expr {([clock milliseconds] - $start) / 1000.0}] [llength $keys] [expr {$status ? "no" : "yes"}]]
     return $status
 }
 

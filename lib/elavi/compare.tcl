@@ -72,6 +72,7 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
     foreach name $corners {
         set results [lassign $results point ac noise]
         dict set point temp [dict get [elavi::kit::corner $limits $name] temp]
+        dict set point vbic_rbx [elavi::kit::section_parameter $limits $name cornerHBT.lib vbic_rbx]
         dict set runs $name [dict create point $point ac $ac noise $noise]
     }
     return $runs
@@ -220,8 +221,9 @@ proc elavi::compare::csv_fields {line} {
 # PENDING LIST
 
 # A message for every miss that signoff/pending does not list, and for every
-# listed row of a corner that was run and no longer misses
-proc elavi::compare::judge {misses listed corners} {
+# listed row that this run compared and found met. compared holds every key
+# that the run could have missed.
+proc elavi::compare::judge {misses listed compared} {
     set messages {}
     set keys {}
     foreach miss $misses {
@@ -232,8 +234,7 @@ proc elavi::compare::judge {misses listed corners} {
         }
     }
     foreach key $listed {
-        set corner [lindex [split $key :] 1]
-        if {$corner in $corners && $key ni $keys} {
+        if {$key in $compared && $key ni $keys} {
             lappend messages "listed $key is met now: take its row off signoff/pending"
         }
     }
@@ -253,8 +254,8 @@ proc elavi::compare::listed {path} {
 
 # REPORT
 
-# The table of every corner and figure, and the misses as
-# {key row corner text}. extracted is empty when no signoff run exists.
+# The table of every corner and figure, the misses as {key row corner text}
+# and the keys compared. extracted is empty when no signoff run exists.
 proc elavi::compare::report {corners tables record runs extracted values_path} {
     variable figures
     variable targets
@@ -264,6 +265,7 @@ proc elavi::compare::report {corners tables record runs extracted values_path} {
         "| Corner | Figure | ngspice | Paper | Error | Extended | Error | Target | Verdict |" \
         "|---|---|---|---|---|---|---|---|---|"]
     set misses {}
+    set compared {}
     set budgeted [dict create]
     foreach name $corners {
         set run [dict get $runs $name]
@@ -281,6 +283,7 @@ proc elavi::compare::report {corners tables record runs extracted values_path} {
             lappend lines [format "| %s | %s | %.3g %s | %.3g | %s | %.3g | %s | %s | %s |" $name $row \
                 $simulated $unit $paper [error_text $row [error_of $row $paper $simulated]] \
                 $extended [error_text $row $error] [target_text $row] $verdict]
+            lappend compared engine:$name:$row
             if {$verdict eq "miss"} {
                 lappend misses [list engine:$name:$row $row $name \
                     [format "extended %.3g against %.3g %s on the schematic, %s against %s" \
@@ -304,6 +307,7 @@ proc elavi::compare::report {corners tables record runs extracted values_path} {
                 set verdict [verdict $row $error]
                 lappend lines [format "| %s | %s | %.3g %s | %.3g | %s | %s | %s |" $name $row \
                     $simulated $unit $predicted [error_text $row $error] [target_text $row] $verdict]
+                lappend compared engine:$name:${row}_extracted
                 if {$verdict eq "miss"} {
                     lappend misses [list engine:$name:${row}_extracted $row $name \
                         [format "extended with budget %.3g against %.3g %s extracted, %s against %s" \
@@ -312,7 +316,7 @@ proc elavi::compare::report {corners tables record runs extracted values_path} {
             }
         }
     }
-    dict create text "[join $lines \n]\n" misses $misses
+    dict create text "[join $lines \n]\n" misses $misses compared $compared
 }
 
 proc elavi::compare::verdict {row error} {
