@@ -31,7 +31,7 @@ The plan was reviewed before any drawing. Its ten findings and two open budget q
      - The intrinsic VBIC values predicted 19.1 GHz against 9.9 GHz simulated.
      - high
      - Terminal values from two-port admittances of the lone subcircuit.
-     - ``bin/elavi characterise`` (nine corners, in ``make`` and CI). At Nx 4, 3 mA and tt_27 the terminal gm is 55.07 mS against the intrinsic 90.17 mS, and fT 278.6 GHz against 410.8 GHz from the intrinsic values (design notes of the engine). tests/hand.test checks gm, fT, Cmu and Ccs at 1 mA against hand runs, and test ft-intrinsic shows the intrinsic route missing the current-gain run. ``bin/elavi compare`` on commit 2474dfe puts the extended model's bandwidth within 9.6 % under to 5.9 % over the schematic's at all nine corners, and the paper's two-pole model 0.7 to 12.8 % over (design notes of the engine, comparison). ``make compare`` runs in CI.
+     - ``bin/elavi characterise`` (nine corners, in ``make`` and CI). At Nx 4, 3 mA and tt_27 the terminal gm is 55.07 mS against the intrinsic 90.17 mS, and fT 278.6 GHz against 410.8 GHz from the intrinsic values (design notes of the engine). tests/hand.test checks gm, fT, Cmu and Ccs at 1 mA against hand runs, and test ft-intrinsic shows the intrinsic route missing the current-gain run. ``bin/elavi compare`` on commit dd84cdd puts the extended model's bandwidth within 9.6 % under to 5.9 % over the schematic's at all nine corners, and the paper's two-pole model 0.7 to 12.8 % over (design notes of the engine, comparison). ``make compare`` runs in CI.
    * - 5
      - 10 fF more on ``in`` took slow_125 below 7.5 GHz; 2 fF from ``in`` to F cost 0.55 GHz.
      - medium
@@ -167,7 +167,7 @@ Cases from the review of the changes after the first landing
      - The extended model holds the parasitic budget's lumped capacitors and the schematic holds none, so a comparison of the two measures the budget (about 10 % of bandwidth at slow_125) rather than the model.
      - medium
      - The model without the budget is compared with the schematic, and the model with the budget with the extracted figures of the last signoff run. The budget alone moves the model's bandwidth by 7.5 to 8.8 %.
-     - ``bin/elavi compare``, both tables, on commit 2474dfe (design notes of the engine) and in CI through ``make compare``.
+     - ``bin/elavi compare``, both tables, on commit dd84cdd (design notes of the engine), tests/model.test, case report-budget, and CI through ``make compare``.
    * - R4
      - fT depends on Cpi + Cmu only (about 25 fF at Nx 4 and 1 mA), so Cpi and Cmu swapped still pass an fT check, and the collector admittance with base and emitter grounded (12.7 fF) holds Cmu as well as Ccs (3.1 fF).
      - medium
@@ -473,7 +473,7 @@ A helper with no part in the engine was given the work order, the plan's sizing 
      - The terminal rb is not rbx + 1/gx: 17.82 against 24.14 Ohm at tt_27 and 1 mA, and at fast_m40 13.95 Ohm, below 1/gx alone (15.01 Ohm). It is Re(1/y11) at high frequency, because cbeo, cbco and cbep sit in front of rbi or rbx. The check command's label suggested that the terminal rb adds rbx.
      - medium
      - The design notes of the engine say what rb is, that it serves the input pole, and that the noise step must not take 4kT rb from it without a check against ngspice's noise.
-     - The extended model takes 4kT/rb from the terminal rb, and its noise lies within 9.1 % of ngspice's in power at all nine corners on the schematic (``bin/elavi compare`` on commit 2474dfe, design notes of the engine). ``make compare`` in CI.
+     - The extended model takes the base's thermal noise from rbx, rbi and re, not from the terminal rb (row M1), and its noise power lies 6.6 to 10.9 % under ngspice's at all nine corners on the schematic (``bin/elavi compare`` on commit dd84cdd, design notes of the engine). ``make compare`` in CI.
    * - V3
      - Without ``--workers`` the engine starts one ngspice per core the process may use, eight here, and the summary printed the core count rather than the runs at once.
      - medium
@@ -544,3 +544,54 @@ N1 and N2 were named by a review run before the bench was written and checked wi
      - medium
      - The deck refuses a run whose noise power in either band is zero or not a number. The bench tests judge ngspice's output by the engine runner's error rules, which fail a dropped line. The command benches' runner (vce::log_errors) does not have that rule yet, and the one runner of the engine's benches is to bring it (pending ``bench:one_runner``).
      - tests/bench_noise.test, noise-garbled, noise-dead and noise-dropped-line.
+
+Cases from the review of the engine's model and comparison
+-----------------------------------------------------------
+
+A helper with no part in the model was given the work order, the plan and the change at commit 2474dfe, and worked cases with its own scripts: the paper's model by hand at tt_27, a hand-worked nodal case with feedback and a transconductance, the tt_27 half circuit written out as a linear ngspice netlist (noise equal at every frequency to 3.5e-7), ngspice's per-device noise breakdown of the schematic, copies with both faults planted, a listed row that is met, bad values files, tables and netlists, the Makefile's remakes, and fourteen one-line mutants of the model. It found the factor of 2, the signs, the solver and the comparison's rules sound, and the cases below. Its finding that the design notes lacked the comparison table, the review rows and the CPU figures was true of that commit and was met by commits 9c783ae and d672020.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At tt_27 the model put T1's collector shot noise at 8.28 pA^2/Hz against 3.50 in ngspice's breakdown, because 2q IC sat at the terminals against the terminal gm while in the device it sits behind re, and its base resistance noise at 4.81 against 8.47 (re, rbx and rbi). The errors cancelled to a 5 % agreement. The overstatement grows at small Nx (3.9 to 4.4 at Nx 2), which would bias the sizing against small input devices.
+     - medium
+     - The collector shot noise is reduced by the square of the terminal over the intrinsic gm, and the base's thermal noise is taken from rbx (model card at the corner), rbi (1/gx) and re (1/gm less the intrinsic 1/gm) as a voltage in series with the base. Now 3.24 and 7.71 at tt_27.
+     - tests/model.test, hbt-noise, hbt-no-re and rbx-card; ``bin/elavi compare`` on commit dd84cdd (noise power 6.6 to 10.9 % under ngspice's, most of it rbp's noise, which the model leaves out).
+   * - M2
+     - Mutants that the tests missed: the extracted table predicted without the budget, the F budget capacitor moved to the output, base shot noise from IC, rb noise as 4kT rb, Eq. 11 without 1/rpi^2, Eq. 13 without RF's noise, group delay taken past the crossing, no output load.
+     - medium
+     - Tests of each noise density, of Eq. 11 to 13 at a point worked by hand, of the budget's six capacitors and the loads, of the report's two tables with the budgeted model in the extracted one only, and of the count of delay points below the crossing.
+     - tests/model.test, hbt-noise, noise-paper-hand, budget-nodes, report-budget and ac-single-pole.
+   * - M3
+     - A listed ``_extracted`` row counted as met when no extracted comparison was made (no values.csv), so ``make compare`` failed. signoff empties its build folder at the start of a run, so a fault copy may have none.
+     - low
+     - The report returns every key it compared, and a listed row counts as met only when it was compared.
+     - tests/model.test, judge-met.
+   * - M4
+     - The model's ac grid stepped 10^(1/200) from 100 MHz, while ngspice lays out ``ac dec 200 100e6 50e9`` as 539 equal steps that end on 50 GHz, so the group-delay variation read 8.163 against 8.218 ps on the same linear circuit.
+     - low
+     - The grid is laid out as ngspice's.
+     - tests/model.test, ac-single-pole (340 delay points below 5 GHz).
+   * - M5
+     - Eq. 10 as printed, with Reff, reads 6.9 to 8.3 times the exact -3 dB frequency, while the plan quotes 27 to 38 %.
+     - low
+     - Both readings are printed by ``bin/elavi model``, and the design notes of the engine say that the plan's figure fits the reading with RF.
+     - ``bin/elavi model`` on commit dd84cdd.
+   * - M6
+     - Read literally, with Zpi1 as rpi against Cpi, Eq. 11 leaves the photodiode out of the collector noise, although the paper's Fig. 4 says it matters above 1 GHz, and gives 25 to 32 % less noise power than ngspice.
+     - low
+     - Kept as written and printed beside the extended model. The design notes give two other readings from probe runs, not kept: the photodiode added to Cpi (7.4 and 1.7 % under at tt_27 and slow_125) and the whole input node, rpi, RF and Cpi + Cp + Cmu (1.9 and 8.5 % over).
+     - The design notes of the engine, noise.
+   * - M7
+     - The replica's probed value was never used, three lines of command.tcl ran to 760 characters, and tests/sizing.test leaves its run folder behind with a tcltest warning.
+     - low
+     - ``bin/elavi model`` prints the replica at each corner and the lines are wrapped. The run folder is kept, as in tests/hand.test, so that a failing run can be read.
+     - ``bin/elavi model``.
+

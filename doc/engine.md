@@ -127,9 +127,9 @@ The three 125 C decks set the wall time on eight cores. The `make` target runs t
 
 `bin/elavi model` prints both models at every corner. Each corner has one operating point of the schematic netlist with the ac bench's source and loads and no input. It gives IC, IB and VCE of T1, D1, T3, T5 and D5, and probe copies of the record's rppd resistors and replica give their values at the corner, so nothing is read from the netlist but the bias. The terminal values of each device come from its corner's table at the record's Nx, linear between the grid's currents and between its two VCE, and held at the nearer VCE outside them. A current outside the characterised range stops the run.
 
-The paper's model takes T1's values into Eq. 4 to 8 and writes Eq. 3 as Ao Reff / (1 + a s + b s^2), with a = Reff (tau_c / R'f + Ct) and b = tau_c Ct Reff. Ct holds the 100 fF photodiode, and tau_c takes T1's Cmu twice, as the paper's 2 Cmu + Ccs does. The engine prints the two poles, the damping, the natural frequency and the exact -3 dB frequency of that polynomial. At the drawn values the damping is 1.22 to 1.29, so the block is overdamped, as the plan says of its starting values. Eq. 10 as the paper prints it, 1.07 Ao / (2 pi Reff Ct), gives 62 to 103 GHz, 6.9 to 8.3 times the exact value, because Reff already carries the loop's 1 + Ao. With RF in place of Reff the same form gives 7.3 to 10.4 GHz, 17 to 20 % under the exact value. The engine prints both beside the exact one.
+The paper's model takes T1's values into Eq. 4 to 8 and writes Eq. 3 as Ao Reff / (1 + a s + b s^2), with a = Reff (tau_c / R'f + Ct) and b = tau_c Ct Reff. Ct holds the 100 fF photodiode, and tau_c takes T1's Cmu twice, as the paper's 2 Cmu + Ccs does. The engine prints the two poles, the damping, the natural frequency and the exact -3 dB frequency of that polynomial. At the drawn values the damping is 1.22 to 1.29, so the block is overdamped, as the plan says of its starting values. Eq. 10 as the paper prints it, 1.07 Ao / (2 pi Reff Ct), gives 62 to 103 GHz, 6.9 to 8.3 times the exact value, because Reff already carries the loop's 1 + Ao. With RF in place of Reff the same form gives 7.3 to 10.4 GHz, 17 to 20 % under the exact value. The engine prints both beside the exact one. The plan quotes a departure of 27 to 38 % for Eq. 10 at a damping of sqrt(3)/2, which fits the second reading and not the first.
 
-The extended model is the one the sizing is to use. It solves the small-signal circuit of half 1 by nodes at each frequency: T1, D1, T3, T5 and D5 as hybrid-pi devices with rb in series with the base, RC, RF, R3 and R5 at the corner's resistance, 100 fF on `in` and on `outn`, and the tail, vcc and the sinks at AC ground or open. It therefore holds the poles that the paper leaves out (D1, T3's input, the followers and the output load). The collector's capacitance to the substrate is set so that the stamped device alone shows the characterised cout at 1 GHz (review row V9), which is 1.5 to 2 fF less than Ccs plus the hybrid-pi's own rb gm Cmu term. With the plan's parasitic budget it adds 3 fF from `in` to ground, 0.5 fF from `in` to A, C1 and F, 5 fF on F and 10 fF on the output. The differential transimpedance of matched halves equals the half's, because the common-mode part of the photocurrent leaves no differential output. One transposed solution a frequency gives the transfer from every node to `outn`, so the transimpedance and every noise source's gain come out together. The ac bench's figures are then taken from the model's transimpedance exactly as the deck takes them: the in-phase part at 100 MHz, the first -3 dB crossing on a grid of 200 points a decade interpolated in log frequency, and the peak-to-peak delay from the parabola through each grid point and its neighbours, below the crossing.
+The extended model is the one the sizing is to use. It solves the small-signal circuit of half 1 by nodes at each frequency: T1, D1, T3, T5 and D5 as hybrid-pi devices with rb in series with the base, RC, RF, R3 and R5 at the corner's resistance, 100 fF on `in` and on `outn`, and the tail, vcc and the sinks at AC ground or open. It therefore holds the poles that the paper leaves out (D1, T3's input, the followers and the output load). The collector's capacitance to the substrate is set so that the stamped device alone shows the characterised cout at 1 GHz (review row V9), which is 1.5 to 2 fF less than Ccs plus the hybrid-pi's own rb gm Cmu term. With the plan's parasitic budget it adds 3 fF from `in` to ground, 0.5 fF from `in` to A, C1 and F, 5 fF on F and 10 fF on the output. The differential transimpedance of matched halves equals the half's, because the common-mode part of the photocurrent leaves no differential output. One transposed solution a frequency gives the transfer from every node to `outn`, so the transimpedance and every noise source's gain come out together. The ac bench's figures are then taken from the model's transimpedance exactly as the deck takes them: the in-phase part at 100 MHz, the first -3 dB crossing on the grid that ngspice lays out for `ac dec 200 100e6 50e9` (539 equal steps that end on 50 GHz), interpolated in log frequency, and the peak-to-peak delay from the parabola through each grid point and its neighbours, below the crossing.
 
 What the extended model leaves out:
 
@@ -139,13 +139,15 @@ What the extended model leaves out:
 
 ## Noise
 
-The extended model's noise carries every source of the nodal model to `outn` and divides by the transimpedance: 4kT/R in each resistor, 4kT/rb across each device's terminal rb, and 2q IB and 2q IC across each device's base-emitter and collector-emitter, with IB and IC from the operating point. The full differential circuit has twice the half's power, because each half's sources reach the differential output against the same transimpedance. elavi::noise::full does the doubling for both models, and the fault noise_factor removes it. The band figures are taken on the noise bench's grid (100 points a decade from 1 MHz to 20 GHz) with its trapezoids and its edges at 7 and 14 GHz.
+The extended model's noise carries every source of the nodal model to `outn` and divides by the transimpedance: 4kT/R in each resistor, and for each device the thermal noise of rbx, rbi and re, the base shot noise 2q IB and the collector shot noise 2q IC. The fitted rb and gm are what the terminals see, while the noise comes from inside the device, so two corrections are made. The thermal noise of rbx (the model card's value at the corner), rbi (1/gx from the characterisation) and re (1/gm less the reciprocal of the intrinsic gm) acts as one voltage in series with the base, put into the nodal model as a current across rb. The collector shot noise sits behind re in the device, so it reaches the terminals reduced as the intrinsic gm is, by the square of the terminal gm over the intrinsic one (2.4 for T1 at tt_27). The review found the model without these corrections putting 2.4 times too much of T1's collector noise and too little of its base resistance noise, with the errors cancelling to 5 %. At tt_27 the model now gives T1's base resistance noise 7.71 pA^2/Hz against 8.47 in ngspice's own breakdown (re, rbx and rbi), its collector shot noise 3.24 against 3.50, its base shot noise 2.72 against 2.81, RF 40.1 against 40.4 and RC 1.14 against 1.13 (averaged to 7 GHz, full circuit, the review's ngspice breakdown). The largest source left out is the thermal noise of rbp, the base resistance of VBIC's parasitic pnp, 2.73 pA^2/Hz in ngspice, which is most of the 8.3 % by which the model's noise power falls short there.
 
-Eq. 11 to 13 are evaluated as the paper writes them, with Zpi as rpi against Cpi, Ze as 1/gm and Cp in the rb term as the photodiode. Read that way they give 25 to 32 % less noise power than ngspice. Most of the gap is the collector shot noise of T1, which Eq. 11 refers to the input through Zpi1 alone, while the photodiode's 100 fF sits on the same node. With the photodiode added to Cpi in that term the paper's form gives 7.72 against 8.02 pA/sqrt(Hz) at tt_27 and 9.44 against 9.52 at slow_125 (a probe run, not kept). Eq. 13 also charges 4kT RF a second time through T3, which we keep as written.
+The full differential circuit has twice the half's power, because each half's sources reach the differential output against the same transimpedance. elavi::noise::full does the doubling for both models, and the fault noise_factor removes it. The band figures are taken on the noise bench's grid (100 points a decade from 1 MHz to 20 GHz) with its trapezoids and its edges at 7 and 14 GHz.
 
-The terminal rb is the input's high-frequency resistance and not rbx + 1/gx (review row V2). Taken as the noise resistance it gives the extended model's noise within 9.1 % of ngspice's in power at every corner, so the comparison below is the check against ngspice's noise that the characterisation asked for.
+Eq. 11 to 13 are evaluated as the paper writes them, with Zpi as rpi against Cpi, Ze as 1/gm and Cp in the rb term as the photodiode. Read that way they give 25 to 32 % less noise power than ngspice. Most of the gap is the collector shot noise of T1, which Eq. 11 refers to the input through Zpi1 alone, while the photodiode's 100 fF sits on the same node. With the photodiode added to Cpi in that term the paper's form gives 7.72 against 8.02 pA/sqrt(Hz) at tt_27 and 9.44 against 9.52 at slow_125 (a probe run, not kept), and reading Zpi1 as the whole input node (rpi, RF and Cpi + Cp + Cmu) gives 1.9 and 8.5 % more power than ngspice (the review's probe). Eq. 13 also charges 4kT RF a second time through T3, which we keep as written.
 
-tests/model.test checks the solver on hand cases (a divider, an inverting transconductance, a pole at 45 degrees, a floating node), the device stamp against cout, Eq. 4 to 8 at a point worked by hand, the two-pole -3 dB point against the grid's and at a damping of sqrt(3)/2 against 0.786 of the natural frequency, the bench figures on a single pole, a swapped output and a flat response, the noise figures on a flat and a rising density, Eq. 11 with every source but RF silenced (4kT/RF), the extended model with RF's source alone (4kT/RF within 3 % at 1 MHz), and the full circuit at twice the half in both models.
+The terminal rb is the input's high-frequency resistance and not rbx + 1/gx (review row V2), which is why the model takes the base's noise from rbx, rbi and re rather than from rb. The comparison below, with the review's per-source breakdown at tt_27, is the check against ngspice's noise that the characterisation asked for.
+
+tests/model.test checks the device's three noise densities and rbx against hand values, Eq. 11 to 13 at a point worked by hand, the budget's six capacitors on their nodes, the report's two tables (the budgeted model in the extracted one only), the solver on hand cases (a divider, an inverting transconductance, a pole at 45 degrees, a floating node), the device stamp against cout, Eq. 4 to 8 at a point worked by hand, the two-pole -3 dB point against the grid's and at a damping of sqrt(3)/2 against 0.786 of the natural frequency, the bench figures on a single pole, a swapped output and a flat response, the noise figures on a flat and a rising density, Eq. 11 with every source but RF silenced (4kT/RF), the extended model with RF's source alone (4kT/RF within 3 % at 1 MHz), and the full circuit at twice the half in both models.
 
 ## Comparison against ngspice
 
@@ -153,50 +155,50 @@ tests/model.test checks the solver on hand cases (a divider, an inverting transc
 
 The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25 % of bandwidth and 20 % of noise power, each either way. Group delay is printed with no target. The table goes to build/elavi/compare.md. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
 
-The first whole run, `tclsh bin/elavi compare` on commit 2474dfe (two cores), with the extracted figures of a `signoff run signoff/tia.toml --only spec` of commit 72181a6, whose block is the same:
+The whole run, `tclsh bin/elavi compare` on commit dd84cdd under `taskset -c 0,1`, with the extracted figures of a `signoff run signoff/tia.toml --only spec` of commit 72181a6, whose block is the same:
 
 | Corner | Figure | ngspice, schematic | Paper | Error | Extended | Error | Extracted | Extended with budget | Error |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_27 | transimpedance | 57.2 dBOhm | 57.3 | +0.08 dB | 57.3 | +0.03 dB | 57.5 dBOhm | 57.3 | -0.25 dB |
 | tt_27 | bandwidth | 10.1 GHz | 10.7 | +5.4 % | 9.72 | -4.1 % | 10.2 GHz | 8.94 | -12.4 % |
-| tt_27 | group_delay | 7.65 ps | 6.79 | -0.86 ps | 8.16 | +0.51 ps | 7.44 ps | 8.95 | +1.51 ps |
-| tt_27 | noise | 8.02 pA/sqrt(Hz) | 6.85 | -27.2 % | 7.82 | -5.1 % | 7.95 pA/sqrt(Hz) | 7.89 | -1.5 % |
+| tt_27 | group_delay | 7.65 ps | 6.84 | -0.81 ps | 8.12 | +0.47 ps | 7.44 ps | 8.91 | +1.47 ps |
+| tt_27 | noise | 8.02 pA/sqrt(Hz) | 6.85 | -27.2 % | 7.68 | -8.3 % | 7.95 pA/sqrt(Hz) | 7.75 | -5.0 % |
 | tt_m40 | transimpedance | 57.2 dBOhm | 57.3 | +0.08 dB | 57.2 | +0.03 dB | 57.5 dBOhm | 57.2 | -0.24 dB |
 | tt_m40 | bandwidth | 9.97 GHz | 10.6 | +6.3 % | 9.54 | -4.4 % | 10 GHz | 8.78 | -12.7 % |
-| tt_m40 | group_delay | 9.33 ps | 6.93 | -2.40 ps | 8.27 | -1.06 ps | 7.89 ps | 9.04 | +1.15 ps |
-| tt_m40 | noise | 7.03 pA/sqrt(Hz) | 5.93 | -29.0 % | 6.79 | -6.9 % | 6.98 pA/sqrt(Hz) | 6.85 | -3.5 % |
+| tt_m40 | group_delay | 9.33 ps | 6.9 | -2.44 ps | 8.33 | -1.01 ps | 7.89 ps | 9.1 | +1.21 ps |
+| tt_m40 | noise | 7.03 pA/sqrt(Hz) | 5.93 | -29.0 % | 6.68 | -9.7 % | 6.98 pA/sqrt(Hz) | 6.75 | -6.5 % |
 | tt_125 | transimpedance | 57.3 dBOhm | 57.4 | +0.09 dB | 57.3 | +0.03 dB | 57.6 dBOhm | 57.3 | -0.24 dB |
 | tt_125 | bandwidth | 9.95 GHz | 10.5 | +5.9 % | 9.73 | -2.2 % | 10 GHz | 8.95 | -10.7 % |
-| tt_125 | group_delay | 7.63 ps | 6.85 | -0.77 ps | 8.14 | +0.51 ps | 7.52 ps | 8.94 | +1.42 ps |
-| tt_125 | noise | 9.4 pA/sqrt(Hz) | 8.1 | -25.7 % | 9.24 | -3.3 % | 9.31 pA/sqrt(Hz) | 9.33 | +0.3 % |
+| tt_125 | group_delay | 7.63 ps | 6.82 | -0.81 ps | 8.19 | +0.57 ps | 7.52 ps | 8.9 | +1.38 ps |
+| tt_125 | noise | 9.4 pA/sqrt(Hz) | 8.1 | -25.7 % | 9.06 | -7.2 % | 9.31 pA/sqrt(Hz) | 9.14 | -3.7 % |
 | slow_27 | transimpedance | 57.9 dBOhm | 58 | +0.09 dB | 57.9 | +0.03 dB | 58.1 dBOhm | 57.9 | -0.22 dB |
 | slow_27 | bandwidth | 9.17 GHz | 9.23 | +0.7 % | 8.31 | -9.4 % | 9.18 GHz | 7.68 | -16.3 % |
-| slow_27 | group_delay | 9 ps | 7.87 | -1.12 ps | 9.56 | +0.56 ps | 9.43 ps | 10.5 | +1.04 ps |
-| slow_27 | noise | 8.06 pA/sqrt(Hz) | 6.77 | -29.4 % | 7.92 | -3.3 % | 8.02 pA/sqrt(Hz) | 8.01 | -0.3 % |
+| slow_27 | group_delay | 9 ps | 7.83 | -1.16 ps | 9.62 | +0.62 ps | 9.43 ps | 10.4 | +0.99 ps |
+| slow_27 | noise | 8.06 pA/sqrt(Hz) | 6.77 | -29.4 % | 7.7 | -8.6 % | 8.02 pA/sqrt(Hz) | 7.78 | -5.9 % |
 | slow_m40 | transimpedance | 57.9 dBOhm | 58 | +0.09 dB | 57.9 | +0.03 dB | 58.1 dBOhm | 57.9 | -0.23 dB |
 | slow_m40 | bandwidth | 8.99 GHz | 9.12 | +1.5 % | 8.12 | -9.6 % | 9 GHz | 7.51 | -16.5 % |
-| slow_m40 | group_delay | 9.2 ps | 8.04 | -1.16 ps | 9.74 | +0.54 ps | 9.64 ps | 10.6 | +1.01 ps |
-| slow_m40 | noise | 7.05 pA/sqrt(Hz) | 5.8 | -32.3 % | 6.84 | -6.0 % | 7.02 pA/sqrt(Hz) | 6.92 | -3.0 % |
+| slow_m40 | group_delay | 9.2 ps | 8 | -1.20 ps | 9.8 | +0.60 ps | 9.64 ps | 10.6 | +0.95 ps |
+| slow_m40 | noise | 7.05 pA/sqrt(Hz) | 5.8 | -32.3 % | 6.66 | -10.9 % | 7.02 pA/sqrt(Hz) | 6.73 | -8.2 % |
 | slow_125 | transimpedance | 57.9 dBOhm | 58 | +0.12 dB | 57.9 | +0.05 dB | 58.1 dBOhm | 57.9 | -0.20 dB |
 | slow_125 | bandwidth | 9.01 GHz | 9.11 | +1.1 % | 8.3 | -7.9 % | 9.02 GHz | 7.68 | -14.8 % |
-| slow_125 | group_delay | 9.12 ps | 7.84 | -1.28 ps | 9.59 | +0.47 ps | 9.5 ps | 10.5 | +1.00 ps |
-| slow_125 | noise | 9.52 pA/sqrt(Hz) | 8.15 | -26.8 % | 9.49 | -0.8 % | 9.47 pA/sqrt(Hz) | 9.59 | +2.5 % |
+| slow_125 | group_delay | 9.12 ps | 7.9 | -1.22 ps | 9.65 | +0.53 ps | 9.5 ps | 10.5 | +0.95 ps |
+| slow_125 | noise | 9.52 pA/sqrt(Hz) | 8.15 | -26.8 % | 9.2 | -6.6 % | 9.47 pA/sqrt(Hz) | 9.3 | -3.7 % |
 | fast_27 | transimpedance | 56.5 dBOhm | 56.6 | +0.07 dB | 56.5 | +0.03 dB | 56.8 dBOhm | 56.5 | -0.28 dB |
 | fast_27 | bandwidth | 11.2 GHz | 12.6 | +12.2 % | 11.6 | +3.6 % | 11.4 GHz | 10.6 | -6.9 % |
-| fast_27 | group_delay | 9.24 ps | 5.83 | -3.41 ps | 6.79 | -2.44 ps | 8.08 ps | 7.48 | -0.60 ps |
-| fast_27 | noise | 8.14 pA/sqrt(Hz) | 7.01 | -25.9 % | 7.81 | -8.1 % | 8.03 pA/sqrt(Hz) | 7.87 | -4.1 % |
+| fast_27 | group_delay | 9.24 ps | 5.8 | -3.44 ps | 6.76 | -2.48 ps | 8.08 ps | 7.44 | -0.63 ps |
+| fast_27 | noise | 8.14 pA/sqrt(Hz) | 7.01 | -25.9 % | 7.75 | -9.4 % | 8.03 pA/sqrt(Hz) | 7.81 | -5.5 % |
 | fast_m40 | transimpedance | 56.5 dBOhm | 56.5 | +0.07 dB | 56.5 | +0.03 dB | 56.8 dBOhm | 56.5 | -0.27 dB |
 | fast_m40 | bandwidth | 11.1 GHz | 12.5 | +12.8 % | 11.4 | +2.7 % | 11.3 GHz | 10.4 | -7.6 % |
-| fast_m40 | group_delay | 11.1 ps | 5.85 | -5.25 ps | 6.9 | -4.19 ps | 9.91 ps | 7.57 | -2.35 ps |
-| fast_m40 | noise | 7.15 pA/sqrt(Hz) | 6.11 | -26.9 % | 6.81 | -9.1 % | 7.05 pA/sqrt(Hz) | 6.87 | -5.2 % |
+| fast_m40 | group_delay | 11.1 ps | 5.89 | -5.20 ps | 6.87 | -4.23 ps | 9.91 ps | 7.62 | -2.30 ps |
+| fast_m40 | noise | 7.15 pA/sqrt(Hz) | 6.11 | -26.9 % | 6.78 | -10.1 % | 7.05 pA/sqrt(Hz) | 6.83 | -6.2 % |
 | fast_125 | transimpedance | 56.6 dBOhm | 56.6 | +0.07 dB | 56.6 | +0.03 dB | 56.9 dBOhm | 56.6 | -0.28 dB |
 | fast_125 | bandwidth | 11 GHz | 12.4 | +12.6 % | 11.7 | +5.9 % | 11.2 GHz | 10.6 | -4.8 % |
-| fast_125 | group_delay | 8.87 ps | 5.86 | -3.01 ps | 6.75 | -2.12 ps | 7.81 ps | 7.46 | -0.35 ps |
-| fast_125 | noise | 9.48 pA/sqrt(Hz) | 8.19 | -25.3 % | 9.15 | -6.9 % | 9.35 pA/sqrt(Hz) | 9.22 | -2.8 % |
+| fast_125 | group_delay | 8.87 ps | 5.91 | -2.96 ps | 6.72 | -2.15 ps | 7.81 ps | 7.42 | -0.39 ps |
+| fast_125 | noise | 9.48 pA/sqrt(Hz) | 8.19 | -25.3 % | 9.06 | -8.8 % | 9.35 pA/sqrt(Hz) | 9.12 | -4.8 % |
 
 
 
-No figure of the extended model misses its target, so signoff/pending holds no `engine:` row of a corner. Its transimpedance lies within 0.05 dB of the schematic's, and its bandwidth between 9.6 % under (slow_m40) and 5.9 % over (fast_125). The paper's model reads 0.07 to 0.12 dB high, because it leaves out the followers' loss, and its bandwidth 0.7 to 12.8 % high. Both models run low on group delay at the fast corners (by 2.1 to 4.2 ps for the extended model), where the replica is 10 % small, and 0.5 to 1.1 ps off elsewhere. Against the extracted netlist the budgeted model's bandwidth is 4.8 to 16.5 % low, because the drawn block came in under the budget (its extracted bandwidth is within 2 % of the schematic's), and its noise within 5.2 %.
+No figure of the extended model misses its target, so signoff/pending holds no `engine:` row of a corner. Its transimpedance lies within 0.05 dB of the schematic's, its bandwidth between 9.6 % under (slow_m40) and 5.9 % over (fast_125), and its noise power 6.6 to 10.9 % under. The paper's model reads 0.07 to 0.12 dB high, because it leaves out the followers' loss, and its bandwidth 0.7 to 12.8 % high. Both models run low on group delay at the fast corners (by 2.2 to 4.2 ps for the extended model), where the replica is 10 % small (89.9 fF), and the extended model is 0.5 to 1.0 ps off elsewhere. Against the extracted netlist the budgeted model's bandwidth is 4.8 to 16.5 % low, because the drawn block came in under the budget (its extracted bandwidth is within 2 % of the schematic's), and its noise power 3.7 to 8.2 % under.
 
 The comparison catches the fault emitter_cut_compare, which draws T1 and T2 at Nx=1 in the schematic while the record keeps Nx=4, and the fault noise_factor. Their figures are in the design notes of tia.
 

@@ -367,4 +367,4 @@ Each bench and fault still to come is charged below. The estimates for the new b
 
 The noise bench adds 11 s of CPU to the spec stage and emitter_cut about 25 s to the fault stage (3 s of build, pex and 22 s in nine noise runs), so together they add about 0.3 minutes of two-core wall time. The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
-The characterisation's CPU time is taken as about twice its two-core wall time. `tclsh bin/elavi compare` on commit 2474dfe under `taskset -c 0,1` took 26.7 s of wall time and 32.9 s of CPU (user and system, ngspice included): 27 ngspice runs of about 19 s wall on the two cores and 6 s of the engine's own Tcl for both models at nine corners. signoff runs a command fault's command once on a clean copy and once on each patched copy, so the two engine faults cost three such runs (28, 30 and 31 s of wall time each on four cores in the trial fault run), about 100 s of CPU in the fault stage, against the 300 s they were allowed. The copies reuse the characterisation tables, because make remakes them only from the characterisation's own sources. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
+The characterisation's CPU time is taken as about twice its two-core wall time. `tclsh bin/elavi compare` on commit 2474dfe under `taskset -c 0,1` took 26.7 s of wall time and 32.9 s of CPU (user and system, ngspice included): 27 ngspice runs of about 19 s wall on the two cores and 6 s of the engine's own Tcl for both models at nine corners. signoff runs a command fault's command once on a clean copy and once on each patched copy, so the two engine faults cost three such runs (28, 30 and 31 s of wall time each on four cores in the trial fault run), about 100 s of CPU in the fault stage, against the 300 s they were allowed. The copies reuse the characterisation tables, because make remakes them only from the characterisation's own sources. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 22-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
