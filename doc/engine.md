@@ -133,7 +133,7 @@ The extended model is the one the sizing is to use. It solves the small-signal c
 
 What the extended model leaves out:
 
-- The replica's imbalance. The model is one half, and the replica moves with the MIM corner while the photodiode does not (review finding S1). This is the largest departure in group delay, 4.19 ps at fast_m40.
+- The replica's imbalance. The model is one half, and the replica moves with the MIM corner while the photodiode does not (review finding S1). This is the largest departure in group delay, 4.23 ps at fast_m40.
 - The sinks' drain capacitance on F, the output and the tail.
 - The HBTs' thermal pole near 30 MHz, because the terminal values are fitted at 1 GHz.
 
