@@ -220,7 +220,7 @@ The fault emitter_cut draws T1 and T2 whole as single Nx=1 devices at the same c
 
 The cut raises the averaged noise by 18 to 31 %, to 12.45 pA/sqrt(Hz) at worst, which is inside the 15 pA/sqrt(Hz) row. The fault entry against spec:noise therefore stays as the listed miss tia:faults:emitter_cut, and signoff's fault run of the copy reported that no item of spec:noise went from pass to fail (noise at 12.45 pA/sqrt(Hz) there). The same copy misses bandwidth at three corners and group delay at seven, and the transimpedance row still holds (55.64 dBOhm at fast_m40). We did not change the design to catch the cut.
 
-The second entry, emitter_cut_compare, runs `make compare` on the same copy. The engine predicts from the sizing record, which keeps Nx=4, while the ac and noise benches run on the cut schematic, so the drawn circuit's extra noise shows as a miss. In a trial `signoff run signoff/tia.toml --only faults` on a clone of commit 72181a6 with the engine's model and comparison of commit 2474dfe, before the sizing reader was merged (a stand-in reader gave the same values), the copy printed an unlisted noise miss at all nine corners, from 30.7 % (fast_125) to 44.6 % (slow_m40) less predicted noise power than the cut schematic gives, and also transimpedance misses at slow_m40 and slow_125 (1.52 and 1.58 dB) and a bandwidth miss at fast_m40 (26.1 %). The fault noise_factor, which drops the factor of 2 in the engine's noise, printed noise misses of 50.4 to 54.6 % at every corner. Both were caught, and `make compare` on the clean copy passed with no miss.
+The second entry, emitter_cut_compare, runs `make compare` on the same copy. The engine predicts from the sizing record, which keeps Nx=4, while the ac and noise benches run on the cut schematic, so the drawn circuit's extra noise shows as a miss. In the two-core CI run of commit b07fc61 the copy printed an unlisted noise miss at all nine corners, from 32.0 % (fast_125) to 47.4 % (slow_m40) less predicted noise power than the cut schematic gives, and also transimpedance misses at slow_m40 and slow_125 (1.52 and 1.58 dB) and a bandwidth miss at fast_m40 (26.1 %). The fault noise_factor, which drops the factor of 2 in the engine's noise, printed noise misses of 53.3 to 55.4 % at every corner. Both were caught, and the clean `make compare` that signoff runs first passed with no miss.
 
 ### Supply current, extracted against schematic
 
@@ -319,30 +319,34 @@ Each fault is a patch applied by signoff to a copy of the project, and each entr
 
 ## CI time and CPU budget
 
-CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it), and commit 8303024 with the noise bench and the fault emitter_cut (in an emptied environment, with other ngspice runs on cores 2 to 4). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
+CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it), commit 8303024 with the noise bench and the fault emitter_cut (in an emptied environment, with other ngspice runs on cores 2 to 4), and commit b07fc61 with the engine's model and comparison and the faults emitter_cut_compare and noise_factor (in an emptied environment, with another CI run on cores 4 and 5 for most of it). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
 
-| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 | 8303024 |
-|---|---|---|---|---|---|
-| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) | 998 s (16.6 min) |
-| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken | not taken |
-| engine characterisation, 9 runs, wall time | | | | 181 s | 168 s |
-| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s | 576 s |
-| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) | 465 s (8.1 s a run) |
-| ac, 39 runs | 88 s | 90 s | 86 s | 95 s | 89 s |
-| dc, 39 runs | 20 s | 21 s | 22 s | 24 s | 24 s |
-| noise, 9 runs | | | | | 11 s (0.9 to 1.6 s a run) |
-| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s | 532 s |
-| sinks, 9 runs | | | 10 s | 9 s | 12 s |
-| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s | 16 s |
-| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s | 240 s |
-| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation | 213 s wall, 402 s of simulation |
-| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation | 186 s wall, 338 s of simulation |
-| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s | 30 s |
-| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s | 20 s |
-| emitter_cut (build, pex and 9 noise runs) | | | | | 18 s wall, 22 s of simulation |
-| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s | 2 s |
+| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 | 8303024 | b07fc61 |
+|---|---|---|---|---|---|---|
+| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) | 998 s (16.6 min) | 987 s (16.5 min) |
+| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken | not taken | not taken |
+| engine characterisation, 9 runs, wall time | | | | 181 s | 168 s | 182 s |
+| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s | 576 s | 532 s |
+| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) | 465 s (8.1 s a run) | 409 s (7.2 s a run) |
+| ac, 39 runs | 88 s | 90 s | 86 s | 95 s | 89 s | 92 s |
+| dc, 39 runs | 20 s | 21 s | 22 s | 24 s | 24 s | 19 s |
+| noise, 9 runs | | | | | 11 s (0.9 to 1.6 s a run) | 12 s |
+| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s | 532 s | 504 s |
+| sinks, 9 runs | | | 10 s | 9 s | 12 s | 7 s |
+| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s | 16 s | 20 s |
+| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s | 240 s | 237 s |
+| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation | 213 s wall, 402 s of simulation | 182 s wall |
+| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation | 186 s wall, 338 s of simulation | 175 s wall |
+| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s | 30 s | 24 s |
+| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s | 20 s | 19 s |
+| emitter_cut (build, pex and 9 noise runs) | | | | | 18 s wall, 22 s of simulation | 16 s wall |
+| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s | 2 s | 1 s |
+| clean `make compare` that signoff runs for the command faults | | | | | | 17 s |
+| emitter_cut_compare (netlist and `make compare`) | | | | | | 17 s |
+| noise_factor (`make compare`) | | | | | | 17 s |
+| `make compare` after signoff, 27 runs | | | | | | 14 s (9 s of ngspice) |
 
-All five runs ended SIGNOFF OPEN with every open item on the pending list, and 46, 46, 135, 280 and 298 unit tests passed (the last two with one listed miss). Every fault was caught in the first four. In the fifth, emitter_cut was not caught, as the review of the plan expected, and it is listed on the pending list. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
+All six runs ended SIGNOFF OPEN with every open item on the pending list, and 46, 46, 135, 280, 298 and 416 unit tests passed (the last three with one listed miss). Every fault was caught in the first four. In the fifth and sixth, emitter_cut was not caught, as the review of the plan expected, and it is listed on the pending list. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
 
 Before the vce bench changed, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies redo only what the patch touched, and the layout faults skip the device cells (0.5 s against 2.6 s).
 
@@ -360,11 +364,11 @@ Each bench and fault still to come is charged below. The estimates for the new b
 | eye bench, 15u and 400u | 18 | 400 s | 3.5 min |
 | engine characterisation (built, 89f8968) | 9 | 362 s | 3 min |
 | engine hand checks (built) | 4 | 2 s | |
-| engine comparison, `make compare` after signoff (built, 2474dfe) | 27 | 33 s | 0.5 min |
+| engine comparison, `make compare` after signoff (built, b07fc61) | 27 | 28 s | 0.2 min |
 | emitter_cut against the noise row (built, 8303024) | 9 | 25 s | in the fault stage |
-| emitter_cut_compare and noise_factor, and the clean `make compare` that signoff runs before them (built, 2474dfe) | 81 | 100 s | in the fault stage |
-| total | | about 2519 s | about 22 min |
+| emitter_cut_compare and noise_factor, and the clean `make compare` that signoff runs before them (built, b07fc61) | 81 | 100 s | in the fault stage |
+| total | | about 2514 s | about 22 min |
 
 The noise bench adds 11 s of CPU to the spec stage and emitter_cut about 25 s to the fault stage (3 s of build, pex and 22 s in nine noise runs), so together they add about 0.3 minutes of two-core wall time. The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
-The characterisation's CPU time is taken as about twice its two-core wall time. `tclsh bin/elavi compare` on commit 2474dfe under `taskset -c 0,1` took 26.7 s of wall time and 32.9 s of CPU (user and system, ngspice included): 27 ngspice runs of about 19 s wall on the two cores and 6 s of the engine's own Tcl for both models at nine corners. signoff runs a command fault's command once on a clean copy and once on each patched copy, so the two engine faults cost three such runs (28, 30 and 31 s of wall time each on four cores in the trial fault run), about 100 s of CPU in the fault stage, against the 300 s they were allowed. The copies reuse the characterisation tables, because make remakes them only from the characterisation's own sources. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 22-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
+The characterisation's CPU time is taken as about twice its two-core wall time. In the CI run of commit b07fc61, `make compare` took 14 s of wall time after signoff, 9 s of it in 27 ngspice runs on the two cores and the rest in the engine's own Tcl for both models at nine corners (26.7 s of wall time and 32.9 s of CPU in a run of commit 2474dfe on two cores that other runs shared). signoff runs a command fault's command once on a clean copy and once on each patched copy, so the two engine faults cost three such runs of 17 s each, about 100 s of CPU in the fault stage at most, against the 300 s they were allowed. The copies reuse the characterisation tables, because make remakes them only from the characterisation's own sources. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 22-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
