@@ -177,8 +177,10 @@ test paper-equations {Eq. 4 to 8 at a point worked by hand} -body {
     set rfp [expr {800.0 * 10410 / (800 + 10410)}]
     list [near [dict get $model ao] $ao 1e-9] [near [dict get $model reff] $reff 1e-9] \
         [near [dict get $model ct] $ct 1e-9] [near [dict get $model tau] $tau 1e-9] \
-        [near [dict get $model rfp] $rfp 1e-9] [format %.3f $ao] [format %.2f $reff]
-} -result {1 1 1 1 1 8.252 85.75}
+        [near [dict get $model rfp] $rfp 1e-9] [format %.3f $ao] [format %.2f $reff] \
+        [near [dict get $model eq10_hz] [expr {1.07 * $ao / (2 * acos(-1) * $reff * $ct)}] 1e-9] \
+        [near [dict get $model eq10_rf_hz] [expr {1.07 * $ao / (2 * acos(-1) * 800 * $ct)}] 1e-9]
+} -result {1 1 1 1 1 8.252 85.75 1 1}
 
 test paper-zt {Eq. 3 at low frequency is Ao Reff, and its -3 dB point on the bench's grid is the closed form's} -body {
     set model [elavi::halfcircuit::paper $point $rows $record]
@@ -422,6 +424,10 @@ test bench-deck-header {the deck carries signoff's model, temperature and supply
     list [expr {[lrange $deck 1 [llength $expected]] eq $expected}] [lindex $deck [llength $expected]+1] \
         [lindex $deck $end-1] [lindex $deck 0]
 } -result {1 {.include /tmp/tia.spice} {print zt_dbohm bw_ghz > values.txt} {* tia ac: transimpedance, bandwidth and group delay}}
+
+test bench-elements-no-dut {a bench that places no Xdut of tia before .control fails} -body {
+    elavi::compare::bench_elements [case compare_bench_no_control.sp]
+} -returnCodes error -match glob -result {*places no Xdut of tia before .control}
 
 test bench-deck-no-control {a bench without .endc fails} -body {
     elavi::compare::bench_deck [file join $root signoff tia.limits.toml] tt_27 /tmp/tia.spice \

@@ -260,30 +260,13 @@ proc sensed_netlist {text} {
     join $lines \n
 }
 
-# The dc bench's elements between its title and .control
-proc bench_lines {} {
-    set lines {}
-    foreach line [lrange [split [project_text benches/dc.sp] \n] 1 end] {
-        if {[string match -nocase .control* $line]} {
-            break
-        }
-        if {[string trim $line] ne ""} {
-            lappend lines $line
-        }
-    }
-    if {[lsearch -regexp $lines {^Xdut\s.*\stia$}] < 0} {
-        error "benches/dc.sp places no Xdut of tia before .control"
-    }
-    return $lines
-}
-
 proc current_deck {text} {
     set corner [elavi::kit::corner $::limits $::corner_name]
     set lines [list "* sizing: sink drain currents with no input" \
         {*}[elavi::kit::model_lines $::limits $::corner_name] \
         ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" \
         {*}[split [string trimright [sensed_netlist $text] \n] \n] \
-        {*}[bench_lines] ".control" "op"]
+        {*}[elavi::compare::bench_elements [file join $::root benches dc.sp]] ".control" "op"]
     set keys [dict keys [dict get $elavi::sizing::roles currents]]
     dict for {key name} [dict get $elavi::sizing::roles currents] {
         lappend lines "let $key = i(v.xdut.vsense_[string tolower $name])"
@@ -440,7 +423,7 @@ test schematic-record-fewer {a record with the output followers at Nx 3} -body {
 # CURRENTS
 
 test currents-bench {the deck takes the dc bench's supply, input and loads} -body {
-    bench_lines
+    elavi::compare::bench_elements [file join $root benches dc.sp]
 } -result {{Vcc vcc 0 {vdd}} {Xdut in inr outp outn vcc 0 tia} {Cpd in 0 100f} {Iin 0 in dc 0} {Cloadp outp 0 100f} {Cloadn outn 0 100f}}
 
 test currents-equal {the record's currents lie within 1 % of an operating point at tt_27} -body {

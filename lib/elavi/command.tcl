@@ -176,13 +176,13 @@ proc elavi::command::tables {corners} {
     return $tables
 }
 
-proc elavi::command::simulated {corners workers folder} {
+proc elavi::command::simulated {corners workers folder benches} {
     set netlist [project build netlist tia.spice]
     if {![file readable $netlist]} {
         error "no schematic netlist at $netlist (make netlist)"
     }
     set record [elavi::sizing::read [elavi::sizing::path]]
-    set runs [elavi::compare::simulate [limits] $corners $netlist $record [project benches] $folder $workers]
+    set runs [elavi::compare::simulate [limits] $corners $netlist $record [project benches] $folder $workers $benches]
     list $record $runs
 }
 
@@ -190,7 +190,7 @@ proc elavi::command::model {arguments} {
     set options [options $arguments {corner workers}]
     set corners [option $options corner [elavi::kit::corners [limits]]]
     set tables [tables $corners]
-    lassign [simulated $corners [workers $options] [file join [output] model]] record runs
+    lassign [simulated $corners [workers $options] [file join [output] model] {}] record runs
     set giga [expr {2 * acos(-1) * 1e9}]
 
     puts "Paper's model, Eq. 3 to 10, at T1's point"
@@ -206,7 +206,7 @@ proc elavi::command::model {arguments} {
         }]
         set exact [dict get $model f3db_hz]
         set printed [dict get $model eq10_hz]
-        set with_rf [expr {1.07 * [dict get $model ao] / (2 * acos(-1) * [dict get $model rf] * [dict get $model ct])}]
+        set with_rf [dict get $model eq10_rf_hz]
         set cells [list $name \
             [format %.3f [expr {[dict get $point ic_t1] * 1e3}]] \
             [format %.2f [expr {[dict get $model gm] * 1e3}]] \
@@ -252,13 +252,13 @@ proc elavi::command::compare {arguments} {
     set corners [option $options corner [elavi::kit::corners [limits]]]
     set tables [tables $corners]
     set start [clock milliseconds]
-    lassign [simulated $corners [workers $options] [file join [output] compare]] record runs
+    lassign [simulated $corners [workers $options] [file join [output] compare] {ac noise}] record runs
     set simulated_ms [expr {[clock milliseconds] - $start}]
 
     set values [project build signoff tia spec values.csv]
     set extracted {}
     if {[file exists $values]} {
-        set extracted [elavi::compare::extracted $values {transimpedance bandwidth group_delay noise} $corners]
+        set extracted [elavi::compare::extracted $values [elavi::compare::rows] $corners]
     }
     set report [elavi::compare::report $corners $tables $record $runs $extracted $values]
     set text [dict get $report text]

@@ -31,6 +31,23 @@ proc elavi::compare::bench_deck {limits name netlist bench names} {
     return "[join $deck \n]\n"
 }
 
+# The elements of a bench between its title and .control, blank lines left out
+proc elavi::compare::bench_elements {bench} {
+    set elements {}
+    foreach line [lrange [split [elavi::spice::read_file $bench] \n] 1 end] {
+        if {[string match -nocase .control* [string trim $line]]} {
+            break
+        }
+        if {[string trim $line] ne ""} {
+            lappend elements $line
+        }
+    }
+    if {[lsearch -regexp $elements {^Xdut\s.*\stia$}] < 0} {
+        error "$bench places no Xdut of tia before .control"
+    }
+    return $elements
+}
+
 proc elavi::compare::bench_names {bench} {
     variable figures
     set names {}
@@ -44,18 +61,19 @@ proc elavi::compare::bench_names {bench} {
 
 # SIMULATION
 
-# One operating point, one ac and one noise run of the netlist a corner, all
-# at once. Returns corner -> {point ac noise}.
-proc elavi::compare::simulate {limits corners netlist record benches folder {workers 0}} {
+# One operating point of the netlist a corner and a run of each bench named,
+# all at once. Returns corner -> {point BENCH ...}.
+proc elavi::compare::simulate {limits corners netlist record benches folder {workers 0} {decks {ac noise}}} {
     set jobs {}
     set osdi [elavi::kit::osdi $limits]
+    set elements [bench_elements [file join $benches dc.sp]]
     foreach name $corners {
         set corner [elavi::kit::corner $limits $name]
         set models [elavi::kit::model_lines $limits $name]
         lappend jobs [list [file join $folder $name op] \
-            [elavi::halfcircuit::op_deck $corner $models $netlist $record] \
+            [elavi::halfcircuit::op_deck $corner $models $netlist $record $elements] \
             -osdi $osdi -expect [elavi::halfcircuit::op_expected $record]]
-        foreach bench {ac noise} {
+        foreach bench $decks {
             set names [bench_names $bench]
             lappend jobs [list [file join $folder $name $bench] \
                 [bench_deck $limits $name $netlist [file join $benches $bench.sp] $names] \
@@ -70,10 +88,14 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
 
     set runs [dict create]
     foreach name $corners {
-        set results [lassign $results point ac noise]
+        set results [lassign $results point]
         dict set point temp [dict get [elavi::kit::corner $limits $name] temp]
         dict set point vbic_rbx [elavi::kit::section_parameter $limits $name cornerHBT.lib vbic_rbx]
-        dict set runs $name [dict create point $point ac $ac noise $noise]
+        dict set runs $name point $point
+        foreach bench $decks {
+            set results [lassign $results figures]
+            dict set runs $name $bench $figures
+        }
     }
     return $runs
 }
@@ -195,7 +217,9 @@ proc elavi::compare::extracted {path rows corners} {
     return $table
 }
 
-# Fields of one CSV line, a quoted field holding commas or doubled quotes
+# Fields of one CSV line, a quoted field holding commas or doubled quotes.
+# tcllib's csv::split is not used, because it drops a stray quote without a
+# word and would read 9.0"2 as 9.02.
 proc elavi::compare::csv_fields {line} {
     set fields {}
     set rest $line
@@ -216,6 +240,15 @@ proc elavi::compare::csv_fields {line} {
             return $fields
         }
     }
+}
+
+proc elavi::compare::rows {} {
+    variable figures
+    set rows {}
+    foreach {row bench figure unit} $figures {
+        lappend rows $row
+    }
+    return $rows
 }
 
 # PENDING LIST

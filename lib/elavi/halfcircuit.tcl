@@ -38,23 +38,15 @@ namespace eval elavi::halfcircuit {
 
 # OPERATING POINT
 
-# One .op of the schematic a corner, with the ac bench's source and loads and no
-# input. Probe copies of the record's resistors and replica give their values at
-# the corner, so no value is taken from the netlist.
-proc elavi::halfcircuit::op_deck {corner model_lines netlist record} {
+# One .op of the schematic a corner, around the elements of the dc bench (its
+# source, loads and no input). Probe copies of the record's resistors and
+# replica give their values at the corner, so no value is taken from the netlist.
+proc elavi::halfcircuit::op_deck {corner model_lines netlist record elements} {
     variable devices
-    variable source_capacitance
-    variable load_capacitance
     set lines [list "* tia operating point at [dict get $corner name]"]
     lappend lines {*}$model_lines
     lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" \
-        ".include $netlist" \
-        "Vcc vcc 0 {vdd}" \
-        "Xdut in inr outp outn vcc 0 tia" \
-        "Cpd in 0 $source_capacitance" \
-        "Iin 0 in dc 0" \
-        "Cloadp outp 0 $load_capacitance" \
-        "Cloadn outn 0 $load_capacitance"
+        ".include $netlist" {*}$elements
 
     # PROBES
     dict for {key size} [dict get $record resistors] {
@@ -492,6 +484,7 @@ proc elavi::halfcircuit::paper {point rows record} {
     set natural [expr {1 / (2 * acos(-1) * sqrt($b))}]
     set f3db [two_pole_f3db $a $b]
     set eq10 [expr {1.07 * $ao / (2 * acos(-1) * $reff * $ct)}]
+    set eq10_rf [expr {1.07 * $ao / (2 * acos(-1) * $rf * $ct)}]
 
     set discriminant [expr {$a * $a - 4 * $b}]
     if {$discriminant >= 0} {
@@ -502,7 +495,7 @@ proc elavi::halfcircuit::paper {point rows record} {
         set poles [list [list [expr {-$a / (2 * $b)}] $imaginary] [list [expr {-$a / (2 * $b)}] [expr {-$imaginary}]]]
     }
     return [dict create ao $ao reff $reff ct $ct tau $tau rfp $rfp rt [expr {$ao * $reff}] \
-        a $a b $b zeta $zeta natural_hz $natural f3db_hz $f3db eq10_hz $eq10 poles $poles \
+        a $a b $b zeta $zeta natural_hz $natural f3db_hz $f3db eq10_hz $eq10 eq10_rf_hz $eq10_rf poles $poles \
         gm $gm rpi $rpi rb $rb cpi $cpi cmu $cmu ccs $ccs rc $rc rf $rf]
 }
 

@@ -125,7 +125,7 @@ The three 125 C decks set the wall time on eight cores. The `make` target runs t
 
 ## Half-circuit model
 
-`bin/elavi model` prints both models at every corner. Each corner has one operating point of the schematic netlist with the ac bench's source and loads and no input. It gives IC, IB and VCE of T1, D1, T3, T5 and D5, and probe copies of the record's rppd resistors and replica give their values at the corner, so nothing is read from the netlist but the bias. The terminal values of each device come from its corner's table at the record's Nx, linear between the grid's currents and between its two VCE, and held at the nearer VCE outside them. A current outside the characterised range stops the run.
+`bin/elavi model` prints both models at every corner. Each corner has one operating point of the schematic netlist around the dc bench's elements (its source, loads and no input), so `bin/elavi model` runs nine ngspice runs and no bench. It gives IC, IB and VCE of T1, D1, T3, T5 and D5, and probe copies of the record's rppd resistors and replica give their values at the corner, so nothing is read from the netlist but the bias. The terminal values of each device come from its corner's table at the record's Nx, linear between the grid's currents and between its two VCE, and held at the nearer VCE outside them. A current outside the characterised range stops the run.
 
 The paper's model takes T1's values into Eq. 4 to 8 and writes Eq. 3 as Ao Reff / (1 + a s + b s^2), with a = Reff (tau_c / R'f + Ct) and b = tau_c Ct Reff. Ct holds the 100 fF photodiode, and tau_c takes T1's Cmu twice, as the paper's 2 Cmu + Ccs does. The engine prints the two poles, the damping, the natural frequency and the exact -3 dB frequency of that polynomial. At the drawn values the damping is 1.22 to 1.29, so the block is overdamped, as the plan says of its starting values. Eq. 10 as the paper prints it, 1.07 Ao / (2 pi Reff Ct), gives 62 to 103 GHz, 6.9 to 8.3 times the exact value, because Reff already carries the loop's 1 + Ao. With RF in place of Reff the same form gives 7.3 to 10.4 GHz, 17 to 20 % under the exact value. The engine prints both beside the exact one. The plan quotes a departure of 27 to 38 % for Eq. 10 at a damping of sqrt(3)/2, which fits the second reading and not the first.
 
