@@ -54,7 +54,7 @@ proc elavi::command::positive_integer {name value} {
 proc elavi::command::characterise {arguments} {
     set options [options $arguments {corner nx out workers}]
     set limits [limits]
-    set corners [option $options corner [elavi::kit::corners $limits]]
+    set cases [option $options corner [elavi::kit::cases $limits]]
     set nx_list [option $options nx {}]
     set folder [option $options out [output]]
     set workers 0
@@ -64,25 +64,30 @@ proc elavi::command::characterise {arguments} {
 
     set points [elavi::hbt::grid $nx_list]
     set used [expr {$workers > 0 ? $workers : [elavi::spice::cores]}]
-    set used [expr {min($used, [llength $corners])}]
+    set used [expr {min($used, [llength $cases])}]
     set start [clock milliseconds]
-    set files [elavi::hbt::characterise $limits $corners $folder $points $workers]
+    set files [elavi::hbt::characterise $limits $cases $folder $points $workers]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     foreach path $files {
         puts $path
     }
-    puts [format "%d ngspice runs, %d points a corner (%d in all), %.1f s wall time, %d at once" \
-        [llength $corners] [llength $points] [expr {[llength $corners] * [llength $points]}] \
+    puts [format "%d ngspice runs, %d points a case (%d in all), %.1f s wall time, %d at once" \
+        [llength $cases] [llength $points] [expr {[llength $cases] * [llength $points]}] \
         $seconds $used]
 
-    # make's stamp, written only by a run of every corner and the whole grid
     set stamp [file join $folder npn13G2 complete]
     file delete $stamp
-    if {$corners eq [elavi::kit::corners $limits] && $nx_list eq {}} {
+    if {[whole $limits $cases $nx_list]} {
         set handle [open $stamp w]
         puts $handle [join $files \n]
         close $handle
     }
+}
+
+# True for a run of every corner and crossing over the whole grid, the only
+# run that writes make's stamp
+proc elavi::command::whole {limits cases nx_list} {
+    expr {$cases eq [elavi::kit::cases $limits] && $nx_list eq {}}
 }
 
 # TABLE
@@ -96,7 +101,7 @@ proc elavi::command::table {arguments} {
 
     puts "| Corner | IC (mA) | gm (mS) | r_pi (kOhm) | rb (Ohm) | Cpi (fF) | Cmu (fF) | Ccs (fF) | fT (GHz) |"
     puts "|---|---|---|---|---|---|---|---|---|"
-    foreach name [elavi::kit::corners [limits]] {
+    foreach name [elavi::kit::cases [limits]] {
         set rows [elavi::hbt::read_rows [file join $folder npn13G2 $name.tsv]]
         foreach current {1e-3 3e-3} {
             set row [elavi::hbt::row_at $rows $nx $current $vce]

@@ -3,6 +3,8 @@ package require json
 namespace eval elavi::kit {
     variable kit ihp-sg13g2                             ;# the one kit with model sections here
     variable osdi_models {mosvar psp103 psp103_nqs r3_cmc} ;# in the order signoff loads them
+    variable crossings_file [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] \
+        design tia crossings.tcl]
 
     # tcllib has no TOML reader, so Python's tomllib turns the file into JSON
     variable reader {
@@ -83,12 +85,44 @@ proc elavi::kit::corners {path} {
     return [dict keys [corner_table $path]]
 }
 
+# CROSSINGS
+
+# Every crossing as an ordered dict of name to corner, with the keys that
+# corner_table gives. The diode section is left out, because the reader holds
+# it to the one that sections takes for the process.
+proc elavi::kit::crossing_table {path} {
+    variable crossings_file
+    set table [dict create]
+    dict for {name values} [elavi::crossings::read $crossings_file $path] {
+        set corner [dict create name $name process [dict get $values mos]]
+        foreach key {vdd temp hbt res cap} {
+            dict set corner $key [dict get $values $key]
+        }
+        dict set table $name $corner
+    }
+    return $table
+}
+
+proc elavi::kit::crossings {path} {
+    return [dict keys [crossing_table $path]]
+}
+
+# A case is a corner of the limits file or a crossing
+proc elavi::kit::cases {path} {
+    return [concat [corners $path] [crossings $path]]
+}
+
+# A corner of the limits file is found without reading the crossings file
 proc elavi::kit::corner {path name} {
     set table [corner_table $path]
-    if {![dict exists $table $name]} {
-        error "no corner $name in $path (known: [join [dict keys $table] {, }])"
+    if {[dict exists $table $name]} {
+        return [dict get $table $name]
     }
-    return [dict get $table $name]
+    set crossings [crossing_table $path]
+    if {[dict exists $crossings $name]} {
+        return [dict get $crossings $name]
+    }
+    error "no corner $name in $path (known: [join [dict keys $table] {, }])"
 }
 
 # KIT

@@ -1,0 +1,2 @@
+dict set crossings hbt_slow_passives_fast_m40 {mos ss res bcs cap bcs hbt wcs dio ss temp -40 vdd 3.135}
+dict set crossings slow_m40 {mos ss res wcs cap wcs hbt wcs dio ss temp -40 vdd 3.135}
