@@ -27,12 +27,14 @@ $(DEVICES): $(NETLIST) layout/devices.py layout/build.sh
 $(GDS): $(DEVICES) layout/tia.tcl layout/build.sh
 	sh layout/build.sh top
 
-# bin/elavi writes the stamp after a whole characterisation of every corner
+# bin/elavi writes the stamp after a whole characterisation of every corner and crossing
 engine: $(ENGINE)
 
 # Only the characterisation's own sources remake it, so a change to the model
-# or a fault planted in it reuses the tables
-$(ENGINE): bin/elavi lib/elavi/kit.tcl lib/elavi/spice.tcl lib/elavi/hbt.tcl signoff/tia.limits.toml
+# or a fault planted in it reuses the tables. The crossings file is read
+# through the sizing record's reader.
+$(ENGINE): bin/elavi lib/elavi/kit.tcl lib/elavi/spice.tcl lib/elavi/hbt.tcl lib/elavi/sizing.tcl \
+		lib/elavi/crossings.tcl signoff/tia.limits.toml design/tia/crossings.tcl
 	tclsh bin/elavi characterise
 
 bench-engine:

@@ -7,6 +7,7 @@ The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 
 | kit.tcl | `elavi::kit` | corners of signoff/tia.limits.toml (read through Python's tomllib into JSON, then tcllib's json), and for a corner the model-library lines of exactly the sections that signoff loads |
 | spice.tcl | `elavi::spice` | runs decks, one folder and one thread each, as many at once as the process has cores |
 | sizing.tcl | `elavi::sizing` | reads design/tia/sizing.tcl in a safe interpreter and checks every key |
+| crossings.tcl | `elavi::crossings` | reads design/tia/crossings.tcl through the sizing record's reader and checks every crossing |
 | hbt.tcl | `elavi::hbt` | the characterisation deck, the extraction of the terminal values and the result files |
 | check.tcl | `elavi::check` | the hand checks of the extracted values |
 | halfcircuit.tcl | `elavi::halfcircuit` | the operating-point deck, the paper's two-pole model, the extended nodal model and the ac bench's figures from either |
@@ -14,15 +15,19 @@ The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 
 | compare.tcl | `elavi::compare` | the bench decks as signoff builds them, the errors against their targets, the report and the pending list |
 | command.tcl | `elavi::command` | `bin/elavi characterise`, `table`, `check`, `model` and `compare` |
 
-`make` runs `bin/elavi characterise` once its own sources change (bin/elavi, kit.tcl, spice.tcl, hbt.tcl or the limits file), and `make bench-engine` runs it whatever has changed. `make compare` reuses the tables in build/elavi/npn13G2, so a change to the model or a fault planted in it does not characterise again.
+`make` runs `bin/elavi characterise` once its own sources change (bin/elavi, kit.tcl, spice.tcl, hbt.tcl, sizing.tcl, crossings.tcl, the limits file or design/tia/crossings.tcl), and `make bench-engine` runs it whatever has changed. `make compare` reuses the tables in build/elavi/npn13G2, so a change to the model or a fault planted in it does not characterise again.
 
 ## Sizing record
 
 design/tia/sizing.tcl holds the block's values as drawn: the Nx of every npn13G2 class, RC, RF, R3 and R5 (and so R4, R6) as rppd width and length, the replica's size, and the drain current of each sink at tt_27 with no input. The engine reads its values only from there. Until the engine writes the schematic, the build reads only design/tia/tia.sch, and tests/sizing.test holds the record equal to tia.sch and tia_start.spice device by device and its currents within 1 % of an operating point of tia_start.spice at tt_27. The file may hold only `dict set` lines of the known keys.
 
+## Crossings
+
+The corners of the limits file move the MOS, resistor, MIM and HBT sections together. design/tia/crossings.tcl holds crossings, cases within the specification's ranges (-40 to 125 C, 3.135 to 3.465 V) where the sections move apart. Its two crossings are where the extracted block at 670b111 missed the group-delay row: slow HBTs against fast passives at -40 C and 3.135 V (11.38 ps against 10 ps), and every section fast at -40 C and 3.135 V (10.08 ps). Each crossing gives mos, res, cap, hbt, dio, temp and vdd, and may not take the name of a corner. signoff runs a crossing as a `[[corner]]`, which has no diode key, so dio must be the section that signoff takes for the process. `bin/elavi characterise` and `table` take every crossing after the corners, and only a run of all of them writes make's stamp. The HBT tables depend only on the hbt section and the temperature, so those of the two crossings equal slow_m40's and fast_m40's row for row.
+
 ## Characterisation
 
-One deck a corner holds the whole grid, so the nine corners are nine ngspice runs. The grid is Nx 1 to 10, collector currents of 0.1, 0.2, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6 and 8 mA, and VCE of 0.85 V (the input pair and D1 at tt_27) and 1.1 V (the followers). Points above 3 mA per emitter are left out, because the kit states the model only up to there. That leaves 230 points a corner. VCE is the same at every corner, although T1's VCE follows its VBE (about 0.89 V at -40 C in the plan's budget).
+One deck a corner holds the whole grid, so the nine corners and two crossings are eleven ngspice runs. The grid is Nx 1 to 10, collector currents of 0.1, 0.2, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6 and 8 mA, and VCE of 0.85 V (the input pair and D1 at tt_27) and 1.1 V (the followers). Points above 3 mA per emitter are left out, because the kit states the model only up to there. That leaves 230 points a corner. VCE is the same at every corner, although T1's VCE follows its VBE (about 0.89 V at -40 C in the plan's budget).
 
 Each point has two copies of the lone subcircuit. The emitter current is forced by a current source and the emitter is held at AC ground by 1 F, so the operating point needs no servo loop. A CCCS adds the base current (read in the base's 0 V meter) to the forced current, so the collector carries the grid's current exactly. The collector and substrate sources ride on the emitter through a unity VCVS, and the substrate sits 1.1 V below the emitter, as T1's substrate sits below the tail. Copy a has 1 V AC on its base and gives y11 and y21. Copy b has 1 V AC on its collector and gives y12, y22 and the current in the substrate lead. One `.op` gives the operating point and the intrinsic VBIC values, and one `ac dec 1 1e9 10e9` gives the admittances at 1 GHz and 10 GHz.
 
@@ -121,7 +126,7 @@ Each of these stops with a message that names the corner and the value, and leav
 | `make bench-engine` on commit 2a81c2f, eight cores | 9 | 2070 (230 a corner) | 98.8 s | 325 s |
 | `bin/elavi characterise` in `taskset -c 0,1 bash .ci/run` on commit 89f8968 | 9 | 2070 | 181.2 s | |
 
-The three 125 C decks set the wall time on eight cores. The `make` target runs the characterisation only when lib/elavi, bin/elavi or the limits file change, behind a stamp (build/elavi/npn13G2/complete) that only a run of every corner and the whole grid writes. The hand checks in tests/hand.test cost four small decks, about a second.
+The three 125 C decks set the wall time on eight cores. The `make` target runs the characterisation only when lib/elavi, bin/elavi, the limits file or the crossings file change, behind a stamp (build/elavi/npn13G2/complete) that only a run of every corner and crossing over the whole grid writes. The hand checks in tests/hand.test cost four small decks, about a second.
 
 ## Half-circuit model
 
