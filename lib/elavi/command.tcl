@@ -5,7 +5,8 @@ namespace eval elavi::command {
   table ?--out DIR? ?--nx N? ?--vce V?
   check ?--corner NAME? ?--nx N? ?--ic A? ?--vce V? ?--out DIR?
   model ?--corner NAME ...? ?--workers N?
-  compare ?--corner NAME ...? ?--workers N?}
+  compare ?--corner NAME ...? ?--workers N?
+  size ?--workers N?}
 }
 
 proc elavi::command::limits {} {
@@ -238,8 +239,8 @@ proc elavi::command::model {arguments} {
     foreach name $corners {
         set point [dict get $runs $name point]
         set rows [dict get $tables $name]
-        set bare [elavi::compare::predict $point $rows $record 0]
-        set budget [elavi::compare::predict $point $rows $record 1]
+        set bare [elavi::compare::predict [limits] $name $point $rows $record 0]
+        set budget [elavi::compare::predict [limits] $name $point $rows $record 1]
         foreach {label figures} [list paper [dict get $bare paper] extended [dict get $bare extended] \
                 "extended with budget" [dict get $budget extended]] {
             set cells [list $name $label]
@@ -265,10 +266,12 @@ proc elavi::command::compare {arguments} {
     if {[file exists $values]} {
         set extracted [elavi::compare::extracted $values [elavi::compare::rows] $corners]
     }
-    set report [elavi::compare::report $corners $tables $record $runs $extracted $values]
+    set report [elavi::compare::report [limits] $corners $tables $record $runs $extracted $values]
     set text [dict get $report text]
     set path [file join [output] compare.md]
     file mkdir [output]
+    elavi::spice::write_file [file join [output] compare.tsv.tmp] [elavi::compare::table_text [dict get $report table]]
+    file rename -force [file join [output] compare.tsv.tmp] [file join [output] compare.tsv]
     set handle [open $path.tmp w]
     puts -nonewline $handle $text
     close $handle
@@ -288,6 +291,42 @@ proc elavi::command::compare {arguments} {
     return $status
 }
 
+# SIZE
+
+proc elavi::command::size {arguments} {
+    set options [options $arguments {workers}]
+    set start [clock milliseconds]
+    set written [file join [output] sizing.tcl]
+    file delete $written
+
+    set limits [limits]
+    set cases [elavi::kit::cases $limits]
+    set tables [tables $cases]
+    set reference_path [elavi::sizing::path]
+    set reference [elavi::sizing::read $reference_path]
+    set margins [elavi::size::margins [file join [output] compare.tsv]]
+    set netlist [project build netlist tia.spice]
+    if {![file readable $netlist]} {
+        error "no schematic netlist at $netlist (make netlist)"
+    }
+    set base [elavi::spice::read_file [project design tia tia_start.spice]]
+    set elements [elavi::compare::bench_elements [project benches dc.sp]]
+    set setup [elavi::size::setup $limits $cases $tables $netlist $reference $elements $base \
+        [file join [output] size] [workers $options]]
+    set probed [clock milliseconds]
+    set result [elavi::size::run $setup $reference $base $margins]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+
+    set text [elavi::size::record_text [dict get $result record] [elavi::spice::read_file $reference_path] \
+        "bin/elavi size (make size) from design/tia/sizing.tcl"]
+    set report [elavi::size::report $result $cases $seconds [expr {($probed - $start) / 1000.0}]]
+    elavi::spice::write_file [file join [output] size.md] $report
+    elavi::spice::write_file $written.tmp $text
+    file rename -force $written.tmp $written
+    puts -nonewline $report
+    return 0
+}
+
 # MAIN
 
 proc elavi::command::main {arguments} {
@@ -300,6 +339,7 @@ proc elavi::command::main {arguments} {
         check { return [expr {[check $rest] > 0}] }
         model { return [model $rest] }
         compare { return [compare $rest] }
+        size { return [size $rest] }
         default { error $usage }
     }
 }

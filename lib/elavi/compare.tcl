@@ -10,6 +10,14 @@ namespace eval elavi::compare {
         group_delay    ac    gd_var_ps ps
         noise          noise in_avg_pa pA/sqrt(Hz)
     }
+
+    # Figures of the operating point, from the probe run of each corner:
+    # the supply current, the largest VCE and the least sink margin with no input
+    variable dc_figures {
+        supply_current idd_ma        mA
+        vce            vce_idle_v    V
+        sink_margin    sink_idle_v   V
+    }
 }
 
 # BENCH DECKS
@@ -61,18 +69,19 @@ proc elavi::compare::bench_names {bench} {
 
 # SIMULATION
 
-# One operating point of the netlist a corner and a run of each bench named,
+# One probe run of the netlist a corner (its operating point and the
+# sinks' and passives' probes of the sizing) and a run of each bench named,
 # all at once. Returns corner -> {point BENCH ...}.
 proc elavi::compare::simulate {limits corners netlist record benches folder {workers 0} {decks {ac noise}}} {
     set jobs {}
     set osdi [elavi::kit::osdi $limits]
     set elements [bench_elements [file join $benches dc.sp]]
+    set base [elavi::spice::read_file $netlist]
     foreach name $corners {
         set corner [elavi::kit::corner $limits $name]
         set models [elavi::kit::model_lines $limits $name]
-        lappend jobs [list [file join $folder $name op] \
-            [elavi::halfcircuit::op_deck $corner $models $netlist $record $elements] \
-            -osdi $osdi -expect [elavi::halfcircuit::op_expected $record]]
+        lassign [elavi::size::probe_deck $corner $models $netlist $record $elements $base] deck expect
+        lappend jobs [list [file join $folder $name op] $deck -osdi $osdi -expect $expect]
         foreach bench $decks {
             set names [bench_names $bench]
             lappend jobs [list [file join $folder $name $bench] \
@@ -102,9 +111,11 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
 
 # PREDICTION
 
-# The paper's two-pole model and the extended model, each with the figures
-# of the ac and noise benches
-proc elavi::compare::predict {point rows record {with_budget 0}} {
+# The paper's two-pole model at the simulated point of T1, and the sizing's
+# model of both halves from its own DC solution, each with the figures of
+# the ac and noise benches. The sizing's model also gives the operating
+# point's figures.
+proc elavi::compare::predict {limits name point rows record {with_budget 0}} {
     set paper [elavi::halfcircuit::paper $point $rows $record]
     set values [dict create]
     foreach {role class} {t1 input t3 feedback_follower t5 output_follower} {
@@ -114,11 +125,24 @@ proc elavi::compare::predict {point rows record {with_budget 0}} {
     set figures [dict remove [elavi::halfcircuit::ac_figures [list elavi::halfcircuit::paper_zt $paper]] delays]
     set paper_figures [dict merge $figures [elavi::noise::figures [list elavi::noise::paper $values $point]]]
 
-    set circuit [elavi::halfcircuit::circuit $point $rows $record $with_budget]
-    set system [elavi::halfcircuit::matrices $circuit]
-    set figures [dict remove [elavi::halfcircuit::ac_figures [list elavi::halfcircuit::extended_zt $system]] delays]
-    set extended [dict merge $figures [elavi::noise::figures [list elavi::noise::extended $circuit $system]]]
+    set data [elavi::size::digest [elavi::kit::corner $limits $name] $point $rows $record]
+    set dc [elavi::size::dc $data $record 0]
+    lassign [elavi::size::ac $data $record $dc [list [dict get $point cap_cr]] $with_budget] by_replica noise
+    set extended [dict merge [lindex $by_replica 0] $noise [dict filter $dc key idd_ma vce_idle_v sink_idle_v]]
     dict create paper $paper_figures extended $extended model $paper
+}
+
+# The operating point's figures that the probe run measured
+proc elavi::compare::measured_dc {point record} {
+    set largest 0.0
+    foreach role {t1 d1 t3 t5 d5 q1 q2 dh qh ds1 ds2} {
+        set largest [expr {max($largest, [dict get $point vce_$role])}]
+    }
+    set least Inf
+    foreach class {tail feedback output} {
+        set least [expr {min($least, [dict get $point vd_$class] - [dict get $point vs_$class] - [dict get $point vdss_$class])}]
+    }
+    dict create idd_ma [expr {[dict get $point idd] * 1e3}] vce_idle_v $largest sink_idle_v $least
 }
 
 # ERRORS
@@ -145,6 +169,7 @@ proc elavi::compare::error_of {row predicted simulated} {
             }
             return [expr {($predicted / $simulated) ** 2 - 1}]
         }
+        supply_current - vce - sink_margin { return [expr {$predicted - $simulated}] }
         default { error "no error rule for $row" }
     }
 }
@@ -162,6 +187,8 @@ proc elavi::compare::error_text {row error} {
     switch -- $row {
         transimpedance { format "%+.2f dB" $error }
         group_delay { format "%+.2f ps" $error }
+        supply_current { format "%+.3f mA" $error }
+        vce - sink_margin { format "%+.3f V" $error }
         default { format "%+.1f %%" [expr {$error * 100}] }
     }
 }
@@ -289,23 +316,34 @@ proc elavi::compare::listed {path} {
 
 # The table of every corner and figure, the misses as {key row corner text}
 # and the keys compared. extracted is empty when no signoff run exists.
-proc elavi::compare::report {corners tables record runs extracted values_path} {
+proc elavi::compare::report {limits corners tables record runs extracted values_path} {
     variable figures
+    variable dc_figures
     variable targets
     set lines [list "# Prediction against ngspice" "" \
-        "The models take their values from the sizing record and the characterisation, and T1's, T3's and T5's operating points from one .op of the schematic a corner. The extended model is the one the sizing uses, and its targets are [target_text transimpedance] of transimpedance, [target_text bandwidth] of bandwidth and [target_text noise] of noise power. Group delay has no target. Errors are the prediction less ngspice, as a ratio for bandwidth and for noise power." \
+        "The paper's model takes T1's operating point from one .op of the schematic a corner. The extended model is the sizing's: both halves joined through the tail, with the replica at its corner value, on its own DC solution from the characterisation and the probes of the same run (sink density, rppd and cap_cmim). It is the one the sizing uses, and its targets are [target_text transimpedance] of transimpedance, [target_text bandwidth] of bandwidth and [target_text noise] of noise power. Group delay has no target. Errors are the prediction less ngspice, as a ratio for bandwidth and for noise power." \
         "" "## Without the parasitic budget, against the schematic" "" \
         "| Corner | Figure | ngspice | Paper | Error | Extended | Error | Target | Verdict |" \
         "|---|---|---|---|---|---|---|---|---|"]
     set misses {}
     set compared {}
+    set table {}
     set budgeted [dict create]
     foreach name $corners {
         set run [dict get $runs $name]
         set rows [dict get $tables $name]
-        set bare [predict [dict get $run point] $rows $record 0]
+        set bare [predict $limits $name [dict get $run point] $rows $record 0]
         if {[dict size $extracted]} {
-            dict set budgeted $name [dict get [predict [dict get $run point] $rows $record 1] extended]
+            dict set budgeted $name [dict get [predict $limits $name [dict get $run point] $rows $record 1] extended]
+        }
+        set measured [measured_dc [dict get $run point] $record]
+        foreach {row figure unit} $dc_figures {
+            set simulated [dict get $measured $figure]
+            set extended [dict get $bare extended $figure]
+            set error [error_of $row $extended $simulated]
+            lappend lines [format "| %s | %s | %.4g %s | | | %.4g | %s | none | no target |" $name $row \
+                $simulated $unit $extended [error_text $row $error]]
+            lappend table [list $name $row $extended $simulated $error]
         }
         foreach {row bench figure unit} $figures {
             set simulated [dict get $run $bench $figure]
@@ -317,6 +355,7 @@ proc elavi::compare::report {corners tables record runs extracted values_path} {
                 $simulated $unit $paper [error_text $row [error_of $row $paper $simulated]] \
                 $extended [error_text $row $error] [target_text $row] $verdict]
             lappend compared engine:$name:$row
+            lappend table [list $name $row $extended $simulated $error]
             if {$verdict eq "miss"} {
                 lappend misses [list engine:$name:$row $row $name \
                     [format "extended %.3g against %.3g %s on the schematic, %s against %s" \
@@ -349,7 +388,17 @@ proc elavi::compare::report {corners tables record runs extracted values_path} {
             }
         }
     }
-    dict create text "[join $lines \n]\n" misses $misses compared $compared
+    dict create text "[join $lines \n]\n" misses $misses compared $compared table $table
+}
+
+# The schematic section as tab-separated lines: corner, row, extended
+# model, ngspice, error in the unit of the row's target
+proc elavi::compare::table_text {table} {
+    set lines {}
+    foreach item $table {
+        lappend lines [join $item \t]
+    }
+    return "[join $lines \n]\n"
 }
 
 proc elavi::compare::verdict {row error} {

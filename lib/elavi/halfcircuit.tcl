@@ -254,17 +254,26 @@ proc elavi::halfcircuit::capacitor {circuit a b farad} {
 
 # HALF CIRCUIT
 
-# The differential half of tia at one corner: T1's emitter on the tail, which
-# is AC ground for the differential mode, vcc at AC ground and the sinks ideal.
-# point holds the operating point and probe values of op_deck.
-proc elavi::halfcircuit::circuit {point rows record {with_budget 0}} {
+# One half of tia at one corner, vcc at AC ground. In the differential mode
+# T1's emitter is on the tail, which is then AC ground. In the common mode the
+# tail node carries half of the tail sink's admittance. point holds the
+# operating point and probe values of op_deck. extras may give mode
+# (differential or common), input_capacitance on in, tail {g c} of the whole
+# tail sink, and drains {f1 c outn c}, the sinks' drain capacitance.
+proc elavi::halfcircuit::circuit {point rows record {with_budget 0} {extras {}}} {
     variable devices
     variable resistors
     variable source_capacitance
     variable load_capacitance
     variable budget
+    set extras [dict merge [dict create mode differential input_capacitance $source_capacitance \
+        tail {g 0 c 0} drains {f1 0 outn 0}] $extras]
     set temp [dict get $point temp]
-    set ground {vcc vss tail 0}
+    switch -- [dict get $extras mode] {
+        differential { set ground {vcc vss tail 0} }
+        common { set ground {vcc vss 0} }
+        default { error "mode [dict get $extras mode] is not differential or common" }
+    }
 
     set circuit [dict create g {} c {} gm {} noise {}]
     foreach {role instance collector base emitter class} $devices {
@@ -279,8 +288,18 @@ proc elavi::halfcircuit::circuit {point rows record {with_budget 0}} {
         set nodes [lmap net [list $first $second] {expr {$net in $ground ? 0 : $net}}]
         set circuit [resistor $circuit {*}$nodes [dict get $point ohm_$key] $temp]
     }
-    set circuit [capacitor $circuit in 0 $source_capacitance]
+    set circuit [capacitor $circuit in 0 [dict get $extras input_capacitance]]
     set circuit [capacitor $circuit outn 0 $load_capacitance]
+    dict for {net farad} [dict get $extras drains] {
+        set circuit [capacitor $circuit $net 0 $farad]
+    }
+    if {[dict get $extras mode] eq "common"} {
+        set sink [dict get $extras tail]
+        if {[dict get $sink g] > 0} {
+            dict lappend circuit g [list tail 0 [expr {[dict get $sink g] / 2.0}]]
+        }
+        set circuit [capacitor $circuit tail 0 [expr {[dict get $sink c] / 2.0}]]
+    }
     if {$with_budget} {
         foreach {key first second} {in_ground in 0  in_a in a1  in_c in c1  in_f in f1
                 f_ground f1 0  out_ground outn 0} {
@@ -352,11 +371,17 @@ proc elavi::halfcircuit::stamp {matrix size from to plus minus value} {
 # Solves (G + j w C)^T z = e(node): z(k) is the voltage at node for a unit
 # current into node k, so one solution gives the transfer from every source
 proc elavi::halfcircuit::transfers {system frequency node} {
+    dict get [transfers_to $system $frequency [list $node]] $node
+}
+
+# The same for several target nodes at once, on one elimination
+proc elavi::halfcircuit::transfers_to {system frequency targets} {
     set size [dict get $system size]
     set w [expr {2 * acos(-1) * $frequency}]
     set g [dict get $system g]
     set c [dict get $system c]
-    set target [dict get $system index $node]
+    set positions [lmap node $targets {dict get $system index $node}]
+    set width [expr {$size + [llength $targets]}]
 
     # Transposed, augmented rows of real and imaginary parts
     set re {}
@@ -369,8 +394,10 @@ proc elavi::halfcircuit::transfers {system frequency node} {
             lappend line_re [lindex $g $at]
             lappend line_im [expr {$w * [lindex $c $at]}]
         }
-        lappend line_re [expr {$row == $target ? 1.0 : 0.0}]
-        lappend line_im 0.0
+        foreach position $positions {
+            lappend line_re [expr {$row == $position ? 1.0 : 0.0}]
+            lappend line_im 0.0
+        }
         lappend re $line_re
         lappend im $line_im
     }
@@ -411,7 +438,7 @@ proc elavi::halfcircuit::transfers {system frequency node} {
             set fi [expr {($ai * $pr - $ar * $pi) / $norm}]
             set line_re [lindex $re $row]
             set line_im [lindex $im $row]
-            for {set column $pivot} {$column <= $size} {incr column} {
+            for {set column $pivot} {$column < $width} {incr column} {
                 set br [lindex $top_re $column]
                 set bi [lindex $top_im $column]
                 lset line_re $column [expr {[lindex $line_re $column] - ($fr * $br - $fi * $bi)}]
@@ -422,37 +449,67 @@ proc elavi::halfcircuit::transfers {system frequency node} {
         }
     }
 
-    set z_re [lrepeat $size 0.0]
-    set z_im [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sr [lindex $re $row $size]
-        set si [lindex $im $row $size]
-        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
-            set ar [lindex $re $row $column]
-            set ai [lindex $im $row $column]
-            set xr [lindex $z_re $column]
-            set xi [lindex $z_im $column]
-            set sr [expr {$sr - ($ar * $xr - $ai * $xi)}]
-            set si [expr {$si - ($ar * $xi + $ai * $xr)}]
+    set results [dict create]
+    set extra $size
+    foreach node $targets {
+        set z_re [lrepeat $size 0.0]
+        set z_im [lrepeat $size 0.0]
+        for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+            set sr [lindex $re $row $extra]
+            set si [lindex $im $row $extra]
+            for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
+                set ar [lindex $re $row $column]
+                set ai [lindex $im $row $column]
+                set xr [lindex $z_re $column]
+                set xi [lindex $z_im $column]
+                set sr [expr {$sr - ($ar * $xr - $ai * $xi)}]
+                set si [expr {$si - ($ar * $xi + $ai * $xr)}]
+            }
+            set pr [lindex $re $row $row]
+            set pi [lindex $im $row $row]
+            set norm [expr {$pr * $pr + $pi * $pi}]
+            lset z_re $row [expr {($sr * $pr + $si * $pi) / $norm}]
+            lset z_im $row [expr {($si * $pr - $sr * $pi) / $norm}]
         }
-        set pr [lindex $re $row $row]
-        set pi [lindex $im $row $row]
-        set norm [expr {$pr * $pr + $pi * $pi}]
-        lset z_re $row [expr {($sr * $pr + $si * $pi) / $norm}]
-        lset z_im $row [expr {($si * $pr - $sr * $pi) / $norm}]
+        set result [dict create 0 {0.0 0.0}]
+        foreach name [dict get $system nodes] {
+            set at [dict get $system index $name]
+            dict set result $name [list [lindex $z_re $at] [lindex $z_im $at]]
+        }
+        dict set results $node $result
+        incr extra
     }
-    set result [dict create 0 {0.0 0.0}]
-    foreach node [dict get $system nodes] {
-        set at [dict get $system index $node]
-        dict set result $node [list [lindex $z_re $at] [lindex $z_im $at]]
-    }
-    return $result
+    return $results
 }
 
 # Transimpedance of the half at one frequency, signed as the differential
 # output: a current into in lowers outn, and outp rises by as much
 proc elavi::halfcircuit::extended_zt {system frequency} {
     set z [dict get [transfers $system $frequency outn] in]
+    list [expr {-[lindex $z 0]}] [expr {-[lindex $z 1]}]
+}
+
+# BOTH HALVES
+
+# The halves are equal but for the capacitance on their inputs: the source on
+# in and the replica on inr. With the source's capacitance on both inputs of
+# the differential and common-mode halves, the replica adds delta = Cr - Cs on
+# inr alone, which couples the two modes:
+#   ZT = -Td (1 + s delta Zc) / (1 + s delta (Zd + Zc) / 2)
+# Td is the differential half's transimpedance to outn, Zd and Zc the input
+# impedances of the differential and common-mode halves.
+proc elavi::halfcircuit::pair_spectrum {differential common frequency} {
+    set modes [transfers_to $differential $frequency {outn in}]
+    list [dict get $modes outn in] [dict get $modes in in] [dict get [transfers $common $frequency in] in]
+}
+
+proc elavi::halfcircuit::pair_zt {spectrum delta frequency} {
+    lassign $spectrum td zd zc
+    set s [list 0.0 [expr {2 * acos(-1) * $frequency * $delta}]]
+    set top [elavi::hbt::cadd {1.0 0.0} [elavi::hbt::cmul $s $zc]]
+    set sum [elavi::hbt::cadd $zd $zc]
+    set bottom [elavi::hbt::cadd {1.0 0.0} [elavi::hbt::cmul $s [list [expr {[lindex $sum 0] / 2}] [expr {[lindex $sum 1] / 2}]]]]
+    set z [elavi::hbt::cmul $td [elavi::hbt::cmul $top [elavi::hbt::cinv $bottom]]]
     list [expr {-[lindex $z 0]}] [expr {-[lindex $z 1]}]
 }
 
@@ -519,10 +576,11 @@ proc elavi::halfcircuit::paper_zt {model frequency} {
 # takes a frequency: the in-phase part at 100 MHz, the first -3 dB point above
 # it on the bench's grid to 50 GHz, interpolated in log frequency, and the
 # peak-to-peak group delay over the grid points below that point
-proc elavi::halfcircuit::ac_figures {transimpedance} {
+proc elavi::halfcircuit::ac_figures {transimpedance {density {}}} {
     variable reference_frequency
     variable stop_frequency
     variable points_per_decade
+    set step_density [expr {$density eq "" ? $points_per_decade : $density}]
     set frequencies {}
     set magnitudes {}
     set phases {}
@@ -531,7 +589,7 @@ proc elavi::halfcircuit::ac_figures {transimpedance} {
 
     # As ngspice lays out ac dec: whole steps that end exactly on the stop
     set decades [expr {log10($stop_frequency / $reference_frequency)}]
-    set steps [expr {int(floor($decades * $points_per_decade + 1e-9))}]
+    set steps [expr {int(floor($decades * $step_density + 1e-9))}]
     for {set k 0} {$k <= $steps} {incr k} {
         set frequency [expr {$reference_frequency * pow(10, $decades * $k / $steps)}]
         lassign [{*}$transimpedance $frequency] re im

@@ -94,13 +94,14 @@ proc elavi::noise::paper {values point frequency} {
 
 # BAND FIGURES
 
-proc elavi::noise::grid {} {
+proc elavi::noise::grid {{density {}}} {
     variable start_frequency
     variable stop_frequency
     variable points_per_decade
+    set step_density [expr {$density eq "" ? $points_per_decade : $density}]
     set frequencies {}
     for {set k 0} {1} {incr k} {
-        set frequency [expr {$start_frequency * pow(10, double($k) / $points_per_decade)}]
+        set frequency [expr {$start_frequency * pow(10, double($k) / $step_density)}]
         if {$frequency > $stop_frequency * 1.000001} {
             break
         }
@@ -112,12 +113,12 @@ proc elavi::noise::grid {} {
 # in_avg_pa and sens_uapp from a density given as a command prefix that takes
 # a frequency, integrated as the noise bench does: trapezoids of the density
 # on its grid, each band cut at the density interpolated at its edge
-proc elavi::noise::figures {density} {
+proc elavi::noise::figures {density {points {}}} {
     variable start_frequency
     variable band_edge
     variable wide_edge
     variable q_factor
-    set frequencies [grid]
+    set frequencies [grid $points]
     set powers [lmap frequency $frequencies {{*}$density $frequency}]
     foreach power $powers frequency $frequencies {
         if {![elavi::spice::is_number $power] || $power <= 0} {

@@ -1,0 +1,1146 @@
+namespace eval elavi::size {
+    variable typical tt_27
+    variable damping 0.8660254037844386    ;# sqrt(3)/2, Bessel
+    variable input_peak 400e-6
+    variable vce_limit 1.5
+    variable vce_floor 0.1                  ;# least VCE margin of the plan
+    variable grid 5e-9
+    variable minimum_length 0.5e-6          ;# rppd
+    variable search_density 50              ;# ac points a decade while searching
+
+    # Sink class: transistor, degeneration, source net, drain net, record keys
+    variable sinks {
+        tail     XMT XRT  st tail {tail}
+        feedback XM3 XRS3 s3 f1   {feedback_sink_1 feedback_sink_2}
+        output   XM5 XRS5 s5 outn {output_sink_1 output_sink_2}
+    }
+
+    # Bias cell HBTs, which the sizing leaves as they are: collector, emitter
+    variable bias_devices {
+        q1  XQ1  q1c vss
+        q2  XQ2  q2c rpe
+        dh  XDH  hb  q1c
+        qh  XQH  h2  vb
+        ds1 XDS1 h2  h1
+        ds2 XDS2 h1  vss
+    }
+    variable probe_lengths {1e-6 8e-6}      ;# rppd, at each width of the record
+    variable probe_sides {6e-6 12e-6}       ;# cap_cmim squares
+}
+
+# PROBE DECK
+
+# The operating point of the block as drawn at one case, and beside it probe
+# copies of one sink finger of each class (drain, gate and source following
+# the block's nets through unit VCVS, the drain swept by 1 V of AC), rppd at
+# two lengths of every width and cap_cmim at two sizes. The sinks' density,
+# saturation voltage and drain admittance hold for any current at that density.
+proc elavi::size::probe_deck {corner model_lines netlist record elements base} {
+    variable sinks
+    variable bias_devices
+    variable probe_lengths
+    variable probe_sides
+    set lines [split [string trimright [elavi::halfcircuit::op_deck $corner $model_lines $netlist $record $elements] \n] \n]
+    set control [lsearch -exact $lines .control]
+    set extra {}
+    set measures {}
+    set names {}
+
+    # SINK FINGERS
+    foreach {class transistor degeneration source drain keys} $sinks {
+        lassign [sink_line $base $transistor] width length fingers
+        set node [elavi::halfcircuit::probe_net $drain]
+        lassign [resistor_line $base $degeneration] resistor_width resistor_length
+        lappend extra "Ed_$class pd0_$class 0 $node 0 1" "Vd_$class pd_$class pd0_$class dc 0 ac 1" \
+            "Eg_$class pg_$class 0 xdut.nb 0 1" \
+            "Xf_$class pd_$class pg_$class ps_$class 0 sg13_hv_nmos w=$width l=$length ng=$fingers m=1" \
+            "Xfr_$class ps_$class 0 0 rppd w=$resistor_width l=$resistor_length m=1 b=0"
+        set device n.xdut.[string tolower $transistor].nsg13_hv_nmos
+        lappend measures "let ids_$class = @$device\[ids\]" "let vdss_$class = @$device\[vdss\]" \
+            "let vs_$class = v(xdut.$source)" "let ng_$class = $fingers" "let vd_$class = v($node)"
+        lappend names ids_$class vdss_$class vs_$class ng_$class vd_$class
+    }
+
+    # RPPD AND CAP_CMIM
+    set widths [lsort -real -unique [lmap {key size} [dict get $record resistors] {dict get $size w}]]
+    set index 0
+    foreach width $widths {
+        foreach length $probe_lengths {
+            incr index
+            lappend extra "Xr_$index pr_$index 0 0 rppd w=$width l=$length m=1 b=0" "Vr_$index pr_$index 0 dc 1"
+            lappend measures "let rw_$index = $width" "let rl_$index = $length" "let rr_$index = -1 / i(vr_$index)"
+            lappend names rw_$index rl_$index rr_$index
+        }
+    }
+    set index 0
+    foreach side $probe_sides {
+        incr index
+        lappend extra "Xc_$index pc_$index 0 cap_cmim w=$side l=$side m=1" "Vc_$index pc_$index 0 dc 0 ac 1"
+    }
+
+    # BIAS CELL AND SUPPLY
+    foreach {role instance collector emitter} $bias_devices {
+        set voltage "v([elavi::halfcircuit::probe_net $collector])"
+        if {$emitter ne "vss"} {
+            append voltage " - v([elavi::halfcircuit::probe_net $emitter])"
+        }
+        lappend measures "let vce_$role = $voltage"
+        lappend names vce_$role
+    }
+    lappend measures "let idd = -i(vcc)"
+    lappend names idd
+
+    set op [lsearch -glob $lines {print * > values.txt}]
+    set end [lsearch -exact $lines .endc]
+    set ac {}
+    foreach {class transistor degeneration source drain keys} $sinks {
+        lappend ac "let cd_$class = -imag(i(vd_$class)) / (2 * pi * 1e9)" "let gd_$class = -real(i(vd_$class))"
+    }
+    set index 0
+    foreach side $probe_sides {
+        incr index
+        lappend ac "let cs_$index = $side" "let cc_$index = -imag(i(vc_$index)) / (2 * pi * 1e9)"
+    }
+    set ac_names [lmap line $ac {lindex $line 1}]
+    set lines [list {*}[lrange $lines 0 $control-1] {*}$extra {*}[lrange $lines $control $op] {*}$measures \
+        "print [join $names] >> values.txt" {*}[lrange $lines $op+1 $end-1] {*}$ac \
+        "print [join $ac_names] >> values.txt" {*}[lrange $lines $end end]]
+    list "[join $lines \n]\n" [list {*}[elavi::halfcircuit::op_expected $record] {*}$names {*}$ac_names]
+}
+
+# Width, length and fingers of a sink transistor in the netlist as drawn
+proc elavi::size::sink_line {base instance} {
+    set found [regexp -all -inline -line -nocase "^$instance\\s.*\$" $base]
+    if {[llength $found] != 1} {
+        error "$instance appears [llength $found] times in the netlist as drawn, not once"
+    }
+    set line [lindex $found 0]
+    foreach key {w l ng} {
+        if {![regexp -nocase "\\s$key=(\\S+)" $line -> value($key)]} {
+            error "$instance has no $key= in the netlist as drawn"
+        }
+        set value($key) [elavi::size::spice_number $value($key)]
+    }
+    list $value(w) $value(l) [expr {int($value(ng))}]
+}
+
+proc elavi::size::resistor_line {base instance} {
+    set found [regexp -all -inline -line -nocase "^$instance\\s.*\$" $base]
+    if {[llength $found] != 1} {
+        error "$instance appears [llength $found] times in the netlist as drawn, not once"
+    }
+    set line [lindex $found 0]
+    foreach key {w l} {
+        if {![regexp -nocase "\\s$key=(\\S+)" $line -> value($key)]} {
+            error "$instance has no $key= in the netlist as drawn"
+        }
+    }
+    list $value(w) $value(l)
+}
+
+proc elavi::size::spice_number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[regexp -nocase {^([-+0-9.eE]+?)([fpnumk]?)$} $text -> number suffix] && [string is double -strict $number]} {
+        if {$suffix eq ""} {
+            return [expr {double($number)}]
+        }
+        return [expr {$number * [dict get $scale [string tolower $suffix]]}]
+    }
+    error "$text is not a number"
+}
+
+# SETUP
+
+# One probe run a case, all at once, and each case's characterisation.
+# Returns case -> {corner rows point sinks rppd cmim bias_vce bias_a vbic_rbx}.
+proc elavi::size::setup {limits cases tables netlist record elements base folder {workers 0}} {
+    variable sinks
+    variable typical
+    if {$typical ni $cases} {
+        error "the sizing needs the typical case $typical"
+    }
+    set jobs {}
+    set osdi [elavi::kit::osdi $limits]
+    foreach name $cases {
+        if {![dict exists $tables $name]} {
+            error "no characterisation of npn13G2 at $name"
+        }
+        set corner [elavi::kit::corner $limits $name]
+        lassign [probe_deck $corner [elavi::kit::model_lines $limits $name] $netlist $record $elements $base] deck expect
+        lappend jobs [list [file join $folder $name] $deck -osdi $osdi -expect $expect]
+    }
+    set options {}
+    if {$workers > 0} {
+        lappend options -workers $workers
+    }
+    set results [elavi::spice::run_many $jobs {*}$options]
+
+    set setup [dict create]
+    foreach name $cases values $results {
+        set corner [elavi::kit::corner $limits $name]
+        dict set values temp [dict get $corner temp]
+        dict set values vbic_rbx [elavi::kit::section_parameter $limits $name cornerHBT.lib vbic_rbx]
+        dict set setup $name [digest $corner $values [dict get $tables $name] $record]
+    }
+    return $setup
+}
+
+# The probe run of a record at a case, digested. A sink's current at the
+# case against the record's current for it is the scale that any current of
+# the same density takes there.
+proc elavi::size::digest {corner values rows record} {
+    variable sinks
+    variable bias_devices
+    variable probe_sides
+    set data [dict create corner $corner rows $rows table [index $rows] temp [dict get $values temp] \
+        vbic_rbx [dict get $values vbic_rbx] vdd [dict get $corner vdd] point $values]
+
+    set total 0.0
+    foreach {class transistor degeneration source drain keys} $sinks {
+        set fingers [dict get $values ng_$class]
+        set ids [dict get $values ids_$class]
+        if {$ids <= 0} {
+            error "[dict get $corner name]: the $class sink carries no current ($ids A)"
+        }
+        dict set data sinks $class [dict create ids $ids finger [expr {$ids / $fingers}] \
+            scale [expr {$ids / [dict get $record currents [lindex $keys 0]]}] \
+            floor [expr {[dict get $values vs_$class] + [dict get $values vdss_$class]}] \
+            c_finger [expr {[dict get $values cd_$class] / $fingers}] g_finger [expr {[dict get $values gd_$class] / $fingers}]]
+        set total [expr {$total + $ids * [llength $keys]}]
+    }
+    dict set data bias_a [expr {[dict get $values idd] - $total}]
+    dict set data bias_vce [tcl::mathfunc::max {*}[lmap {role instance collector emitter} $bias_devices {
+        dict get $values vce_$role
+    }]]
+
+    # rppd: R = a + b l at each width
+    set fits [dict create]
+    for {set index 1} {[dict exists $values rw_$index]} {incr index 2} {
+        set next [expr {$index + 1}]
+        set width [dict get $values rw_$index]
+        set slope [expr {([dict get $values rr_$next] - [dict get $values rr_$index]) \
+            / ([dict get $values rl_$next] - [dict get $values rl_$index])}]
+        dict set fits [format %g $width] [list [expr {[dict get $values rr_$index] - $slope * [dict get $values rl_$index]}] $slope]
+    }
+    dict set data rppd $fits
+
+    # cap_cmim: C = area side^2 + perimeter 4 side
+    lassign [list [dict get $values cs_1] [dict get $values cc_1] [dict get $values cs_2] [dict get $values cc_2]] s1 c1 s2 c2
+    set perimeter [expr {($c1 / ($s1 * $s1) - $c2 / ($s2 * $s2)) / (4.0 / $s1 - 4.0 / $s2)}]
+    set area [expr {($c1 - 4 * $perimeter * $s1) / ($s1 * $s1)}]
+    dict set data cmim [list $area $perimeter]
+    return $data
+}
+
+# PASSIVES
+
+proc elavi::size::ohm {data size} {
+    set key [format %g [dict get $size w]]
+    if {![dict exists $data rppd $key]} {
+        error "no rppd probe at width $key"
+    }
+    lassign [dict get $data rppd $key] offset slope
+    expr {$offset + $slope * [dict get $size l]}
+}
+
+# The length on the grid that gives ohm at this case's rppd, no shorter than the kit allows
+proc elavi::size::length_for {data width target} {
+    variable grid
+    variable minimum_length
+    lassign [dict get $data rppd [format %g $width]] offset slope
+    set length [expr {($target - $offset) / $slope}]
+    expr {max($minimum_length, round($length / $grid) * $grid)}
+}
+
+proc elavi::size::farad {data size} {
+    lassign [dict get $data cmim] area perimeter
+    set w [dict get $size w]
+    set l [dict get $size l]
+    expr {$area * $w * $l + $perimeter * 2 * ($w + $l)}
+}
+
+proc elavi::size::side_for {data target} {
+    variable grid
+    lassign [dict get $data cmim] area perimeter
+    set side [expr {(-4 * $perimeter + sqrt(16 * $perimeter * $perimeter + 4 * $area * $target)) / (2 * $area)}]
+    expr {round($side / $grid) * $grid}
+}
+
+# DC MODEL
+
+# Terminal values of npn13G2 by Nx and VCE level, each level sorted by current
+proc elavi::size::index {rows} {
+    set table [dict create]
+    foreach row $rows {
+        dict lappend table [dict get $row nx] $row
+    }
+    dict for {nx group} $table {
+        set levels [dict create]
+        foreach row $group {
+            dict lappend levels [dict get $row vce_v] $row
+        }
+        set sorted [dict create]
+        foreach level [lsort -real [dict keys $levels]] {
+            dict set sorted $level [lsort -command [list apply {{a b} {
+                expr {[dict get $a ic_a] < [dict get $b ic_a] ? -1 : [dict get $a ic_a] > [dict get $b ic_a]}
+            }}] [dict get $levels $level]]
+        }
+        dict set table $nx $sorted
+    }
+    return $table
+}
+
+# VBE and DC current gain at a point, as elavi::halfcircuit::lookup blends them
+proc elavi::size::junction {table nx current vce} {
+    if {![dict exists $table $nx]} {
+        error "no characterisation for Nx $nx"
+    }
+    set levels [dict get $table $nx]
+    set keys [dict keys $levels]
+    if {$vce <= [lindex $keys 0]} {
+        set low [lindex $keys 0]
+        set high $low
+    } elseif {$vce >= [lindex $keys end]} {
+        set low [lindex $keys end]
+        set high $low
+    } else {
+        foreach level $keys {
+            if {$level <= $vce} {
+                set low $level
+            } elseif {![info exists high]} {
+                set high $level
+            }
+        }
+    }
+    lassign [along [dict get $levels $low] $nx $current] vbe beta
+    if {$high != $low} {
+        lassign [along [dict get $levels $high] $nx $current] vbe_high beta_high
+        set fraction [expr {($vce - $low) / ($high - $low)}]
+        set vbe [expr {$vbe + ($vbe_high - $vbe) * $fraction}]
+        set beta [expr {$beta + ($beta_high - $beta) * $fraction}]
+    }
+    list $vbe $beta
+}
+
+# The small-signal current gain gm rpi stands in for the DC one, which the
+# characterisation does not record. The two differ by some 15 %, which moves
+# a base current of a few uA.
+proc elavi::size::along {rows nx current} {
+    set first [dict get [lindex $rows 0] ic_a]
+    set last [dict get [lindex $rows end] ic_a]
+    if {[llength $rows] < 2 || $current < $first * 0.999 || $current > $last * 1.001} {
+        return -code error -errorcode {ELAVI RANGE} \
+            [format "Nx %d at %.4g A lies outside the characterised %.4g to %.4g A" $nx $current $first $last]
+    }
+    for {set index 1} {$index < [llength $rows] - 1} {incr index} {
+        if {[dict get [lindex $rows $index] ic_a] >= $current} {
+            break
+        }
+    }
+    set lower [lindex $rows $index-1]
+    set upper [lindex $rows $index]
+    set fraction [expr {max(0.0, min(1.0, ($current - [dict get $lower ic_a]) / ([dict get $upper ic_a] - [dict get $lower ic_a])))}]
+    set values {}
+    foreach row [list $lower $upper] {
+        lappend values [dict get $row vbe_v] [expr {[dict get $row gm_s] * [dict get $row rpi_ohm]}]
+    }
+    lassign $values vbe_a beta_a vbe_b beta_b
+    list [expr {$vbe_a + ($vbe_b - $vbe_a) * $fraction}] [expr {$beta_a + ($beta_b - $beta_a) * $fraction}]
+}
+
+# Sink currents of a record at a case: class -> A of each sink of the class
+proc elavi::size::currents {data record} {
+    variable sinks
+    set currents [dict create]
+    foreach {class transistor degeneration source drain keys} $sinks {
+        set values [lmap key $keys {dict get $record currents $key}]
+        if {[llength [lsort -unique $values]] != 1} {
+            error "the two sinks of class $class differ in current ([join $values { and }] A)"
+        }
+        dict set currents $class [expr {[lindex $values 0] * [dict get $data sinks $class scale]}]
+    }
+    return $currents
+}
+
+# One half at a case: T1's collector current and the current into its input
+# set every node. Returns the node voltages and each HBT's IC, IB and VCE.
+proc elavi::size::half {data table record ohms currents ic1 input} {
+    set nx [dict get $record nx]
+    set vcc [dict get $data vdd]
+    set i3 [dict get $currents feedback]
+    set i5 [dict get $currents output]
+    foreach role {t1 d1 t3 t5 d5} {
+        set vce($role) 1.0
+    }
+    for {set pass 0} {$pass < 4} {incr pass} {
+        lassign [junction $table [dict get $nx output_follower] $i5 $vce(t5)] vbe5 beta5
+        set ic5 [expr {$i5 * $beta5 / (1 + $beta5)}]
+        set ib5 [expr {$ic5 / $beta5}]
+        lassign [junction $table [dict get $nx output_diode] $ic5 $vce(d5)] vd5 beta_d5
+        set icd5 [expr {$ic5 * $beta_d5 / (1 + $beta_d5)}]
+
+        lassign [junction $table [dict get $nx input] $ic1 $vce(t1)] vbe1 beta1
+        set ib1 [expr {$ic1 / $beta1}]
+        set emitter3 [expr {$i3 + $ib5 - ($input - $ib1)}]
+        if {$emitter3 <= 0} {
+            return -code error -errorcode {ELAVI RANGE} \
+                [format "T3 is cut off: its sink's %.4g A is less than the input's %.4g A" $i3 $input]
+        }
+        lassign [junction $table [dict get $nx feedback_follower] $emitter3 $vce(t3)] vbe3 beta3
+        set ic3 [expr {$emitter3 * $beta3 / (1 + $beta3)}]
+        set ib3 [expr {$ic3 / $beta3}]
+        lassign [junction $table [dict get $nx load_diode] $ic1 $vce(d1)] vd1 beta_d1
+        set icd1 [expr {$ic1 * $beta_d1 / (1 + $beta_d1)}]
+
+        set a [expr {$vcc - ($ic1 + $ib3) * [dict get $ohms rc]}]
+        set c [expr {$a - $vd1}]
+        set f [expr {$a - $vbe3}]
+        set k3 [expr {$vcc - $ic3 * [dict get $ohms r3]}]
+        set out [expr {$f - $vbe5}]
+        set k5 [expr {$vcc - $ic5 * [dict get $ohms r5] - $vd5}]
+        set base [expr {$f + ($input - $ib1) * [dict get $ohms rf]}]
+        set tail [expr {$base - $vbe1}]
+        array set vce [list t1 [expr {$c - $tail}] d1 $vd1 t3 [expr {$k3 - $f}] t5 [expr {$k5 - $out}] d5 $vd5]
+    }
+    dict create a $a c $c f $f out $out in $base tail $tail \
+        ic_t1 $ic1 ib_t1 $ib1 vce_t1 $vce(t1) \
+        ic_d1 $icd1 ib_d1 [expr {$ic1 - $icd1}] vce_d1 $vce(d1) \
+        ic_t3 $ic3 ib_t3 $ib3 vce_t3 $vce(t3) vbe_t3 $vbe3 \
+        ic_t5 $ic5 ib_t5 $ib5 vce_t5 $vce(t5) vbe_t5 $vbe5 \
+        ic_d5 $icd5 ib_d5 [expr {$ic5 - $icd5}] vce_d5 $vce(d5)
+}
+
+# Both halves joined through the tail, with input into in: the split of the
+# tail current that puts both emitters on one tail node
+proc elavi::size::pair {data table record ohms currents input} {
+    set tail [dict get $currents tail]
+    lassign [junction $table [dict get $record nx input] [expr {$tail / 2}] 0.85] vbe beta
+    set collector [expr {$tail * $beta / (1 + $beta)}]
+    if {$input == 0} {
+        set one [half $data $table $record $ohms $currents [expr {$collector / 2}] 0]
+        return [list $one $one]
+    }
+    set low [expr {max(0.02, 0.12e-3 / $collector)}]
+    set high [expr {1 - $low}]
+    set f_low [pair_gap $data $table $record $ohms $currents $collector $input $low]
+    set f_high [pair_gap $data $table $record $ohms $currents $collector $input $high]
+    if {$f_low * $f_high > 0} {
+        return -code error -errorcode {ELAVI RANGE} \
+            "no split of the tail current joins the halves at [format %.4g $input] A of input"
+    }
+    set side 0
+    for {set step 0} {$step < 60} {incr step} {
+        set share [expr {($low * $f_high - $high * $f_low) / ($f_high - $f_low)}]
+        set gap [pair_gap $data $table $record $ohms $currents $collector $input $share]
+        if {abs($gap) < 1e-7 || $high - $low < 1e-9} {
+            break
+        }
+        # Illinois step: halve the end that stays, so neither end sticks
+        if {$gap * $f_high > 0} {
+            set high $share
+            set f_high $gap
+            if {$side == 1} {
+                set f_low [expr {$f_low / 2}]
+            }
+            set side 1
+        } else {
+            set low $share
+            set f_low $gap
+            if {$side == -1} {
+                set f_high [expr {$f_high / 2}]
+            }
+            set side -1
+        }
+    }
+    set one [half $data $table $record $ohms $currents [expr {$collector * $share}] $input]
+    set two [half $data $table $record $ohms $currents [expr {$collector * (1 - $share)}] 0]
+    list $one $two
+}
+
+proc elavi::size::pair_gap {data table record ohms currents collector input share} {
+    set one [half $data $table $record $ohms $currents [expr {$collector * $share}] $input]
+    set two [half $data $table $record $ohms $currents [expr {$collector * (1 - $share)}] 0]
+    expr {[dict get $one tail] - [dict get $two tail]}
+}
+
+# DC figures of a record at a case: operating point of half 1 with no input
+# (as op_deck gives it), supply current, largest VCE with no input and with
+# the input peak, and the least sink margin over both
+proc elavi::size::dc {data record {peak 1}} {
+    variable input_peak
+    variable sinks
+    set table [dict get $data table]
+    set ohms [dict create]
+    dict for {key size} [dict get $record resistors] {
+        dict set ohms $key [ohm $data $size]
+    }
+    set currents [currents $data $record]
+    set figures [dict create]
+    set idd [dict get $data bias_a]
+    foreach {class transistor degeneration source drain keys} $sinks {
+        set idd [expr {$idd + [dict get $currents $class] * [llength $keys]}]
+    }
+    dict set figures idd_ma [expr {$idd * 1e3}]
+
+    set inputs [expr {$peak ? [list 0 $input_peak] : 0}]
+    foreach input $inputs label {idle peak} {
+        if {$input eq ""} {
+            break
+        }
+        lassign [pair $data $table $record $ohms $currents $input] one two
+        if {$input == 0} {
+            set point [dict merge [dict filter $one key ic_* ib_* vce_*] \
+                [dict create temp [dict get $data temp] vbic_rbx [dict get $data vbic_rbx] \
+                cap_cr [farad $data [dict get $record replica]]]]
+            dict for {key value} $ohms {
+                dict set point ohm_$key $value
+            }
+            dict set figures point $point
+        }
+        set largest [dict get $data bias_vce]
+        foreach side [list $one $two] {
+            foreach role {t1 d1 t3 t5 d5} {
+                set largest [expr {max($largest, [dict get $side vce_$role])}]
+            }
+        }
+        dict set figures vce_${label}_v $largest
+        set least Inf
+        foreach side [list $one $two] {
+            foreach {class node} {tail tail feedback f output out} {
+                set margin [expr {[dict get $side $node] - [dict get $data sinks $class floor]}]
+                set least [expr {min($least, $margin)}]
+            }
+        }
+        dict set figures sink_${label}_v $least
+        dict set figures halves_$label [list $one $two]
+    }
+    if {$peak} {
+        dict set figures sink_margin_v [expr {min([dict get $figures sink_idle_v], [dict get $figures sink_peak_v])}]
+        dict set figures vce_max_v [expr {max([dict get $figures vce_idle_v], [dict get $figures vce_peak_v])}]
+        set least Inf
+        foreach side [dict get $figures halves_peak] {
+            foreach {role device} {t3 t3 t5 t5} {
+                set least [expr {min($least, [dict get $side vce_$role] - [dict get $side vbe_$role])}]
+            }
+        }
+        dict set figures vcb_min_v $least
+    }
+    dict set figures ohms $ohms
+    dict set figures currents $currents
+    return $figures
+}
+
+# AC MODEL
+
+# The differential and common-mode halves of a record at a case, from the
+# DC model's operating point, with the sinks' drain admittance scaled by
+# their fingers and the source's capacitance on both inputs
+proc elavi::size::systems {data record dc budget} {
+    variable sinks
+    set point [dict get $dc point]
+    set fingers [dict create]
+    foreach {class transistor degeneration source drain keys} $sinks {
+        dict set fingers $class [expr {[dict get $dc currents $class] / [dict get $data sinks $class finger]}]
+    }
+    set drains [dict create f1 [expr {[dict get $fingers feedback] * [dict get $data sinks feedback c_finger]}] \
+        outn [expr {[dict get $fingers output] * [dict get $data sinks output c_finger]}]]
+    set tail [dict create g [expr {[dict get $fingers tail] * [dict get $data sinks tail g_finger]}] \
+        c [expr {[dict get $fingers tail] * [dict get $data sinks tail c_finger]}]]
+    set rows [dict get $data rows]
+    set differential [elavi::halfcircuit::circuit $point $rows $record $budget \
+        [dict create mode differential drains $drains]]
+    set common [elavi::halfcircuit::circuit $point $rows $record $budget \
+        [dict create mode common drains $drains tail $tail]]
+    dict create circuit $differential differential [elavi::halfcircuit::matrices $differential] \
+        common [elavi::halfcircuit::matrices $common]
+}
+
+# Spectra are kept by frequency, so that every replica value reuses them
+proc elavi::size::transimpedance {key systems delta frequency} {
+    variable spectra
+    if {![info exists spectra($key,$frequency)]} {
+        set spectra($key,$frequency) [elavi::halfcircuit::pair_spectrum \
+            [dict get $systems differential] [dict get $systems common] $frequency]
+    }
+    elavi::halfcircuit::pair_zt $spectra($key,$frequency) $delta $frequency
+}
+
+# Figures of the ac bench for each replica capacitance at this case, and the
+# noise bench's, which the replica does not enter
+proc elavi::size::ac {data record dc replicas budget {density {}}} {
+    variable spectra
+    array unset spectra
+    set systems [systems $data $record $dc $budget]
+    set source $elavi::halfcircuit::source_capacitance
+    set results {}
+    foreach replica $replicas {
+        lappend results [dict remove [elavi::halfcircuit::ac_figures \
+            [list elavi::size::transimpedance case $systems [expr {$replica - $source}]] $density] delays]
+    }
+    array unset spectra
+    set noise_density [expr {$density eq "" ? "" : max(10, $density / 5)}]
+    set noise [elavi::noise::figures [list elavi::noise::extended [dict get $systems circuit] \
+        [dict get $systems differential]] $noise_density]
+    list $results $noise
+}
+
+# CANDIDATES
+
+namespace eval elavi::size {
+    # The short list: input Nx (even, for the common-centroid quad), RF at
+    # the typical case, and fingers of each sink class at the record's density
+    variable choices {
+        nx       {2 4 6 8}
+        rf       {600 650 700 750 800}
+        tail     {6 8 10 12 14 16 18 20 22 24}
+        feedback {3 4 5 6}
+        output   {3 4 5 6 7 8}
+    }
+    variable replicas {92e-15 94e-15 96e-15 98e-15 100e-15 102e-15 104e-15 106e-15 108e-15}
+}
+
+# Sink fingers of the netlist as drawn, by class
+proc elavi::size::fingers_drawn {base} {
+    variable sinks
+    set fingers [dict create]
+    foreach {class transistor degeneration source drain keys} $sinks {
+        dict set fingers $class [lindex [sink_line $base $transistor] 2]
+    }
+    return $fingers
+}
+
+# Every candidate of the short list with its supply current at the typical
+# case, least first. Equal currents keep the list's order.
+proc elavi::size::candidates {choices reference drawn typical_data} {
+    variable sinks
+    foreach key {nx rf tail feedback output} {
+        if {![dict exists $choices $key] || [llength [dict get $choices $key]] == 0} {
+            error "the candidates give no $key"
+        }
+    }
+    foreach nx [dict get $choices nx] {
+        if {![string is integer -strict $nx] || $nx < 2 || $nx % 2} {
+            error "input Nx $nx is not even and at least 2, which the common-centroid quad needs"
+        }
+    }
+    set list {}
+    foreach nx [dict get $choices nx] {
+        foreach rf [dict get $choices rf] {
+            foreach tail [dict get $choices tail] {
+                foreach feedback [dict get $choices feedback] {
+                    foreach output [dict get $choices output] {
+                        set fingers [dict create tail $tail feedback $feedback output $output]
+                        set currents [dict create]
+                        set total [dict get $typical_data bias_a]
+                        foreach {class transistor degeneration source drain keys} $sinks {
+                            foreach key $keys {
+                                set current [expr {[dict get $reference currents $key] * [dict get $fingers $class] \
+                                    / double([dict get $drawn $class])}]
+                                dict set currents $key $current
+                                set total [expr {$total + $current}]
+                            }
+                        }
+                        lappend list [dict create nx $nx rf $rf fingers $fingers currents $currents supply_a $total]
+                    }
+                }
+            }
+        }
+    }
+    set pairs [lmap candidate $list {list [dict get $candidate supply_a] $candidate}]
+    lmap pair [lsort -real -index 0 $pairs] {lindex $pair 1}
+}
+
+# RECORD OF A CANDIDATE
+
+# The record with a candidate's Nx, currents and RF, RC solved for the
+# Bessel damping at the typical case, R3 and R5 the least that hold the VCE
+# row, and a replica capacitance at the typical case
+proc elavi::size::record_of {setup reference candidate margins replica} {
+    variable typical
+    set data [dict get $setup $typical]
+    set record $reference
+    dict set record nx input [dict get $candidate nx]
+    dict set record currents [dict get $candidate currents]
+    set width [dict get $reference resistors rf w]
+    dict set record resistors rf l [length_for $data $width [dict get $candidate rf]]
+    dict set record replica [dict create w [side_for $data $replica] l [side_for $data $replica]]
+    set record [solve_rc $setup $record]
+    solve_followers $setup $record $margins
+}
+
+# Zeta of Eq. 3's polynomial at the typical case falls as RC raises Ao
+proc elavi::size::damping_at {data record rc} {
+    set dc [dc $data $record 0]
+    set point [dict get $dc point]
+    dict set point ohm_rc $rc
+    dict get [elavi::halfcircuit::paper $point [dict get $data rows] $record] zeta
+}
+
+proc elavi::size::solve_rc {setup record} {
+    variable typical
+    variable damping
+    set data [dict get $setup $typical]
+    set width [dict get $record resistors rc w]
+    set low 20.0
+    set high 2000.0
+    if {[damping_at $data $record $low] < $damping || [damping_at $data $record $high] > $damping} {
+        error [format "no RC from %g to %g Ohm gives a damping of %.4f at %s" $low $high $damping $typical]
+    }
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($low + $high) / 2}]
+        if {[damping_at $data $record $middle] > $damping} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    dict set record resistors rc l [length_for $data $width [expr {($low + $high) / 2}]]
+    return $record
+}
+
+# R3 and R5 take the least length that keeps VCE(T3) and VCE(T5) under the
+# ceiling at every case, with the input peak
+proc elavi::size::solve_followers {setup record margins} {
+    variable typical
+    variable vce_limit
+    variable minimum_length
+    set ceiling [expr {$vce_limit - [dict get $margins vce_max_v]}]
+    set data [dict get $setup $typical]
+    foreach key {r3 r5} {
+        dict set record resistors $key l $minimum_length
+    }
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set needed [dict create r3 0.0 r5 0.0]
+        dict for {name case} $setup {
+            set dc [dc $case $record 1]
+            set one [lindex [dict get $dc halves_peak] 0]
+            foreach {key role} {r3 t3 r5 t5} {
+                set over [expr {[dict get $one vce_$role] - $ceiling}]
+                set scale [expr {[ohm $case [dict get $record resistors $key]] / [ohm $data [dict get $record resistors $key]]}]
+                set extra [expr {$over / ([dict get $one ic_$role] * $scale)}]
+                dict set needed $key [expr {max([dict get $needed $key], $extra)}]
+            }
+        }
+        set moved 0
+        foreach key {r3 r5} {
+            set size [dict get $record resistors $key]
+            set target [expr {[ohm $data $size] + [dict get $needed $key]}]
+            set length [length_for $data [dict get $size w] $target]
+            if {$length != [dict get $size l]} {
+                dict set record resistors $key l $length
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            break
+        }
+    }
+    return $record
+}
+
+# CHECKS
+
+namespace eval elavi::size {
+    # Figure, bound, limit and how the model's error widens it
+    variable checks {
+        zt_dbohm      min 55   add
+        bw_ghz        min 7.5  ratio
+        in_avg_pa     max 15   power
+        gd_var_ps     max 10   add
+        idd_ma        max 25   add
+        vce_max_v     max 1.5  add
+        sink_margin_v min 0    add
+        vcb_min_v     min 0    add
+    }
+}
+
+# Margin of a figure past its limit widened by the model's error, in the
+# figure's unit: negative when the candidate is refused
+proc elavi::size::margin {figure value margins} {
+    variable checks
+    foreach {name bound limit kind} $checks {
+        if {$name ne $figure} {
+            continue
+        }
+        set error [expr {[dict exists $margins $figure] ? [dict get $margins $figure] : 0.0}]
+        switch -- $kind {
+            add { set widened [expr {$bound eq "min" ? $value - $error : $value + $error}] }
+            ratio { set widened [expr {$value * (1 - $error)}] }
+            power { set widened [expr {$value * sqrt(1 + $error)}] }
+        }
+        return [expr {$bound eq "min" ? $widened - $limit : $limit - $widened}]
+    }
+    error "no check for figure $figure"
+}
+
+# Relative margin, so that figures of different units can be ranked
+proc elavi::size::relative {figure margin} {
+    variable checks
+    set limit [lindex $checks [expr {[lsearch -exact $checks $figure] + 2}]]
+    expr {$margin / max(abs($limit), 1.0)}
+}
+
+# EVALUATION
+
+# Margins of a record at one case for each replica side: the DC figures,
+# which every side shares, and the ac and noise figures of each side.
+# Returns {figures margins} per side, figures holding every value.
+proc elavi::size::evaluate {data record sides margins {density {}}} {
+    variable checks
+    set dc [dc $data $record 1]
+    set shared [dict filter $dc key idd_ma vce_max_v sink_margin_v vcb_min_v]
+    set replicas [lmap side $sides {farad $data [dict create w $side l $side]}]
+    lassign [ac $data $record $dc $replicas 1 $density] by_replica noise
+    set results {}
+    foreach ac_figures $by_replica {
+        set figures [dict merge $shared $ac_figures $noise]
+        set held [dict create]
+        foreach {figure bound limit kind} $checks {
+            dict set held $figure [margin $figure [dict get $figures $figure] $margins]
+        }
+        lappend results [list $figures $held]
+    }
+    return $results
+}
+
+# The least relative margin of a margins dict, as {figure margin relative}
+proc elavi::size::least {held} {
+    set worst {}
+    dict for {figure margin} $held {
+        set ratio [relative $figure $margin]
+        if {$worst eq "" || $ratio < [lindex $worst 2]} {
+            set worst [list $figure $margin $ratio]
+        }
+    }
+    return $worst
+}
+
+# SEARCH
+
+# Candidates in order of supply current. Each case that refuses one moves
+# to the front, so that most refusals take one case. The first two kept
+# are the choice and the runner-up, once every candidate of the choice's
+# current has been tried, and the one with the larger least margin wins a
+# tie. evaluator is called as {*}evaluator case record sides.
+proc elavi::size::search {cases candidates build sides evaluator} {
+    set order $cases
+    set kept {}
+    set refused {}
+    set evaluations 0
+    foreach candidate $candidates {
+        set supply [dict get $candidate supply_a]
+        if {[llength $kept] >= 2 && $supply > [dict get [lindex $kept 1] candidate supply_a]} {
+            break
+        }
+        if {[catch {{*}$build $candidate} record options]} {
+            if {[dict get $options -errorcode] ne {ELAVI RANGE}} {
+                return -options $options $record
+            }
+            lappend refused [dict create candidate $candidate figure model case "" reason $record]
+            continue
+        }
+        set alive $sides
+        set bound [dict create]
+        set verdict ""
+        foreach name $order {
+            incr evaluations
+            if {[catch {{*}$evaluator $name $record $alive} results options]} {
+                if {[dict get $options -errorcode] ne {ELAVI RANGE}} {
+                    return -options $options $results
+                }
+                set verdict [dict create figure model case $name reason $results]
+                break
+            }
+            set survivors {}
+            set best {}
+            foreach side $alive result $results {
+                lassign $result figures held
+                set worst [least $held]
+                if {[lindex $worst 1] >= 0} {
+                    lappend survivors $side
+                    if {![dict exists $bound $side] || [lindex $worst 2] < [lindex [dict get $bound $side] 2]} {
+                        dict set bound $side [list {*}$worst $name]
+                    }
+                }
+                if {$best eq "" || [lindex $worst 2] > [lindex $best 2]} {
+                    set best [list {*}$worst $name]
+                }
+            }
+            if {![llength $survivors]} {
+                lassign $best figure margin ratio
+                set verdict [dict create figure $figure case $name margin $margin reason "held by no replica"]
+                set order [list $name {*}[lsearch -all -inline -not -exact $order $name]]
+                break
+            }
+            set alive $survivors
+        }
+        if {$verdict ne ""} {
+            lappend refused [dict merge [dict create candidate $candidate] $verdict]
+            continue
+        }
+
+        # The side whose least margin over every case is largest
+        set choice {}
+        foreach side $alive {
+            if {$choice eq "" || [lindex [dict get $bound $side] 2] > [lindex [dict get $bound $choice] 2]} {
+                set choice $side
+            }
+        }
+        lassign [dict get $bound $choice] figure margin ratio case
+        lappend kept [dict create candidate $candidate record $record side $choice \
+            figure $figure case $case margin $margin relative $ratio]
+        set kept [lsort -command [list apply {{a b} {
+            set sa [dict get $a candidate supply_a]
+            set sb [dict get $b candidate supply_a]
+            if {$sa != $sb} {
+                return [expr {$sa < $sb ? -1 : 1}]
+            }
+            expr {[dict get $a relative] > [dict get $b relative] ? -1 : [dict get $a relative] < [dict get $b relative]}
+        }}] $kept]
+    }
+    dict create kept [lrange $kept 0 1] refused $refused evaluations $evaluations
+}
+
+# MARGINS
+
+namespace eval elavi::size {
+    # Figure of the prediction table that sets each check's margin
+    variable margin_figures {
+        zt_dbohm      transimpedance
+        bw_ghz        bandwidth
+        in_avg_pa     noise
+        gd_var_ps     group_delay
+        idd_ma        supply_current
+        vce_max_v     vce
+        sink_margin_v sink_margin
+    }
+}
+
+# The largest error of each figure in the comparison's table of the model
+# against the schematic, widened to the plan's VCE floor. A figure with no
+# line, an unparsed line or a value that is not a number stops the sizing.
+proc elavi::size::margins {path} {
+    variable margin_figures
+    variable vce_floor
+    if {![file readable $path]} {
+        error "no prediction table at $path (make compare)"
+    }
+    set largest [dict create]
+    set number 0
+    foreach line [split [elavi::spice::read_file $path] \n] {
+        incr number
+        if {$line eq "" || [string match "#*" $line]} {
+            continue
+        }
+        set fields [split $line \t]
+        if {[llength $fields] != 5} {
+            error "$path line $number: not five tab-separated fields: $line"
+        }
+        lassign $fields case row predicted simulated error
+        foreach value [list $predicted $simulated $error] {
+            if {![elavi::spice::is_number $value]} {
+                error "$path line $number: $value is not a number"
+            }
+        }
+        if {![dict exists $largest $row] || abs($error) > [dict get $largest $row]} {
+            dict set largest $row [expr {abs($error)}]
+        }
+    }
+    set margins [dict create vcb_min_v 0.0]
+    foreach {figure row} $margin_figures {
+        if {![dict exists $largest $row]} {
+            error "$path has no $row line"
+        }
+        dict set margins $figure [dict get $largest $row]
+    }
+    dict set margins vce_max_v [expr {max($vce_floor, [dict get $margins vce_max_v])}]
+    return $margins
+}
+
+# RECORD TEXT
+
+# Lengths in um and currents in mA, as the reference writes them
+proc elavi::size::number {value exponent} {
+    if {$exponent == 0} {
+        return [format %d [expr {int($value)}]]
+    }
+    set mantissa [format %.8g [expr {$value / pow(10, $exponent)}]]
+    if {[string first e $mantissa] >= 0} {
+        error "$value does not fit the record's e$exponent form"
+    }
+    return ${mantissa}e$exponent
+}
+
+# The record in the form of the one it came from: every line of the
+# reference keeps its place and comment, with the record's value
+proc elavi::size::record_text {record reference_text command} {
+    set lines [list "# Written by $command; make never reads it"]
+    foreach line [split [string trimright $reference_text \n] \n] {
+        if {![regexp {^(dict set (\S+) (\S+)\s+)(\{[^\}]*\}|\S+)(\s+;#.*)?$} $line -> head part key value comment]} {
+            lappend lines $line
+            continue
+        }
+        if {$part ni {nx resistors replica currents} || ![dict exists $record $part $key]} {
+            error "the record has no $part $key"
+        }
+        set wanted [dict get $record $part $key]
+        set exponent [dict get {nx 0 resistors -6 replica -6 currents -3} $part]
+        if {[string index $value 0] eq "\{"} {
+            set text "{[join [concat {*}[lmap {name item} $wanted {list $name [number $item $exponent]}]]]}"
+        } else {
+            set text [number $wanted $exponent]
+        }
+        set field [format "%-[string length $value]s" $text]
+        lappend lines [string trimright "$head$field$comment"]
+    }
+    return "[join $lines \n]\n"
+}
+
+# SIZING
+
+# Searches the short list on the coarse ac grid, then holds the choice to
+# every check again on the benches' own grid. A choice that fails there is
+# refused and the search goes on past it.
+proc elavi::size::run {setup reference base margins {choices {}} {replicas {}}} {
+    variable typical
+    variable search_density
+    if {$choices eq ""} {
+        set choices $elavi::size::choices
+    }
+    if {$replicas eq ""} {
+        set replicas $elavi::size::replicas
+    }
+    set data [dict get $setup $typical]
+    set candidates [candidates $choices $reference [fingers_drawn $base] $data]
+    set sides [lsort -real -unique [lmap replica $replicas {side_for $data $replica}]]
+    set build [list apply {{setup reference margins candidate} {
+        elavi::size::record_of $setup $reference $candidate $margins 100e-15
+    }} $setup $reference $margins]
+    set evaluator [list apply {{setup margins density name record sides} {
+        elavi::size::evaluate [dict get $setup $name] $record $sides $margins $density
+    }} $setup $margins $search_density]
+
+    set evaluations 0
+    set refused {}
+    set remaining $candidates
+    while 1 {
+        set result [search [dict keys $setup] $remaining $build $sides $evaluator]
+        incr evaluations [dict get $result evaluations]
+        lappend refused {*}[dict get $result refused]
+        set kept [dict get $result kept]
+        if {![llength $kept]} {
+            break
+        }
+        set choice [lindex $kept 0]
+        set record [dict get $choice record]
+        dict set record replica [dict create w [dict get $choice side] l [dict get $choice side]]
+        set figures [predict $setup $record $margins]
+        set failed [lsearch -all -inline -index 2 -not [lmap {name item} $figures {
+            list $name [lindex [least [dict get $item held]] 0] [expr {[lindex [least [dict get $item held]] 1] >= 0}]
+        }] 1]
+        if {![llength $failed]} {
+            break
+        }
+        lassign [lindex $failed 0] name figure
+        lappend refused [dict create candidate [dict get $choice candidate] figure $figure case $name \
+            reason "held on the search grid but not on the benches' grid"]
+        set remaining [lrange $remaining [lsearch -exact $remaining [dict get $choice candidate]]+1 end]
+    }
+    if {![llength $kept]} {
+        set nearest {}
+        foreach item $refused {
+            if {[dict exists $item margin] && ($nearest eq "" || [relative [dict get $item figure] [dict get $item margin]] \
+                    > [relative [dict get $nearest figure] [dict get $nearest margin]])} {
+                set nearest $item
+            }
+        }
+        if {$nearest eq ""} {
+            error "no candidate of [llength $candidates] holds every check: each is outside the characterisation"
+        }
+        error [format "no candidate of %d holds every check; the nearest (%s) misses %s at %s by %.4g" \
+            [llength $candidates] [describe [dict get $nearest candidate]] [dict get $nearest figure] \
+            [dict get $nearest case] [expr {-[dict get $nearest margin]}]]
+    }
+    set runner [expr {[llength $kept] > 1 ? [lindex $kept 1] : {}}]
+    dict create choice $choice runner $runner record $record predicted $figures candidates [llength $candidates] \
+        replicas [llength $sides] evaluations $evaluations refused $refused margins $margins
+}
+
+# Every figure and margin of a record at every case, on the benches' grid
+proc elavi::size::predict {setup record margins} {
+    set sides [list [dict get $record replica w]]
+    set figures [dict create]
+    dict for {name data} $setup {
+        lassign [lindex [evaluate $data $record $sides $margins] 0] values held
+        dict set figures $name [dict create values $values held $held]
+    }
+    return $figures
+}
+
+proc elavi::size::describe {candidate} {
+    set fingers [dict get $candidate fingers]
+    format "Nx %d, RF %g Ohm, fingers tail %d, feedback %d, output %d, %.3f mA" [dict get $candidate nx] \
+        [dict get $candidate rf] [dict get $fingers tail] [dict get $fingers feedback] [dict get $fingers output] \
+        [expr {[dict get $candidate supply_a] * 1e3}]
+}
+
+# REPORT
+
+proc elavi::size::bound_text {item} {
+    format "%s at %s, %.4g past its limit and the model's error" [dict get $item figure] [dict get $item case] [dict get $item margin]
+}
+
+proc elavi::size::report {result cases seconds probe_seconds} {
+    variable typical
+    set choice [dict get $result choice]
+    set record [dict get $result record]
+    set lines [list "# Sizing" ""]
+    lappend lines "Choice: [describe [dict get $choice candidate]], replica side [format %.3f [expr {[dict get $record replica w] * 1e6}]] um." \
+        "Bound by [bound_text $choice]."
+    set runner [dict get $result runner]
+    if {$runner ne ""} {
+        lappend lines "Runner-up: [describe [dict get $runner candidate]], replica side\
+            [format %.3f [expr {[dict get $runner side] * 1e6}]] um, bound by [bound_text $runner]."
+    } else {
+        lappend lines "Runner-up: none held every check."
+    }
+    set typical_figures [dict get $result predicted $typical values]
+    lappend lines "" "Margins, the model's largest error in the prediction table:" ""
+    lappend lines "| Figure | Margin |" "|---|---|"
+    dict for {figure margin} [dict get $result margins] {
+        lappend lines "| $figure | [format %.4g $margin] |"
+    }
+
+    lappend lines "" "Prediction for the choice on the benches' grid:" ""
+    lappend lines "| Case | zt dBOhm | bw GHz | gd ps | noise pA/sqrt(Hz) | idd mA | VCE V | sink margin V | least margin |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    foreach name $cases {
+        set values [dict get $result predicted $name values]
+        lassign [least [dict get $result predicted $name held]] figure margin
+        set cells [list $name]
+        foreach {figure_name digits} {zt_dbohm 2 bw_ghz 2 gd_var_ps 2 in_avg_pa 2 idd_ma 2 vce_max_v 3 sink_margin_v 3} {
+            lappend cells [format %.${digits}f [dict get $values $figure_name]]
+        }
+        lappend cells "$figure [format %.3g $margin]"
+        lappend lines "| [join $cells { | }] |"
+    }
+
+    set counts [dict create]
+    foreach item [dict get $result refused] {
+        dict incr counts "[dict get $item figure] at [dict get $item case]"
+    }
+    lappend lines "" "Refusals:" ""
+    lappend lines "| Figure and case | Candidates |" "|---|---|"
+    foreach key [lsort [dict keys $counts]] {
+        lappend lines "| $key | [dict get $counts $key] |"
+    }
+
+    set runs [llength $cases]
+    set brute [expr {[dict get $result candidates] * [llength $cases] * ([dict get $result replicas] + 4)}]
+    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s), %d candidates with %d replica values,\
+        %d case evaluations, %.1f s in all. A brute-force grid would need %d runs (each candidate at each case:\
+        ac for each replica value, noise, dc, vce and sinks), %.0f times as many." \
+        $runs $probe_seconds [dict get $result candidates] [dict get $result replicas] \
+        [dict get $result evaluations] $seconds $brute [expr {double($brute) / $runs}]]
+    return "[join $lines \n]\n"
+}
