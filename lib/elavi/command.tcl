@@ -5,7 +5,8 @@ namespace eval elavi::command {
   table ?--out DIR? ?--nx N? ?--vce V?
   check ?--corner NAME? ?--nx N? ?--ic A? ?--vce V? ?--out DIR?
   model ?--corner NAME ...? ?--workers N?
-  compare ?--corner NAME ...? ?--workers N?}
+  compare ?--corner NAME ...? ?--workers N?
+  prove ?--record PATH?}
 }
 
 proc elavi::command::limits {} {
@@ -283,6 +284,46 @@ proc elavi::command::compare {arguments} {
     return $status
 }
 
+# PROOF
+
+proc elavi::command::prove {arguments} {
+    set options [options $arguments {record}]
+    set path [option $options record [project build elavi sizing.tcl]]
+    set record [elavi::sizing::read $path]
+    set reference [elavi::sizing::read [elavi::sizing::path]]
+    set base [elavi::spice::read_file [project design tia tia_start.spice]]
+
+    # signoff takes the configuration's paths from the project's root
+    set folder {build elavi proof}
+    set netlist [file join {*}$folder tia.spice]
+    set config [file join {*}$folder proof.toml]
+    set limits signoff/tia.limits.toml
+    set crossings $elavi::proof::crossings
+    set benches $elavi::proof::benches
+    file mkdir [project {*}$folder]
+    elavi::spice::write_file [project $netlist] [elavi::proof::netlist $record $reference $base]
+    elavi::spice::write_file [project $config] [elavi::proof::config $limits $netlist $crossings $benches]
+
+    set simulated [elavi::proof::run $config $benches]
+    set specs [elavi::proof::gathered [project $config] spec]
+
+    set names [lmap crossing $crossings {dict get $crossing name}]
+    set lines [list "# Proof of a sizing record" "" \
+        "The record $path is written into $netlist and simulated on the schematic by signoff sim with $config, at the corners of $limits and the crossings [join $names { and }]. The margin is the distance to the limit, positive where the limit is met. The prediction columns stay empty until the sizing gives its figures." \
+        "" "| Bench | Wall time (s) |" "|---|---|"]
+    dict for {bench seconds} [dict get $simulated seconds] {
+        lappend lines [format "| %s | %.1f |" $bench $seconds]
+    }
+    lappend lines "" [string trimright [elavi::proof::table $simulated {} $specs] \n]
+    set text "[join $lines \n]\n"
+
+    set report [project build elavi proof.md]
+    elavi::spice::write_file $report.tmp $text
+    file rename -force $report.tmp $report
+    puts -nonewline $text
+    return 0
+}
+
 # MAIN
 
 proc elavi::command::main {arguments} {
@@ -295,6 +336,7 @@ proc elavi::command::main {arguments} {
         check { return [expr {[check $rest] > 0}] }
         model { return [model $rest] }
         compare { return [compare $rest] }
+        prove { return [prove $rest] }
         default { error $usage }
     }
 }

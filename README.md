@@ -11,6 +11,7 @@ The block is at its starting values, with the bias repaired after the first revi
 | `make` | builds the netlist of `tia` from its xschem schematic, draws its layout into build/gds/ and characterises npn13G2 at every corner into build/elavi/ |
 | `make test` | runs the unit tests, does all that `make` does, runs `signoff run signoff/tia.toml`, prints signoff/pending and runs `make compare` |
 | `make compare` | runs the ac and noise benches on the schematic at every corner beside the engine's model, writes build/elavi/compare.md and fails on a miss that signoff/pending does not list |
+| `tclsh bin/elavi prove ?--record PATH?` | writes the schematic netlist of a sizing record, runs the ac, dc, noise, vce and sinks benches on it at every corner and crossing with `signoff sim`, and writes build/elavi/proof.md |
 | `make bench-engine` | runs the engine's whole characterisation and prints its ngspice runs, points and wall time |
 
 ## Required tools
@@ -23,7 +24,7 @@ The block is at its starting values, with the bias repaired after the first revi
 
 | Path | Contents |
 |---|---|
-| bin/elavi, lib/elavi/ | the sizing engine: kit and corners, ngspice runner, sizing record reader, characterisation of npn13G2 and its hand checks, half-circuit model, noise and comparison (`bin/elavi model`, `bin/elavi compare`) |
+| bin/elavi, lib/elavi/ | the sizing engine: kit and corners, ngspice runner, sizing record reader, characterisation of npn13G2 and its hand checks, half-circuit model, noise, comparison and the proof of a record (`bin/elavi model`, `bin/elavi compare`, `bin/elavi prove`) |
 | design/tia/ | sizing record (sizing.tcl), schematic (tia.sch), its netlist script, the starting values it is drawn from and the script that draws it |
 | layout/ | device cells from the kit's PCells (devices.py), placement and wiring in Magic (tia.tcl) |
 | benches/ | ngspice decks, the vce, sinks and startup command benches, and hbt_wires, the stand-in for the wire resistance at the HBTs that the extraction leaves out |
