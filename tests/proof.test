@@ -316,6 +316,7 @@ test run-no-signoff {a PATH without signoff fails saying so} -body {
 set specs {
     {name transimpedance figure ac.zt_dbohm min 55 unit dBOhm}
     {name noise figure noise.in_avg_pa max 15 unit pA/sqrt(Hz)}
+    {name sink_headroom figure sinks.sink_margin_v min 0 unit V stretch true}
 }
 
 test table-lines {each case and row has its margin, and a prediction its error and ratio} -body {
@@ -330,6 +331,10 @@ test table-lines {each case and row has its margin, and a prediction its error a
 | noise | tt_27 | 8.0 | pA/sqrt(Hz) | at most 15 | 7 |  |  |  |
 | noise | fast_m40 | 7.5 | pA/sqrt(Hz) | at most 15 | 7.5 | 9 | +1.5 | 1.2000 |
 }
+
+test table-stretch {a stretch row says so beside its limit} -body {
+    lindex [split [elavi::proof::table {values {sink_headroom {tt_27 -0.02}} units {sink_headroom V}} {} $specs] \n] 2
+} -result {| sink_headroom | tt_27 | -0.02 | V | at least 0 (stretch) | -0.02 |  |  |  |}
 
 test table-no-spec {a row without a [[spec]] fails} -body {
     elavi::proof::table {values {bandwidth {tt_27 10}} units {bandwidth GHz}} {} $specs

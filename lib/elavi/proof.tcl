@@ -467,7 +467,11 @@ proc elavi::proof::limit {spec} {
     if {[dict exists $spec max]} {
         lappend texts "at most [dict get $spec max]"
     }
-    join $texts ", "
+    set text [join $texts " and "]
+    if {[dict exists $spec stretch] && [dict get $spec stretch]} {
+        append text " (stretch)"
+    }
+    return $text
 }
 
 # Distance to the nearer limit, positive when it is met

@@ -12,7 +12,8 @@ The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 
 | halfcircuit.tcl | `elavi::halfcircuit` | the operating-point deck, the paper's two-pole model, the extended nodal model and the ac bench's figures from either |
 | noise.tcl | `elavi::noise` | Eq. 11 to 13, the extended model's noise, the doubling for the full circuit and the noise bench's band figures |
 | compare.tcl | `elavi::compare` | the bench decks as signoff builds them, the errors against their targets, the report and the pending list |
-| command.tcl | `elavi::command` | `bin/elavi characterise`, `table`, `check`, `model` and `compare` |
+| proof.tcl | `elavi::proof` | the schematic netlist of a sizing record, the signoff configuration that runs it at the corners and crossings, and the table of its figures against the limits |
+| command.tcl | `elavi::command` | `bin/elavi characterise`, `table`, `check`, `model`, `compare` and `prove` |
 
 `make` runs `bin/elavi characterise` once its own sources change (bin/elavi, kit.tcl, spice.tcl, hbt.tcl or the limits file), and `make bench-engine` runs it whatever has changed. `make compare` reuses the tables in build/elavi/npn13G2, so a change to the model or a fault planted in it does not characterise again.
 
@@ -203,4 +204,15 @@ No figure of the extended model misses its target, so signoff/pending holds no `
 The comparison catches the fault emitter_cut_compare, which draws T1 and T2 at Nx=1 in the schematic while the record keeps Nx=4, and the fault noise_factor. Their figures are in the design notes of tia.
 
 Each run writes its decks under build/elavi/compare/CORNER/{op,ac,noise}, and `bin/elavi model` under build/elavi/model.
+
+## Proof of a record
+
+`bin/elavi prove ?--record PATH?` takes a sizing record (build/elavi/sizing.tcl unless one is named) and simulates the block it describes with the project's own benches. The netlist is design/tia/tia_start.spice with the record's values in place of the reference record's, written to build/elavi/proof/tia.spice. Nx, the rppd sizes and the replica are taken from the record as they stand. Every sink shares the one gate line, so a sink keeps its current density: its fingers are scaled by its current over the reference current, and its degeneration's width by the same ratio on the 5 nm grid. A current that does not give a whole number of fingers is refused. The reference record gives tia_start.spice back exactly.
+
+build/elavi/proof/proof.toml includes signoff/tia.limits.toml, names the netlist as the schematic of tia, adds the two crossings as corners, and copies the ac, dc, noise, vce and sinks benches from signoff/tia.toml together with the rows that stand beside them there (sink_headroom). Each bench is run by `signoff sim build/elavi/proof/proof.toml BENCH --schematic --samples 0`, which leaves its figures in build/signoff/proof.sim.BENCH/spec/values.csv. The mismatch rows are not run. signoff sim exits with 1 both for a missed row and for a run that gave no value, so that exit is accepted only when every row it reports was measured. A bench that leaves no values.csv, a line that does not parse and a case with no figure each stop the command. The table in build/elavi/proof.md gives every row at every case with its limit and margin, and a prediction with its error once the sizing gives one.
+
+The reference record on commit PENDING under `taskset -c 4,5`, nine corners and two crossings:
+
+| Bench | Wall time (s) |
+|---|---|
 
