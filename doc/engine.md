@@ -211,8 +211,14 @@ Each run writes its decks under build/elavi/compare/CORNER/{op,ac,noise}, and `b
 
 build/elavi/proof/proof.toml includes signoff/tia.limits.toml, names the netlist as the schematic of tia, adds the two crossings as corners, and copies the ac, dc, noise, vce and sinks benches from signoff/tia.toml together with the rows that stand beside them there (sink_headroom). Each bench is run by `signoff sim build/elavi/proof/proof.toml BENCH --schematic --samples 0`, which leaves its figures in build/signoff/proof.sim.BENCH/spec/values.csv. The mismatch rows are not run. signoff sim exits with 1 both for a missed row and for a run that gave no value, so that exit is accepted only when every row it reports was measured. A bench that leaves no values.csv, a line that does not parse and a case with no figure each stop the command. The table in build/elavi/proof.md gives every row at every case with its limit and margin, and a prediction with its error once the sizing gives one.
 
-The reference record on commit PENDING under `taskset -c 4,5`, nine corners and two crossings:
+We ran `tclsh bin/elavi prove --record design/tia/sizing.tcl` on commit 0530776 under `taskset -c 4,5`, with the nine corners and the two crossings, in 32 s:
 
 | Bench | Wall time (s) |
 |---|---|
+| ac | 4.0 |
+| dc | 2.1 |
+| noise | 2.8 |
+| vce | 19.5 |
+| sinks | 2.6 |
 
+The netlist it writes differs from build/netlist/tia.spice only in comment lines, and each of the 108 figures that `signoff sim signoff/tia.toml` gives for build/netlist/tia.spice at the nine corners is the same to the last printed digit. At tt_27 the schematic gives 57.24 dBOhm, 10.13 GHz, 7.65 ps of group delay, 12.75 mA, 8.02 pA/sqrt(Hz), a largest VCE of 1.307 V (at 400 uA) and 0.513 V of sink headroom. Group delay misses its 10 ps at fast_m40 (11.10 ps) and at both crossings (12.42 ps with slow HBTs and fast passives, 11.19 ps with all fast at the low supply), and every other binding row is met at all eleven cases.
