@@ -6,7 +6,7 @@ ENGINE = build/elavi/npn13G2/complete
 DEVICES = build/gds/tia_devices.gds
 GDS = build/gds/tia.gds
 
-.PHONY: all netlist devices layout engine bench-engine compare test unit signoff clean
+.PHONY: all netlist devices layout engine bench-engine compare size bench-size size-check prove test unit signoff clean
 
 all: netlist layout engine
 
@@ -46,7 +46,23 @@ bench-engine:
 compare: $(NETLIST) $(ENGINE)
 	tclsh bin/elavi compare
 
-test: unit all signoff compare
+# The sizing takes its margins from the comparison's table and writes
+# build/elavi/sizing.tcl, which nothing in the build reads yet
+size: compare
+	tclsh bin/elavi size
+
+bench-size: compare
+	@start=$$(date +%s); tclsh bin/elavi size | tail -n 1; \
+	echo "make bench-size: $$(( $$(date +%s) - start )) s of wall time"
+
+size-check: size
+	tclsh tests/size/written.test
+
+# The benches on the schematic of the sized record at every corner and crossing
+prove: size
+	tclsh bin/elavi prove
+
+test: unit all signoff compare size size-check prove
 
 unit:
 	tclsh tests/all.tcl

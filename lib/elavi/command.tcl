@@ -313,9 +313,11 @@ proc elavi::command::size {arguments} {
     set base [elavi::spice::read_file [project design tia tia_start.spice]]
     set elements [elavi::compare::bench_elements [project benches dc.sp]]
     set setup [elavi::size::setup $limits $cases $tables $netlist $reference $elements $base \
-        [file join [output] size] [workers $options]]
+        [file join [output] size probe] [workers $options]]
     set probed [clock milliseconds]
-    set result [elavi::size::run $setup $reference $base $margins]
+    set confirm [list elavi::size::confirm $limits $cases $tables $reference $base [project benches] \
+        [file join [output] size confirm] [workers $options]]
+    set result [elavi::size::run $setup $reference $base $margins $confirm]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set text [elavi::size::record_text [dict get $result record] [elavi::spice::read_file $reference_path] \
@@ -325,6 +327,9 @@ proc elavi::command::size {arguments} {
     elavi::spice::write_file $written.tmp $text
     file rename -force $written.tmp $written
     puts -nonewline $report
+    return 0
+}
+
 # PROOF
 
 proc elavi::command::prove {arguments} {
@@ -339,7 +344,7 @@ proc elavi::command::prove {arguments} {
     set netlist [file join {*}$folder tia.spice]
     set config [file join {*}$folder proof.toml]
     set limits signoff/tia.limits.toml
-    set crossings $elavi::proof::crossings
+    set crossings [dict values [elavi::kit::crossing_table [limits]]]
     set benches $elavi::proof::benches
     file mkdir [project {*}$folder]
     elavi::spice::write_file [project $netlist] [elavi::proof::netlist $record $reference $base]
@@ -348,21 +353,52 @@ proc elavi::command::prove {arguments} {
     set simulated [elavi::proof::run $config $benches]
     set specs [elavi::proof::gathered [project $config] spec]
 
+    # The sizing's model without the parasitic budget, as on the schematic
+    set cases [elavi::kit::cases [limits]]
+    set drawn [project build netlist tia.spice]
+    set setup [elavi::size::setup [limits] $cases [tables $cases] $drawn $reference \
+        [elavi::compare::bench_elements [project benches dc.sp]] [elavi::spice::read_file $drawn] \
+        [project build elavi proof probe]]
+    set predicted [elavi::proof::predicted [elavi::size::predict $setup $record {} 0]]
+
     set names [lmap crossing $crossings {dict get $crossing name}]
     set lines [list "# Proof of a sizing record" "" \
-        "The record $path is written into $netlist and simulated on the schematic by signoff sim with $config, at the corners of $limits and the crossings [join $names { and }]. The margin is the distance to the limit, positive where the limit is met. The prediction columns stay empty until the sizing gives its figures." \
+        "The record $path is written into $netlist and simulated on the schematic by signoff sim with $config, at the corners of $limits and the crossings [join $names { and }]. The margin is the distance to the limit, positive where the limit is met. The prediction is the sizing's model without the parasitic budget. VCE at ipp=0 is predicted from the operating point with no input and at ipp=400u from a steady 400 uA." \
         "" "| Bench | Wall time (s) |" "|---|---|"]
     dict for {bench seconds} [dict get $simulated seconds] {
         lappend lines [format "| %s | %.1f |" $bench $seconds]
     }
-    lappend lines "" [string trimright [elavi::proof::table $simulated {} $specs] \n]
+    lappend lines "" [string trimright [elavi::proof::table $simulated $predicted $specs] \n]
+
+    # A binding row missed at a case fails the proof unless signoff/pending lists it
+    set listed [elavi::proof::listed [project signoff pending]]
+    set status 0
+    set misses [elavi::proof::misses $simulated $specs]
+    lappend lines ""
+    if {![llength $misses]} {
+        lappend lines "Every binding row holds at every case."
+    }
+    foreach miss $misses {
+        lassign $miss key row case value
+        set state [expr {$key in $listed ? "listed" : "not listed"}]
+        if {$key ni $listed} {
+            set status 1
+        }
+        lappend lines "Miss of $row at $case: $value, $state as $key."
+    }
+    foreach key $listed {
+        if {$key ni [lmap miss $misses {lindex $miss 0}]} {
+            set status 1
+            lappend lines "Listed $key holds now: take it off signoff/pending."
+        }
+    }
     set text "[join $lines \n]\n"
 
     set report [project build elavi proof.md]
     elavi::spice::write_file $report.tmp $text
     file rename -force $report.tmp $report
     puts -nonewline $text
-    return 0
+    return $status
 }
 
 # MAIN

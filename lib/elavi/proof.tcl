@@ -7,12 +7,6 @@ namespace eval elavi::proof {
     variable whole 1e-6                         ;# relative, for a finger count
     variable ratio_rows {bandwidth noise}
 
-    # Swapped for elavi::kit's crossings once the kit reads design/tia/crossings.tcl
-    variable crossings {
-        {name hbt_slow_passives_fast_m40 process ss hbt wcs res bcs cap bcs vdd 3.135 temp -40}
-        {name fast_m40_low_supply process ff hbt bcs res bcs cap bcs vdd 3.135 temp -40}
-    }
-
     # TOML type of every key a [[bench]] may hold
     variable bench_keys {
         name string deck string command string cell string post string no_corners string
@@ -519,4 +513,47 @@ proc elavi::proof::table {simulated predicted specs} {
         }
     }
     return "[join $lines \n]\n"
+}
+
+# The sizing's figures keyed as the table's rows and cases
+proc elavi::proof::predicted {figures} {
+    set predicted [dict create]
+    dict for {name item} $figures {
+        set values [dict get $item values]
+        foreach {row figure} {transimpedance zt_dbohm bandwidth bw_ghz group_delay gd_var_ps noise in_avg_pa
+                sensitivity sens_uapp supply_current idd_ma sink_headroom sink_margin_v} {
+            dict set predicted $row $name [dict get $values $figure]
+        }
+        dict set predicted vce "$name ipp=0" [dict get $values vce_idle_v]
+        dict set predicted vce "$name ipp=400u" [dict get $values vce_peak_v]
+    }
+    return $predicted
+}
+
+# Binding rows missed, as {key row case value}, the key as signoff/pending
+# lists them (proof:CASE:ROW, the case without its parameter)
+proc elavi::proof::misses {simulated specs} {
+    set misses {}
+    dict for {row cells} [dict get $simulated values] {
+        set spec [lindex [named $specs $row] 0]
+        if {[dict exists $spec stretch] && [dict get $spec stretch]} {
+            continue
+        }
+        dict for {case value} $cells {
+            if {[margin $spec $value] < 0} {
+                lappend misses [list proof:[lindex $case 0]:$row $row $case $value]
+            }
+        }
+    }
+    return $misses
+}
+
+proc elavi::proof::listed {path} {
+    set keys {}
+    foreach line [split [elavi::spice::read_file $path] \n] {
+        if {[regexp {^(proof:\S+)} $line -> key]} {
+            lappend keys $key
+        }
+    }
+    return [lsort -unique $keys]
 }

@@ -684,7 +684,8 @@ proc elavi::size::solve_rc {setup record} {
     set low 20.0
     set high 2000.0
     if {[damping_at $data $record $low] < $damping || [damping_at $data $record $high] > $damping} {
-        error [format "no RC from %g to %g Ohm gives a damping of %.4f at %s" $low $high $damping $typical]
+        return -code error -errorcode {ELAVI RANGE} \
+            [format "no RC from %g to %g Ohm gives a damping of %.4f at %s" $low $high $damping $typical]
     }
     for {set step 0} {$step < 40} {incr step} {
         set middle [expr {($low + $high) / 2}]
@@ -785,12 +786,12 @@ proc elavi::size::relative {figure margin} {
 # Margins of a record at one case for each replica side: the DC figures,
 # which every side shares, and the ac and noise figures of each side.
 # Returns {figures margins} per side, figures holding every value.
-proc elavi::size::evaluate {data record sides margins {density {}}} {
+proc elavi::size::evaluate {data record sides margins {density {}} {budget 1}} {
     variable checks
     set dc [dc $data $record 1]
-    set shared [dict filter $dc key idd_ma vce_max_v sink_margin_v vcb_min_v]
+    set shared [dict filter $dc key idd_ma vce_max_v vce_idle_v vce_peak_v sink_margin_v vcb_min_v]
     set replicas [lmap side $sides {farad $data [dict create w $side l $side]}]
-    lassign [ac $data $record $dc $replicas 1 $density] by_replica noise
+    lassign [ac $data $record $dc $replicas $budget $density] by_replica noise
     set results {}
     foreach ac_figures $by_replica {
         set figures [dict merge $shared $ac_figures $noise]
@@ -920,41 +921,54 @@ namespace eval elavi::size {
 # against the schematic, widened to the plan's VCE floor. A figure with no
 # line, an unparsed line or a value that is not a number stops the sizing.
 proc elavi::size::margins {path} {
-    variable margin_figures
-    variable vce_floor
     if {![file readable $path]} {
         error "no prediction table at $path (make compare)"
     }
-    set largest [dict create]
+    set table {}
     set number 0
     foreach line [split [elavi::spice::read_file $path] \n] {
         incr number
-        if {$line eq "" || [string match "#*" $line]} {
+        if {$line eq ""} {
             continue
         }
         set fields [split $line \t]
         if {[llength $fields] != 5} {
             error "$path line $number: not five tab-separated fields: $line"
         }
-        lassign $fields case row predicted simulated error
-        foreach value [list $predicted $simulated $error] {
+        foreach value [lrange $fields 2 end] {
             if {![elavi::spice::is_number $value]} {
                 error "$path line $number: $value is not a number"
             }
         }
+        lappend table $fields
+    }
+    widen {} $table $path
+}
+
+# Margins no smaller than those given nor than any error of the table
+proc elavi::size::widen {margins table {source "the comparison"}} {
+    variable margin_figures
+    variable vce_floor
+    set largest [dict create]
+    foreach item $table {
+        lassign $item case row predicted simulated error
         if {![dict exists $largest $row] || abs($error) > [dict get $largest $row]} {
             dict set largest $row [expr {abs($error)}]
         }
     }
-    set margins [dict create vcb_min_v 0.0]
+    set widened [dict create vcb_min_v 0.0]
     foreach {figure row} $margin_figures {
         if {![dict exists $largest $row]} {
-            error "$path has no $row line"
+            error "$source has no $row line"
         }
-        dict set margins $figure [dict get $largest $row]
+        set value [dict get $largest $row]
+        if {[dict exists $margins $figure]} {
+            set value [expr {max($value, [dict get $margins $figure])}]
+        }
+        dict set widened $figure $value
     }
-    dict set margins vce_max_v [expr {max($vce_floor, [dict get $margins vce_max_v])}]
-    return $margins
+    dict set widened vce_max_v [expr {max($vce_floor, [dict get $widened vce_max_v])}]
+    return $widened
 }
 
 # RECORD TEXT
@@ -1001,7 +1015,7 @@ proc elavi::size::record_text {record reference_text command} {
 # Searches the short list on the coarse ac grid, then holds the choice to
 # every check again on the benches' own grid. A choice that fails there is
 # refused and the search goes on past it.
-proc elavi::size::run {setup reference base margins {choices {}} {replicas {}}} {
+proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {replicas {}}} {
     variable typical
     variable search_density
     if {$choices eq ""} {
@@ -1013,17 +1027,18 @@ proc elavi::size::run {setup reference base margins {choices {}} {replicas {}}} 
     set data [dict get $setup $typical]
     set candidates [candidates $choices $reference [fingers_drawn $base] $data]
     set sides [lsort -real -unique [lmap replica $replicas {side_for $data $replica}]]
-    set build [list apply {{setup reference margins candidate} {
-        elavi::size::record_of $setup $reference $candidate $margins 100e-15
-    }} $setup $reference $margins]
-    set evaluator [list apply {{setup margins density name record sides} {
-        elavi::size::evaluate [dict get $setup $name] $record $sides $margins $density
-    }} $setup $margins $search_density]
 
     set evaluations 0
     set refused {}
+    set rounds {}
     set remaining $candidates
     while 1 {
+        set build [list apply {{setup reference margins candidate} {
+            elavi::size::record_of $setup $reference $candidate $margins 100e-15
+        }} $setup $reference $margins]
+        set evaluator [list apply {{setup margins density name record sides} {
+            elavi::size::evaluate [dict get $setup $name] $record $sides $margins $density
+        }} $setup $margins $search_density]
         set result [search [dict keys $setup] $remaining $build $sides $evaluator]
         incr evaluations [dict get $result evaluations]
         lappend refused {*}[dict get $result refused]
@@ -1034,17 +1049,37 @@ proc elavi::size::run {setup reference base margins {choices {}} {replicas {}}} 
         set choice [lindex $kept 0]
         set record [dict get $choice record]
         dict set record replica [dict create w [dict get $choice side] l [dict get $choice side]]
+        set after [lrange $remaining [lsearch -exact $remaining [dict get $choice candidate]]+1 end]
+
         set figures [predict $setup $record $margins]
-        set failed [lsearch -all -inline -index 2 -not [lmap {name item} $figures {
-            list $name [lindex [least [dict get $item held]] 0] [expr {[lindex [least [dict get $item held]] 1] >= 0}]
-        }] 1]
-        if {![llength $failed]} {
+        set missed [first_miss $figures]
+        if {$missed ne ""} {
+            lappend refused [dict create candidate [dict get $choice candidate] figure [lindex $missed 1] \
+                case [lindex $missed 0] margin [lindex $missed 2] reason "held on the search grid only"]
+            set remaining $after
+            continue
+        }
+        if {$confirm eq ""} {
             break
         }
-        lassign [lindex $failed 0] name figure
-        lappend refused [dict create candidate [dict get $choice candidate] figure $figure case $name \
-            reason "held on the search grid but not on the benches' grid"]
-        set remaining [lrange $remaining [lsearch -exact $remaining [dict get $choice candidate]]+1 end]
+
+        # The choice's own comparison widens the margins. Every candidate
+        # refused before stays refused, because margins only grow.
+        set table [{*}$confirm $record]
+        set widened [widen $margins $table]
+        lappend rounds [dict create candidate [dict get $choice candidate] before $margins after $widened table $table]
+        if {$widened eq $margins} {
+            break
+        }
+        set margins $widened
+        set figures [predict $setup $record $margins]
+        set missed [first_miss $figures]
+        if {$missed eq ""} {
+            break
+        }
+        lappend refused [dict create candidate [dict get $choice candidate] figure [lindex $missed 1] \
+            case [lindex $missed 0] margin [lindex $missed 2] reason "missed with the margins of its own comparison"]
+        set remaining $after
     }
     if {![llength $kept]} {
         set nearest {}
@@ -1062,16 +1097,42 @@ proc elavi::size::run {setup reference base margins {choices {}} {replicas {}}} 
             [dict get $nearest case] [expr {-[dict get $nearest margin]}]]
     }
     set runner [expr {[llength $kept] > 1 ? [lindex $kept 1] : {}}]
+    set paper [dict create]
+    dict for {name data} $setup {
+        set point [dict get [dc $data $record 0] point]
+        dict set paper $name [elavi::halfcircuit::paper $point [dict get $data rows] $record]
+    }
     dict create choice $choice runner $runner record $record predicted $figures candidates [llength $candidates] \
-        replicas [llength $sides] evaluations $evaluations refused $refused margins $margins
+        replicas [llength $sides] evaluations $evaluations refused $refused margins $margins rounds $rounds paper $paper
+}
+
+# The first case and figure that a prediction misses, as {case figure margin}
+proc elavi::size::first_miss {figures} {
+    dict for {name item} $figures {
+        lassign [least [dict get $item held]] figure margin
+        if {$margin < 0} {
+            return [list $name $figure $margin]
+        }
+    }
+    return {}
+}
+
+# The probe, ac and noise runs of the comparison on the schematic of a
+# record at every case, as the comparison's table
+proc elavi::size::confirm {limits cases tables reference base benches folder workers record} {
+    file mkdir $folder
+    set netlist [file normalize [file join $folder tia.spice]]
+    elavi::spice::write_file $netlist [elavi::proof::netlist $record $reference $base]
+    set runs [elavi::compare::simulate $limits $cases $netlist $record $benches $folder $workers]
+    dict get [elavi::compare::report $limits $cases $tables $record $runs {} ""] table
 }
 
 # Every figure and margin of a record at every case, on the benches' grid
-proc elavi::size::predict {setup record margins} {
+proc elavi::size::predict {setup record margins {budget 1}} {
     set sides [list [dict get $record replica w]]
     set figures [dict create]
     dict for {name data} $setup {
-        lassign [lindex [evaluate $data $record $sides $margins] 0] values held
+        lassign [lindex [evaluate $data $record $sides $margins {} $budget] 0] values held
         dict set figures $name [dict create values $values held $held]
     }
     return $figures
@@ -1125,6 +1186,32 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         lappend lines "| [join $cells { | }] |"
     }
 
+    lappend lines "" "The paper's model for the choice at T1's predicted point, Eq. 3 as two poles:" ""
+    lappend lines "| Case | Ao | damping | fn GHz | f-3dB GHz | 0.786 fn GHz | Eq. 10 GHz | Eq. 10 departure |" \
+        "|---|---|---|---|---|---|---|---|"
+    foreach name $cases {
+        set model [dict get $result paper $name]
+        set exact [dict get $model f3db_hz]
+        lappend lines [format "| %s | %.2f | %.3f | %.2f | %.2f | %.2f | %.1f | %+.0f %% |" $name [dict get $model ao] \
+            [dict get $model zeta] [expr {[dict get $model natural_hz] / 1e9}] [expr {$exact / 1e9}] \
+            [expr {0.786 * [dict get $model natural_hz] / 1e9}] [expr {[dict get $model eq10_hz] / 1e9}] \
+            [expr {([dict get $model eq10_hz] / $exact - 1) * 100}]]
+    }
+
+    lappend lines "" "Rounds, each a choice simulated on the schematic at every case and its errors taken into the margins:" ""
+    lappend lines "| Round | Choice | Margins widened |" "|---|---|---|"
+    set round 0
+    foreach item [dict get $result rounds] {
+        incr round
+        set moved {}
+        dict for {figure value} [dict get $item after] {
+            if {$value != [dict get $item before $figure]} {
+                lappend moved [format "%s %.4g to %.4g" $figure [dict get $item before $figure] $value]
+            }
+        }
+        lappend lines "| $round | [describe [dict get $item candidate]] | [expr {[llength $moved] ? [join $moved {, }] : {none}}] |"
+    }
+
     set counts [dict create]
     foreach item [dict get $result refused] {
         dict incr counts "[dict get $item figure] at [dict get $item case]"
@@ -1135,10 +1222,10 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         lappend lines "| $key | [dict get $counts $key] |"
     }
 
-    set runs [llength $cases]
+    set runs [expr {[llength $cases] * (1 + 3 * [llength [dict get $result rounds]])}]
     set brute [expr {[dict get $result candidates] * [llength $cases] * ([dict get $result replicas] + 4)}]
-    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s), %d candidates with %d replica values,\
-        %d case evaluations, %.1f s in all. A brute-force grid would need %d runs (each candidate at each case:\
+    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s, and a probe, ac and noise run a case in each round),\
+        %d candidates with %d replica values, %d case evaluations, %.1f s in all. A brute-force grid would need %d runs (each candidate at each case:\
         ac for each replica value, noise, dc, vce and sinks), %.0f times as many." \
         $runs $probe_seconds [dict get $result candidates] [dict get $result replicas] \
         [dict get $result evaluations] $seconds $brute [expr {double($brute) / $runs}]]
