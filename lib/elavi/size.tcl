@@ -1082,19 +1082,7 @@ proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {r
         set remaining $after
     }
     if {![llength $kept]} {
-        set nearest {}
-        foreach item $refused {
-            if {[dict exists $item margin] && ($nearest eq "" || [relative [dict get $item figure] [dict get $item margin]] \
-                    > [relative [dict get $nearest figure] [dict get $nearest margin]])} {
-                set nearest $item
-            }
-        }
-        if {$nearest eq ""} {
-            error "no candidate of [llength $candidates] holds every check: each is outside the characterisation"
-        }
-        error [format "no candidate of %d holds every check; the nearest (%s) misses %s at %s by %.4g" \
-            [llength $candidates] [describe [dict get $nearest candidate]] [dict get $nearest figure] \
-            [dict get $nearest case] [expr {-[dict get $nearest margin]}]]
+        nothing_held [llength $candidates] $refused
     }
     set runner [expr {[llength $kept] > 1 ? [lindex $kept 1] : {}}]
     set paper [dict create]
@@ -1104,6 +1092,23 @@ proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {r
     }
     dict create choice $choice runner $runner record $record predicted $figures candidates [llength $candidates] \
         replicas [llength $sides] evaluations $evaluations refused $refused margins $margins rounds $rounds paper $paper
+}
+
+# Stops the sizing, naming the refusal that came nearest to holding
+proc elavi::size::nothing_held {count refused} {
+    set nearest {}
+    foreach item $refused {
+        if {[dict exists $item margin] && ($nearest eq "" || [relative [dict get $item figure] [dict get $item margin]] \
+                > [relative [dict get $nearest figure] [dict get $nearest margin]])} {
+            set nearest $item
+        }
+    }
+    if {$nearest eq ""} {
+        error "no candidate of $count holds every check: each is outside the characterisation"
+    }
+    error [format "no candidate of %d holds every check; the nearest (%s) misses %s at %s by %.4g" \
+        $count [describe [dict get $nearest candidate]] [dict get $nearest figure] \
+        [dict get $nearest case] [expr {-[dict get $nearest margin]}]]
 }
 
 # The first case and figure that a prediction misses, as {case figure margin}
