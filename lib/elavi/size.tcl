@@ -1192,15 +1192,15 @@ proc elavi::size::report {result cases seconds probe_seconds} {
     }
 
     lappend lines "" "The paper's model for the choice at T1's predicted point, Eq. 3 as two poles:" ""
-    lappend lines "| Case | Ao | damping | fn GHz | f-3dB GHz | 0.786 fn GHz | Eq. 10 GHz | Eq. 10 departure |" \
-        "|---|---|---|---|---|---|---|---|"
+    lappend lines "| Case | Ao | damping | fn GHz | f-3dB GHz | 0.786 fn GHz | Eq. 10 with Reff GHz | with RF GHz | f-3dB over Eq. 10 with RF |" \
+        "|---|---|---|---|---|---|---|---|---|"
     foreach name $cases {
         set model [dict get $result paper $name]
         set exact [dict get $model f3db_hz]
-        lappend lines [format "| %s | %.2f | %.3f | %.2f | %.2f | %.2f | %.1f | %+.0f %% |" $name [dict get $model ao] \
+        lappend lines [format "| %s | %.2f | %.3f | %.2f | %.2f | %.2f | %.1f | %.2f | %+.0f %% |" $name [dict get $model ao] \
             [dict get $model zeta] [expr {[dict get $model natural_hz] / 1e9}] [expr {$exact / 1e9}] \
             [expr {0.786 * [dict get $model natural_hz] / 1e9}] [expr {[dict get $model eq10_hz] / 1e9}] \
-            [expr {([dict get $model eq10_hz] / $exact - 1) * 100}]]
+            [expr {[dict get $model eq10_rf_hz] / 1e9}] [expr {($exact / [dict get $model eq10_rf_hz] - 1) * 100}]]
     }
 
     lappend lines "" "Rounds, each a choice simulated on the schematic at every case and its errors taken into the margins:" ""
