@@ -55,8 +55,9 @@ bench-size: compare
 	@start=$$(date +%s); tclsh bin/elavi size | tail -n 1; \
 	echo "make bench-size: $$(( $$(date +%s) - start )) s of wall time"
 
+# Tests that need the written record and the built characterisation
 size-check: size
-	tclsh tests/size/written.test
+	tclsh tests/all.tcl size
 
 # The benches on the schematic of the sized record at every corner and crossing
 prove: size

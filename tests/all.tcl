@@ -20,7 +20,9 @@ close $handle
 set env(TCLTEST_OPTIONS) {-verbose {body pass error}}
 
 set seen {}
-foreach file [lsort [glob -directory $here *.test]] {
+# A folder under tests/ may be named, for the files that need a built project
+set folder [expr {[llength $argv] ? [file join $here [lindex $argv 0]] : $here}]
+foreach file [lsort [glob -directory $folder *.test]] {
     set name [file tail $file]
     set stem [file rootname $name]
     set status [catch {exec [info nameofexecutable] $file 2>@1} output]
@@ -55,8 +57,14 @@ foreach file [lsort [glob -directory $here *.test]] {
     }
 }
 
+set stems [lmap file [glob -directory $folder *.test] {file rootname [file tail $file]}]
+set known [lmap file [glob -directory $here *.test */*.test] {file rootname [file tail $file]}]
 foreach key [dict keys $listed] {
-    if {$key ni $seen} {
+    set stem [lindex [split $key :] 0]
+    if {$stem ni $known} {
+        puts "test:$key is listed in signoff/pending but no such test file exists"
+        incr failed
+    } elseif {$stem in $stems && $key ni $seen} {
         puts "test:$key is listed in signoff/pending but no such test ran"
         incr failed
     }

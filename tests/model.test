@@ -307,13 +307,29 @@ test budget-nodes {the budget adds exactly the plan's six capacitors, and the lo
         [lmap element $added {list {*}[lrange $element 0 1] [expr {[lindex $element 2] * 1e15}]}] $loads
 } -result {1 {{in 0 3.0} {in a1 0.5} {in c1 0.5} {in f1 0.5} {f1 0 5.0} {outn 0 10.0}} {in outn}}
 
+# A probe run of the record as op_deck and the sizing's probes print it: the
+# sinks, rppd at two lengths of each width, cap_cmim at two sides, the bias cell
+set record_file [elavi::sizing::read [elavi::sizing::path]]
+set probe [dict merge $full {
+    ohm_rc 155.0 ohm_rf 840.0 cap_cr 100e-15 temp 27 idd 12.75e-3
+    ids_tail 5.55e-3 vdss_tail 0.34 vs_tail 0.176 ng_tail 24 vd_tail 1.15 cd_tail 1.5e-13 gd_tail 4e-4
+    ids_feedback 1.48e-3 vdss_feedback 0.34 vs_feedback 0.18 ng_feedback 6 vd_feedback 2.0 cd_feedback 2.7e-14 gd_feedback 7e-5
+    ids_output 1.87e-3 vdss_output 0.34 vs_output 0.17 ng_output 8 vd_output 1.17 cd_output 4.1e-14 gd_output 1.2e-4
+    rw_1 1e-6 rl_1 1e-6 rr_1 327.0 rw_2 1e-6 rl_2 8e-6 rr_2 2125.0
+    rw_3 4e-6 rl_3 1e-6 rr_3 82.0 rw_4 4e-6 rl_4 8e-6 rr_4 536.0
+    rw_5 6e-6 rl_5 1e-6 rr_5 55.0 rw_6 6e-6 rl_6 8e-6 rr_6 357.0
+    cs_1 6e-6 cc_1 5.5e-14 cs_2 12e-6 cc_2 2.18e-13
+    vce_q1 0.8 vce_q2 0.9 vce_dh 0.8 vce_qh 0.8 vce_ds1 0.8 vce_ds2 0.8
+}]
+set limits_file [file join [file dirname $here] signoff tia.limits.toml]
+
 test report-budget {the extracted table holds the budgeted model and the schematic table the bare one} -body {
-    set run [dict create point $full ac {zt_dbohm 57.0 bw_ghz 9.0 gd_var_ps 8.0} noise {in_avg_pa 8.0 sens_uapp 17.0}]
+    set run [dict create point $probe ac {zt_dbohm 57.0 bw_ghz 9.0 gd_var_ps 8.0} noise {in_avg_pa 8.0 sens_uapp 17.0}]
     set extracted [dict create tt_27 {transimpedance 57.0 bandwidth 9.0 group_delay 8.0 noise 8.0}]
-    set report [elavi::compare::report tt_27 [dict create tt_27 $tables] $whole_record \
+    set report [elavi::compare::report $limits_file tt_27 [dict create tt_27 $tables] $record_file \
         [dict create tt_27 $run] $extracted [case compare_values.csv]]
-    set bare [dict get [elavi::compare::predict $full $tables $whole_record 0] extended bw_ghz]
-    set budgeted [dict get [elavi::compare::predict $full $tables $whole_record 1] extended bw_ghz]
+    set bare [dict get [elavi::compare::predict $limits_file tt_27 $probe $tables $record_file 0] extended bw_ghz]
+    set budgeted [dict get [elavi::compare::predict $limits_file tt_27 $probe $tables $record_file 1] extended bw_ghz]
     set text [dict get $report text]
     set split [string first "## With the parasitic budget" $text]
     list [expr {abs($bare / $budgeted - 1) > 0.02}] \

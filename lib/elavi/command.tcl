@@ -298,7 +298,7 @@ proc elavi::command::size {arguments} {
     set options [options $arguments {workers}]
     set start [clock milliseconds]
     set written [file join [output] sizing.tcl]
-    file delete $written
+    file delete $written [file join [output] size.md]
 
     set limits [limits]
     set cases [elavi::kit::cases $limits]

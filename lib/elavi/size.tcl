@@ -850,6 +850,7 @@ proc elavi::size::search {cases candidates build sides evaluator} {
                     return -options $options $results
                 }
                 set verdict [dict create figure model case $name reason $results]
+                set order [list $name {*}[lsearch -all -inline -not -exact $order $name]]
                 break
             }
             set survivors {}
