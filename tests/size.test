@@ -105,17 +105,18 @@ test bessel-solved {RC solved at the synthetic typical case gives the Bessel dam
 set edges {
     zt_dbohm      1.5   56.49   56.51
     bw_ghz        0.1   8.323   8.343
-    in_avg_pa     0.2   13.703  13.683
+    in_avg_pa     0.2   13.426  13.406
     gd_var_ps     2.0   8.01    7.99
     idd_ma        1.0   24.01   23.99
     vce_max_v     0.1   1.401   1.399
     sink_margin_v 0.05  0.049   0.051
     vcb_min_v     0.05  0.049   0.051
+    zeta          0.01  0.716   0.718
 }
 
-test checks-figures {the checks cover exactly the eight figures with their limits and widening} -body {
+test checks-figures {the checks cover exactly the nine figures with their limits and widening} -body {
     list {*}$elavi::size::checks
-} -result {zt_dbohm min 55 add bw_ghz min 7.5 ratio in_avg_pa max 15 power gd_var_ps max 10 add idd_ma max 25 add vce_max_v max 1.5 add sink_margin_v min 0 add vcb_min_v min 0 add}
+} -result {zt_dbohm min 55 add bw_ghz min 7.5 ratio in_avg_pa max 15 power gd_var_ps max 10 add idd_ma max 25 add vce_max_v max 1.5 add sink_margin_v min 0 add vcb_min_v min 0 add zeta min 0.707 add}
 
 test margin-edges {just past the widened limit is negative and just inside is positive, for every figure} -body {
     set signs {}
@@ -125,13 +126,13 @@ test margin-edges {just past the widened limit is negative and just inside is po
             [expr {[elavi::size::margin $figure $inside $margins] > 0}]
     }
     return $signs
-} -result {zt_dbohm 1 1 bw_ghz 1 1 in_avg_pa 1 1 gd_var_ps 1 1 idd_ma 1 1 vce_max_v 1 1 sink_margin_v 1 1 vcb_min_v 1 1}
+} -result {zt_dbohm 1 1 bw_ghz 1 1 in_avg_pa 1 1 gd_var_ps 1 1 idd_ma 1 1 vce_max_v 1 1 sink_margin_v 1 1 vcb_min_v 1 1 zeta 1 1}
 
 test margin-unwidened {without a margin the same values all hold} -body {
     lmap {figure error outside inside} $edges {
         expr {[elavi::size::margin $figure $outside {}] > 0}
     }
-} -result {1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 test margin-values {the margin is in the figure's unit: dB added, bandwidth as a ratio, noise as power} -body {
     list [format %.4f [elavi::size::margin zt_dbohm 60.0 {zt_dbohm 1.5}]] \
@@ -139,7 +140,18 @@ test margin-values {the margin is in the figure's unit: dB added, bandwidth as a
         [format %.4f [elavi::size::margin in_avg_pa 10.0 {in_avg_pa 0.2}]] \
         [format %.4f [elavi::size::margin vce_max_v 1.2 {vce_max_v 0.1}]] \
         [format %.4f [elavi::size::margin sink_margin_v 0.3 {sink_margin_v 0.05}]]
-} -result [list 3.5000 1.5000 [format %.4f [expr {15 - 10 * sqrt(1.2)}]] 0.2000 0.2500]
+} -result [list 3.5000 1.5000 [format %.4f [expr {15 - 10 / sqrt(0.8)}]] 0.2000 0.2500]
+
+# The table's error is (predicted / simulated)^2 - 1, so a model 20 % under
+# in power allows ngspice 1 / sqrt(0.8) times its figure
+test margin-noise-under {a noise power error of 0.2 lets a prediction of 13.40 hold and 13.45 miss} -body {
+    list [expr {[elavi::size::margin in_avg_pa 13.40 {in_avg_pa 0.2}] > 0}] \
+        [expr {[elavi::size::margin in_avg_pa 13.45 {in_avg_pa 0.2}] > 0}]
+} -result {1 0}
+
+test margin-damping {a damping of 0.70 at any case is refused, 0.72 holds} -body {
+    list [expr {[elavi::size::margin zeta 0.70 {}] < 0}] [expr {[elavi::size::margin zeta 0.72 {}] > 0}]
+} -result {1 1}
 
 test margin-unknown {a figure with no check fails} -body {
     elavi::size::margin sens_uapp 12.0 {}
@@ -205,6 +217,19 @@ proc kept_names {result} {
     lmap item [dict get $result kept] {dict get $item candidate name}
 }
 
+# A choice that missed after its own comparison loses only the side it was compared at
+test search-excluded-side {an excluded replica side is not offered again, and a candidate with none left is passed over} -body {
+    set ::calls {}
+    set cheap [candidate cheap 5e-3]
+    set dear [candidate dear 6e-3]
+    set one [elavi::size::search $::search_cases [list $cheap $dear] [list stub_build {}] {8.1e-6 8.3e-6} \
+        [list stub_evaluate {}] [dict create $cheap {8.1e-6}]]
+    set both [elavi::size::search $::search_cases [list $cheap $dear] [list stub_build {}] {8.1e-6 8.3e-6} \
+        [list stub_evaluate {}] [dict create $cheap {8.1e-6 8.3e-6}]]
+    list [dict get [lindex [dict get $one kept] 0] candidate name] [dict get [lindex [dict get $one kept] 0] side] \
+        [kept_names $both] [llength [dict get $both refused]]
+} -result {cheap 8.3e-6 dear 0}
+
 test search-order {of two held candidates the lesser supply is kept first, in either order given} -body {
     list [kept_names [search [list [candidate dear 6e-3] [candidate cheap 5e-3]]]] \
         [kept_names [search [list [candidate cheap 5e-3] [candidate dear 6e-3]]]]
@@ -234,13 +259,13 @@ test search-build-range {a build outside the characterisation refuses the candid
     set refused [lindex [dict get $result refused] 0]
     list [kept_names $result] [dict get $refused candidate name] [dict get $refused figure] \
         [dict get $refused case] [dict get $refused reason]
-} -result {cheap odd model {} {odd lies outside the characterisation}}
+} -result {cheap odd {outside the characterisation} {its record} {odd lies outside the characterisation}}
 
 test search-evaluator-range {an evaluation outside the characterisation refuses the candidate at its case} -body {
     set result [search [list [candidate odd 4e-3] [candidate cheap 5e-3]] {odd {slow_125 range}}]
     set refused [lindex [dict get $result refused] 0]
     list [kept_names $result] [dict get $refused candidate name] [dict get $refused figure] [dict get $refused case]
-} -result {cheap odd model slow_125}
+} -result {cheap odd {outside the characterisation} slow_125}
 
 test search-build-crash {any other error of the build stops the search} -body {
     search [list [candidate odd 4e-3] [candidate cheap 5e-3]] {odd {build crash}}

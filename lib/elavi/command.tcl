@@ -339,6 +339,19 @@ proc elavi::command::prove {arguments} {
     set reference [elavi::sizing::read [elavi::sizing::path]]
     set base [elavi::spice::read_file [project design tia tia_start.spice]]
 
+    set report [project build elavi proof.md]
+    file delete $report
+
+    # The sizing's model without the parasitic budget, as on the schematic.
+    # Its tables are read first, so that a missing one stops the proof at once.
+    set cases [elavi::kit::cases [limits]]
+    set tables [tables $cases]
+    set drawn [project build netlist tia.spice]
+    set setup [elavi::size::setup [limits] $cases $tables $drawn $reference \
+        [elavi::compare::bench_elements [project benches dc.sp]] [elavi::spice::read_file $drawn] \
+        [project build elavi proof probe]]
+    set predicted [elavi::proof::predicted [elavi::size::predict $setup $record {} 0]]
+
     # signoff takes the configuration's paths from the project's root
     set folder {build elavi proof}
     set netlist [file join {*}$folder tia.spice]
@@ -352,14 +365,6 @@ proc elavi::command::prove {arguments} {
 
     set simulated [elavi::proof::run $config $benches]
     set specs [elavi::proof::gathered [project $config] spec]
-
-    # The sizing's model without the parasitic budget, as on the schematic
-    set cases [elavi::kit::cases [limits]]
-    set drawn [project build netlist tia.spice]
-    set setup [elavi::size::setup [limits] $cases [tables $cases] $drawn $reference \
-        [elavi::compare::bench_elements [project benches dc.sp]] [elavi::spice::read_file $drawn] \
-        [project build elavi proof probe]]
-    set predicted [elavi::proof::predicted [elavi::size::predict $setup $record {} 0]]
 
     set names [lmap crossing $crossings {dict get $crossing name}]
     set lines [list "# Proof of a sizing record" "" \
@@ -376,7 +381,7 @@ proc elavi::command::prove {arguments} {
     set misses [elavi::proof::misses $simulated $specs]
     lappend lines ""
     if {![llength $misses]} {
-        lappend lines "Every binding row holds at every case."
+        lappend lines "Every binding row, and the sink headroom that the goal of signoff/tia.toml holds, holds at every case."
     }
     foreach miss $misses {
         lassign $miss key row case value
@@ -393,8 +398,6 @@ proc elavi::command::prove {arguments} {
         }
     }
     set text "[join $lines \n]\n"
-
-    set report [project build elavi proof.md]
     elavi::spice::write_file $report.tmp $text
     file rename -force $report.tmp $report
     puts -nonewline $text

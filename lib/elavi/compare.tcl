@@ -72,16 +72,27 @@ proc elavi::compare::bench_names {bench} {
 # One probe run of the netlist a corner (its operating point and the
 # sinks' and passives' probes of the sizing) and a run of each bench named,
 # all at once. Returns corner -> {point BENCH ...}.
-proc elavi::compare::simulate {limits corners netlist record benches folder {workers 0} {decks {ac noise}}} {
+proc elavi::compare::simulate {limits corners netlist record benches folder {workers 0} {decks {ac noise}} {peak 0}} {
     set jobs {}
     set osdi [elavi::kit::osdi $limits]
     set elements [bench_elements [file join $benches dc.sp]]
     set base [elavi::spice::read_file $netlist]
+    if {$peak > 0} {
+        set found [lsearch -regexp $elements {^Iin\s+0\s+in\s+dc\s+0$}]
+        if {$found < 0} {
+            error "the dc bench has no line Iin 0 in dc 0 to take the input peak"
+        }
+        set peak_elements [lreplace $elements $found $found "Iin 0 in dc $peak"]
+    }
     foreach name $corners {
         set corner [elavi::kit::corner $limits $name]
         set models [elavi::kit::model_lines $limits $name]
         lassign [elavi::size::probe_deck $corner $models $netlist $record $elements $base] deck expect
         lappend jobs [list [file join $folder $name op] $deck -osdi $osdi -expect $expect]
+        if {$peak > 0} {
+            lassign [elavi::size::probe_deck $corner $models $netlist $record $peak_elements $base] deck expect
+            lappend jobs [list [file join $folder $name peak] $deck -osdi $osdi -expect $expect]
+        }
         foreach bench $decks {
             set names [bench_names $bench]
             lappend jobs [list [file join $folder $name $bench] \
@@ -101,6 +112,10 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
         dict set point temp [dict get [elavi::kit::corner $limits $name] temp]
         dict set point vbic_rbx [elavi::kit::section_parameter $limits $name cornerHBT.lib vbic_rbx]
         dict set runs $name point $point
+        if {$peak > 0} {
+            set results [lassign $results peak_point]
+            dict set runs $name peak $peak_point
+        }
         foreach bench $decks {
             set results [lassign $results figures]
             dict set runs $name $bench $figures

@@ -6,6 +6,7 @@ namespace eval elavi::proof {
     variable grid 5e-9                          ;# rppd drawing grid, m
     variable whole 1e-6                         ;# relative, for a finger count
     variable ratio_rows {bandwidth noise}
+    variable held {sink_headroom}               ;# stretch rows that a goal of signoff/tia.toml holds
 
     # TOML type of every key a [[bench]] may hold
     variable bench_keys {
@@ -533,10 +534,11 @@ proc elavi::proof::predicted {figures} {
 # Binding rows missed, as {key row case value}, the key as signoff/pending
 # lists them (proof:CASE:ROW, the case without its parameter)
 proc elavi::proof::misses {simulated specs} {
+    variable held
     set misses {}
     dict for {row cells} [dict get $simulated values] {
         set spec [lindex [named $specs $row] 0]
-        if {[dict exists $spec stretch] && [dict get $spec stretch]} {
+        if {[dict exists $spec stretch] && [dict get $spec stretch] && $row ni $held} {
             continue
         }
         dict for {case value} $cells {

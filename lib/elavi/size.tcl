@@ -524,6 +524,7 @@ proc elavi::size::dc {data record {peak 1}} {
             }
         }
         dict set figures vcb_min_v $least
+        dict set figures vce_t1_peak_v [dict get [lindex [dict get $figures halves_peak] 0] vce_t1]
     }
     dict set figures ohms $ohms
     dict set figures currents $currents
@@ -687,7 +688,7 @@ proc elavi::size::solve_rc {setup record} {
         return -code error -errorcode {ELAVI RANGE} \
             [format "no RC from %g to %g Ohm gives a damping of %.4f at %s" $low $high $damping $typical]
     }
-    for {set step 0} {$step < 40} {incr step} {
+    for {set step 0} {$step < 30} {incr step} {
         set middle [expr {($low + $high) / 2}]
         if {[damping_at $data $record $middle] > $damping} {
             set low $middle
@@ -752,6 +753,7 @@ namespace eval elavi::size {
         vce_max_v     max 1.5  add
         sink_margin_v min 0    add
         vcb_min_v     min 0    add
+        zeta          min 0.707 add
     }
 }
 
@@ -767,7 +769,12 @@ proc elavi::size::margin {figure value margins} {
         switch -- $kind {
             add { set widened [expr {$bound eq "min" ? $value - $error : $value + $error}] }
             ratio { set widened [expr {$value * (1 - $error)}] }
-            power { set widened [expr {$value * sqrt(1 + $error)}] }
+            power {
+                if {$error >= 1} {
+                    error "a noise power error of [format %.3g $error] leaves no bound"
+                }
+                set widened [expr {$value / sqrt(1 - $error)}]
+            }
         }
         return [expr {$bound eq "min" ? $widened - $limit : $limit - $widened}]
     }
@@ -785,19 +792,43 @@ proc elavi::size::relative {figure margin} {
 
 # Margins of a record at one case for each replica side: the DC figures,
 # which every side shares, and the ac and noise figures of each side.
-# Returns {figures margins} per side, figures holding every value.
-proc elavi::size::evaluate {data record sides margins {density {}} {budget 1}} {
+# Returns {figures margins} per side, figures holding every value. With
+# budget both, the ac and noise figures come from the model with the
+# parasitic budget and each margin is the lesser of the two models', because
+# the budget can lower the group-delay variation by cutting the band short:
+# the schematic must hold as the extracted block must.
+proc elavi::size::evaluate {data record sides margins {density {}} {budget both}} {
     variable checks
     set dc [dc $data $record 1]
-    set shared [dict filter $dc key idd_ma vce_max_v vce_idle_v vce_peak_v sink_margin_v vcb_min_v]
+    set shared [dict filter $dc key idd_ma vce_max_v vce_idle_v vce_peak_v sink_margin_v vcb_min_v vce_t1_peak_v]
+
+    # Solved at the typical case only, the damping must keep out of peaking at every case
+    dict set shared zeta [dict get [elavi::halfcircuit::paper [dict get $dc point] [dict get $data rows] $record] zeta]
+
     set replicas [lmap side $sides {farad $data [dict create w $side l $side]}]
-    lassign [ac $data $record $dc $replicas $budget $density] by_replica noise
+    set models [expr {$budget eq "both" ? {1 0} : $budget}]
+    set by_model {}
+    foreach with_budget $models {
+        lappend by_model [ac $data $record $dc $replicas $with_budget $density]
+    }
     set results {}
-    foreach ac_figures $by_replica {
-        set figures [dict merge $shared $ac_figures $noise]
+    for {set index 0} {$index < [llength $sides]} {incr index} {
         set held [dict create]
-        foreach {figure bound limit kind} $checks {
-            dict set held $figure [margin $figure [dict get $figures $figure] $margins]
+        set all {}
+        foreach model $by_model {
+            lassign $model by_replica noise
+            set figures [dict merge $shared [lindex $by_replica $index] $noise]
+            lappend all $figures
+            foreach {figure bound limit kind} $checks {
+                set value [margin $figure [dict get $figures $figure] $margins]
+                if {![dict exists $held $figure] || $value < [dict get $held $figure]} {
+                    dict set held $figure $value
+                }
+            }
+        }
+        set figures [lindex $all 0]
+        if {[llength $all] > 1} {
+            dict set figures bare [lindex $all 1]
         }
         lappend results [list $figures $held]
     }
@@ -823,7 +854,7 @@ proc elavi::size::least {held} {
 # are the choice and the runner-up, once every candidate of the choice's
 # current has been tried, and the one with the larger least margin wins a
 # tie. evaluator is called as {*}evaluator case record sides.
-proc elavi::size::search {cases candidates build sides evaluator} {
+proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} {
     set order $cases
     set kept {}
     set refused {}
@@ -833,14 +864,21 @@ proc elavi::size::search {cases candidates build sides evaluator} {
         if {[llength $kept] >= 2 && $supply > [dict get [lindex $kept 1] candidate supply_a]} {
             break
         }
+        set own $sides
+        if {[dict exists $excluded $candidate]} {
+            set own [lmap side $sides {expr {$side in [dict get $excluded $candidate] ? [continue] : $side}}]
+            if {![llength $own]} {
+                continue
+            }
+        }
         if {[catch {{*}$build $candidate} record options]} {
             if {[dict get $options -errorcode] ne {ELAVI RANGE}} {
                 return -options $options $record
             }
-            lappend refused [dict create candidate $candidate figure model case "" reason $record]
+            lappend refused [dict create candidate $candidate figure "outside the characterisation" case "its record" reason $record]
             continue
         }
-        set alive $sides
+        set alive $own
         set bound [dict create]
         set verdict ""
         foreach name $order {
@@ -849,7 +887,7 @@ proc elavi::size::search {cases candidates build sides evaluator} {
                 if {[dict get $options -errorcode] ne {ELAVI RANGE}} {
                     return -options $options $results
                 }
-                set verdict [dict create figure model case $name reason $results]
+                set verdict [dict create figure "outside the characterisation" case $name reason $results]
                 set order [list $name {*}[lsearch -all -inline -not -exact $order $name]]
                 break
             }
@@ -1029,10 +1067,14 @@ proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {r
     set candidates [candidates $choices $reference [fingers_drawn $base] $data]
     set sides [lsort -real -unique [lmap replica $replicas {side_for $data $replica}]]
 
+    # A candidate refused by a search stays refused, because margins only
+    # grow. A choice that misses after its own comparison loses only the
+    # replica side it was compared at, and every round searches from the top.
     set evaluations 0
     set refused {}
     set rounds {}
-    set remaining $candidates
+    set gone [dict create]
+    set excluded [dict create]
     while 1 {
         set build [list apply {{setup reference margins candidate} {
             elavi::size::record_of $setup $reference $candidate $margins 100e-15
@@ -1040,9 +1082,13 @@ proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {r
         set evaluator [list apply {{setup margins density name record sides} {
             elavi::size::evaluate [dict get $setup $name] $record $sides $margins $density
         }} $setup $margins $search_density]
-        set result [search [dict keys $setup] $remaining $build $sides $evaluator]
+        set remaining [lmap candidate $candidates {expr {[dict exists $gone $candidate] ? [continue] : $candidate}}]
+        set result [search [dict keys $setup] $remaining $build $sides $evaluator $excluded]
         incr evaluations [dict get $result evaluations]
-        lappend refused {*}[dict get $result refused]
+        foreach item [dict get $result refused] {
+            dict set gone [dict get $item candidate] 1
+            lappend refused $item
+        }
         set kept [dict get $result kept]
         if {![llength $kept]} {
             break
@@ -1050,37 +1096,27 @@ proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {r
         set choice [lindex $kept 0]
         set record [dict get $choice record]
         dict set record replica [dict create w [dict get $choice side] l [dict get $choice side]]
-        set after [lrange $remaining [lsearch -exact $remaining [dict get $choice candidate]]+1 end]
 
         set figures [predict $setup $record $margins]
         set missed [first_miss $figures]
-        if {$missed ne ""} {
-            lappend refused [dict create candidate [dict get $choice candidate] figure [lindex $missed 1] \
-                case [lindex $missed 0] margin [lindex $missed 2] reason "held on the search grid only"]
-            set remaining $after
-            continue
+        if {$missed eq "" && $confirm ne ""} {
+            set table [{*}$confirm $setup $record]
+            set widened [widen $margins $table]
+            lappend rounds [dict create candidate [dict get $choice candidate] side [dict get $choice side] \
+                before $margins after $widened table $table]
+            if {$widened ne $margins} {
+                set margins $widened
+                set figures [rejudge $figures $margins]
+                set missed [first_miss $figures]
+            }
         }
-        if {$confirm eq ""} {
-            break
-        }
-
-        # The choice's own comparison widens the margins. Every candidate
-        # refused before stays refused, because margins only grow.
-        set table [{*}$confirm $record]
-        set widened [widen $margins $table]
-        lappend rounds [dict create candidate [dict get $choice candidate] before $margins after $widened table $table]
-        if {$widened eq $margins} {
-            break
-        }
-        set margins $widened
-        set figures [predict $setup $record $margins]
-        set missed [first_miss $figures]
         if {$missed eq ""} {
             break
         }
+        dict lappend excluded [dict get $choice candidate] [dict get $choice side]
         lappend refused [dict create candidate [dict get $choice candidate] figure [lindex $missed 1] \
-            case [lindex $missed 0] margin [lindex $missed 2] reason "missed with the margins of its own comparison"]
-        set remaining $after
+            case [lindex $missed 0] margin [lindex $missed 2] \
+            reason "replica side [dict get $choice side] missed on the benches' grid or with its own comparison's margins"]
     }
     if {![llength $kept]} {
         nothing_held [llength $candidates] $refused
@@ -1123,23 +1159,73 @@ proc elavi::size::first_miss {figures} {
     return {}
 }
 
-# The probe, ac and noise runs of the comparison on the schematic of a
-# record at every case, as the comparison's table
-proc elavi::size::confirm {limits cases tables reference base benches folder workers record} {
+# The schematic of a record simulated at every case (a probe with no input
+# and one with the input peak, the ac and noise benches) against the
+# sizing's own prediction of it, without the parasitic budget, as the
+# comparison's table
+proc elavi::size::confirm {limits cases tables reference base benches folder workers setup record} {
+    variable input_peak
     file mkdir $folder
     set netlist [file normalize [file join $folder tia.spice]]
     elavi::spice::write_file $netlist [elavi::proof::netlist $record $reference $base]
-    set runs [elavi::compare::simulate $limits $cases $netlist $record $benches $folder $workers]
-    dict get [elavi::compare::report $limits $cases $tables $record $runs {} ""] table
+    set runs [elavi::compare::simulate $limits $cases $netlist $record $benches $folder $workers {ac noise} $input_peak]
+    set side [dict get $record replica w]
+    set table {}
+    foreach name $cases {
+        set data [dict get $setup $name]
+        set run [dict get $runs $name]
+        lassign [lindex [evaluate $data $record [list $side] {} {} 0] 0] values
+        set dc [dc $data $record 1]
+        set measured [elavi::compare::measured_dc [dict get $run point] $record]
+        set measured_peak [elavi::compare::measured_dc [dict get $run peak] $record]
+        set one [lindex [dict get $dc halves_peak] 0]
+        set vce_peak [dict get $data bias_vce]
+        foreach role {t1 d1 t3 t5 d5} {
+            set vce_peak [expr {max($vce_peak, [dict get $one vce_$role])}]
+        }
+        set sink_peak Inf
+        foreach {class node} {tail tail feedback f output out} {
+            set sink_peak [expr {min($sink_peak, [dict get $one $node] - [dict get $data sinks $class floor])}]
+        }
+        foreach {row predicted simulated} [list \
+                transimpedance [dict get $values zt_dbohm] [dict get $run ac zt_dbohm] \
+                bandwidth [dict get $values bw_ghz] [dict get $run ac bw_ghz] \
+                group_delay [dict get $values gd_var_ps] [dict get $run ac gd_var_ps] \
+                noise [dict get $values in_avg_pa] [dict get $run noise in_avg_pa] \
+                supply_current [dict get $values idd_ma] [dict get $measured idd_ma] \
+                vce [dict get $values vce_idle_v] [dict get $measured vce_idle_v] \
+                vce $vce_peak [dict get $measured_peak vce_idle_v] \
+                sink_margin [dict get $dc sink_idle_v] [dict get $measured sink_idle_v] \
+                sink_margin $sink_peak [dict get $measured_peak sink_idle_v]] {
+            lappend table [list $name $row $predicted $simulated [elavi::compare::error_of $row $predicted $simulated]]
+        }
+    }
+    return $table
 }
 
 # Every figure and margin of a record at every case, on the benches' grid
-proc elavi::size::predict {setup record margins {budget 1}} {
+proc elavi::size::predict {setup record margins {budget both}} {
     set sides [list [dict get $record replica w]]
     set figures [dict create]
     dict for {name data} $setup {
         lassign [lindex [evaluate $data $record $sides $margins {} $budget] 0] values held
         dict set figures $name [dict create values $values held $held]
+    }
+    return $figures
+}
+
+# The same figures held to other margins
+proc elavi::size::rejudge {figures margins} {
+    variable checks
+    dict for {name item} $figures {
+        set values [dict get $item values]
+        foreach {figure bound limit kind} $checks {
+            set held [margin $figure [dict get $values $figure] $margins]
+            if {[dict exists $values bare]} {
+                set held [expr {min($held, [margin $figure [dict get $values bare $figure] $margins])}]
+            }
+            dict set figures $name held $figure $held
+        }
     }
     return $figures
 }
@@ -1178,14 +1264,19 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         lappend lines "| $figure | [format %.4g $margin] |"
     }
 
-    lappend lines "" "Prediction for the choice on the benches' grid:" ""
-    lappend lines "| Case | zt dBOhm | bw GHz | gd ps | noise pA/sqrt(Hz) | idd mA | VCE V | sink margin V | least margin |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|"
+    lappend lines "" "Prediction for the choice on the benches' grid, with the parasitic budget and, after the slash, without it.\
+        The least margin is the lesser of the two models'. VCE(T1) at the input peak lies below the characterised\
+        0.85 V, where the DC model holds the table's values at 0.85 V." ""
+    lappend lines "| Case | zt dBOhm | bw GHz | gd ps | noise pA/sqrt(Hz) | idd mA | VCE V | sink margin V | damping | VCE(T1) at 400 uA V | least margin |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
     foreach name $cases {
         set values [dict get $result predicted $name values]
         lassign [least [dict get $result predicted $name held]] figure margin
         set cells [list $name]
-        foreach {figure_name digits} {zt_dbohm 2 bw_ghz 2 gd_var_ps 2 in_avg_pa 2 idd_ma 2 vce_max_v 3 sink_margin_v 3} {
+        foreach {figure_name digits} {zt_dbohm 2 bw_ghz 2 gd_var_ps 2 in_avg_pa 2} {
+            lappend cells [format "%.${digits}f / %.${digits}f" [dict get $values $figure_name] [dict get $values bare $figure_name]]
+        }
+        foreach {figure_name digits} {idd_ma 2 vce_max_v 3 sink_margin_v 3 zeta 3 vce_t1_peak_v 3} {
             lappend cells [format %.${digits}f [dict get $values $figure_name]]
         }
         lappend cells "$figure [format %.3g $margin]"
@@ -1228,9 +1319,9 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         lappend lines "| $key | [dict get $counts $key] |"
     }
 
-    set runs [expr {[llength $cases] * (1 + 3 * [llength [dict get $result rounds]])}]
+    set runs [expr {[llength $cases] * (1 + 4 * [llength [dict get $result rounds]])}]
     set brute [expr {[dict get $result candidates] * [llength $cases] * ([dict get $result replicas] + 4)}]
-    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s, and a probe, ac and noise run a case in each round),\
+    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s, and in each round two probes, with no input and with the input peak, an ac run and a noise run a case),\
         %d candidates with %d replica values, %d case evaluations, %.1f s in all. A brute-force grid would need %d runs (each candidate at each case:\
         ac for each replica value, noise, dc, vce and sinks), %.0f times as many." \
         $runs $probe_seconds [dict get $result candidates] [dict get $result replicas] \

@@ -1,6 +1,6 @@
 # Sizing engine
 
-The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 8.6 and tcllib. It characterises npn13G2 at every corner of the specification as the subcircuit's terminals see it, evaluates the half-circuit model and its noise at each corner from the sizing record, and compares the predictions with the ngspice benches. The sizing itself is not built yet and stands on the pending list.
+The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 8.6 and tcllib. It characterises npn13G2 at every corner of the specification and every crossing as the subcircuit's terminals see it, evaluates the half-circuit model and its noise at each case, compares the predictions with the ngspice benches, and sizes the block: it chooses the input Nx, RF, RC, R3, R5, the replica and the sink currents that hold every binding row at every case with the least supply current. The sized record goes to build/elavi/sizing.tcl, and nothing in the build reads it yet.
 
 | File | Namespace | Role |
 |---|---|---|
@@ -13,10 +13,11 @@ The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 
 | halfcircuit.tcl | `elavi::halfcircuit` | the operating-point deck, the paper's two-pole model, the extended nodal model and the ac bench's figures from either |
 | noise.tcl | `elavi::noise` | Eq. 11 to 13, the extended model's noise, the doubling for the full circuit and the noise bench's band figures |
 | compare.tcl | `elavi::compare` | the bench decks as signoff builds them, the errors against their targets, the report and the pending list |
+| size.tcl | `elavi::size` | the probe deck of a case, the DC model of both halves, the AC model of both halves joined through the tail, the checks with their margins, the candidates and the search, and the written record |
 | proof.tcl | `elavi::proof` | the schematic netlist of a sizing record, the signoff configuration that runs it at the corners and crossings, and the table of its figures against the limits |
-| command.tcl | `elavi::command` | `bin/elavi characterise`, `table`, `check`, `model`, `compare` and `prove` |
+| command.tcl | `elavi::command` | `bin/elavi characterise`, `table`, `check`, `model`, `compare`, `size` and `prove` |
 
-`make` runs `bin/elavi characterise` once its own sources change (bin/elavi, kit.tcl, spice.tcl, hbt.tcl, sizing.tcl, crossings.tcl, the limits file or design/tia/crossings.tcl), and `make bench-engine` runs it whatever has changed. `make compare` reuses the tables in build/elavi/npn13G2, so a change to the model or a fault planted in it does not characterise again.
+`make` runs `bin/elavi characterise` once its own sources change (bin/elavi, kit.tcl, spice.tcl, hbt.tcl, sizing.tcl, crossings.tcl, the limits file or design/tia/crossings.tcl), and `make bench-engine` runs it whatever has changed. `make compare` reuses the tables in build/elavi/npn13G2, so a change to the model or a fault planted in it does not characterise again. `make size` runs the comparison and then the sizing, `make size-check` the tests that need the written record (tests/size), and `make prove` the benches on the sized schematic. `make` never sizes.
 
 ## Sizing record
 
@@ -135,13 +136,21 @@ The three 125 C decks set the wall time on eight cores. The `make` target runs t
 
 The paper's model takes T1's values into Eq. 4 to 8 and writes Eq. 3 as Ao Reff / (1 + a s + b s^2), with a = Reff (tau_c / R'f + Ct) and b = tau_c Ct Reff. Ct holds the 100 fF photodiode, and tau_c takes T1's Cmu twice, as the paper's 2 Cmu + Ccs does. The engine prints the two poles, the damping, the natural frequency and the exact -3 dB frequency of that polynomial. At the drawn values the damping is 1.22 to 1.29, so the block is overdamped, as the plan says of its starting values. Eq. 10 as the paper prints it, 1.07 Ao / (2 pi Reff Ct), gives 62 to 103 GHz, 6.9 to 8.3 times the exact value, because Reff already carries the loop's 1 + Ao. With RF in place of Reff the same form gives 7.3 to 10.4 GHz, 17 to 20 % under the exact value. The engine prints both beside the exact one. The plan quotes a departure of 27 to 38 % for Eq. 10 at a damping of sqrt(3)/2, which fits the second reading and not the first.
 
-The extended model is the one the sizing is to use. It solves the small-signal circuit of half 1 by nodes at each frequency: T1, D1, T3, T5 and D5 as hybrid-pi devices with rb in series with the base, RC, RF, R3 and R5 at the corner's resistance, 100 fF on `in` and on `outn`, and the tail, vcc and the sinks at AC ground or open. It therefore holds the poles that the paper leaves out (D1, T3's input, the followers and the output load). The collector's capacitance to the substrate is set so that the stamped device alone shows the characterised cout at 1 GHz (review row V9), which is 1.5 to 2 fF less than Ccs plus the hybrid-pi's own rb gm Cmu term. With the plan's parasitic budget it adds 3 fF from `in` to ground, 0.5 fF from `in` to A, C1 and F, 5 fF on F and 10 fF on the output. The differential transimpedance of matched halves equals the half's, because the common-mode part of the photocurrent leaves no differential output. One transposed solution a frequency gives the transfer from every node to `outn`, so the transimpedance and every noise source's gain come out together. The ac bench's figures are then taken from the model's transimpedance exactly as the deck takes them: the in-phase part at 100 MHz, the first -3 dB crossing on the grid that ngspice lays out for `ac dec 200 100e6 50e9` (539 equal steps that end on 50 GHz), interpolated in log frequency, and the peak-to-peak delay from the parabola through each grid point and its neighbours, below the crossing.
+The extended model is the one the sizing uses. It carries both halves, joined through the tail, on its own DC solution, and it is solved by nodes at each frequency. Each half holds T1, D1, T3, T5 and D5 as hybrid-pi devices with rb in series with the base, RC, RF, R3 and R5 at the case's resistance, 100 fF on `outn`, and the sinks' drain admittance on F, the output and the tail. The collector's capacitance to the substrate is set so that the stamped device alone shows the characterised cout at 1 GHz (review row V9), which is 1.5 to 2 fF less than Ccs plus the hybrid-pi's own rb gm Cmu term. With the plan's parasitic budget it adds 3 fF from `in` to ground, 0.5 fF from `in` to A, C1 and F, 5 fF on F and 10 fF on the output, on both halves.
+
+The two halves are equal except at their inputs, where the photodiode is a fixed 100 fF and the replica is cap_cmim at the case's MIM section (89.8 fF at fast_m40 and 109.5 fF at slow_m40 as drawn). The model therefore solves a differential half, with the tail at AC ground, and a common-mode half, whose tail carries half of the tail sink's admittance, both with the photodiode on their input. The replica adds delta = Cr - Cs on `inr` alone, which couples the two modes:
+
+    ZT = -Td (1 + s delta Zc) / (1 + s delta (Zd + Zc) / 2)
+
+Td is the differential half's transimpedance to `outn`, and Zd and Zc are the input impedances of the differential and common-mode halves. With the tail sink's high impedance the input stage has almost no common-mode gain, so Zc is about RF into the follower's emitter at low frequency, and an imbalance turns the photocurrent's common-mode half into a differential current s delta Vcm. That is the mechanism that the review of the sizing plan found (finding S1). Two eliminations a frequency give Td, Zd and Zc, and any replica value then costs nothing more, which the sizing uses. The ac bench's figures are taken from the model's transimpedance exactly as the deck takes them: the in-phase part at 100 MHz, the first -3 dB crossing on the grid that ngspice lays out for `ac dec 200 100e6 50e9` (539 equal steps that end on 50 GHz), interpolated in log frequency, and the peak-to-peak delay from the parabola through each grid point and its neighbours, below the crossing.
+
+The model takes its operating point from a DC solution of its own, the same one the sizing uses for a candidate that has never been simulated. Each sink's current at a case is its current in the record times the case's scale, which a probe run of the drawn block measures (the sinks keep one current density, so the scale holds for any number of fingers). Each half is then solved from T1's collector current and the current into its input: VBE and the current gain of each device from its characterisation at its current and VCE, the nodes from vcc down through RC, D1, T3 and T5, and T3's current reduced by the input current that RF brings to F. The tail current is split between the halves so that both emitters sit on one tail node, which with 400 uA into `in` gives T1 the larger share. The same probe run gives each sink's source voltage and saturation voltage (their sum is the floor that its drain must stay above), its drain admittance at 1 GHz with its degeneration in place, rppd at two lengths of each width, cap_cmim at two sizes, the bias cell's VCE and its supply current. The small-signal current gain gm rpi stands in for the DC one, which the characterisation does not record.
 
 What the extended model leaves out:
 
-- The replica's imbalance. The model is one half, and the replica moves with the MIM corner while the photodiode does not (review finding S1). This is the largest departure in group delay, 4.23 ps at fast_m40.
-- The sinks' drain capacitance on F, the output and the tail.
-- The HBTs' thermal pole near 30 MHz, because the terminal values are fitted at 1 GHz.
+- The HBTs' thermal pole near 30 MHz, because the terminal values are fitted at 1 GHz. Its tail lifts the delay at 100 MHz by up to about 0.7 ps in the sized block.
+- The replica's imbalance in the noise, which is taken from the differential half alone.
+- rbp's thermal noise (below).
 
 ## Noise
 
