@@ -1127,7 +1127,14 @@ proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {r
         set point [dict get [dc $data $record 0] point]
         dict set paper $name [elavi::halfcircuit::paper $point [dict get $data rows] $record]
     }
-    dict create choice $choice runner $runner record $record predicted $figures candidates [llength $candidates] \
+    set bound {}
+    dict for {name item} $figures {
+        lassign [least [dict get $item held]] figure margin ratio
+        if {$bound eq "" || $ratio < [dict get $bound relative]} {
+            set bound [dict create figure $figure case $name margin $margin relative $ratio]
+        }
+    }
+    dict create choice $choice bound $bound runner $runner record $record predicted $figures candidates [llength $candidates] \
         replicas [llength $sides] evaluations $evaluations refused $refused margins $margins rounds $rounds paper $paper
 }
 
@@ -1249,11 +1256,11 @@ proc elavi::size::report {result cases seconds probe_seconds} {
     set record [dict get $result record]
     set lines [list "# Sizing" ""]
     lappend lines "Choice: [describe [dict get $choice candidate]], replica side [format %.3f [expr {[dict get $record replica w] * 1e6}]] um." \
-        "Bound by [bound_text $choice]."
+        "Bound by [bound_text [dict get $result bound]], on the benches' grid with the last margins."
     set runner [dict get $result runner]
     if {$runner ne ""} {
         lappend lines "Runner-up: [describe [dict get $runner candidate]], replica side\
-            [format %.3f [expr {[dict get $runner side] * 1e6}]] um, bound by [bound_text $runner]."
+            [format %.3f [expr {[dict get $runner side] * 1e6}]] um, bound by [bound_text $runner], on the search's grid with the margins of its round."
     } else {
         lappend lines "Runner-up: none held every check."
     }
