@@ -1100,7 +1100,7 @@ proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {r
         set figures [predict $setup $record $margins]
         set missed [first_miss $figures]
         if {$missed eq "" && $confirm ne ""} {
-            set table [{*}$confirm $setup $record]
+            set table [{*}$confirm $setup $record $figures]
             set widened [widen $margins $table]
             lappend rounds [dict create candidate [dict get $choice candidate] side [dict get $choice side] \
                 before $margins after $widened table $table]
@@ -1168,20 +1168,19 @@ proc elavi::size::first_miss {figures} {
 
 # The schematic of a record simulated at every case (a probe with no input
 # and one with the input peak, the ac and noise benches) against the
-# sizing's own prediction of it, without the parasitic budget, as the
-# comparison's table
-proc elavi::size::confirm {limits cases tables reference base benches folder workers setup record} {
+# sizing's own prediction of it without the parasitic budget (in figures,
+# as predict gives them), as the comparison's table
+proc elavi::size::confirm {limits cases tables reference base benches folder workers setup record figures} {
     variable input_peak
     file mkdir $folder
     set netlist [file normalize [file join $folder tia.spice]]
     elavi::spice::write_file $netlist [elavi::proof::netlist $record $reference $base]
     set runs [elavi::compare::simulate $limits $cases $netlist $record $benches $folder $workers {ac noise} $input_peak]
-    set side [dict get $record replica w]
     set table {}
     foreach name $cases {
         set data [dict get $setup $name]
         set run [dict get $runs $name]
-        lassign [lindex [evaluate $data $record [list $side] {} {} 0] 0] values
+        set values [dict get $figures $name values bare]
         set dc [dc $data $record 1]
         set measured [elavi::compare::measured_dc [dict get $run point] $record]
         set measured_peak [elavi::compare::measured_dc [dict get $run peak] $record]
