@@ -595,3 +595,103 @@ A helper with no part in the model was given the work order, the plan and the ch
      - ``bin/elavi model`` prints the replica at each corner and the lines are wrapped. The run folder is kept, as in tests/hand.test, so that a failing run can be read.
      - ``bin/elavi model``.
 
+
+Cases from the review of the sizing plan
+----------------------------------------
+
+The review of the sizing plan, before the sizing was built, found five cases (S1 to S5 there). S3, on crossings that miss a row, belongs to the writer and sign-off of the sized block and is not taken here. The rows below keep the review's numbers after a Z.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1 (S1)
+     - The group-delay misses come from the replica on ``inr``, which moves with the MIM corner while the photodiode stays at 100 fF. A model of one half, doubled, cannot see it: 4.23 ps under the schematic at fast_m40 on commit dd84cdd.
+     - high
+     - The extended model carries both halves joined through the tail: a differential and a common-mode half, with the replica's difference from the photodiode coupling them. The sinks' drain admittance is in it too. The replica's value is a choice of the sizing, judged at nine values for each candidate.
+     - The comparison on commit dd11585: group delay within 1.35 ps under to 0.70 ps over at the nine corners. The proof of the sized record at fast_m40 (6.61 ps, model 5.46) and at the crossing with slow HBTs and fast passives (6.54 ps, model 5.30). tests/size/replica.test sweeps the drawn block's replica at fast_m40 and slow_m40 against ngspice, with two listed misses (design notes of the engine, sizing). tests/size.test, halves-replica-low (6.63 against 9.93 ps with the replica 10 % low) and halves-coupling.
+   * - Z2 (S2)
+     - A sizing that holds the VCE ceiling alone lets a larger tail lower every sink node below its floor at slow_125 with 400 uA.
+     - high
+     - Every sink node is worked out from the DC model with no input and with 400 uA at every case, each sink scaled at its current density, and the least sink margin must exceed the model's error. The rounds compare it with a probe run at 400 uA.
+     - The proof of the sized record: sink headroom 0.305 V at slow_125, the least of eleven cases, from the sinks bench (design notes of the engine, proof). ``bin/elavi prove`` fails on a sink headroom below 0 (review row Y3).
+   * - Z4 (S4)
+     - With RC fixed before the current search the written record is no longer the Bessel design, and a hand case against Eq. 10 would fail a correct engine.
+     - medium
+     - RC is solved for a damping of sqrt(3)/2 at tt_27 inside the search for each candidate. The report prints the exact two-pole -3 dB point beside 0.786 of the natural frequency and Eq. 10 in both readings, and the damping is held above 0.707 at every case (review row Y1).
+     - tests/size.test, bessel-hand and bessel-solved. tests/size/written.test, written-damping: the written record's damping from ngspice's operating point at tt_27 (0.863 on commit 8285af2's record). The size report of commit dd11585: f-3dB is 36 to 39 % above Eq. 10 with RF, and 0.83 to 0.91 of damping over the eleven cases.
+   * - Z5 (S5)
+     - An odd or single input device cannot be drawn as the common-centroid quad and breaks the emitter_cut fault.
+     - medium
+     - The input Nx is searched over even values from 2 up, and the candidate list refuses any other.
+     - tests/size.test, candidates-odd, candidates-zero and candidates-default. tests/size/written.test, written-even. The sized record has Nx 2, whose emitter_cut copy (Nx 1 drawn whole) belongs to the writer's issue.
+
+Cases from the review of the sizing
+-----------------------------------
+
+A helper with no part in the sizing was given the work order, the plan's sizing and crossing sections and the change, and worked cases with its own scripts on commit 8285af2: the damping of the chosen record and of 48 others across the list at every case, the signs of every margin rule and of the replica's coupling, the DC model at 400 uA against the vce bench, the confirm rounds with a stand-in, two schematic runs of its own, and a crossing added without its table. The rows below are its findings. A second helper, who wrote tests/size.test, found Y9 and Y10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - RC is solved at tt_27 only, and nothing bounds the damping at the other cases. The chosen record ran from 0.833 (slow_125) to 0.905 (fast_m40_low_supply) and the 48 records from 0.824 to 0.928, never near 0.707, so no row missed.
+     - low
+     - The damping of Eq. 3 at each case's predicted point must stay at or above 0.707.
+     - tests/size.test, margin-damping and checks-figures. The size report's damping column.
+   * - Y2
+     - The least current was not returned. After a round refused its choice the search restarted after it, so candidates of the same current listed before it were never searched again, and a refusal after the schematic run dropped the whole candidate, not the replica value that was run. Two 4.78 mA designs held every check after runs of their own, against 5.24 mA chosen.
+     - high
+     - A round's miss refuses only the replica value it ran, and each round searches from the top, skipping the candidates that earlier searches refused, since margins only grow.
+     - tests/size.test, search-excluded-side. The sizing of commit dd11585 chose a 4.785 mA candidate after two rounds at the same candidate (design notes of the engine, sizing).
+   * - Y3
+     - The sink margin's, supply current's and 400 uA VCE's errors came from the drawn block's own probe, so the supply error was 0 by construction, and the rounds measured only the case with no input. The sized record's sink margin was 19.6 mV optimistic at slow_125 against a margin of 3 mV. The proof skipped sink_headroom because it is a stretch row.
+     - medium
+     - The rounds compare the sizing's own prediction, from the drawn block's probe scaled to the candidate, with the candidate's schematic, with no input and with 400 uA. ``bin/elavi prove`` holds sink_headroom as the goal of signoff/tia.toml does.
+     - The size report of commit dd11585: the rounds widened the supply-current margin to 0.084 mA and the sink margin to 17 mV. The proof of the sized record (sink headroom 5 to 17 mV under the prediction).
+   * - Y4
+     - The noise margin was applied as the prediction times sqrt(1 + E), while a model that reads E low in power allows ngspice 1/sqrt(1 - E) times its figure. With E = 0.163 a prediction of 13.91 pA/sqrt(Hz) held where 15.20 could follow.
+     - low
+     - The prediction is divided by sqrt(1 - E).
+     - tests/size.test, margin-noise-under, margin-values and margin-edges.
+   * - Y5
+     - At 400 uA T1 of half 1 sits at VCE 0.38 to 0.56 V, below the characterised 0.85 V, where the lookup holds the table's values, and T3's current falls to 0.106 mA at slow_m40, by the table's floor of 0.1 mA.
+     - low
+     - A current below the table's floor refuses the candidate. VCE(T1) at 400 uA is printed in the size report. It enters only the DC solution at 400 uA, whose errors the rounds measure.
+     - The size report's VCE(T1) column (0.39 to 0.57 V on commit dd11585). Not mended: the characterisation has no VCE level near 0.4 V.
+   * - Y6
+     - With a crossing added to design/tia/crossings.tcl and no table for it, ``bin/elavi prove`` ran its five benches (36 s) before it stopped, and left the old proof.md.
+     - low
+     - ``bin/elavi prove`` reads the tables and runs its probes before any bench, and deletes proof.md first. ``bin/elavi size`` already stopped at once. make remakes every table when the crossings file changes.
+     - Read again in lib/elavi/command.tcl. No test runs the command without a table.
+   * - Y7
+     - The size report printed Eq. 10 only with Reff, 483 to 631 % off, and the build's size.md came from older code.
+     - low
+     - Both readings are printed, with the departure from the reading with RF.
+     - The size report of commit dd11585 (36 to 39 %).
+   * - Y8
+     - build/elavi/compare.tsv covers the nine corners only, so the crossings' errors enter through the rounds alone, and a refusal outside the characterisation was printed with no case.
+     - low
+     - The rounds run every crossing. Such a refusal is printed as outside the characterisation, at its record or at its case.
+     - The size report of commit dd11585.
+   * - Y9
+     - A case where a candidate fell outside the characterisation was not moved to the front, unlike a case that refused it on a figure.
+     - low
+     - It is moved to the front too.
+     - Read again in lib/elavi/size.tcl.
+   * - Y10
+     - ``bin/elavi size`` deleted the old record first but left the old size.md beside a failure.
+     - low
+     - Both are deleted first.
+     - tests/size.test, command-limits, command-table, command-record, command-compare and command-netlist.

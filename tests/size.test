@@ -509,6 +509,7 @@ proc project {name {limits size_limits.toml} {record {}} {without {}}} {
         file delete [file join $folder build elavi compare.tsv]
     }
     elavi::spice::write_file [file join $folder build elavi sizing.tcl] "# stale\n"
+    elavi::spice::write_file [file join $folder build elavi size.md] "# stale\n"
     return $folder
 }
 
@@ -517,7 +518,7 @@ proc stopped {folder} {
         set stale [file exists [file join $folder build elavi sizing.tcl]]
         set status [catch {elavi::command::size {}} message]
     }
-    set left [glob -nocomplain -directory [file join $folder build elavi] sizing.tcl*]
+    set left [glob -nocomplain -directory [file join $folder build elavi] sizing.tcl* size.md*]
     list $stale $status $message $left
 }
 

@@ -1264,7 +1264,7 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         lappend lines "Runner-up: none held every check."
     }
     set typical_figures [dict get $result predicted $typical values]
-    lappend lines "" "Margins, the model's largest error in the prediction table:" ""
+    lappend lines "" "Margins, the model's largest error in the prediction table and in the rounds below:" ""
     lappend lines "| Figure | Margin |" "|---|---|"
     dict for {figure margin} [dict get $result margins] {
         lappend lines "| $figure | [format %.4g $margin] |"

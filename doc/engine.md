@@ -166,73 +166,148 @@ tests/model.test checks the device's three noise densities and rbx against hand 
 
 ## Comparison against ngspice
 
-`bin/elavi compare` (and `make compare`) runs one operating point, the ac bench and the noise bench on the schematic netlist at each corner, 27 ngspice runs, and compares both models with them. The bench decks are put together as signoff does (its title, the corner's model sections, temperature, supply and the netlist, then the bench's lines), with one `print` line before `.endc` so that the figures come to values.txt with ten digits. The extended model without the budget is held against the schematic, and the extended model with the budget against the extracted figures of the last signoff run in build/signoff/tia/spec/values.csv, where one exists. The budget alone costs 7.5 to 8.8 % of the model's bandwidth, so a table that mixed the two would measure the budget (review finding R3).
+`bin/elavi compare` (and `make compare`) runs one probe run (the operating point with the sizing's probes), the ac bench and the noise bench on the schematic netlist at each corner, 27 ngspice runs, and compares both models with them. The bench decks are put together as signoff does (its title, the corner's model sections, temperature, supply and the netlist, then the bench's lines), with one `print` line before `.endc` so that the figures come to values.txt with ten digits. The extended model without the budget is held against the schematic, and the extended model with the budget against the extracted figures of the last signoff run in build/signoff/tia/spec/values.csv, where one exists. The budget alone costs 7.5 to 8.8 % of the model's bandwidth, so a table that mixed the two would measure the budget (review finding R3). The extended model here is the sizing's own, on its own DC solution, so the table measures the whole chain that sizes the block. Its supply current, largest VCE and least sink margin with no input are compared with the probe run too.
 
-The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25 % of bandwidth and 20 % of noise power, each either way. Group delay is printed with no target. The table goes to build/elavi/compare.md. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
+The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25 % of bandwidth and 20 % of noise power, each either way. Group delay and the operating point's figures are printed with no target. The table goes to build/elavi/compare.md, and the schematic part of it, one line a corner and figure with the error in the unit of its target, to build/elavi/compare.tsv, from which the sizing takes its margins. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
 
-The whole run, `tclsh bin/elavi compare` on commit dd84cdd under `taskset -c 0,1`, with the extracted figures of a `signoff run signoff/tia.toml --only spec` of commit 72181a6, whose block is the same:
+The whole run, `tclsh bin/elavi compare` in `make bench-size` on commit dd11585 under `taskset -c 0,1`, with the extracted figures of a `signoff run signoff/tia.toml --only spec` of commit 72181a6, whose block is the same:
 
 | Corner | Figure | ngspice, schematic | Paper | Error | Extended | Error | Extracted | Extended with budget | Error |
 |---|---|---|---|---|---|---|---|---|---|
 | tt_27 | transimpedance | 57.2 dBOhm | 57.3 | +0.08 dB | 57.3 | +0.03 dB | 57.5 dBOhm | 57.3 | -0.25 dB |
-| tt_27 | bandwidth | 10.1 GHz | 10.7 | +5.4 % | 9.72 | -4.1 % | 10.2 GHz | 8.94 | -12.4 % |
-| tt_27 | group_delay | 7.65 ps | 6.84 | -0.81 ps | 8.12 | +0.47 ps | 7.44 ps | 8.91 | +1.47 ps |
-| tt_27 | noise | 8.02 pA/sqrt(Hz) | 6.85 | -27.2 % | 7.68 | -8.3 % | 7.95 pA/sqrt(Hz) | 7.75 | -5.0 % |
+| tt_27 | bandwidth | 10.1 GHz | 10.7 | +5.4 % | 10.5 | +3.2 % | 10.2 GHz | 9.5 | -6.9 % |
+| tt_27 | group_delay | 7.65 ps | 6.84 | -0.81 ps | 7.84 | +0.19 ps | 7.44 ps | 8.61 | +1.17 ps |
+| tt_27 | noise | 8.02 pA/sqrt(Hz) | 6.85 | -27.2 % | 7.7 | -7.7 % | 7.95 pA/sqrt(Hz) | 7.77 | -4.4 % |
 | tt_m40 | transimpedance | 57.2 dBOhm | 57.3 | +0.08 dB | 57.2 | +0.03 dB | 57.5 dBOhm | 57.2 | -0.24 dB |
-| tt_m40 | bandwidth | 9.97 GHz | 10.6 | +6.3 % | 9.54 | -4.4 % | 10 GHz | 8.78 | -12.7 % |
-| tt_m40 | group_delay | 9.33 ps | 6.9 | -2.44 ps | 8.33 | -1.01 ps | 7.89 ps | 9.1 | +1.21 ps |
-| tt_m40 | noise | 7.03 pA/sqrt(Hz) | 5.93 | -29.0 % | 6.68 | -9.7 % | 6.98 pA/sqrt(Hz) | 6.75 | -6.5 % |
+| tt_m40 | bandwidth | 9.97 GHz | 10.6 | +6.3 % | 10.2 | +2.3 % | 10 GHz | 9.29 | -7.6 % |
+| tt_m40 | group_delay | 9.33 ps | 6.9 | -2.44 ps | 7.98 | -1.35 ps | 7.89 ps | 8.73 | +0.84 ps |
+| tt_m40 | noise | 7.03 pA/sqrt(Hz) | 5.93 | -29.0 % | 6.69 | -9.6 % | 6.98 pA/sqrt(Hz) | 6.75 | -6.4 % |
 | tt_125 | transimpedance | 57.3 dBOhm | 57.4 | +0.09 dB | 57.3 | +0.03 dB | 57.6 dBOhm | 57.3 | -0.24 dB |
-| tt_125 | bandwidth | 9.95 GHz | 10.5 | +5.9 % | 9.73 | -2.2 % | 10 GHz | 8.95 | -10.7 % |
-| tt_125 | group_delay | 7.63 ps | 6.82 | -0.81 ps | 8.19 | +0.57 ps | 7.52 ps | 8.9 | +1.38 ps |
-| tt_125 | noise | 9.4 pA/sqrt(Hz) | 8.1 | -25.7 % | 9.06 | -7.2 % | 9.31 pA/sqrt(Hz) | 9.14 | -3.7 % |
+| tt_125 | bandwidth | 9.95 GHz | 10.5 | +5.9 % | 10.6 | +6.1 % | 10 GHz | 9.58 | -4.4 % |
+| tt_125 | group_delay | 7.63 ps | 6.82 | -0.81 ps | 7.82 | +0.20 ps | 7.52 ps | 8.53 | +1.01 ps |
+| tt_125 | noise | 9.4 pA/sqrt(Hz) | 8.1 | -25.7 % | 9.14 | -5.3 % | 9.31 pA/sqrt(Hz) | 9.22 | -1.9 % |
 | slow_27 | transimpedance | 57.9 dBOhm | 58 | +0.09 dB | 57.9 | +0.03 dB | 58.1 dBOhm | 57.9 | -0.22 dB |
-| slow_27 | bandwidth | 9.17 GHz | 9.23 | +0.7 % | 8.31 | -9.4 % | 9.18 GHz | 7.68 | -16.3 % |
-| slow_27 | group_delay | 9 ps | 7.83 | -1.16 ps | 9.62 | +0.62 ps | 9.43 ps | 10.4 | +0.99 ps |
-| slow_27 | noise | 8.06 pA/sqrt(Hz) | 6.77 | -29.4 % | 7.7 | -8.6 % | 8.02 pA/sqrt(Hz) | 7.78 | -5.9 % |
-| slow_m40 | transimpedance | 57.9 dBOhm | 58 | +0.09 dB | 57.9 | +0.03 dB | 58.1 dBOhm | 57.9 | -0.23 dB |
-| slow_m40 | bandwidth | 8.99 GHz | 9.12 | +1.5 % | 8.12 | -9.6 % | 9 GHz | 7.51 | -16.5 % |
-| slow_m40 | group_delay | 9.2 ps | 8 | -1.20 ps | 9.8 | +0.60 ps | 9.64 ps | 10.6 | +0.95 ps |
-| slow_m40 | noise | 7.05 pA/sqrt(Hz) | 5.8 | -32.3 % | 6.66 | -10.9 % | 7.02 pA/sqrt(Hz) | 6.73 | -8.2 % |
-| slow_125 | transimpedance | 57.9 dBOhm | 58 | +0.12 dB | 57.9 | +0.05 dB | 58.1 dBOhm | 57.9 | -0.20 dB |
-| slow_125 | bandwidth | 9.01 GHz | 9.11 | +1.1 % | 8.3 | -7.9 % | 9.02 GHz | 7.68 | -14.8 % |
-| slow_125 | group_delay | 9.12 ps | 7.9 | -1.22 ps | 9.65 | +0.53 ps | 9.5 ps | 10.5 | +0.95 ps |
-| slow_125 | noise | 9.52 pA/sqrt(Hz) | 8.15 | -26.8 % | 9.2 | -6.6 % | 9.47 pA/sqrt(Hz) | 9.3 | -3.7 % |
-| fast_27 | transimpedance | 56.5 dBOhm | 56.6 | +0.07 dB | 56.5 | +0.03 dB | 56.8 dBOhm | 56.5 | -0.28 dB |
-| fast_27 | bandwidth | 11.2 GHz | 12.6 | +12.2 % | 11.6 | +3.6 % | 11.4 GHz | 10.6 | -6.9 % |
-| fast_27 | group_delay | 9.24 ps | 5.8 | -3.44 ps | 6.76 | -2.48 ps | 8.08 ps | 7.44 | -0.63 ps |
-| fast_27 | noise | 8.14 pA/sqrt(Hz) | 7.01 | -25.9 % | 7.75 | -9.4 % | 8.03 pA/sqrt(Hz) | 7.81 | -5.5 % |
-| fast_m40 | transimpedance | 56.5 dBOhm | 56.5 | +0.07 dB | 56.5 | +0.03 dB | 56.8 dBOhm | 56.5 | -0.27 dB |
-| fast_m40 | bandwidth | 11.1 GHz | 12.5 | +12.8 % | 11.4 | +2.7 % | 11.3 GHz | 10.4 | -7.6 % |
-| fast_m40 | group_delay | 11.1 ps | 5.89 | -5.20 ps | 6.87 | -4.23 ps | 9.91 ps | 7.62 | -2.30 ps |
-| fast_m40 | noise | 7.15 pA/sqrt(Hz) | 6.11 | -26.9 % | 6.78 | -10.1 % | 7.05 pA/sqrt(Hz) | 6.83 | -6.2 % |
-| fast_125 | transimpedance | 56.6 dBOhm | 56.6 | +0.07 dB | 56.6 | +0.03 dB | 56.9 dBOhm | 56.6 | -0.28 dB |
-| fast_125 | bandwidth | 11 GHz | 12.4 | +12.6 % | 11.7 | +5.9 % | 11.2 GHz | 10.6 | -4.8 % |
-| fast_125 | group_delay | 8.87 ps | 5.91 | -2.96 ps | 6.72 | -2.15 ps | 7.81 ps | 7.42 | -0.39 ps |
-| fast_125 | noise | 9.48 pA/sqrt(Hz) | 8.19 | -25.3 % | 9.06 | -8.8 % | 9.35 pA/sqrt(Hz) | 9.12 | -4.8 % |
+| slow_27 | bandwidth | 9.17 GHz | 9.23 | +0.7 % | 9.39 | +2.4 % | 9.18 GHz | 8.58 | -6.5 % |
+| slow_27 | group_delay | 9 ps | 7.83 | -1.16 ps | 9.41 | +0.41 ps | 9.43 ps | 10.2 | +0.76 ps |
+| slow_27 | noise | 8.06 pA/sqrt(Hz) | 6.77 | -29.4 % | 7.74 | -7.8 % | 8.02 pA/sqrt(Hz) | 7.82 | -5.0 % |
+| slow_m40 | transimpedance | 57.9 dBOhm | 58 | +0.09 dB | 57.9 | +0.03 dB | 58.1 dBOhm | 57.9 | -0.22 dB |
+| slow_m40 | bandwidth | 8.99 GHz | 9.12 | +1.5 % | 9.11 | +1.4 % | 9 GHz | 8.34 | -7.3 % |
+| slow_m40 | group_delay | 9.2 ps | 8 | -1.20 ps | 9.62 | +0.42 ps | 9.64 ps | 10.3 | +0.64 ps |
+| slow_m40 | noise | 7.05 pA/sqrt(Hz) | 5.8 | -32.3 % | 6.66 | -10.7 % | 7.02 pA/sqrt(Hz) | 6.73 | -8.1 % |
+| slow_125 | transimpedance | 57.9 dBOhm | 58 | +0.12 dB | 57.9 | +0.06 dB | 58.1 dBOhm | 57.9 | -0.19 dB |
+| slow_125 | bandwidth | 9.01 GHz | 9.11 | +1.1 % | 9.43 | +4.7 % | 9.02 GHz | 8.62 | -4.4 % |
+| slow_125 | group_delay | 9.12 ps | 7.9 | -1.22 ps | 9.45 | +0.33 ps | 9.5 ps | 10.1 | +0.64 ps |
+| slow_125 | noise | 9.52 pA/sqrt(Hz) | 8.15 | -26.8 % | 9.33 | -4.1 % | 9.47 pA/sqrt(Hz) | 9.42 | -1.1 % |
+| fast_27 | transimpedance | 56.5 dBOhm | 56.6 | +0.07 dB | 56.5 | +0.02 dB | 56.8 dBOhm | 56.5 | -0.28 dB |
+| fast_27 | bandwidth | 11.2 GHz | 12.6 | +12.2 % | 11.8 | +4.9 % | 11.4 GHz | 10.6 | -6.8 % |
+| fast_27 | group_delay | 9.24 ps | 5.8 | -3.44 ps | 9.62 | +0.38 ps | 8.08 ps | 10.3 | +2.19 ps |
+| fast_27 | noise | 8.14 pA/sqrt(Hz) | 7.01 | -25.9 % | 7.76 | -9.1 % | 8.03 pA/sqrt(Hz) | 7.82 | -5.2 % |
+| fast_m40 | transimpedance | 56.5 dBOhm | 56.5 | +0.07 dB | 56.5 | +0.02 dB | 56.8 dBOhm | 56.5 | -0.27 dB |
+| fast_m40 | bandwidth | 11.1 GHz | 12.5 | +12.8 % | 11.5 | +3.4 % | 11.3 GHz | 10.4 | -8.0 % |
+| fast_m40 | group_delay | 11.1 ps | 5.89 | -5.20 ps | 9.75 | -1.35 ps | 9.91 ps | 10.4 | +0.46 ps |
+| fast_m40 | noise | 7.15 pA/sqrt(Hz) | 6.11 | -26.9 % | 6.78 | -10.0 % | 7.05 pA/sqrt(Hz) | 6.83 | -6.2 % |
+| fast_125 | transimpedance | 56.6 dBOhm | 56.6 | +0.07 dB | 56.6 | +0.02 dB | 56.9 dBOhm | 56.6 | -0.28 dB |
+| fast_125 | bandwidth | 11 GHz | 12.4 | +12.6 % | 11.9 | +8.2 % | 11.2 GHz | 10.7 | -4.2 % |
+| fast_125 | group_delay | 8.87 ps | 5.91 | -2.96 ps | 9.57 | +0.70 ps | 7.81 ps | 10.3 | +2.45 ps |
+| fast_125 | noise | 9.48 pA/sqrt(Hz) | 8.19 | -25.3 % | 9.11 | -7.7 % | 9.35 pA/sqrt(Hz) | 9.18 | -3.6 % |
 
+The operating point of the same run:
 
+| Corner | Supply current, ngspice | Model | VCE with no input, ngspice | Model | Least sink margin, ngspice | Model |
+|---|---|---|---|---|---|---|
+| tt_27 | 12.75 mA | 12.75 | 1.149 V | 1.149 | 0.6316 V | 0.6313 |
+| tt_m40 | 9.422 mA | 9.422 | 1.11 V | 1.109 | 0.7869 V | 0.7871 |
+| tt_125 | 17.58 mA | 17.58 | 1.205 V | 1.206 | 0.3859 V | 0.3848 |
+| slow_27 | 11.7 mA | 11.7 | 1.159 V | 1.159 | 0.4517 V | 0.4512 |
+| slow_m40 | 8.655 mA | 8.655 | 1.118 V | 1.118 | 0.6103 V | 0.6102 |
+| slow_125 | 16.02 mA | 16.02 | 1.215 V | 1.216 | 0.2062 V | 0.2039 |
+| fast_27 | 13.97 mA | 13.97 | 1.138 V | 1.138 | 0.8099 V | 0.81 |
+| fast_m40 | 10.31 mA | 10.31 | 1.101 V | 1.101 | 0.9626 V | 0.963 |
+| fast_125 | 19.33 mA | 19.33 | 1.193 V | 1.194 | 0.565 V | 0.5652 |
 
-No figure of the extended model misses its target, so signoff/pending holds no `engine:` row of a corner. Its transimpedance lies within 0.05 dB of the schematic's, its bandwidth between 9.6 % under (slow_m40) and 5.9 % over (fast_125), and its noise power 6.6 to 10.9 % under. The paper's model reads 0.07 to 0.12 dB high, because it leaves out the followers' loss, and its bandwidth 0.7 to 12.8 % high. Both models run low on group delay at the fast corners (by 2.2 to 4.2 ps for the extended model), where the replica is 10 % small (89.9 fF), and the extended model is 0.5 to 1.0 ps off elsewhere. Against the extracted netlist the budgeted model's bandwidth is 4.8 to 16.5 % low, because the drawn block came in under the budget (its extracted bandwidth is within 2 % of the schematic's), and its noise power 3.7 to 8.2 % under.
+No figure of the extended model misses its target, so signoff/pending holds no `engine:` row of a corner. Against the schematic its transimpedance lies within +0.02 to +0.06 dB, its bandwidth 1.4 to 8.2 % over, its group delay between 1.35 ps under (tt_m40 and fast_m40) and 0.70 ps over, and its noise power 4.1 to 10.7 % under. Its VCE lies within 1 mV and its sink margin within 2.3 mV of the probe run's. The supply current agrees exactly, because the model takes each sink's current and the bias cell's from the same probe run, so only the sizing's rounds below measure its error. Carrying both halves and the sinks' drain capacitance took the group-delay error at fast_m40 from 4.23 ps under (one half, doubled, on commit dd84cdd) to 1.35 ps under, and at fast_27 and fast_125 from 2.48 and 2.15 ps under to 0.38 and 0.70 ps over. Against the extracted netlist the budgeted model's bandwidth is 4.2 to 8.0 % low, because the drawn block came in under the budget, and its noise power 1.1 to 8.1 % under.
 
 The comparison catches the fault emitter_cut_compare, which draws T1 and T2 at Nx=1 in the schematic while the record keeps Nx=4, and the fault noise_factor. Their figures are in the design notes of tia.
 
 Each run writes its decks under build/elavi/compare/CORNER/{op,ac,noise}, and `bin/elavi model` under build/elavi/model.
 
+## Sizing
+
+`bin/elavi size` (`make size`, after `make compare`) chooses the block's values. One probe run of the drawn block a case (the nine corners and the two crossings) gives the sink scale, floors and drain admittance, the passives' fits, the bias cell's current and VCE. The candidates are every combination of this short list:
+
+| Choice | Values |
+|---|---|
+| input Nx | 2, 4, 6, 8 (even, because the pair is to be drawn as a common-centroid quad) |
+| RF at tt_27 | 600, 650, 700, 750, 800 Ohm |
+| tail sink fingers | 6 to 24 in steps of 2 (1.39 to 5.55 mA) |
+| feedback sink fingers | 3 to 6 (0.74 to 1.48 mA each) |
+| output sink fingers | 3 to 8 (0.70 to 1.87 mA each) |
+| replica at tt_27 | 92 to 108 fF in steps of 2 fF |
+
+A sink keeps the drawn block's current density, so its current is the drawn current times its fingers over the drawn fingers, and its degeneration's width scales with it. For each candidate RC is solved, by bisection on the paper's Eq. 3 to 8 at T1's predicted point, for a damping of sqrt(3)/2 at tt_27, and its length put on the 5 nm grid. R3 and R5 then take the least length (0.5 um at least) that keeps VCE(T3) and VCE(T5) below 1.5 V less the VCE margin at every case with 400 uA into `in`. The replica is the sizing's to choose: the transimpedance of both halves costs nothing more for a second replica value, so each candidate is judged at every value on the list and keeps those that hold.
+
+A candidate holds when, at every case, each figure passes its limit by at least the model's largest error for that figure:
+
+| Figure | Limit | Margin |
+|---|---|---|
+| transimpedance | at least 55 dBOhm | error in dB, added |
+| bandwidth | at least 7.5 GHz | the prediction times 1 less the ratio error |
+| averaged noise | at most 15 pA/sqrt(Hz) | the prediction over sqrt(1 less the power error) |
+| group-delay variation | at most 10 ps | error in ps, added |
+| supply current | at most 25 mA | error in mA, added |
+| largest VCE, no input and 400 uA | at most 1.5 V | error in V, added, and never less than 0.1 V |
+| least sink margin, no input and 400 uA | at least 0 V | error in V, added |
+| VCE less VBE of T3, T4, T5 and T6 at 400 uA | at least 0 V | none |
+| damping of Eq. 3 | at least 0.707 | none |
+
+Each figure must hold in both the model with the parasitic budget and the one without it, because the budget cuts the band short and so can lower the group-delay variation that the schematic shows. The margins start from build/elavi/compare.tsv, the drawn block's table. The candidates are searched in order of supply current at tt_27 on a coarse ac grid of 50 points a decade, and a case that refuses a candidate is tried first for the next. The search keeps the first two that hold, once every candidate of the first one's current has been tried, and a tie goes to the larger least margin. The choice is then held to every check on the benches' own grids and, in a round of its own, simulated on the schematic at every case: a probe with no input, a probe with 400 uA, the ac bench and the noise bench. The errors of the sizing's own prediction against that run widen the margins. If the choice still holds, the sizing ends. Otherwise only its replica value is refused, and the next round searches from the top, skipping every candidate that an earlier search refused, since margins only grow.
+
+The choice is written to build/elavi/sizing.tcl in the form of design/tia/sizing.tcl, with a first line naming the command, and the report to build/elavi/size.md. A missing or garbled characterisation, limits file, record or prediction table stops the sizing with a message, and so does a list in which nothing holds (naming the figure and case of the refusal that came nearest). The old record and report are deleted first, so nothing stale is left beside a failure.
+
+The sizing of commit dd11585 (`make bench-size` under `taskset -c 0,1`) chose Nx 2, RF 800 Ohm, a tail of 6 fingers (1.39 mA), feedback and output sinks of 3 fingers (0.74 and 0.70 mA) and a replica of 8.03 um square, 4.785 mA at tt_27 with the bias cell. RC came out at 10.94 um (485 Ohm at tt_27) and R3 and R5 at their 0.5 um floor (50 Ohm). The least margin is group delay at slow_125, 0.09 ps past 10 ps less the model's error. The runner-up, at the same current, has RF 750 Ohm and is bound by transimpedance at the crossing with slow HBTs and fast passives. It took two rounds: the first held the same candidate at another replica value and widened the group-delay margin from 1.36 to 2.32 ps, the noise power margin from 0.107 to 0.173, the supply-current margin from 0 to 0.084 mA and the sink margin from 2.4 to 17 mV, which refused that replica value at slow_125. The second round widened the margins a little more (2.54 ps and 0.179) and held.
+
+| Run | ngspice runs | Candidates | Case evaluations | Wall time |
+|---|---|---|---|---|
+| `make bench-size` on commit dd11585, two cores | 99 (11 probes, and 44 in each of two rounds) | 4800, at 9 replica values | 53 | 109 s |
+| brute-force grid over the same candidates | 686400 (each candidate at each case: ac at each replica value, noise, dc, vce and sinks) | | | |
+
+The sizing runs 1/6933 of the grid's runs, within the two minutes asked. Most of its time goes to the two rounds' 88 runs and to the model on the benches' grids.
+
+The model is held at one more point by a sweep of the drawn block's replica (tests/size/replica.test, `make size-check`): four replica sides at fast_m40 and slow_m40, the ac bench against the model on each.
+
+| Replica side | fast_m40 replica | model | ngspice | slow_m40 replica | model | ngspice |
+|---|---|---|---|---|---|---|
+| 7.7 um | 81.3 fF | 12.48 ps | 13.54 ps | 99.0 fF | 9.55 ps | 10.57 ps |
+| 8.1 um (drawn) | 89.8 fF | 9.75 ps | 11.10 ps | 109.5 fF | 9.62 ps | 9.20 ps |
+| 8.5 um | 98.9 fF | 6.89 ps | 8.55 ps | 120.5 fF | 10.85 ps | 10.30 ps |
+| 8.9 um | 108.3 fF | 6.89 ps | 6.69 ps | 132.1 fF | 14.99 ps | 12.34 ps |
+
+The model sees the delay rise away from the match on both sides, as ngspice does, and within 12 fF of the photodiode it stays within 1.66 ps. Two of the sweep's tests stand as listed misses: at slow_m40 the model puts the least delay at 7.7 um (0.07 ps under its figure at 8.1 um) where ngspice puts it at 8.1 um, and at 132 fF the model is 2.65 ps over ngspice.
+
 ## Proof of a record
 
-`bin/elavi prove ?--record PATH?` takes a sizing record (build/elavi/sizing.tcl unless one is named) and simulates the block it describes with the project's own benches. The netlist is design/tia/tia_start.spice with the record's values in place of the reference record's, written to build/elavi/proof/tia.spice. Nx, the rppd sizes and the replica are taken from the record as they stand. Every sink shares the one gate line, so a sink keeps its current density: its fingers are scaled by its current over the reference current, and its degeneration's width by the same ratio on the 5 nm grid. A current that does not give a whole number of fingers is refused. The reference record gives tia_start.spice back exactly.
+`bin/elavi prove ?--record PATH?` (`make prove`) takes a sizing record (build/elavi/sizing.tcl unless one is named) and simulates the block it describes with the project's own benches. The netlist is design/tia/tia_start.spice with the record's values in place of the reference record's, written to build/elavi/proof/tia.spice. Nx, the rppd sizes and the replica are taken from the record as they stand. Every sink shares the one gate line, so a sink keeps its current density: its fingers are scaled by its current over the reference current, and its degeneration's width by the same ratio on the 5 nm grid. A current that does not give a whole number of fingers is refused. The reference record gives tia_start.spice back exactly.
 
-build/elavi/proof/proof.toml includes signoff/tia.limits.toml, names the netlist as the schematic of tia, adds the two crossings as corners, and copies the ac, dc, noise, vce and sinks benches from signoff/tia.toml together with the rows that stand beside them there (sink_headroom). Each bench is run by `signoff sim build/elavi/proof/proof.toml BENCH --schematic --samples 0`, which leaves its figures in build/signoff/proof.sim.BENCH/spec/values.csv. The mismatch rows are not run. signoff sim exits with 1 both for a missed row and for a run that gave no value, so that exit is accepted only when every row it reports was measured. A bench that leaves no values.csv, a line that does not parse and a case with no figure each stop the command. The table in build/elavi/proof.md gives every row at every case with its limit and margin, and a prediction with its error once the sizing gives one.
+build/elavi/proof/proof.toml includes signoff/tia.limits.toml, names the netlist as the schematic of tia, adds the crossings of design/tia/crossings.tcl as corners, and copies the ac, dc, noise, vce and sinks benches from signoff/tia.toml together with the rows that stand beside them there (sink_headroom). Each bench is run by `signoff sim build/elavi/proof/proof.toml BENCH --schematic --samples 0`, which leaves its figures in build/signoff/proof.sim.BENCH/spec/values.csv. The mismatch rows are not run. signoff sim exits with 1 both for a missed row and for a run that gave no value, so that exit is accepted only when every row it reports was measured. A bench that leaves no values.csv, a line that does not parse and a case with no figure each stop the command, and so does a missing characterisation, before any bench runs. The table in build/elavi/proof.md gives every row at every case with its limit and margin, and beside it the sizing's prediction without the parasitic budget, with its error. The command fails on a binding row or the sink headroom (which the goal of signoff/tia.toml holds) missed at any case, unless signoff/pending lists it as `proof:CASE:ROW`.
 
-We ran `tclsh bin/elavi prove --record design/tia/sizing.tcl` on commit 0530776 under `taskset -c 4,5`, with the nine corners and the two crossings, in 32 s:
+The reference record, run on commit 0530776, gave a netlist that differs from build/netlist/tia.spice only in comment lines, and each of the 108 figures that `signoff sim signoff/tia.toml` gives for build/netlist/tia.spice at the nine corners was the same to the last printed digit. On it group delay misses its 10 ps at fast_m40 (11.10 ps) and at both crossings (12.42 ps with slow HBTs and fast passives, 11.19 ps with all fast at the low supply).
 
-| Bench | Wall time (s) |
-|---|---|
-| ac | 4.0 |
-| dc | 2.1 |
-| noise | 2.8 |
-| vce | 19.5 |
-| sinks | 2.6 |
+The sized record of commit dd11585, `tclsh bin/elavi prove` under `taskset -c 0,1` after `make bench-size`, 32 s of benches (vce 20 s), with the prediction in parentheses:
 
-The netlist it writes differs from build/netlist/tia.spice only in comment lines, and each of the 108 figures that `signoff sim signoff/tia.toml` gives for build/netlist/tia.spice at the nine corners is the same to the last printed digit. At tt_27 the schematic gives 57.24 dBOhm, 10.13 GHz, 7.65 ps of group delay, 12.75 mA, 8.02 pA/sqrt(Hz), a largest VCE of 1.307 V (at 400 uA) and 0.513 V of sink headroom. Group delay misses its 10 ps at fast_m40 (11.10 ps) and at both crossings (12.42 ps with slow HBTs and fast passives, 11.19 ps with all fast at the low supply), and every other binding row is met at all eleven cases.
+| Case | Transimpedance dBOhm | Bandwidth GHz | Group delay ps | Noise pA/sqrt(Hz) | Supply mA | VCE at 400u V | Sink headroom V |
+|---|---|---|---|---|---|---|---|
+| tt_27 | 56.98 (56.97) | 18.75 (18.51) | 3.74 (1.66) | 9.03 (8.63) | 4.82 (4.78) | 1.300 (1.276) | 0.676 (0.687) |
+| tt_m40 | 56.91 (56.92) | 17.89 (17.63) | 2.84 (1.77) | 8.02 (7.56) | 3.57 (3.55) | 1.259 (1.239) | 0.793 (0.798) |
+| tt_125 | 57.09 (57.10) | 19.11 (19.89) | 4.73 (3.38) | 10.39 (9.98) | 6.64 (6.57) | 1.357 (1.332) | 0.491 (0.504) |
+| slow_27 | 57.69 (57.68) | 16.66 (16.81) | 7.60 (5.50) | 9.10 (8.63) | 4.43 (4.39) | 1.331 (1.298) | 0.491 (0.503) |
+| slow_m40 | 57.62 (57.62) | 15.97 (15.97) | 6.41 (3.87) | 8.11 (7.56) | 3.29 (3.26) | 1.285 (1.256) | 0.612 (0.618) |
+| slow_125 | 57.79 (57.80) | 16.85 (17.49) | 9.22 (7.36) | 10.45 (10.03) | 6.08 (6.00) | 1.391 (1.354) | 0.305 (0.322) |
+| fast_27 | 56.19 (56.18) | 21.06 (20.15) | 5.66 (5.10) | 9.12 (8.69) | 5.27 (5.23) | 1.270 (1.255) | 0.860 (0.869) |
+| fast_m40 | 56.13 (56.13) | 19.99 (18.77) | 6.61 (5.46) | 8.06 (7.63) | 3.91 (3.88) | 1.233 (1.220) | 0.974 (0.979) |
+| fast_125 | 56.30 (56.30) | 21.64 (22.10) | 4.33 (4.98) | 10.50 (10.03) | 7.29 (7.22) | 1.324 (1.308) | 0.676 (0.687) |
+| hbt_slow_passives_fast_m40 | 55.93 (55.93) | 17.87 (17.26) | 6.54 (5.30) | 8.92 (8.08) | 3.90 (3.87) | 1.246 (1.230) | 0.612 (0.618) |
+| fast_m40_low_supply | 56.11 (56.11) | 19.63 (18.47) | 6.64 (5.50) | 8.08 (7.65) | 3.83 (3.80) | 1.227 (1.214) | 0.655 (0.661) |
+
+Every binding row holds at every corner and both crossings. The sizing is bound by group delay, and the schematic's is tightest at slow_125 (9.22 ps, 0.78 ps to spare) and slow_27 (7.60 ps). The model's group delay runs 0.6 to 2.5 ps under the schematic's except at fast_125, which the margin of 2.54 ps covers. Its transimpedance lies within 0.02 dB, its bandwidth within 6.1 %, its supply current 0.02 to 0.08 mA low, its VCE at 400 uA 13 to 37 mV low (inside the 0.1 V floor) and its sink headroom 5 to 17 mV high (inside the sink margin of 17 mV). The sensitivity (stretch) is 18.2 to 26.0 uApp on this schematic, against 15.0 to 22.0 uApp on the drawn block's extracted netlist, because the input pair runs at a quarter of the drawn current.
+
+At tt_27 the sized schematic gives 56.98 dBOhm (706 Ohm), 18.75 GHz and 4.82 mA, or 15.9 mW: 833 Ohm GHz/mW. The block as drawn gives 185 Ohm GHz/mW on its extracted netlist (751 Ohm, 10.21 GHz, 41.5 mW) and 175 on its schematic (726 Ohm, 10.13 GHz, 42.1 mW, the reference record's proof above). The sized block is not drawn yet, so its figure has no extraction behind it.

@@ -1,6 +1,6 @@
 # tia
 
-`tia` is a fully differential shunt-feedback transimpedance amplifier for a 10 Gbit/s photodiode on a 3.3 V supply. Each half is a common-emitter stage (T1, T2) with RC and a diode-connected npn13G2 (D1, D2) as its collector load, a feedback follower (T3, T4) from the load node back through RF to the base, and an output follower (T5, T6) with D5, D6 and R5, R6 in its collector. The photodiode drives T1 alone. A 100 fF cap_cmim on `inr` replicates it for T2. The block is drawn at the plan's starting values; nothing has been sized yet.
+`tia` is a fully differential shunt-feedback transimpedance amplifier for a 10 Gbit/s photodiode on a 3.3 V supply. Each half is a common-emitter stage (T1, T2) with RC and a diode-connected npn13G2 (D1, D2) as its collector load, a feedback follower (T3, T4) from the load node back through RF to the base, and an output follower (T5, T6) with D5, D6 and R5, R6 in its collector. The photodiode drives T1 alone. A 100 fF cap_cmim on `inr` replicates it for T2. The block is drawn at the plan's starting values. The engine's sizing chooses new values and proves them on a schematic of its own (design notes of the engine, sizing), but the drawn block does not take them yet.
 
 ## Ports
 
