@@ -340,4 +340,28 @@ test table-no-spec {a row without a [[spec]] fails} -body {
     elavi::proof::table {values {bandwidth {tt_27 10}} units {bandwidth GHz}} {} $specs
 } -returnCodes error -result {0 [[spec]] rows are named bandwidth, not one}
 
+# MISSES
+
+lappend specs {name sensitivity figure noise.sens_uapp max 15 unit uApp stretch true}
+
+test misses-edges {a binding row just past its limit misses and one just inside holds, either bound} -body {
+    set simulated {values {transimpedance {tt_27 54.99 fast_m40 55.01} noise {tt_27 15.01 slow_125 14.99}}}
+    elavi::proof::misses $simulated $specs
+} -result {{proof:tt_27:transimpedance transimpedance tt_27 54.99} {proof:tt_27:noise noise tt_27 15.01}}
+
+test misses-stretch {a stretch row past its limit is no miss, but the sink headroom that a goal holds is} -body {
+    set simulated {values {sensitivity {tt_27 22.0} sink_headroom {slow_125 -0.001 tt_27 0.3}}}
+    elavi::proof::misses $simulated $specs
+} -result {{proof:slow_125:sink_headroom sink_headroom slow_125 -0.001}}
+
+test misses-parameter {a case with a parameter is keyed by its case alone} -body {
+    set simulated {values {noise {{slow_125 ipp=400u} 15.2}}}
+    lindex [elavi::proof::misses $simulated $specs] 0 0
+} -result {proof:slow_125:noise}
+
+test listed-keys {only proof: rows of the pending list are taken, once each} -body {
+    set path [makeFile "proof:slow_125:noise        reason\nengine:tt_27:noise   other\nproof:slow_125:noise  again\n" pending_proof]
+    elavi::proof::listed $path
+} -result {proof:slow_125:noise}
+
 cleanupTests

@@ -30,11 +30,12 @@ namespace eval elavi::size {
 
 # PROBE DECK
 
-# The operating point of the block as drawn at one case, and beside it probe
-# copies of one sink finger of each class (drain, gate and source following
-# the block's nets through unit VCVS, the drain swept by 1 V of AC), rppd at
-# two lengths of every width and cap_cmim at two sizes. The sinks' density,
-# saturation voltage and drain admittance hold for any current at that density.
+# The operating point of the block as drawn at one case, and beside it a
+# probe copy of the sink of each class with its degeneration (drain and gate
+# following the block's nets through unit VCVS, the drain swept by 1 V of
+# AC), rppd at two lengths of every width and cap_cmim at two sizes. The
+# sinks' saturation voltage and drain admittance a finger hold for any
+# current at the same density.
 proc elavi::size::probe_deck {corner model_lines netlist record elements base} {
     variable sinks
     variable bias_devices
@@ -154,7 +155,6 @@ proc elavi::size::spice_number {text} {
 # One probe run a case, all at once, and each case's characterisation.
 # Returns case -> {corner rows point sinks rppd cmim bias_vce bias_a vbic_rbx}.
 proc elavi::size::setup {limits cases tables netlist record elements base folder {workers 0}} {
-    variable sinks
     variable typical
     if {$typical ni $cases} {
         error "the sizing needs the typical case $typical"
@@ -191,7 +191,6 @@ proc elavi::size::setup {limits cases tables netlist record elements base folder
 proc elavi::size::digest {corner values rows record} {
     variable sinks
     variable bias_devices
-    variable probe_sides
     set data [dict create corner $corner rows $rows table [index $rows] temp [dict get $values temp] \
         vbic_rbx [dict get $values vbic_rbx] vdd [dict get $corner vdd] point $values]
 
