@@ -127,6 +127,7 @@ Each of these stops with a message that names the corner and the value, and leav
 |---|---|---|---|---|
 | `make bench-engine` on commit 2a81c2f, eight cores | 9 | 2070 (230 a corner) | 98.8 s | 325 s |
 | `bin/elavi characterise` in `taskset -c 0,1 bash .ci/run` on commit 89f8968 | 9 | 2070 | 181.2 s | |
+| the same on commit f3c723c, with the two crossings | 11 | 2530 | 183.8 s | |
 
 The three 125 C decks set the wall time on eight cores. The `make` target runs the characterisation only when lib/elavi, bin/elavi, the limits file or the crossings file change, behind a stamp (build/elavi/npn13G2/complete) that only a run of every corner and crossing over the whole grid writes. The hand checks in tests/hand.test cost four small decks, about a second.
 
@@ -271,7 +272,7 @@ The sizing of commit dd11585 (`make bench-size` under `taskset -c 0,1`) chose Nx
 | `make bench-size` on commit dd11585, two cores | 99 (11 probes, and 44 in each of two rounds) | 4800, at 9 replica values | 53 | 109 s |
 | brute-force grid over the same candidates | 686400 (each candidate at each case: ac at each replica value, noise, dc, vce and sinks) | | | |
 
-The sizing runs 1/6933 of the grid's runs, within the two minutes asked. Most of its time goes to the two rounds' 88 runs and to the model on the benches' grids.
+The sizing runs 1/6933 of the grid's runs, within the two minutes asked. Most of its time goes to the two rounds' 88 runs and to the model on the benches' grids. In the CI run of commit f3c723c, `make size` made the same choice in 72 s, with its two cores to itself.
 
 The model is held at one more point by a sweep of the drawn block's replica (tests/size/replica.test, `make size-check`): four replica sides at fast_m40 and slow_m40, the ac bench against the model on each.
 

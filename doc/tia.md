@@ -57,7 +57,7 @@ The start-up lets go when MN carries only about 1 % of its live current, close t
 benches/sinks.tcl prints the least saturation margin VDS - vdss over every sink finger, with no input and with 400 uA steady into `in`. signoff runs it at the nine corners through the project's stretch row sink_headroom, and a goal on that row's worst figure fails the run when any margin is below zero. The margins of each sink on the extracted netlist, in mV, the least over its fingers, from `signoff run signoff/tia.toml --only spec,goals` on commit 7ab19a4:
 
 | Corner | Input | MT | M3 | M4 | M5 | M6 | Least |
-|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|
 | tt_27 | 0 uA | 570 | 1457 | 1457 | 638 | 638 | MT 570 |
 | tt_27 | 400 uA | 741 | 1314 | 1608 | 493 | 788 | M5 493 |
 | tt_m40 | 0 uA | 740 | 1656 | 1655 | 789 | 789 | MT 740 |
@@ -134,7 +134,7 @@ The extracted capacitance of `in` is within its budget:
 These are the figures of the sign-off run on the RC-extracted layout made by `taskset -c 0,1 bash .ci/run` (which runs `make test`, and so `signoff run signoff/tia.toml`) on a fresh clone of commit 537ccae. The rows as signoff judged them:
 
 | Row | Limit | Worst | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | transimpedance | at least 55 dBOhm | 56.76 | fast_m40 | 56.76 | 58.14 | met |
 | bandwidth | at least 7.5 GHz | 9.00 | slow_m40 | 9.00 | 11.41 | met |
 | group_delay | at most 10 ps | 9.91 | fast_m40 | 7.44 | 9.91 | met |
@@ -156,7 +156,7 @@ The noise and sensitivity rows come from `signoff run signoff/tia.toml` on commi
 Per corner, no input unless an ipp is given. The sink margin is the least over both inputs:
 
 | Corner | ZT (dBOhm) | BW (GHz) | GD variation (ps) | Idd (mA) | VCE at 0 (V) | VCE at 15u (V) | VCE at 400u (V) | Start-up (us) | Sink margin (mV) |
-|---|---|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|---|---|
 | tt_27 | 57.51 | 10.21 | 7.44 | 12.59 | 1.147 | 1.153 | 1.312 | 0.062 | 493 |
 | tt_m40 | 57.47 | 10.05 | 7.89 | 9.32 | 1.109 | 1.115 | 1.274 | 0.060 | 646 |
 | tt_125 | 57.57 | 10.02 | 7.52 | 17.29 | 1.199 | 1.205 | 1.364 | 0.063 | 256 |
@@ -189,7 +189,7 @@ The start-up figure at every corner is the release from a held dead state, becau
 The noise row is met at every corner with at least 5.5 pA/sqrt(Hz) to spare. The input-referred density is nearly flat up to about 1 GHz and then rises, because the input node's capacitance turns the input stage's voltage noise into a current that grows with frequency. Sensitivity integrates that rise up to 14 GHz, and about 70 % of its power lies above 7 GHz, so it misses its stretch row at every corner while the averaged row has wide margin. The figures below come from the same run of commit f40b8bd. The density columns were read from each corner's run folder by a copy of the deck that also prints the spectrum at four of its points.
 
 | Corner | in_avg_pa | sens_uapp | Density at 10 MHz | at 1 GHz | at 6.92 GHz | at 13.8 GHz |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | tt_27 | 7.95 | 17.79 | 6.94 | 6.92 | 9.77 | 15.67 |
 | tt_m40 | 6.98 | 15.73 | 6.04 | 6.04 | 8.63 | 13.93 |
 | tt_125 | 9.31 | 20.73 | 8.21 | 8.14 | 11.40 | 18.21 |
@@ -207,7 +207,7 @@ Densities are in pA/sqrt(Hz). The low-frequency density was checked by hand at t
 The fault emitter_cut draws T1 and T2 whole as single Nx=1 devices at the same currents, in the starting values, the schematic and the layout. The layout copy moves each collector via onto the narrower collector strip and stretches the tail strap to both emitter plates, and it passes DRC, LVS and pex. The review of the plan expected the noise row to survive this cut, and it does. The figures are from `signoff sim` of the noise and ac benches on the extracted netlists of a clean clone of commit cb5491f and of a copy with the patch of commit 58d9b0b applied:
 
 | Corner | in_avg_pa, clean | in_avg_pa, cut | sens_uapp, cut | ZT (dBOhm), cut | BW (GHz), cut | GD variation (ps), cut |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | tt_27 | 7.95 | 9.86 | 24.79 | 56.24 | 8.21 | 10.25 |
 | tt_m40 | 6.98 | 8.71 | 22.27 | 56.15 | 7.79 | 13.00 |
 | tt_125 | 9.31 | 11.65 | 28.80 | 56.27 | 8.39 | 9.09 |
@@ -256,7 +256,7 @@ The same rules applied to four wires that Magic did extract (from `outn` to M5's
 The eight resistors went in series with their pins in a copy of the extracted netlist of commit a21a0aa. The same copy lands Q1's emitter on the bias rail's Metal2 where its strap arrives, a node 0.27 Ohm from the port, which Magic's reduced network does not keep. The copy was written by a script outside the repository that rebuilds the vss network from Magic's unreduced resistor file, and was run with signoff's ac and dc decks of the same commit:
 
 | Netlist | Corner | ZT (dBOhm) | BW (GHz) | GD variation (ps) | GD from 1 MHz (ps) | Idd (mA) |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | extracted | tt_27 | 57.516 | 10.232 | 7.433 | 8.953 | 12.567 |
 | with the wires | tt_27 | 57.394 | 10.140 | 7.345 | 8.927 | 12.570 |
 | extracted | slow_125 | 58.118 | 8.954 | 9.477 | 31.704 | 15.570 |
@@ -265,7 +265,7 @@ The eight resistors went in series with their pins in a copy of the extracted ne
 The wires cost 0.12 dB of transimpedance and 0.09 GHz of bandwidth, and the group-delay variation falls by 0.1 ps. Q1's landing on the rail adds 0.007 mA at tt_27. The copy of commit 1f3ffbc, with 16.8 Ohm at the output followers' bases, gave 10.245 GHz and 7.32 ps at tt_27, because the larger base resistance peaks the followers slightly. benches/hbt_wires.tcl now writes the same eight resistors into a copy of whatever extracted netlist signoff hands it. It finds T1, T2, T5 and T6 by their base and emitter nets rather than by name, runs the ac and noise decks on the copy and on the extracted netlist, and prints the copy's figures with the differences. No row names it, so signoff runs it only on request (`signoff sim signoff/tia.toml hbt_wires --corner tt_27`). It leaves Q1's landing out, because that moves only the supply current. On commit c876f6b it gave:
 
 | Netlist | Corner | ZT (dBOhm) | BW (GHz) | GD variation (ps) | GD from 1 MHz (ps) | in_avg_pa | sens_uapp |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | extracted | tt_27 | 57.514 | 10.206 | 7.441 | 8.804 | 7.951 | 17.790 |
 | with the wires | tt_27 | 57.476 | 10.032 | 7.372 | 8.960 | 8.071 | 18.184 |
 | extracted | slow_125 | 58.133 | 9.015 | 9.503 | 33.013 | 9.473 | 21.996 |
@@ -319,34 +319,37 @@ Each fault is a patch applied by signoff to a copy of the project, and each entr
 
 ## CI time and CPU budget
 
-CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it), commit 8303024 with the noise bench and the fault emitter_cut (in an emptied environment, with other ngspice runs on cores 2 to 4), and commit b07fc61 with the engine's model and comparison and the faults emitter_cut_compare and noise_factor (in an emptied environment, with another CI run on cores 4 and 5 for most of it). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
+CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it), commit 8303024 with the noise bench and the fault emitter_cut (in an emptied environment, with other ngspice runs on cores 2 to 4), commit b07fc61 with the engine's model and comparison and the faults emitter_cut_compare and noise_factor (in an emptied environment, with another CI run on cores 4 and 5 for most of it), and commit f3c723c with the crossings, the sizing, its checks and the proof of the sized record (in an emptied environment, with a test run on cores 4 and 5 for a minute of it). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
 
-| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 | 8303024 | b07fc61 |
-|---|---|---|---|---|---|---|
-| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) | 998 s (16.6 min) | 987 s (16.5 min) |
-| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken | not taken | not taken |
-| engine characterisation, 9 runs, wall time | | | | 181 s | 168 s | 182 s |
-| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s | 576 s | 532 s |
-| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) | 465 s (8.1 s a run) | 409 s (7.2 s a run) |
-| ac, 39 runs | 88 s | 90 s | 86 s | 95 s | 89 s | 92 s |
-| dc, 39 runs | 20 s | 21 s | 22 s | 24 s | 24 s | 19 s |
-| noise, 9 runs | | | | | 11 s (0.9 to 1.6 s a run) | 12 s |
-| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s | 532 s | 504 s |
-| sinks, 9 runs | | | 10 s | 9 s | 12 s | 7 s |
-| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s | 16 s | 20 s |
-| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s | 240 s | 237 s |
-| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation | 213 s wall, 402 s of simulation | 182 s wall |
-| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation | 186 s wall, 338 s of simulation | 175 s wall |
-| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s | 30 s | 24 s |
-| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s | 20 s | 19 s |
-| emitter_cut (build, pex and 9 noise runs) | | | | | 18 s wall, 22 s of simulation | 16 s wall |
-| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s | 2 s | 1 s |
-| clean `make compare` that signoff runs for the command faults | | | | | | 17 s |
-| emitter_cut_compare (netlist and `make compare`) | | | | | | 17 s |
-| noise_factor (`make compare`) | | | | | | 17 s |
-| `make compare` after signoff, 27 runs | | | | | | 14 s (9 s of ngspice) |
+| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 | 8303024 | b07fc61 | f3c723c |
+|---|---|---|---|---|---|---|---|
+| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) | 998 s (16.6 min) | 987 s (16.5 min) | 1158 s (19.3 min) |
+| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken | not taken | not taken | not taken |
+| engine characterisation, 9 runs (11 with the crossings), wall time | | | | 181 s | 168 s | 182 s | 184 s |
+| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s | 576 s | 532 s | 533 s |
+| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) | 465 s (8.1 s a run) | 409 s (7.2 s a run) | |
+| ac, 39 runs | 88 s | 90 s | 86 s | 95 s | 89 s | 92 s | |
+| dc, 39 runs | 20 s | 21 s | 22 s | 24 s | 24 s | 19 s | |
+| noise, 9 runs | | | | | 11 s (0.9 to 1.6 s a run) | 12 s | |
+| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s | 532 s | 504 s | |
+| sinks, 9 runs | | | 10 s | 9 s | 12 s | 7 s | |
+| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s | 16 s | 20 s | |
+| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s | 240 s | 237 s | 262 s |
+| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation | 213 s wall, 402 s of simulation | 182 s wall | |
+| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation | 186 s wall, 338 s of simulation | 175 s wall | |
+| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s | 30 s | 24 s | |
+| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s | 20 s | 19 s | |
+| emitter_cut (build, pex and 9 noise runs) | | | | | 18 s wall, 22 s of simulation | 16 s wall | |
+| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s | 2 s | 1 s | |
+| clean `make compare` that signoff runs for the command faults | | | | | | 17 s | |
+| emitter_cut_compare (netlist and `make compare`) | | | | | | 17 s | |
+| noise_factor (`make compare`) | | | | | | 17 s | |
+| `make compare` after signoff, 27 runs | | | | | | 14 s (9 s of ngspice) | 19 s (10 s of ngspice) |
+| `make size`, 99 runs | | | | | | | 72 s |
+| `make size-check`, 8 ac and 8 probe runs | | | | | | | 16 s |
+| `make prove`, 11 probes and 55 bench runs | | | | | | | 43 s |
 
-All six runs ended SIGNOFF OPEN with every open item on the pending list, and 46, 46, 135, 280, 298 and 416 unit tests passed (the last three with one listed miss). Every fault was caught in the first four. In the fifth and sixth, emitter_cut was not caught, as the review of the plan expected, and it is listed on the pending list. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
+For f3c723c only the stages and the engine's steps were taken, from CI's output and the times of the build folders. All seven runs ended SIGNOFF OPEN with every open item on the pending list, and 46, 46, 135, 280, 298, 416 and 567 unit tests passed (the last four with one listed miss). In the seventh, `make size-check` passed 7 tests with two listed misses and `make prove` found every binding row held at every corner and crossing. Every fault was caught in the first four. In the fifth and sixth, emitter_cut was not caught, as the review of the plan expected, and it is listed on the pending list. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
 
 Before the vce bench changed, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies redo only what the patch touched, and the layout faults skip the device cells (0.5 s against 2.6 s).
 
@@ -367,8 +370,10 @@ Each bench and fault still to come is charged below. The estimates for the new b
 | engine comparison, `make compare` after signoff (built, b07fc61) | 27 | 28 s | 0.2 min |
 | emitter_cut against the noise row (built, 8303024) | 9 | 25 s | in the fault stage |
 | emitter_cut_compare and noise_factor, and the clean `make compare` that signoff runs before them (built, b07fc61) | 81 | 100 s | in the fault stage |
-| total | | about 2514 s | about 22 min |
+| characterisation of the two crossings (built, f3c723c) | 2 | 4 s of wall time on two cores, set by the 125 C decks | |
+| `make size`, `make size-check` and `make prove` (built, f3c723c) | 181 | 262 s | 2.2 min |
+| total | | about 2780 s | about 24 min |
 
 The noise bench adds 11 s of CPU to the spec stage and emitter_cut about 25 s to the fault stage (3 s of build, pex and 22 s in nine noise runs), so together they add about 0.3 minutes of two-core wall time. The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
-The characterisation's CPU time is taken as about twice its two-core wall time. In the CI run of commit b07fc61, `make compare` took 14 s of wall time after signoff, 9 s of it in 27 ngspice runs on the two cores and the rest in the engine's own Tcl for both models at nine corners (26.7 s of wall time and 32.9 s of CPU in a run of commit 2474dfe on two cores that other runs shared). signoff runs a command fault's command once on a clean copy and once on each patched copy, so the two engine faults cost three such runs of 17 s each, about 100 s of CPU in the fault stage at most, against the 300 s they were allowed. The copies reuse the characterisation tables, because make remakes them only from the characterisation's own sources. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 22-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
+The characterisation's CPU time is taken as about twice its two-core wall time. In the CI run of commit b07fc61, `make compare` took 14 s of wall time after signoff, 9 s of it in 27 ngspice runs on the two cores and the rest in the engine's own Tcl for both models at nine corners (26.7 s of wall time and 32.9 s of CPU in a run of commit 2474dfe on two cores that other runs shared). signoff runs a command fault's command once on a clean copy and once on each patched copy, so the two engine faults cost three such runs of 17 s each, about 100 s of CPU in the fault stage at most, against the 300 s they were allowed. The copies reuse the characterisation tables, because make remakes them only from the characterisation's own sources. The sizing, its checks and the proof add 131 s of wall time after `make compare` in the CI run of commit f3c723c, about twice that in CPU time because their ngspice runs fill both cores: 72 s for `make size` (11 probes, then two rounds of 44 runs, and the model in Tcl), 16 s for the replica sweep of `make size-check` and 43 s for `make prove` (11 probes and five benches at eleven cases through `signoff sim`, the vce bench 21 s of it). The two crossings add two characterisation decks at -40 C, which run beside the 125 C decks that set the stage's time. These times are for this machine's cores. A slower two-core machine stretches every line in proportion, and the 24-minute total leaves room for a machine about one and a half times as slow inside 40 minutes, and more than twice as slow inside 60.
