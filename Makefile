@@ -52,7 +52,7 @@ size: compare
 	tclsh bin/elavi size
 
 bench-size: compare
-	@start=$$(date +%s); tclsh bin/elavi size | tail -n 1; \
+	@start=$$(date +%s); tclsh bin/elavi size > build/elavi/size.out && tail -n 1 build/elavi/size.out && \
 	echo "make bench-size: $$(( $$(date +%s) - start )) s of wall time"
 
 # Tests that need the written record and the built characterisation

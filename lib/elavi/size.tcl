@@ -1204,6 +1204,13 @@ proc elavi::size::confirm {limits cases tables reference base benches folder wor
                 sink_margin $sink_peak [dict get $measured_peak sink_idle_v]] {
             lappend table [list $name $row $predicted $simulated [elavi::compare::error_of $row $predicted $simulated]]
         }
+
+        # Each class of the half with no input, as the vce bench sees it at ipp 0
+        foreach role {t1 d1 t3 t5 d5} {
+            set predicted [dict get $dc point vce_$role]
+            set simulated [dict get $run point vce_$role]
+            lappend table [list $name vce_$role $predicted $simulated [expr {$predicted - $simulated}]]
+        }
     }
     return $table
 }
@@ -1312,6 +1319,27 @@ proc elavi::size::report {result cases seconds probe_seconds} {
             }
         }
         lappend lines "| $round | [describe [dict get $item candidate]] | [expr {[llength $moved] ? [join $moved {, }] : {none}}] |"
+    }
+
+    set rounds [dict get $result rounds]
+    if {[llength $rounds]} {
+        lappend lines "" "VCE of each class of half 1 with no input, the choice's model against the probe run of its last round\
+            (the vce bench's operating point at ipp 0):" ""
+        lappend lines "| Class | Largest predicted V | Largest simulated V | Largest error V |" "|---|---|---|---|"
+        foreach {role label} {t1 "T1, T2" d1 "D1, D2" t3 "T3, T4" t5 "T5, T6" d5 "D5, D6"} {
+            set predicted 0.0
+            set simulated 0.0
+            set worst 0.0
+            foreach item [dict get [lindex $rounds end] table] {
+                lassign $item name row model spice error
+                if {$row eq "vce_$role"} {
+                    set predicted [expr {max($predicted, $model)}]
+                    set simulated [expr {max($simulated, $spice)}]
+                    set worst [expr {abs($error) > abs($worst) ? $error : $worst}]
+                }
+            }
+            lappend lines [format "| %s | %.3f | %.3f | %+.4f |" $label $predicted $simulated $worst]
+        }
     }
 
     set counts [dict create]
