@@ -272,7 +272,7 @@ The sizing of commit dd11585 (`make bench-size` under `taskset -c 0,1`) chose Nx
 | `make bench-size` on commit dd11585, two cores | 99 (11 probes, and 44 in each of two rounds) | 4800, at 9 replica values | 53 | 109 s |
 | brute-force grid over the same candidates | 686400 (each candidate at each case: ac at each replica value, noise, dc, vce and sinks) | | | |
 
-The VCE of each class of half 1 with no input, predicted from the DC model's nodes with the characterised VBE, lies within 10 mV of the last round's probe run (the vce bench's operating point at ipp 0) at every case: 1.6 mV for T1 and T2, 2.7 mV for the diodes, 9.9 mV for T3 and T4 and 8.6 mV for T5 and T6, all under (size report of a later run of the same sizing, commit f34323f with the per-class table added). The sizing runs 1/6933 of the grid's runs, within the two minutes asked. Most of its time goes to the two rounds' 88 runs and to the model on the benches' grids. In the CI run of commit f3c723c, `make size` made the same choice in 72 s, with its two cores to itself.
+The VCE of each class of half 1 with no input, predicted from the DC model's nodes with the characterised VBE, lies within 10 mV of the last round's probe run (the vce bench's operating point at ipp 0) at every case: 1.6 mV for T1 and T2, 2.7 mV for the diodes, 9.9 mV for T3 and T4 and 8.6 mV for T5 and T6, all under (size report of `make bench-size` on the code of commit 41e5313, which made the same choice). The sizing runs 1/6933 of the grid's runs, within the two minutes asked. Most of its time goes to the two rounds' 88 runs and to the model on the benches' grids. In the CI run of commit f3c723c, `make size` made the same choice in 72 s, with its two cores to itself.
 
 The model is held at one more point by a sweep of the drawn block's replica (tests/size/replica.test, `make size-check`): four replica sides at fast_m40 and slow_m40, the ac bench against the model on each.
 
