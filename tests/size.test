@@ -497,7 +497,10 @@ proc project {name {limits size_limits.toml} {record {}} {without {}}} {
     set folder [makeDirectory size_root_$name]
     place [case $limits] $folder signoff tia.limits.toml
     place [case size_crossings.tcl] $folder design tia crossings.tcl
-    place [expr {$record eq "" ? $::reference_path : [case $record]}] $folder design tia sizing.tcl
+    place $::reference_path $folder design tia sizing.tcl
+    if {$record ne ""} {
+        elavi::spice::write_file [file join $folder design tia sizing.tcl] $record
+    }
     place [case size_margins.tsv] $folder build elavi compare.tsv
     foreach table [list tt_27 $::crossing] {
         if {$table ni $without} {
@@ -533,7 +536,8 @@ test command-table {a missing characterisation table stops the sizing and leaves
 } -match glob -result "1 1 {no characterisation at */size_root_table/build/elavi/npn13G2/$crossing.tsv} {}"
 
 test command-record {a garbled sizing record stops the sizing and leaves no record} -body {
-    set folder [project record size_limits.toml size_record_open.tcl]
+    set open [string map {"l 2.96e-6\}" "l 2.96e-6"} [elavi::spice::read_file $reference_path]]
+    set folder [project record size_limits.toml $open]
     stopped $folder
 } -match glob -result {1 1 {*/size_root_record/design/tia/sizing.tcl line 15: the command is not closed*} {}}
 

@@ -294,6 +294,16 @@ proc elavi::command::compare {arguments} {
 
 # SIZE
 
+# The sizing's probe run of the drawn block at every case
+proc elavi::command::probed {cases tables reference folder workers} {
+    set netlist [project build netlist tia.spice]
+    if {![file readable $netlist]} {
+        error "no schematic netlist at $netlist (make netlist)"
+    }
+    elavi::size::setup [limits] $cases $tables $netlist $reference \
+        [elavi::compare::bench_elements [project benches dc.sp]] [elavi::spice::read_file $netlist] $folder $workers
+}
+
 proc elavi::command::size {arguments} {
     set options [options $arguments {workers}]
     set start [clock milliseconds]
@@ -306,15 +316,9 @@ proc elavi::command::size {arguments} {
     set reference_path [elavi::sizing::path]
     set reference [elavi::sizing::read $reference_path]
     set margins [elavi::size::margins [file join [output] compare.tsv]]
-    set netlist [project build netlist tia.spice]
-    if {![file readable $netlist]} {
-        error "no schematic netlist at $netlist (make netlist)"
-    }
+    set setup [probed $cases $tables $reference [file join [output] size probe] [workers $options]]
+    set probe_end [clock milliseconds]
     set base [elavi::spice::read_file [project design tia tia_start.spice]]
-    set elements [elavi::compare::bench_elements [project benches dc.sp]]
-    set setup [elavi::size::setup $limits $cases $tables $netlist $reference $elements $base \
-        [file join [output] size probe] [workers $options]]
-    set probed [clock milliseconds]
     set confirm [list elavi::size::confirm $limits $cases $tables $reference $base [project benches] \
         [file join [output] size confirm] [workers $options]]
     set result [elavi::size::run $setup $reference $base $margins $confirm]
@@ -322,7 +326,7 @@ proc elavi::command::size {arguments} {
 
     set text [elavi::size::record_text [dict get $result record] [elavi::spice::read_file $reference_path] \
         "bin/elavi size (make size) from design/tia/sizing.tcl"]
-    set report [elavi::size::report $result $cases $seconds [expr {($probed - $start) / 1000.0}]]
+    set report [elavi::size::report $result $cases $seconds [expr {($probe_end - $start) / 1000.0}]]
     elavi::spice::write_file [file join [output] size.md] $report
     elavi::spice::write_file $written.tmp $text
     file rename -force $written.tmp $written
@@ -346,10 +350,7 @@ proc elavi::command::prove {arguments} {
     # Its tables are read first, so that a missing one stops the proof at once.
     set cases [elavi::kit::cases [limits]]
     set tables [tables $cases]
-    set drawn [project build netlist tia.spice]
-    set setup [elavi::size::setup [limits] $cases $tables $drawn $reference \
-        [elavi::compare::bench_elements [project benches dc.sp]] [elavi::spice::read_file $drawn] \
-        [project build elavi proof probe]]
+    set setup [probed $cases $tables $reference [project build elavi proof probe] 0]
     set predicted [elavi::proof::predicted [elavi::size::predict $setup $record {} 0]]
 
     # signoff takes the configuration's paths from the project's root

@@ -219,22 +219,33 @@ proc elavi::compare::target_text {row} {
 
 # EXTRACTED FIGURES
 
-# The corner rows of signoff's values.csv: corner -> row -> value, layout only
-proc elavi::compare::extracted {path rows corners} {
-    set text [elavi::spice::read_file $path]
-    set lines [split [string trimright $text \n] \n]
+# The lines of signoff's values.csv after its header, each as
+# {number row where value unit netlist}
+proc elavi::compare::values_lines {path} {
+    set lines [split [string trimright [elavi::spice::read_file $path] \n] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$path: the header is not row,where,value,unit,netlist"
     }
-    set table [dict create]
+    set items {}
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set fields [csv_fields $line]
+        if {[catch {csv_fields $line} fields]} {
+            error "$path:$number: $fields"
+        }
         if {[llength $fields] != 5} {
             error "$path:$number: [llength $fields] fields, not 5"
         }
-        lassign $fields row where value unit netlist
+        lappend items [list $number {*}$fields]
+    }
+    return $items
+}
+
+# The corner rows of signoff's values.csv: corner -> row -> value, layout only
+proc elavi::compare::extracted {path rows corners} {
+    set table [dict create]
+    foreach item [values_lines $path] {
+        lassign $item number row where value unit netlist
         if {$row ni $rows || $where ni $corners} {
             continue
         }

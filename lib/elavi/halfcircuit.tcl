@@ -115,48 +115,59 @@ proc elavi::halfcircuit::lookup {rows nx current vce} {
     if {![dict size $by_vce]} {
         error "no characterisation for Nx $nx"
     }
-    set levels [lsort -real [dict keys $by_vce]]
-    if {$vce <= [lindex $levels 0]} {
-        set low [lindex $levels 0]
-        set high $low
-    } elseif {$vce >= [lindex $levels end]} {
-        set low [lindex $levels end]
-        set high $low
-    } else {
-        foreach level $levels {
-            if {$level <= $vce} {
-                set low $level
-            } elseif {![info exists high]} {
-                set high $level
-            }
-        }
-    }
+    lassign [levels [lsort -real [dict keys $by_vce]] $vce] low high fraction
     set at_low [along_current [dict get $by_vce $low] $nx $current]
     if {$high == $low} {
         return $at_low
     }
-    set at_high [along_current [dict get $by_vce $high] $nx $current]
-    blend $at_low $at_high [expr {($vce - $low) / ($high - $low)}]
+    blend $at_low [along_current [dict get $by_vce $high] $nx $current] $fraction
 }
 
 proc elavi::halfcircuit::along_current {rows nx current} {
     set sorted [lsort -command [list apply {{a b} {
         expr {[dict get $a ic_a] < [dict get $b ic_a] ? -1 : [dict get $a ic_a] > [dict get $b ic_a]}
     }}] $rows]
+    blend {*}[span $sorted $nx $current]
+}
+
+# The two VCE levels, sorted, that hold vce and the fraction between them.
+# Outside them both are the nearer level.
+proc elavi::halfcircuit::levels {levels vce} {
+    if {$vce <= [lindex $levels 0]} {
+        return [list [lindex $levels 0] [lindex $levels 0] 0.0]
+    }
+    if {$vce >= [lindex $levels end]} {
+        return [list [lindex $levels end] [lindex $levels end] 0.0]
+    }
+    foreach level $levels {
+        if {$level <= $vce} {
+            set low $level
+        } elseif {![info exists high]} {
+            set high $level
+        }
+    }
+    list $low $high [expr {($vce - $low) / ($high - $low)}]
+}
+
+# The two rows, sorted by current, that hold current and the fraction
+# between them. A current off the grid is an error of its own code, which the
+# sizing takes as a refusal.
+proc elavi::halfcircuit::span {sorted nx current} {
     set first [dict get [lindex $sorted 0] ic_a]
     set last [dict get [lindex $sorted end] ic_a]
     if {[llength $sorted] < 2 || $current < $first * 0.999 || $current > $last * 1.001} {
-        error [format "Nx %d at %.4g A lies outside the characterised %.4g to %.4g A" $nx $current $first $last]
+        return -code error -errorcode {ELAVI RANGE} \
+            [format "Nx %d at %.4g A lies outside the characterised %.4g to %.4g A" $nx $current $first $last]
     }
     for {set index 1} {$index < [llength $sorted] - 1} {incr index} {
         if {[dict get [lindex $sorted $index] ic_a] >= $current} {
             break
         }
     }
-    set lower [lindex $sorted [expr {$index - 1}]]
+    set lower [lindex $sorted $index-1]
     set upper [lindex $sorted $index]
-    set span [expr {[dict get $upper ic_a] - [dict get $lower ic_a]}]
-    blend $lower $upper [expr {($current - [dict get $lower ic_a]) / $span}]
+    set fraction [expr {($current - [dict get $lower ic_a]) / ([dict get $upper ic_a] - [dict get $lower ic_a])}]
+    list $lower $upper [expr {max(0.0, min(1.0, $fraction))}]
 }
 
 proc elavi::halfcircuit::blend {low high fraction} {

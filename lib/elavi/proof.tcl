@@ -326,23 +326,11 @@ proc elavi::proof::values {path cases} {
     if {![file isfile $path]} {
         error "no values.csv at $path"
     }
-    set lines [split [string trimright [elavi::spice::read_file $path] \n] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$path: the header is not row,where,value,unit,netlist"
-    }
     set values [dict create]
     set units [dict create]
     set seen [dict create]
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        if {[catch {elavi::compare::csv_fields $line} fields]} {
-            error "$path:$number: $fields"
-        }
-        if {[llength $fields] != 5} {
-            error "$path:$number: [llength $fields] fields, not 5"
-        }
-        lassign $fields row where value unit netlist
+    foreach item [elavi::compare::values_lines $path] {
+        lassign $item number row where value unit netlist
         set case [lindex [split $where " "] 0]
         if {$case ni $cases} {
             error "$path:$number: $where is not one of the cases ([join $cases {, }])"

@@ -49,13 +49,14 @@ proc elavi::size::probe_deck {corner model_lines netlist record elements base} {
 
     # SINK FINGERS
     foreach {class transistor degeneration source drain keys} $sinks {
-        lassign [sink_line $base $transistor] width length fingers
+        lassign [drawn $base $transistor {w l ng}] width length fingers
+        set fingers [expr {int($fingers)}]
         set node [elavi::halfcircuit::probe_net $drain]
-        lassign [resistor_line $base $degeneration] resistor_width resistor_length
+        lassign [drawn $base $degeneration {w l}] resistor_width resistor_length
         lappend extra "Ed_$class pd0_$class 0 $node 0 1" "Vd_$class pd_$class pd0_$class dc 0 ac 1" \
             "Eg_$class pg_$class 0 xdut.nb 0 1" \
-            "Xf_$class pd_$class pg_$class ps_$class 0 sg13_hv_nmos w=$width l=$length ng=$fingers m=1" \
-            "Xfr_$class ps_$class 0 0 rppd w=$resistor_width l=$resistor_length m=1 b=0"
+            "Xf_$class pd_$class pg_$class ps_$class 0 sg13_hv_nmos w=[format %g $width] l=[format %g $length] ng=$fingers m=1" \
+            "Xfr_$class ps_$class 0 0 rppd w=[format %g $resistor_width] l=[format %g $resistor_length] m=1 b=0"
         set device n.xdut.[string tolower $transistor].nsg13_hv_nmos
         lappend measures "let ids_$class = @$device\[ids\]" "let vdss_$class = @$device\[vdss\]" \
             "let vs_$class = v(xdut.$source)" "let ng_$class = $fingers" "let vd_$class = v($node)"
@@ -109,45 +110,11 @@ proc elavi::size::probe_deck {corner model_lines netlist record elements base} {
     list "[join $lines \n]\n" [list {*}[elavi::halfcircuit::op_expected $record] {*}$names {*}$ac_names]
 }
 
-# Width, length and fingers of a sink transistor in the netlist as drawn
-proc elavi::size::sink_line {base instance} {
-    set found [regexp -all -inline -line -nocase "^$instance\\s.*\$" $base]
-    if {[llength $found] != 1} {
-        error "$instance appears [llength $found] times in the netlist as drawn, not once"
-    }
-    set line [lindex $found 0]
-    foreach key {w l ng} {
-        if {![regexp -nocase "\\s$key=(\\S+)" $line -> value($key)]} {
-            error "$instance has no $key= in the netlist as drawn"
-        }
-        set value($key) [elavi::size::spice_number $value($key)]
-    }
-    list $value(w) $value(l) [expr {int($value(ng))}]
-}
-
-proc elavi::size::resistor_line {base instance} {
-    set found [regexp -all -inline -line -nocase "^$instance\\s.*\$" $base]
-    if {[llength $found] != 1} {
-        error "$instance appears [llength $found] times in the netlist as drawn, not once"
-    }
-    set line [lindex $found 0]
-    foreach key {w l} {
-        if {![regexp -nocase "\\s$key=(\\S+)" $line -> value($key)]} {
-            error "$instance has no $key= in the netlist as drawn"
-        }
-    }
-    list $value(w) $value(l)
-}
-
-proc elavi::size::spice_number {text} {
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
-    if {[regexp -nocase {^([-+0-9.eE]+?)([fpnumk]?)$} $text -> number suffix] && [string is double -strict $number]} {
-        if {$suffix eq ""} {
-            return [expr {double($number)}]
-        }
-        return [expr {$number * [dict get $scale [string tolower $suffix]]}]
-    }
-    error "$text is not a number"
+# Values of an instance of the netlist as drawn, as numbers
+proc elavi::size::drawn {base instance keys} {
+    set lines [split $base \n]
+    set line [lindex $lines [dict get [elavi::proof::locate $lines [list $instance]] $instance]]
+    lmap key $keys {elavi::proof::number [elavi::proof::parameter $line $key]}
 }
 
 # SETUP
@@ -295,26 +262,10 @@ proc elavi::size::junction {table nx current vce} {
         error "no characterisation for Nx $nx"
     }
     set levels [dict get $table $nx]
-    set keys [dict keys $levels]
-    if {$vce <= [lindex $keys 0]} {
-        set low [lindex $keys 0]
-        set high $low
-    } elseif {$vce >= [lindex $keys end]} {
-        set low [lindex $keys end]
-        set high $low
-    } else {
-        foreach level $keys {
-            if {$level <= $vce} {
-                set low $level
-            } elseif {![info exists high]} {
-                set high $level
-            }
-        }
-    }
+    lassign [elavi::halfcircuit::levels [dict keys $levels] $vce] low high fraction
     lassign [along [dict get $levels $low] $nx $current] vbe beta
     if {$high != $low} {
         lassign [along [dict get $levels $high] $nx $current] vbe_high beta_high
-        set fraction [expr {($vce - $low) / ($high - $low)}]
         set vbe [expr {$vbe + ($vbe_high - $vbe) * $fraction}]
         set beta [expr {$beta + ($beta_high - $beta) * $fraction}]
     }
@@ -325,26 +276,11 @@ proc elavi::size::junction {table nx current vce} {
 # characterisation does not record. The two differ by some 15 %, which moves
 # a base current of a few uA.
 proc elavi::size::along {rows nx current} {
-    set first [dict get [lindex $rows 0] ic_a]
-    set last [dict get [lindex $rows end] ic_a]
-    if {[llength $rows] < 2 || $current < $first * 0.999 || $current > $last * 1.001} {
-        return -code error -errorcode {ELAVI RANGE} \
-            [format "Nx %d at %.4g A lies outside the characterised %.4g to %.4g A" $nx $current $first $last]
-    }
-    for {set index 1} {$index < [llength $rows] - 1} {incr index} {
-        if {[dict get [lindex $rows $index] ic_a] >= $current} {
-            break
-        }
-    }
-    set lower [lindex $rows $index-1]
-    set upper [lindex $rows $index]
-    set fraction [expr {max(0.0, min(1.0, ($current - [dict get $lower ic_a]) / ([dict get $upper ic_a] - [dict get $lower ic_a])))}]
-    set values {}
-    foreach row [list $lower $upper] {
-        lappend values [dict get $row vbe_v] [expr {[dict get $row gm_s] * [dict get $row rpi_ohm]}]
-    }
-    lassign $values vbe_a beta_a vbe_b beta_b
-    list [expr {$vbe_a + ($vbe_b - $vbe_a) * $fraction}] [expr {$beta_a + ($beta_b - $beta_a) * $fraction}]
+    lassign [elavi::halfcircuit::span $rows $nx $current] lower upper fraction
+    set vbe [dict get $lower vbe_v]
+    set beta [expr {[dict get $lower gm_s] * [dict get $lower rpi_ohm]}]
+    list [expr {$vbe + ([dict get $upper vbe_v] - $vbe) * $fraction}] \
+        [expr {$beta + ([dict get $upper gm_s] * [dict get $upper rpi_ohm] - $beta) * $fraction}]
 }
 
 # Sink currents of a record at a case: class -> A of each sink of the class
@@ -604,7 +540,7 @@ proc elavi::size::fingers_drawn {base} {
     variable sinks
     set fingers [dict create]
     foreach {class transistor degeneration source drain keys} $sinks {
-        dict set fingers $class [lindex [sink_line $base $transistor] 2]
+        dict set fingers $class [expr {int([lindex [drawn $base $transistor ng] 0])}]
     }
     return $fingers
 }
