@@ -323,7 +323,8 @@ proc vce::pwl {points} {
 
 # DECK
 
-proc vce::deck {header netlist ipp ports devices} {
+# analysis is tran for the bench, or op for its operating point alone
+proc vce::deck {header netlist ipp ports devices {analysis tran}} {
     variable burst_step
     set stop [stop_time]
     set saved {i(vcc)}
@@ -349,14 +350,20 @@ proc vce::deck {header netlist ipp ports devices} {
     # Trapezoidal rule at a 5 ps step: Gear at the same step read the output
     # follower's peak 4 mV high against a 1 ps run.
     lappend lines ".control" "set num_threads=1" "set norefvalue" "option method=trap"
-    lappend lines "tran [seconds $burst_step] [seconds $stop] 0 [seconds $burst_step]"
-    lappend lines "let supply = -i(vcc)\[0\]" "echo \"vce_supply \$&supply\""
+    switch -- $analysis {
+        tran { lappend lines "tran [seconds $burst_step] [seconds $stop] 0 [seconds $burst_step]" }
+        op { lappend lines op }
+        default { error "analysis $analysis is not tran or op" }
+    }
+    # An operating point's vectors are scalars, which ngspice refuses to index
+    set first [expr {$analysis eq "op" ? "" : "\[0\]"}]
+    lappend lines "let supply = -i(vcc)$first" "echo \"vce_supply \$&supply\""
     set index 0
     foreach device $devices {
         lassign $device name collector emitter
         incr index
         lappend lines "let vce$index = [difference $collector $emitter $ports]"
-        lappend lines "let dc$index = vce$index\[0\]" "let peak$index = vecmax(vce$index)"
+        lappend lines "let dc$index = vce$index$first" "let peak$index = vecmax(vce$index)"
         lappend lines "echo \"vce_device $index \$&dc$index \$&peak$index\""
     }
     lappend lines ".endc" ".end"

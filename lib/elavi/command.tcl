@@ -66,7 +66,7 @@ proc elavi::command::characterise {arguments} {
 
     set points [elavi::hbt::grid $nx_list]
     set used [expr {$workers > 0 ? $workers : [elavi::spice::cores]}]
-    set used [expr {min($used, [llength $cases])}]
+    set used [expr {min($used, [llength $cases] * [llength [elavi::hbt::chunks $points]])}]
     set start [clock milliseconds]
     set files [elavi::hbt::characterise $limits $cases $folder $points $workers]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
@@ -74,8 +74,8 @@ proc elavi::command::characterise {arguments} {
         puts $path
     }
     puts [format "%d ngspice runs, %d points a case (%d in all), %.1f s wall time, %d at once" \
-        [llength $cases] [llength $points] [expr {[llength $cases] * [llength $points]}] \
-        $seconds $used]
+        $elavi::hbt::runs [llength $points] \
+        [expr {[llength $cases] * [llength $points]}] $seconds $used]
 
     set stamp [file join $folder npn13G2 complete]
     file delete $stamp
@@ -98,7 +98,7 @@ proc elavi::command::table {arguments} {
     set options [options $arguments {out nx vce}]
     set folder [option $options out [output]]
     set nx [option $options nx 4]
-    set vce [option $options vce [lindex $elavi::hbt::vce_values 0]]
+    set vce [option $options vce $elavi::hbt::reference_vce]
     elavi::hbt::check_nx $nx
 
     puts "| Corner | IC (mA) | gm (mS) | r_pi (kOhm) | rb (Ohm) | Cpi (fF) | Cmu (fF) | Ccs (fF) | fT (GHz) |"
@@ -123,7 +123,7 @@ proc elavi::command::check {arguments} {
     set name [lindex [option $options corner tt_27] end]
     set nx [option $options nx 4]
     set current [option $options ic 1e-3]
-    set vce [option $options vce [lindex $elavi::hbt::vce_values 0]]
+    set vce [option $options vce $elavi::hbt::reference_vce]
     set folder [option $options out [file join [output] check]]
     elavi::hbt::grid [list $nx] [list $current] [list $vce]
 
@@ -183,13 +183,14 @@ proc elavi::command::tables {corners} {
     return $tables
 }
 
-proc elavi::command::simulated {corners workers folder benches} {
+proc elavi::command::simulated {corners workers folder benches {peak 0} {vce {}} {nodesets {}}} {
     set netlist [project build netlist tia.spice]
     if {![file readable $netlist]} {
         error "no schematic netlist at $netlist (make netlist)"
     }
     set record [elavi::sizing::read [elavi::sizing::path]]
-    set runs [elavi::compare::simulate [limits] $corners $netlist $record [project benches] $folder $workers $benches]
+    set runs [elavi::compare::simulate [limits] $corners $netlist $record [project benches] $folder $workers $benches \
+        $peak $vce $nodesets]
     list $record $runs
 }
 
@@ -259,7 +260,9 @@ proc elavi::command::compare {arguments} {
     set corners [option $options corner [elavi::kit::corners [limits]]]
     set tables [tables $corners]
     set start [clock milliseconds]
-    lassign [simulated $corners [workers $options] [file join [output] compare] {ac noise}] record runs
+    set record [elavi::sizing::read [elavi::sizing::path]]
+    lassign [simulated $corners [workers $options] [file join [output] compare] {ac noise} $elavi::compare::input_peak \
+        {{vce_idle 0 op}} [list elavi::compare::peak_nodeset [limits] $tables $record]] record runs
     set simulated_ms [expr {[clock milliseconds] - $start}]
 
     set values [project build signoff tia spec values.csv]
@@ -287,7 +290,7 @@ proc elavi::command::compare {arguments} {
     set status [expr {[llength $messages] > 0}]
     set keys [lmap miss [dict get $report misses] {lindex $miss 0}]
     puts [format "%d corners, %d ngspice runs in %.1f s, %.1f s in all; %d misses, all listed: %s" \
-        [llength $corners] [expr {3 * [llength $corners]}] [expr {$simulated_ms / 1000.0}] \
+        [llength $corners] [expr {5 * [llength $corners]}] [expr {$simulated_ms / 1000.0}] \
         [expr {([clock milliseconds] - $start) / 1000.0}] [llength $keys] [expr {$status ? "no" : "yes"}]]
     return $status
 }

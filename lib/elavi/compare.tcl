@@ -18,6 +18,18 @@ namespace eval elavi::compare {
         vce            vce_idle_v    V
         sink_margin    sink_idle_v   V
     }
+
+    # Each device's VCE and each sink node against the probe runs with no
+    # input and with the input peak, and the largest VCE with no input
+    # against the vce bench's operating point, in V
+    variable node_target 0.030
+
+    # Devices of the DC model by half, as the probe names them
+    variable halves {
+        {t1 t1 d1 d1 t3 t3 t5 t5 d5 d5}
+        {t1 t2 d1 d2 t3 t4 t5 t6 d5 d6}
+    }
+    variable input_peak 400e-6
 }
 
 # BENCH DECKS
@@ -67,13 +79,68 @@ proc elavi::compare::bench_names {bench} {
     return $names
 }
 
+# THE VCE BENCH
+
+proc elavi::compare::vce_bench {benches} {
+    if {![namespace exists ::vce]} {
+        uplevel #0 [list source [file join $benches vce.tcl]]
+    }
+}
+
+# The vce bench's deck as signoff runs it at a corner, with its transient
+# (tran) or at its operating point alone (op), and lines before .endc that
+# print each device's VCE at the operating point, its peak and its least.
+# The header that signoff would write goes into folder. Returns {deck
+# expect devices}.
+proc elavi::compare::vce_deck {limits name netlist benches folder ipp analysis} {
+    vce_bench $benches
+    set corner [elavi::kit::corner $limits $name]
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    elavi::spice::write_file $header [join [list {*}[elavi::kit::model_lines $limits $name] \
+        ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]" ""] \n]
+    lassign [vce::tia_devices [elavi::spice::read_file $netlist]] ports devices
+    set lines [split [string trimright [vce::deck $header $netlist $ipp $ports $devices $analysis] \n] \n]
+    set names {}
+    set least {}
+    for {set index 1} {$index <= [llength $devices]} {incr index} {
+        lappend names dc$index peak$index low$index
+        lappend least "let low$index = vecmin(vce$index)"
+    }
+    set end [lsearch -exact $lines .endc]
+    set lines [linsert $lines $end {*}$least "print [join $names] > values.txt"]
+    list "[join $lines \n]\n" $names [lmap device $devices {string tolower [lindex $device 0]}]
+}
+
+# Values of a vce deck by device: instance -> {dc peak least}
+proc elavi::compare::vce_values {values devices} {
+    set result [dict create]
+    set index 0
+    foreach device $devices {
+        incr index
+        dict set result $device [list [dict get $values dc$index] [dict get $values peak$index] [dict get $values low$index]]
+    }
+    return $result
+}
+
 # SIMULATION
 
 # One probe run of the netlist a corner (its operating point and the
-# sinks' and passives' probes of the sizing) and a run of each bench named,
-# all at once. Returns corner -> {point BENCH ...}.
-proc elavi::compare::simulate {limits corners netlist record benches folder {workers 0} {decks {ac noise}} {peak 0}} {
+# sinks' and passives' probes of the sizing), one with the input peak when
+# peak is given, a run of each bench named and of the vce bench for each
+# {label ipp analysis} of vce, all at once. Returns corner -> {point peak
+# BENCH ... LABEL ...}, a vce label holding instance -> {dc peak least}.
+#
+# At 125 C ngspice finds no operating point with the input peak for some
+# blocks from its own start, and for others from the DC model's nodes. A
+# peak probe that fails is run once more with the .nodeset line that
+# nodesets (a command prefix, called with the corner and its probe with no
+# input) gives.
+proc elavi::compare::simulate {limits corners netlist record benches folder {workers 0} {decks {ac noise}} {peak 0}
+        {vce {}} {nodesets {}}} {
     set jobs {}
+    set labels {}
+    set vce_devices [dict create]
     set osdi [elavi::kit::osdi $limits]
     set elements [bench_elements [file join $benches dc.sp]]
     set base [elavi::spice::read_file $netlist]
@@ -89,39 +156,87 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
         set models [elavi::kit::model_lines $limits $name]
         lassign [elavi::size::probe_deck $corner $models $netlist $record $elements $base] deck expect
         lappend jobs [list [file join $folder $name op] $deck -osdi $osdi -expect $expect]
+        lappend labels $name point
         if {$peak > 0} {
             lassign [elavi::size::probe_deck $corner $models $netlist $record $peak_elements $base] deck expect
             lappend jobs [list [file join $folder $name peak] $deck -osdi $osdi -expect $expect]
+            lappend labels $name peak
         }
         foreach bench $decks {
             set names [bench_names $bench]
             lappend jobs [list [file join $folder $name $bench] \
                 [bench_deck $limits $name $netlist [file join $benches $bench.sp] $names] \
                 -osdi $osdi -expect $names]
+            lappend labels $name $bench
+        }
+        foreach run $vce {
+            lassign $run label ipp analysis
+            set where [file join $folder $name $label]
+            lassign [vce_deck $limits $name $netlist $benches $where $ipp $analysis] deck names devices
+            dict set vce_devices $name $label $devices
+            lappend jobs [list $where $deck -osdi $osdi -expect $names]
+            lappend labels $name $label
         }
     }
     set options {}
     if {$workers > 0} {
         lappend options -workers $workers
     }
-    set results [elavi::spice::run_many $jobs {*}$options]
 
     set runs [dict create]
-    foreach name $corners {
-        set results [lassign $results point]
-        dict set point temp [dict get [elavi::kit::corner $limits $name] temp]
-        dict set point vbic_rbx [elavi::kit::section_parameter $limits $name cornerHBT.lib vbic_rbx]
-        dict set runs $name point $point
-        if {$peak > 0} {
-            set results [lassign $results peak_point]
-            dict set runs $name peak $peak_point
+    set failed {}
+    foreach {name label} $labels outcome [elavi::spice::run_each $jobs {*}$options] {
+        lassign $outcome status values
+        if {$status} {
+            lappend failed $name $label $values
+            continue
         }
-        foreach bench $decks {
-            set results [lassign $results figures]
-            dict set runs $name $bench $figures
+        if {$label eq "point"} {
+            dict set values temp [dict get [elavi::kit::corner $limits $name] temp]
+            dict set values case $name
+            dict set values vbic_rbx [elavi::kit::section_parameter $limits $name cornerHBT.lib vbic_rbx]
+        } elseif {[dict exists $vce_devices $name $label]} {
+            set values [vce_values $values [dict get $vce_devices $name $label]]
+        }
+        dict set runs $name $label $values
+    }
+
+    # PEAK PROBES AGAIN
+    set again {}
+    set failures {}
+    foreach {name label message} $failed {
+        if {$label ne "peak" || $nodesets eq "" || ![dict exists $runs $name point]} {
+            lappend failures $message
+            continue
+        }
+        set corner [elavi::kit::corner $limits $name]
+        set nodeset [{*}$nodesets $name [dict get $runs $name point]]
+        lassign [elavi::size::probe_deck $corner [elavi::kit::model_lines $limits $name] $netlist $record \
+            $peak_elements $base $nodeset] deck expect
+        lappend again [list [file join $folder $name peak_nodeset] $deck -osdi $osdi -expect $expect] $name
+    }
+    if {[llength $again]} {
+        set items [lmap {job name} $again {set job}]
+        foreach {job name} $again outcome [elavi::spice::run_each $items {*}$options] {
+            lassign $outcome status values
+            if {$status} {
+                lappend failures $values
+            } else {
+                dict set runs $name peak $values
+            }
         }
     }
+    if {[llength $failures]} {
+        error "[llength $failures] of [llength $jobs] ngspice runs failed:\n[join $failures \n]"
+    }
     return $runs
+}
+
+# The .nodeset line of the DC model's nodes with the input peak at a corner,
+# from the probe run with no input
+proc elavi::compare::peak_nodeset {limits tables record name point} {
+    set data [elavi::size::digest [elavi::kit::corner $limits $name] $point [dict get $tables $name] $record]
+    elavi::size::nodeset [dict get [elavi::size::dc $data $record 1] halves_peak]
 }
 
 # PREDICTION
@@ -130,32 +245,58 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
 # model of both halves from its own DC solution, each with the figures of
 # the ac and noise benches. The sizing's model also gives the operating
 # point's figures.
-proc elavi::compare::predict {limits name point rows record {with_budget 0}} {
+proc elavi::compare::predict {limits name point rows record {with_budget 0} {peak 0}} {
     set paper [elavi::halfcircuit::paper $point $rows $record]
     set values [dict create]
     foreach {role class} {t1 input t3 feedback_follower t5 output_follower} {
-        dict set values $role [elavi::halfcircuit::lookup $rows [dict get $record nx $class] \
-            [dict get $point ic_$role] [dict get $point vce_$role]]
+        set nx [dict get $record nx $class]
+        dict set values $role [elavi::halfcircuit::lookup $rows $nx [dict get $point ic_$role] \
+            [dict get $point vce_$role] [elavi::halfcircuit::device_name $role $nx $name]]
     }
     set figures [dict remove [elavi::halfcircuit::ac_figures [list elavi::halfcircuit::paper_zt $paper]] delays]
     set paper_figures [dict merge $figures [elavi::noise::figures [list elavi::noise::paper $values $point]]]
 
     set data [elavi::size::digest [elavi::kit::corner $limits $name] $point $rows $record]
-    set dc [elavi::size::dc $data $record 0]
+    set dc [elavi::size::dc $data $record $peak]
     lassign [elavi::size::ac $data $record $dc [list [dict get $point cap_cr]] $with_budget] by_replica noise
-    set extended [dict merge [lindex $by_replica 0] $noise [dict filter $dc key idd_ma vce_idle_v sink_idle_v]]
+    set extended [dict merge [lindex $by_replica 0] $noise \
+        [dict filter $dc key idd_ma vce_idle_v sink_idle_v vce_peak_v sink_peak_v halves_idle halves_peak]]
     dict create paper $paper_figures extended $extended model $paper
 }
 
-# The operating point's figures that the probe run measured
+# The DC model's VCE of every device of both halves and its sink nodes
+# against a probe run, as {row predicted simulated ...}: each row named by
+# the probe's device or node, with suffix (_peak for the input peak)
+proc elavi::compare::operating_rows {model probe suffix} {
+    variable halves
+    set rows {}
+    foreach side $model roles $halves {
+        foreach {role probed} $roles {
+            lappend rows vce_$probed$suffix [dict get $side vce_$role] [dict get $probe vce_$probed]
+        }
+    }
+    foreach {net one two} $elavi::size::sink_nodes {
+        if {$one ne ""} {
+            set value [dict get [lindex $model 0] $one]
+        } else {
+            set value [dict get [lindex $model 1] $two]
+        }
+        lappend rows node_$net$suffix $value [dict get $probe node_$net]
+    }
+    return $rows
+}
+
+# The operating point's figures that the probe run measured. The sinks of
+# half 2 share the gate and density of half 1's, so their floor is the same.
 proc elavi::compare::measured_dc {point record} {
     set largest 0.0
-    foreach role {t1 d1 t3 t5 d5 q1 q2 dh qh ds1 ds2} {
+    foreach role {t1 d1 t3 t5 d5 t2 d2 t4 t6 d6 q1 q2 dh qh ds1 ds2} {
         set largest [expr {max($largest, [dict get $point vce_$role])}]
     }
     set least Inf
-    foreach class {tail feedback output} {
-        set least [expr {min($least, [dict get $point vd_$class] - [dict get $point vs_$class] - [dict get $point vdss_$class])}]
+    foreach {class node} {tail tail feedback f1 feedback f2 output outn output outp} {
+        set floor [expr {[dict get $point vs_$class] + [dict get $point vdss_$class]}]
+        set least [expr {min($least, [dict get $point node_$node] - $floor)}]
     }
     dict create idd_ma [expr {[dict get $point idd] * 1e3}] vce_idle_v $largest sink_idle_v $least
 }
@@ -185,17 +326,37 @@ proc elavi::compare::error_of {row predicted simulated} {
             return [expr {($predicted / $simulated) ** 2 - 1}]
         }
         supply_current - vce - sink_margin { return [expr {$predicted - $simulated}] }
-        default { error "no error rule for $row" }
+        default {
+            if {[voltage_row $row]} {
+                return [expr {$predicted - $simulated}]
+            }
+            error "no error rule for $row"
+        }
     }
+}
+
+# The largest VCE, a device's VCE or a sink node, held to the node target
+proc elavi::compare::voltage_row {row} {
+    regexp {^(vce$|vce_|node_)} $row
+}
+
+# The row's target in the unit of its error, or nothing
+proc elavi::compare::target_of {row} {
+    variable targets
+    variable node_target
+    if {[dict exists $targets $row]} {
+        return [dict get $targets $row]
+    }
+    expr {[voltage_row $row] ? $node_target : ""}
 }
 
 # True when the error lies outside the row's target; false for a row with none
 proc elavi::compare::missed {row error} {
-    variable targets
-    if {![dict exists $targets $row]} {
+    set target [target_of $row]
+    if {$target eq ""} {
         return 0
     }
-    expr {abs($error) > [dict get $targets $row]}
+    expr {abs($error) > $target}
 }
 
 proc elavi::compare::error_text {row error} {
@@ -204,16 +365,23 @@ proc elavi::compare::error_text {row error} {
         group_delay { format "%+.2f ps" $error }
         supply_current { format "%+.3f mA" $error }
         vce - sink_margin { format "%+.3f V" $error }
-        default { format "%+.1f %%" [expr {$error * 100}] }
+        default {
+            if {[voltage_row $row]} {
+                return [format "%+.1f mV" [expr {$error * 1e3}]]
+            }
+            format "%+.1f %%" [expr {$error * 100}]
+        }
     }
 }
 
 proc elavi::compare::target_text {row} {
-    variable targets
-    if {![dict exists $targets $row]} {
+    set target [target_of $row]
+    if {$target eq ""} {
         return none
     }
-    set target [dict get $targets $row]
+    if {[voltage_row $row]} {
+        return [format "%.0f mV" [expr {$target * 1e3}]]
+    }
     expr {$row eq "transimpedance" ? [format "%.1f dB" $target] : [format "%.0f %%" [expr {$target * 100}]]}
 }
 
@@ -346,6 +514,8 @@ proc elavi::compare::report {limits corners tables record runs extracted values_
     variable figures
     variable dc_figures
     variable targets
+    variable input_peak
+    set operating [dict create]
     set lines [list "# Prediction against ngspice" "" \
         "The paper's model takes T1's operating point from one .op of the schematic a corner. The extended model is the sizing's: both halves joined through the tail, with the replica at its corner value, on its own DC solution from the characterisation and the probes of the same run (sink density, rppd and cap_cmim). It is the one the sizing uses, and its targets are [target_text transimpedance] of transimpedance, [target_text bandwidth] of bandwidth and [target_text noise] of noise power. Group delay has no target. Errors are the prediction less ngspice, as a ratio for bandwidth and for noise power." \
         "" "## Without the parasitic budget, against the schematic" "" \
@@ -358,7 +528,9 @@ proc elavi::compare::report {limits corners tables record runs extracted values_
     foreach name $corners {
         set run [dict get $runs $name]
         set rows [dict get $tables $name]
-        set bare [predict $limits $name [dict get $run point] $rows $record 0]
+        set peak [dict exists $run peak]
+        set bare [predict $limits $name [dict get $run point] $rows $record 0 $peak]
+        dict set operating $name $bare
         if {[dict size $extracted]} {
             dict set budgeted $name [dict get [predict $limits $name [dict get $run point] $rows $record 1] extended]
         }
@@ -367,9 +539,25 @@ proc elavi::compare::report {limits corners tables record runs extracted values_
             set simulated [dict get $measured $figure]
             set extended [dict get $bare extended $figure]
             set error [error_of $row $extended $simulated]
-            lappend lines [format "| %s | %s | %.4g %s | | | %.4g | %s | none | no target |" $name $row \
-                $simulated $unit $extended [error_text $row $error]]
+            set verdict [verdict $row $error]
+            lappend lines [format "| %s | %s | %.4g %s | | | %.4g | %s | %s | %s |" $name $row \
+                $simulated $unit $extended [error_text $row $error] [target_text $row] $verdict]
             lappend table [list $name $row $extended $simulated $error]
+            if {$verdict ne "no target"} {
+                lappend compared engine:$name:$row
+            }
+            if {$verdict eq "miss"} {
+                lappend misses [list engine:$name:$row $row $name [format "model %.4g against %.4g %s from the probe run, %s against %s" \
+                    $extended $simulated $unit [error_text $row $error] [target_text $row]]]
+            }
+        }
+        if {$peak} {
+            set measured [measured_dc [dict get $run peak] $record]
+            foreach {row figure model} {vce vce_idle_v vce_peak_v sink_margin sink_idle_v sink_peak_v} {
+                set simulated [dict get $measured $figure]
+                set extended [dict get $bare extended $model]
+                lappend table [list $name $row $extended $simulated [error_of $row $extended $simulated]]
+            }
         }
         foreach {row bench figure unit} $figures {
             set simulated [dict get $run $bench $figure]
@@ -386,6 +574,43 @@ proc elavi::compare::report {limits corners tables record runs extracted values_
                 lappend misses [list engine:$name:$row $row $name \
                     [format "extended %.3g against %.3g %s on the schematic, %s against %s" \
                         $extended $simulated $unit [error_text $row $error] [target_text $row]]]
+            }
+        }
+    }
+
+    # OPERATING POINT
+    lappend lines "" "## Operating point against the probe runs" "" \
+        "The DC model's VCE of each npn13G2 of both halves and its sink nodes against the probe runs with no input\
+        and with [format %g [expr {$input_peak * 1e6}]] uA steady into in, and its largest VCE with no input against\
+        the operating point of the vce bench, which finds every npn13G2 of the netlist itself. Each is held to\
+        [target_text node_tail]. Errors are the model less ngspice." "" \
+        "| Corner | Figure | Input | ngspice V | Model V | Error | Verdict |" "|---|---|---|---|---|---|---|"
+    foreach name $corners {
+        set run [dict get $runs $name]
+        set extended [dict get $operating $name extended]
+        set items {}
+        if {[dict exists $run peak]} {
+            foreach {label probe suffix} [list idle [dict get $run point] "" peak [dict get $run peak] _peak] {
+                foreach {row predicted simulated} [operating_rows [dict get $extended halves_$label] $probe $suffix] {
+                    lappend items $row $label $predicted $simulated
+                }
+            }
+        }
+        if {[dict exists $run vce_idle]} {
+            set largest [tcl::mathfunc::max {*}[lmap {device pair} [dict get $run vce_idle] {lindex $pair 0}]]
+            lappend items vce_bench idle [dict get $extended vce_idle_v] $largest
+        }
+        foreach {row label predicted simulated} $items {
+            set error [error_of $row $predicted $simulated]
+            set verdict [verdict $row $error]
+            lappend lines [format "| %s | %s | %s | %.4f | %.4f | %s | %s |" $name $row \
+                [expr {$label eq "peak" ? "[format %g [expr {$input_peak * 1e6}]] uA" : "none"}] \
+                $simulated $predicted [error_text $row $error] $verdict]
+            lappend compared engine:$name:$row
+            lappend table [list $name $row $predicted $simulated $error]
+            if {$verdict eq "miss"} {
+                lappend misses [list engine:$name:$row $row $name [format "model %.4f V against %.4f V from ngspice, %s against %s" \
+                    $predicted $simulated [error_text $row $error] [target_text $row]]]
             }
         }
     }
@@ -428,8 +653,7 @@ proc elavi::compare::table_text {table} {
 }
 
 proc elavi::compare::verdict {row error} {
-    variable targets
-    if {![dict exists $targets $row]} {
+    if {[target_of $row] eq ""} {
         return "no target"
     }
     expr {[missed $row $error] ? "miss" : "within"}

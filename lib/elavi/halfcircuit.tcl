@@ -103,8 +103,9 @@ proc elavi::halfcircuit::op_expected {record} {
 # CHARACTERISATION LOOKUP
 
 # Terminal values of one Nx at a collector current and VCE, linear between the
-# grid's currents and between its two VCE, and held at the nearer VCE outside them
-proc elavi::halfcircuit::lookup {rows nx current vce} {
+# grid's currents and between its VCE levels. A point outside the grid is an
+# error of the range code, named by device (T1 at slow_125, say) when given.
+proc elavi::halfcircuit::lookup {rows nx current vce {device ""}} {
     set by_vce [dict create]
     foreach row $rows {
         if {[dict get $row nx] != $nx} {
@@ -115,12 +116,32 @@ proc elavi::halfcircuit::lookup {rows nx current vce} {
     if {![dict size $by_vce]} {
         error "no characterisation for Nx $nx"
     }
-    lassign [levels [lsort -real [dict keys $by_vce]] $vce] low high fraction
-    set at_low [along_current [dict get $by_vce $low] $nx $current]
-    if {$high == $low} {
-        return $at_low
+    named $device {
+        lassign [levels [lsort -real [dict keys $by_vce]] $vce] low high fraction
+        set at_low [along_current [dict get $by_vce $low] $nx $current]
+        if {$high == $low} {
+            return $at_low
+        }
+        blend $at_low [along_current [dict get $by_vce $high] $nx $current] $fraction
     }
-    blend $at_low [along_current [dict get $by_vce $high] $nx $current] $fraction
+}
+
+# Runs script in the caller's frame, and puts the device's name before the
+# message of a range error
+proc elavi::halfcircuit::named {device script} {
+    set code [catch {uplevel 1 $script} result options]
+    if {$code == 1 && [dict get $options -errorcode] eq {ELAVI RANGE} && $device ne ""} {
+        return -code error -errorcode {ELAVI RANGE} "$device: $result"
+    }
+    if {$code == 2} {
+        return -code return $result
+    }
+    return -options $options $result
+}
+
+# A device's name for a range error: its role, Nx and case
+proc elavi::halfcircuit::device_name {role nx case} {
+    format "%s (Nx %d) at %s" [string toupper $role] $nx $case
 }
 
 proc elavi::halfcircuit::along_current {rows nx current} {
@@ -131,13 +152,19 @@ proc elavi::halfcircuit::along_current {rows nx current} {
 }
 
 # The two VCE levels, sorted, that hold vce and the fraction between them.
-# Outside them both are the nearer level.
+# A VCE outside them is an error of the range code.
 proc elavi::halfcircuit::levels {levels vce} {
-    if {$vce <= [lindex $levels 0]} {
-        return [list [lindex $levels 0] [lindex $levels 0] 0.0]
+    set first [lindex $levels 0]
+    set last [lindex $levels end]
+    if {$vce < $first * (1 - 1e-9) || $vce > $last * (1 + 1e-9)} {
+        return -code error -errorcode {ELAVI RANGE} \
+            [format "VCE %.4g V lies outside the characterised %g to %g V" $vce $first $last]
     }
-    if {$vce >= [lindex $levels end]} {
-        return [list [lindex $levels end] [lindex $levels end] 0.0]
+    if {$vce <= $first} {
+        return [list $first $first 0.0]
+    }
+    if {$vce >= $last} {
+        return [list $last $last 0.0]
     }
     foreach level $levels {
         if {$level <= $vce} {
@@ -290,7 +317,7 @@ proc elavi::halfcircuit::circuit {point rows record {with_budget 0} {extras {}}}
     foreach {role instance collector base emitter class} $devices {
         set nx [dict get $record nx $class]
         set current [dict get $point ic_$role]
-        set values [lookup $rows $nx $current [dict get $point vce_$role]]
+        set values [lookup $rows $nx $current [dict get $point vce_$role] [device_name $role $nx [case_of $point]]]
         set nodes [lmap net [list $collector $base $emitter] {expr {$net in $ground ? 0 : $net}}]
         set rbx [extrinsic_base $nx [dict get $point vbic_rbx] $temp]
         set circuit [hbt $circuit $role {*}$nodes $values $current [dict get $point ib_$role] $temp $rbx]
@@ -318,6 +345,11 @@ proc elavi::halfcircuit::circuit {point rows record {with_budget 0} {extras {}}}
         }
     }
     return $circuit
+}
+
+# The case a point was taken at, where it says
+proc elavi::halfcircuit::case_of {point} {
+    expr {[dict exists $point case] ? [dict get $point case] : "its case"}
 }
 
 # NODAL SOLUTION
@@ -530,7 +562,8 @@ proc elavi::halfcircuit::pair_zt {spectrum delta frequency} {
 # Ao Reff / (1 + a s + b s^2). The paper's 2 Cmu + Ccs takes T1's Cmu twice.
 proc elavi::halfcircuit::paper {point rows record} {
     variable source_capacitance
-    set values [lookup $rows [dict get $record nx input] [dict get $point ic_t1] [dict get $point vce_t1]]
+    set nx [dict get $record nx input]
+    set values [lookup $rows $nx [dict get $point ic_t1] [dict get $point vce_t1] [device_name t1 $nx [case_of $point]]]
     set gm [dict get $values gm_s]
     set rpi [dict get $values rpi_ohm]
     set rb [dict get $values rb_ohm]

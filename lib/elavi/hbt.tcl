@@ -1,7 +1,12 @@
 namespace eval elavi::hbt {
     variable nx_values {1 2 3 4 5 6 7 8 9 10}
-    variable currents {0.1e-3 0.2e-3 0.5e-3 1e-3 1.5e-3 2e-3 2.5e-3 3e-3 4e-3 5e-3 6e-3 8e-3}
-    variable vce_values {0.85 1.1}      ;# input pair and followers, tt_27
+    variable currents {0.1e-3 0.2e-3 0.5e-3 1e-3 1.5e-3 2e-3 2.5e-3 3e-3 4e-3 5e-3 6e-3 8e-3 10e-3}
+    variable vce_values {0.3 0.4 0.55 0.7 0.85 1.1 1.4}
+    variable reference_vce 0.85         ;# the input pair at tt_27, for the table and the hand checks
+    variable saturated_vce 0.55         ;# below it, the lower cap per emitter
+    variable saturated_per_nx 2e-3
+    variable chunk 40                   ;# points a deck
+    variable runs 0                     ;# decks of the last characterisation, halves included
     variable emitter_height 1.1         ;# the tail above vss
     variable band_frequency 1e9         ;# about 30 times the thermal pole
     variable high_frequency 10e9        ;# for rb only
@@ -41,12 +46,20 @@ proc elavi::hbt::check_nx {nx} {
 }
 
 # Points above 3 mA per emitter are left out, because the kit's model card is
-# stated only up to there.
+# stated only up to there. Below 0.55 V the cap is 2 mA per emitter, because
+# the wcs device cannot carry 3 mA per emitter at 0.3 V (quasi-saturation:
+# ngspice finds no operating point there).
+proc elavi::hbt::cap {nx vce} {
+    variable current_per_nx
+    variable saturated_vce
+    variable saturated_per_nx
+    expr {($vce < $saturated_vce ? $saturated_per_nx : $current_per_nx) * $nx}
+}
+
 proc elavi::hbt::grid {{nx_list {}} {current_list {}} {vce_list {}}} {
     variable nx_values
     variable currents
     variable vce_values
-    variable current_per_nx
     if {$nx_list eq {}} { set nx_list $nx_values }
     if {$current_list eq {}} { set current_list $currents }
     if {$vce_list eq {}} { set vce_list $vce_values }
@@ -62,7 +75,7 @@ proc elavi::hbt::grid {{nx_list {}} {current_list {}} {vce_list {}}} {
                 if {![string is double -strict $current] || $current <= 0} {
                     error "collector current $current is not a positive current"
                 }
-                if {$current > $current_per_nx * $nx * (1 + 1e-9)} {
+                if {$current > [cap $nx $vce] * (1 + 1e-9)} {
                     continue
                 }
                 lappend points [list $nx $current $vce]
@@ -70,9 +83,48 @@ proc elavi::hbt::grid {{nx_list {}} {current_list {}} {vce_list {}}} {
         }
     }
     if {![llength $points]} {
-        error "no point of the grid lies within 3 mA per emitter"
+        error "no point of the grid lies within the current per emitter that the model card states"
     }
     return $points
+}
+
+# The grid in decks of at most chunk points, one VCE level a deck. At 125 C
+# a deck's time grows faster than its size (about 3.5 times for twice the
+# points), and one device without an operating point fails its whole deck.
+proc elavi::hbt::chunks {points} {
+    variable chunk
+    set by_level [dict create]
+    foreach point $points {
+        dict lappend by_level [lindex $point 2] $point
+    }
+    set chunks {}
+    dict for {vce group} $by_level {
+        set count [expr {int(ceil([llength $group] / double($chunk)))}]
+        set size [expr {int(ceil([llength $group] / double($count)))}]
+        for {set first 0} {$first < [llength $group]} {incr first $size} {
+            lappend chunks [lrange $group $first [expr {$first + $size - 1}]]
+        }
+    }
+    return $chunks
+}
+
+# What a table covers, for its header: per VCE level, the Nx and the least
+# and greatest collector current
+proc elavi::hbt::range_lines {rows} {
+    set levels [dict create]
+    foreach row $rows {
+        dict lappend levels [dict get $row vce_v] $row
+    }
+    set lines {}
+    foreach vce [lsort -real [dict keys $levels]] {
+        set group [dict get $levels $vce]
+        set nx [lsort -integer -unique [lmap row $group {dict get $row nx}]]
+        set currents [lmap row $group {dict get $row ic_a}]
+        lappend lines [format "# range at VCE %g V: Nx %d to %d, IC %.3g to %.3g mA, at most %.3g mA per emitter" \
+            $vce [lindex $nx 0] [lindex $nx end] [expr {[tcl::mathfunc::min {*}$currents] * 1e3}] \
+            [expr {[tcl::mathfunc::max {*}$currents] * 1e3}] [expr {[cap 1 $vce] * 1e3}]]
+    }
+    return $lines
 }
 
 # DECK
@@ -332,6 +384,8 @@ proc elavi::hbt::write_rows {path corner rows} {
     set lines [list \
         "# npn13G2 at [dict get $corner name] ([dict get $corner process], hbt [dict get $corner hbt], [dict get $corner temp] C), written by bin/elavi characterise" \
         "# terminal values fitted at [format %g $band_frequency] Hz (rb at [format %g $high_frequency] Hz); *_op_* are the intrinsic VBIC operating point" \
+        "# a lookup outside the range below stops, and none is extrapolated" \
+        {*}[range_lines $rows] \
         [join $names \t]]
     foreach row $rows {
         check_row $row [dict get $corner name]
@@ -402,37 +456,75 @@ proc elavi::hbt::characterise {limits corner_names folder {points {}} {workers 0
     if {$points eq {}} {
         set points [grid]
     }
-    set jobs {}
-    set corners {}
-    foreach name $corner_names {
-        set corner [elavi::kit::corner $limits $name]
-        lappend corners $corner
-        set text [deck $corner [elavi::kit::model_lines $limits $name] $points]
-        lappend jobs [list [file join $folder run $name] $text \
-            -osdi [elavi::kit::osdi $limits] -expect [expected [llength $points]]]
+    set corners [lmap name $corner_names {elavi::kit::corner $limits $name}]
+    set models [dict create]
+    set pieces {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set models $name [elavi::kit::model_lines $limits $name]
+        set number 0
+        foreach chunk [chunks $points] {
+            lappend pieces [list $name [incr number] $chunk]
+        }
     }
     set options {}
     if {$workers > 0} {
         lappend options -workers $workers
     }
-    set results [elavi::spice::run_many $jobs {*}$options]
 
-    # Every corner is extracted before any file is written
-    set tables {}
-    foreach corner $corners values $results {
-        set rows {}
-        set index 0
-        foreach point $points {
-            incr index
-            lappend rows [extract $values $index $corner $point]
+    # A deck that fails, in ngspice or in its extraction, runs again as two
+    # halves, down to one point, because one device that finds no operating
+    # point fails the deck it shares. A single point that fails stops the run.
+    variable runs
+    set runs 0
+    set found [dict create]
+    while {[llength $pieces]} {
+        incr runs [llength $pieces]
+        set jobs [lmap piece $pieces {
+            lassign $piece name label chunk
+            set corner [elavi::kit::corner $limits $name]
+            list [file join $folder run $name $label] [deck $corner [dict get $models $name] $chunk] \
+                -osdi [elavi::kit::osdi $limits] -expect [expected [llength $chunk]]
+        }]
+        set again {}
+        set failures {}
+        foreach piece $pieces outcome [elavi::spice::run_each $jobs {*}$options] {
+            lassign $piece name label chunk
+            lassign $outcome status values
+            set corner [lindex $corners [lsearch -exact $corner_names $name]]
+            if {!$status} {
+                set status [catch {
+                    set rows {}
+                    set index 0
+                    foreach point $chunk {
+                        lappend rows [extract $values [incr index] $corner $point]
+                    }
+                } values]
+            }
+            if {!$status} {
+                foreach point $chunk row $rows {
+                    dict set found $name $point $row
+                }
+            } elseif {[llength $chunk] == 1} {
+                lappend failures $values
+            } else {
+                set half [expr {[llength $chunk] / 2}]
+                lappend again [list $name $label.1 [lrange $chunk 0 $half-1]] \
+                    [list $name $label.2 [lrange $chunk $half end]]
+            }
         }
-        lappend tables $rows
+        if {[llength $failures]} {
+            error "[llength $failures] points of the characterisation have no operating point alone:\n[join $failures \n]"
+        }
+        set pieces $again
     }
 
+    # Every corner is extracted before any file is written
     set files {}
-    foreach corner $corners rows $tables {
-        set path [file join $folder npn13G2 [dict get $corner name].tsv]
-        write_rows $path $corner $rows
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set path [file join $folder npn13G2 $name.tsv]
+        write_rows $path $corner [lmap point $points {dict get $found $name $point}]
         lappend files $path
     }
     return $files

@@ -4,6 +4,7 @@ namespace eval elavi::size {
     variable input_peak 400e-6
     variable vce_limit 1.5
     variable vce_floor 0.1                  ;# least VCE margin of the plan
+    variable vce_t1_floor 0.3               ;# least VCE of T1 at the input peak, the characterisation's
     variable grid 5e-9
     variable minimum_length 0.5e-6          ;# rppd
     variable search_density 50              ;# ac points a decade while searching
@@ -24,6 +25,23 @@ namespace eval elavi::size {
         ds1 XDS1 h2  h1
         ds2 XDS2 h1  vss
     }
+    # Half 2 as drawn, as the probe measures it: role, instance, collector,
+    # emitter, and the role of its twin in half 1
+    variable other_half {
+        t2 XT2 c2 tail t1
+        d2 XD2 a2 c2   d1
+        t4 XT4 k4 f2   t3
+        t6 XT6 k6 outp t5
+        d6 XD6 j6 k6   d5
+    }
+    # Drain nodes of the sinks: the probe's name and the DC model's, by half
+    variable sink_nodes {
+        tail tail tail
+        f1   f    {}
+        f2   {}   f
+        outn out  {}
+        outp {}   out
+    }
     variable probe_lengths {1e-6 8e-6}      ;# rppd, at each width of the record
     variable probe_sides {6e-6 12e-6}       ;# cap_cmim squares
 }
@@ -36,9 +54,11 @@ namespace eval elavi::size {
 # AC), rppd at two lengths of every width and cap_cmim at two sizes. The
 # sinks' saturation voltage and drain admittance a finger hold for any
 # current at the same density.
-proc elavi::size::probe_deck {corner model_lines netlist record elements base} {
+proc elavi::size::probe_deck {corner model_lines netlist record elements base {nodeset {}}} {
     variable sinks
     variable bias_devices
+    variable other_half
+    variable sink_nodes
     variable probe_lengths
     variable probe_sides
     set lines [split [string trimright [elavi::halfcircuit::op_deck $corner $model_lines $netlist $record $elements] \n] \n]
@@ -92,6 +112,18 @@ proc elavi::size::probe_deck {corner model_lines netlist record elements base} {
     lappend measures "let idd = -i(vcc)"
     lappend names idd
 
+    # HALF 2 AND THE SINK NODES
+    foreach {role instance collector emitter twin} $other_half {
+        set device q.xdut.[string tolower $instance].qnpn13g2
+        lappend measures "let ic_$role = @$device\[ic\]" \
+            "let vce_$role = v([elavi::halfcircuit::probe_net $collector]) - v([elavi::halfcircuit::probe_net $emitter])"
+        lappend names ic_$role vce_$role
+    }
+    foreach {net one two} $sink_nodes {
+        lappend measures "let node_$net = v([elavi::halfcircuit::probe_net $net])"
+        lappend names node_$net
+    }
+
     set op [lsearch -glob $lines {print * > values.txt}]
     set end [lsearch -exact $lines .endc]
     set ac {}
@@ -104,10 +136,27 @@ proc elavi::size::probe_deck {corner model_lines netlist record elements base} {
         lappend ac "let cs_$index = $side" "let cc_$index = -imag(i(vc_$index)) / (2 * pi * 1e9)"
     }
     set ac_names [lmap line $ac {lindex $line 1}]
+    if {$nodeset ne ""} {
+        lappend extra $nodeset
+    }
     set lines [list {*}[lrange $lines 0 $control-1] {*}$extra {*}[lrange $lines $control $op] {*}$measures \
         "print [join $names] >> values.txt" {*}[lrange $lines $op+1 $end-1] {*}$ac \
         "print [join $ac_names] >> values.txt" {*}[lrange $lines $end end]]
     list "[join $lines \n]\n" [list {*}[elavi::halfcircuit::op_expected $record] {*}$names {*}$ac_names]
+}
+
+# Nodes of both halves that the DC model sets, as a .nodeset line. At 125 C
+# with the input peak, ngspice finds no operating point of some records from
+# its own start.
+proc elavi::size::nodeset {halves} {
+    set words {}
+    foreach side $halves names {{a xdut.a1 c xdut.c1 f xdut.f1 out outn in in tail xdut.tail}
+            {a xdut.a2 c xdut.c2 f xdut.f2 out outp in inr}} {
+        foreach {key node} $names {
+            lappend words [format "v(%s)=%.4f" $node [dict get $side $key]]
+        }
+    }
+    return ".nodeset [join $words]"
 }
 
 # Values of an instance of the netlist as drawn, as numbers
@@ -257,19 +306,37 @@ proc elavi::size::index {rows} {
 }
 
 # VBE and DC current gain at a point, as elavi::halfcircuit::lookup blends them
-proc elavi::size::junction {table nx current vce} {
+proc elavi::size::junction {table nx current vce {device ""}} {
     if {![dict exists $table $nx]} {
         error "no characterisation for Nx $nx"
     }
     set levels [dict get $table $nx]
-    lassign [elavi::halfcircuit::levels [dict keys $levels] $vce] low high fraction
-    lassign [along [dict get $levels $low] $nx $current] vbe beta
-    if {$high != $low} {
-        lassign [along [dict get $levels $high] $nx $current] vbe_high beta_high
-        set vbe [expr {$vbe + ($vbe_high - $vbe) * $fraction}]
-        set beta [expr {$beta + ($beta_high - $beta) * $fraction}]
+    elavi::halfcircuit::named $device {
+        lassign [elavi::halfcircuit::levels [dict keys $levels] $vce] low high fraction
+        lassign [along [dict get $levels $low] $nx $current] vbe beta
+        if {$high != $low} {
+            lassign [along [dict get $levels $high] $nx $current] vbe_high beta_high
+            set vbe [expr {$vbe + ($vbe_high - $vbe) * $fraction}]
+            set beta [expr {$beta + ($beta_high - $beta) * $fraction}]
+        }
     }
     list $vbe $beta
+}
+
+# The least current and VCE at which an Nx is characterised
+proc elavi::size::floor {table nx} {
+    if {![dict exists $table $nx]} {
+        error "no characterisation for Nx $nx"
+    }
+    set levels [dict get $table $nx]
+    set least [tcl::mathfunc::min {*}[lmap {level rows} $levels {dict get [lindex $rows 0] ic_a}]]
+    list $least [lindex [lsort -real [dict keys $levels]] 0]
+}
+
+# Stops the DC model on a named check of the input peak: figure, case, the
+# figure's margin past its limit and the message
+proc elavi::size::refuse {figure case margin message} {
+    return -code error -errorcode [list ELAVI CHECK $figure $margin $case] "$figure at $case: $message"
 }
 
 # The small-signal current gain gm rpi stands in for the DC one, which the
@@ -300,31 +367,41 @@ proc elavi::size::currents {data record} {
 # One half at a case: T1's collector current and the current into its input
 # set every node. Returns the node voltages and each HBT's IC, IB and VCE.
 proc elavi::size::half {data table record ohms currents ic1 input} {
+    variable vce_t1_floor
     set nx [dict get $record nx]
     set vcc [dict get $data vdd]
+    set case [dict get $data corner name]
     set i3 [dict get $currents feedback]
     set i5 [dict get $currents output]
     foreach role {t1 d1 t3 t5 d5} {
         set vce($role) 1.0
+        set device($role) [elavi::halfcircuit::device_name $role [dict get $nx [dict get {t1 input d1 load_diode
+            t3 feedback_follower t5 output_follower d5 output_diode} $role]] $case]
     }
     for {set pass 0} {$pass < 4} {incr pass} {
-        lassign [junction $table [dict get $nx output_follower] $i5 $vce(t5)] vbe5 beta5
+        lassign [junction $table [dict get $nx output_follower] $i5 $vce(t5) $device(t5)] vbe5 beta5
         set ic5 [expr {$i5 * $beta5 / (1 + $beta5)}]
         set ib5 [expr {$ic5 / $beta5}]
-        lassign [junction $table [dict get $nx output_diode] $ic5 $vce(d5)] vd5 beta_d5
+        lassign [junction $table [dict get $nx output_diode] $ic5 $vce(d5) $device(d5)] vd5 beta_d5
         set icd5 [expr {$ic5 * $beta_d5 / (1 + $beta_d5)}]
 
-        lassign [junction $table [dict get $nx input] $ic1 $vce(t1)] vbe1 beta1
+        # A T1 driven below the characterised VCE is refused by name, with
+        # the VCE of the pass before
+        if {$vce(t1) < $vce_t1_floor} {
+            refuse vce_t1_peak_v $case [expr {$vce(t1) - $vce_t1_floor}] [format \
+                "VCE(T1) %.3f V with %.4g A into in, below %g V" $vce(t1) $input $vce_t1_floor]
+        }
+        lassign [junction $table [dict get $nx input] $ic1 $vce(t1) $device(t1)] vbe1 beta1
         set ib1 [expr {$ic1 / $beta1}]
         set emitter3 [expr {$i3 + $ib5 - ($input - $ib1)}]
         if {$emitter3 <= 0} {
             return -code error -errorcode {ELAVI RANGE} \
-                [format "T3 is cut off: its sink's %.4g A is less than the input's %.4g A" $i3 $input]
+                [format "T3 at %s is cut off: its sink's %.4g A is less than the input's %.4g A" $case $i3 $input]
         }
-        lassign [junction $table [dict get $nx feedback_follower] $emitter3 $vce(t3)] vbe3 beta3
+        lassign [junction $table [dict get $nx feedback_follower] $emitter3 $vce(t3) $device(t3)] vbe3 beta3
         set ic3 [expr {$emitter3 * $beta3 / (1 + $beta3)}]
         set ib3 [expr {$ic3 / $beta3}]
-        lassign [junction $table [dict get $nx load_diode] $ic1 $vce(d1)] vd1 beta_d1
+        lassign [junction $table [dict get $nx load_diode] $ic1 $vce(d1) $device(d1)] vd1 beta_d1
         set icd1 [expr {$ic1 * $beta_d1 / (1 + $beta_d1)}]
 
         set a [expr {$vcc - ($ic1 + $ib3) * [dict get $ohms rc]}]
@@ -346,32 +423,73 @@ proc elavi::size::half {data table record ohms currents ic1 input} {
 }
 
 # Both halves joined through the tail, with input into in: the split of the
-# tail current that puts both emitters on one tail node
+# tail current that puts both emitters on one tail node. Half 2 may go down
+# to the least current at which T2 is characterised, and a split that needs
+# less is refused by name.
 proc elavi::size::pair {data table record ohms currents input} {
+    set nx [dict get $record nx input]
+    set case [dict get $data corner name]
     set tail [dict get $currents tail]
-    lassign [junction $table [dict get $record nx input] [expr {$tail / 2}] 0.85] vbe beta
+    lassign [junction $table $nx [expr {$tail / 2}] 0.85 [elavi::halfcircuit::device_name t1 $nx $case]] vbe beta
     set collector [expr {$tail * $beta / (1 + $beta)}]
     if {$input == 0} {
         set one [half $data $table $record $ohms $currents [expr {$collector / 2}] 0]
         return [list $one $one]
     }
-    set low [expr {max(0.02, 0.12e-3 / $collector)}]
-    set high [expr {1 - $low}]
-    set f_low [pair_gap $data $table $record $ohms $currents $collector $input $low]
-    set f_high [pair_gap $data $table $record $ohms $currents $collector $input $high]
-    if {$f_low * $f_high > 0} {
-        return -code error -errorcode {ELAVI RANGE} \
-            "no split of the tail current joins the halves at [format %.4g $input] A of input"
+    set least [lindex [floor $table $nx] 0]
+    set top [expr {1 - $least * (1 + 1e-6) / $collector}]
+    if {$top <= 0.5} {
+        return -code error -errorcode {ELAVI RANGE} [format "T1 and T2 (Nx %d) at %s share %.4g A,\
+            less than twice the characterised %.4g A" $nx $case $collector $least]
     }
+
+    # Half 1 takes more than half the tail, so the root lies between an even
+    # split and half 2 at its least current. A share at which the model can't
+    # be evaluated (a lookup outside the characterisation, or a named check)
+    # is taken as past the root, and the search bisects back from it. If the
+    # root can't be reached that way, the failure nearest to it stands.
+    set low 0.5
+    set f_low [pair_gap $data $table $record $ohms $currents $collector $input $low]
+    if {$f_low <= 0} {
+        return -code error -errorcode {ELAVI RANGE} \
+            "no split of the tail current joins the halves at $case with [format %.4g $input] A of input"
+    }
+    set high $top
+    set f_high ""
+    set failure ""
     set side 0
-    for {set step 0} {$step < 60} {incr step} {
-        set share [expr {($low * $f_high - $high * $f_low) / ($f_high - $f_low)}]
-        set gap [pair_gap $data $table $record $ohms $currents $collector $input $share]
-        if {abs($gap) < 1e-7 || $high - $low < 1e-9} {
+    for {set step 0} {$step < 100} {incr step} {
+        if {$f_high ne ""} {
+            set share [expr {($low * $f_high - $high * $f_low) / ($f_high - $f_low)}]
+        } elseif {$step == 0} {
+            set share $top
+        } else {
+            set share [expr {($low + $high) / 2}]
+        }
+        if {[catch {pair_gap $data $table $record $ohms $currents $collector $input $share} gap options]} {
+            set code [dict get $options -errorcode]
+            if {$code ne {ELAVI RANGE} && [lrange $code 0 1] ne {ELAVI CHECK}} {
+                return -options $options $gap
+            }
+            set failure [list $options $gap]
+            set high $share
+            set f_high ""
+            if {$high - $low < 1e-9} {
+                return -options [lindex $failure 0] [lindex $failure 1]
+            }
+            continue
+        }
+        if {abs($gap) < 1e-7 || ($f_high ne "" && $high - $low < 1e-9)} {
             break
         }
-        # Illinois step: halve the end that stays, so neither end sticks
-        if {$gap * $f_high > 0} {
+        if {$gap > 0 && $share == $top} {
+            refuse half2_margin_ma $case [expr {-$least * 1e3}] [format "half 2 needs less than the\
+                characterised %.4g mA of T2 (Nx %d) with %.4g A into in: at %.4g mA its tail node\
+                lies %.3g mV below half 1's" [expr {$least * 1e3}] $nx $input [expr {$least * 1e3}] [expr {$gap * 1e3}]]
+        }
+
+        # Illinois step once the root is bracketed: halve the end that stays, so neither end sticks
+        if {$gap < 0} {
             set high $share
             set f_high $gap
             if {$side == 1} {
@@ -381,11 +499,18 @@ proc elavi::size::pair {data table record ohms currents input} {
         } else {
             set low $share
             set f_low $gap
-            if {$side == -1} {
+            if {$side == -1 && $f_high ne ""} {
                 set f_high [expr {$f_high / 2}]
             }
             set side -1
         }
+        if {$f_high eq "" && $high - $low < 1e-9} {
+            return -options [lindex $failure 0] [lindex $failure 1]
+        }
+    }
+    if {$step >= 100} {
+        return -code error -errorcode {ELAVI RANGE} \
+            "the split of the tail current at $case with [format %.4g $input] A of input does not settle"
     }
     set one [half $data $table $record $ohms $currents [expr {$collector * $share}] $input]
     set two [half $data $table $record $ohms $currents [expr {$collector * (1 - $share)}] 0]
@@ -426,7 +551,7 @@ proc elavi::size::dc {data record {peak 1}} {
         if {$input == 0} {
             set point [dict merge [dict filter $one key ic_* ib_* vce_*] \
                 [dict create temp [dict get $data temp] vbic_rbx [dict get $data vbic_rbx] \
-                cap_cr [farad $data [dict get $record replica]]]]
+                cap_cr [farad $data [dict get $record replica]] case [dict get $data corner name]]]
             dict for {key value} $ohms {
                 dict set point ohm_$key $value
             }
@@ -459,7 +584,14 @@ proc elavi::size::dc {data record {peak 1}} {
             }
         }
         dict set figures vcb_min_v $least
-        dict set figures vce_t1_peak_v [dict get [lindex [dict get $figures halves_peak] 0] vce_t1]
+        lassign [dict get $figures halves_peak] one two
+        foreach {class role} {input t1 load d1 feedback t3 output t5 diode d5} {
+            dict set figures vce_peak_$class [expr {max([dict get $one vce_$role], [dict get $two vce_$role])}]
+        }
+        dict set figures vce_peak_bias [dict get $data bias_vce]
+        dict set figures vce_t1_peak_v [dict get $one vce_t1]
+        set least [lindex [floor $table [dict get $record nx input]] 0]
+        dict set figures half2_margin_ma [expr {([dict get $two ic_t1] - $least) * 1e3}]
     }
     dict set figures ohms $ohms
     dict set figures currents $currents
@@ -588,14 +720,18 @@ proc elavi::size::candidates {choices reference drawn typical_data} {
 
 # RECORD OF A CANDIDATE
 
-# The record with a candidate's Nx, currents and RF, RC solved for the
-# Bessel damping at the typical case, R3 and R5 the least that hold the VCE
-# row, and a replica capacitance at the typical case
+# The record with a candidate's input Nx, load diode (where it gives one),
+# currents and RF, RC solved for the Bessel damping at the typical case, R3
+# and R5 the least that hold the VCE row, and a replica capacitance at the
+# typical case
 proc elavi::size::record_of {setup reference candidate margins replica} {
     variable typical
     set data [dict get $setup $typical]
     set record $reference
     dict set record nx input [dict get $candidate nx]
+    if {[dict exists $candidate diode]} {
+        dict set record nx load_diode [dict get $candidate diode]
+    }
     dict set record currents [dict get $candidate currents]
     set width [dict get $reference resistors rf w]
     dict set record resistors rf l [length_for $data $width [dict get $candidate rf]]
@@ -641,7 +777,8 @@ proc elavi::size::solve_followers {setup record margins} {
     variable typical
     variable vce_limit
     variable minimum_length
-    set ceiling [expr {$vce_limit - [dict get $margins vce_max_v]}]
+    set ceiling [dict create r3 [expr {$vce_limit - [error_of vce_peak_feedback $margins]}] \
+        r5 [expr {$vce_limit - [error_of vce_peak_output $margins]}]]
     set data [dict get $setup $typical]
     foreach key {r3 r5} {
         dict set record resistors $key l $minimum_length
@@ -652,7 +789,7 @@ proc elavi::size::solve_followers {setup record margins} {
             set dc [dc $case $record 1]
             set one [lindex [dict get $dc halves_peak] 0]
             foreach {key role} {r3 t3 r5 t5} {
-                set over [expr {[dict get $one vce_$role] - $ceiling}]
+                set over [expr {[dict get $one vce_$role] - [dict get $ceiling $key]}]
                 set scale [expr {[ohm $case [dict get $record resistors $key]] / [ohm $data [dict get $record resistors $key]]}]
                 set extra [expr {$over / ([dict get $one ic_$role] * $scale)}]
                 dict set needed $key [expr {max([dict get $needed $key], $extra)}]
@@ -678,29 +815,56 @@ proc elavi::size::solve_followers {setup record margins} {
 # CHECKS
 
 namespace eval elavi::size {
-    # Figure, bound, limit and how the model's error widens it
+    # Figure, bound, limit, how the model's error widens it, and the margins
+    # that add up to that error. At the input peak the burst's excess over
+    # the steady 400 uA comes on top, for the VCE by class.
     variable checks {
-        zt_dbohm      min 55   add
-        bw_ghz        min 7.5  ratio
-        in_avg_pa     max 15   power
-        gd_var_ps     max 10   add
-        idd_ma        max 25   add
-        vce_max_v     max 1.5  add
-        sink_margin_v min 0    add
-        vcb_min_v     min 0    add
-        zeta          min 0.707 add
+        zt_dbohm        min 55    add   zt_dbohm
+        bw_ghz          min 7.5   ratio bw_ghz
+        in_avg_pa       max 15    power in_avg_pa
+        gd_var_ps       max 10    add   gd_var_ps
+        idd_ma          max 25    add   idd_ma
+        vce_idle_v        max 1.5   add   vce_max_v
+        vce_peak_input    max 1.5   add   {vce_max_v burst_input}
+        vce_peak_load     max 1.5   add   {vce_max_v burst_load}
+        vce_peak_feedback max 1.5   add   {vce_max_v burst_feedback}
+        vce_peak_output   max 1.5   add   {vce_max_v burst_output}
+        vce_peak_diode    max 1.5   add   {vce_max_v burst_diode}
+        vce_peak_bias     max 1.5   add   {vce_max_v burst_bias}
+        sink_idle_v       min 0     add   sink_margin_v
+        sink_peak_v       min 0     add   {sink_margin_v burst_v}
+        vcb_min_v         min 0     add   {vcb_min_v dip_followers}
+        vce_t1_peak_v   min 0.3   add   {}
+        half2_margin_ma min 0     add   {}
+        zeta            min 0.707 add   {}
     }
+}
+
+# The model's error that widens a check: the sum of its margins
+proc elavi::size::error_of {figure margins} {
+    variable checks
+    set at [lsearch -exact $checks $figure]
+    if {$at < 0 || $at % 5} {
+        error "no check for figure $figure"
+    }
+    set error 0.0
+    foreach key [lindex $checks $at+4] {
+        if {[dict exists $margins $key]} {
+            set error [expr {$error + [dict get $margins $key]}]
+        }
+    }
+    return $error
 }
 
 # Margin of a figure past its limit widened by the model's error, in the
 # figure's unit: negative when the candidate is refused
 proc elavi::size::margin {figure value margins} {
     variable checks
-    foreach {name bound limit kind} $checks {
+    foreach {name bound limit kind keys} $checks {
         if {$name ne $figure} {
             continue
         }
-        set error [expr {[dict exists $margins $figure] ? [dict get $margins $figure] : 0.0}]
+        set error [error_of $figure $margins]
         switch -- $kind {
             add { set widened [expr {$bound eq "min" ? $value - $error : $value + $error}] }
             ratio { set widened [expr {$value * (1 - $error)}] }
@@ -735,7 +899,8 @@ proc elavi::size::relative {figure margin} {
 proc elavi::size::evaluate {data record sides margins {density {}} {budget both}} {
     variable checks
     set dc [dc $data $record 1]
-    set shared [dict filter $dc key idd_ma vce_max_v vce_idle_v vce_peak_v sink_margin_v vcb_min_v vce_t1_peak_v]
+    set shared [dict filter $dc key idd_ma vce_max_v vce_idle_v vce_peak_* sink_margin_v sink_idle_v sink_peak_v \
+        vcb_min_v vce_t1_peak_v half2_margin_ma]
 
     # Solved at the typical case only, the damping must keep out of peaking at every case
     dict set shared zeta [dict get [elavi::halfcircuit::paper [dict get $dc point] [dict get $data rows] $record] zeta]
@@ -754,7 +919,7 @@ proc elavi::size::evaluate {data record sides margins {density {}} {budget both}
             lassign $model by_replica noise
             set figures [dict merge $shared [lindex $by_replica $index] $noise]
             lappend all $figures
-            foreach {figure bound limit kind} $checks {
+            foreach {figure bound limit kind keys} $checks {
                 set value [margin $figure [dict get $figures $figure] $margins]
                 if {![dict exists $held $figure] || $value < [dict get $held $figure]} {
                     dict set held $figure $value
@@ -784,6 +949,21 @@ proc elavi::size::least {held} {
 
 # SEARCH
 
+# The verdict on a candidate whose model stopped: a lookup outside the
+# characterisation, or a named check of the input peak with its margin. Any
+# other error goes on up.
+proc elavi::size::refusal {options message case} {
+    set code [dict get $options -errorcode]
+    if {$code eq {ELAVI RANGE}} {
+        return [dict create figure "outside the characterisation" case $case reason $message]
+    }
+    if {[lrange $code 0 1] eq {ELAVI CHECK}} {
+        lassign $code - - figure margin where
+        return [dict create figure $figure case $where margin $margin reason $message]
+    }
+    return -options $options $message
+}
+
 # Candidates in order of supply current. Each case that refuses one moves
 # to the front, so that most refusals take one case. The first two kept
 # are the choice and the runner-up, once every candidate of the choice's
@@ -807,10 +987,7 @@ proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} 
             }
         }
         if {[catch {{*}$build $candidate} record options]} {
-            if {[dict get $options -errorcode] ne {ELAVI RANGE}} {
-                return -options $options $record
-            }
-            lappend refused [dict create candidate $candidate figure "outside the characterisation" case "its record" reason $record]
+            lappend refused [dict merge [dict create candidate $candidate] [refusal $options $record "its record"]]
             continue
         }
         set alive $own
@@ -819,10 +996,7 @@ proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} 
         foreach name $order {
             incr evaluations
             if {[catch {{*}$evaluator $name $record $alive} results options]} {
-                if {[dict get $options -errorcode] ne {ELAVI RANGE}} {
-                    return -options $options $results
-                }
-                set verdict [dict create figure "outside the characterisation" case $name reason $results]
+                set verdict [refusal $options $results $name]
                 set order [list $name {*}[lsearch -all -inline -not -exact $order $name]]
                 break
             }
@@ -880,6 +1054,16 @@ proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} 
 
 namespace eval elavi::size {
     # Figure of the prediction table that sets each check's margin
+    # npn13G2 of each class as the probe names them
+    variable burst_classes {
+        input    {t1 t2}
+        load     {d1 d2}
+        feedback {t3 t4}
+        output   {t5 t6}
+        diode    {d5 d6}
+        bias     {q1 q2 dh qh ds1 ds2}
+    }
+
     variable margin_figures {
         zt_dbohm      transimpedance
         bw_ghz        bandwidth
@@ -923,6 +1107,7 @@ proc elavi::size::margins {path} {
 proc elavi::size::widen {margins table {source "the comparison"}} {
     variable margin_figures
     variable vce_floor
+    variable burst_classes
     set largest [dict create]
     foreach item $table {
         lassign $item case row predicted simulated error
@@ -942,6 +1127,37 @@ proc elavi::size::widen {margins table {source "the comparison"}} {
         dict set widened $figure $value
     }
     dict set widened vce_max_v [expr {max($vce_floor, [dict get $widened vce_max_v])}]
+
+    # The burst's excess over the steady probes by class of device, never
+    # below none: above the higher for each class's VCE and, the largest of
+    # all, for the sinks, whose drains fall as the VCE above them rises; and
+    # the followers' dip under the lower for VCB
+    foreach key [concat [lmap class [dict keys $burst_classes] {string cat burst_ $class}] burst_v dip_followers] {
+        dict set widened $key [expr {[dict exists $margins $key] ? [dict get $margins $key] : 0.0}]
+    }
+    foreach item $table {
+        lassign $item case row predicted simulated error
+        if {![regexp {^(burst|dip)_(\S+)$} $row -> kind role]} {
+            continue
+        }
+        set class ""
+        dict for {name roles} $burst_classes {
+            if {$role in $roles} {
+                set class $name
+            }
+        }
+        if {$class eq ""} {
+            error "$source: $kind line of an unknown device $role"
+        }
+        if {$kind eq "burst"} {
+            set keys [list burst_$class burst_v]
+        } else {
+            set keys [expr {$class in {feedback output} ? "dip_followers" : ""}]
+        }
+        foreach key $keys {
+            dict set widened $key [expr {max([dict get $widened $key], $error)}]
+        }
+    }
     return $widened
 }
 
@@ -1102,15 +1318,21 @@ proc elavi::size::first_miss {figures} {
 }
 
 # The schematic of a record simulated at every case (a probe with no input
-# and one with the input peak, the ac and noise benches) against the
-# sizing's own prediction of it without the parasitic budget (in figures,
-# as predict gives them), as the comparison's table
+# and one with the input peak, the ac and noise benches, and the vce bench's
+# PRBS7 burst at the input peak) against the sizing's own prediction of it
+# without the parasitic budget (in figures, as predict gives them), as the
+# comparison's table. The burst's rows hold, for each npn13G2, its VCE at
+# the higher of the two probes and its peak in the burst.
 proc elavi::size::confirm {limits cases tables reference base benches folder workers setup record figures} {
     variable input_peak
     file mkdir $folder
     set netlist [file normalize [file join $folder tia.spice]]
     elavi::spice::write_file $netlist [elavi::proof::netlist $record $reference $base]
-    set runs [elavi::compare::simulate $limits $cases $netlist $record $benches $folder $workers {ac noise} $input_peak]
+    set nodesets [list apply {{setup record name point} {
+        elavi::size::nodeset [dict get [elavi::size::dc [dict get $setup $name] $record 1] halves_peak]
+    }} $setup $record]
+    set runs [elavi::compare::simulate $limits $cases $netlist $record $benches $folder $workers {ac noise} \
+        $input_peak [list [list vce_burst $input_peak tran]] $nodesets]
     set table {}
     foreach name $cases {
         set data [dict get $setup $name]
@@ -1119,33 +1341,37 @@ proc elavi::size::confirm {limits cases tables reference base benches folder wor
         set dc [dc $data $record 1]
         set measured [elavi::compare::measured_dc [dict get $run point] $record]
         set measured_peak [elavi::compare::measured_dc [dict get $run peak] $record]
-        set one [lindex [dict get $dc halves_peak] 0]
-        set vce_peak [dict get $data bias_vce]
-        foreach role {t1 d1 t3 t5 d5} {
-            set vce_peak [expr {max($vce_peak, [dict get $one vce_$role])}]
-        }
-        set sink_peak Inf
-        foreach {class node} {tail tail feedback f output out} {
-            set sink_peak [expr {min($sink_peak, [dict get $one $node] - [dict get $data sinks $class floor])}]
-        }
         foreach {row predicted simulated} [list \
                 transimpedance [dict get $values zt_dbohm] [dict get $run ac zt_dbohm] \
                 bandwidth [dict get $values bw_ghz] [dict get $run ac bw_ghz] \
                 group_delay [dict get $values gd_var_ps] [dict get $run ac gd_var_ps] \
                 noise [dict get $values in_avg_pa] [dict get $run noise in_avg_pa] \
                 supply_current [dict get $values idd_ma] [dict get $measured idd_ma] \
-                vce [dict get $values vce_idle_v] [dict get $measured vce_idle_v] \
-                vce $vce_peak [dict get $measured_peak vce_idle_v] \
+                vce [dict get $dc vce_idle_v] [dict get $measured vce_idle_v] \
+                vce [dict get $dc vce_peak_v] [dict get $measured_peak vce_idle_v] \
                 sink_margin [dict get $dc sink_idle_v] [dict get $measured sink_idle_v] \
-                sink_margin $sink_peak [dict get $measured_peak sink_idle_v]] {
+                sink_margin [dict get $dc sink_peak_v] [dict get $measured_peak sink_idle_v]] {
             lappend table [list $name $row $predicted $simulated [elavi::compare::error_of $row $predicted $simulated]]
         }
 
-        # Each class of the half with no input, as the vce bench sees it at ipp 0
-        foreach role {t1 d1 t3 t5 d5} {
-            set predicted [dict get $dc point vce_$role]
-            set simulated [dict get $run point vce_$role]
-            lappend table [list $name vce_$role $predicted $simulated [expr {$predicted - $simulated}]]
+        # Each device and sink node, as the comparison holds them
+        foreach {label probe suffix} [list idle [dict get $run point] "" peak [dict get $run peak] _peak] {
+            foreach {row predicted simulated} [elavi::compare::operating_rows [dict get $dc halves_$label] $probe $suffix] {
+                lappend table [list $name $row $predicted $simulated [expr {$predicted - $simulated}]]
+            }
+        }
+
+        # The burst against the steady probes, device by device: its peak
+        # over the higher and its least under the lower
+        dict for {device values} [dict get $run vce_burst] {
+            set role [string range $device 1 end]
+            lassign $values - peak least
+            set idle [dict get $run point vce_$role]
+            set loaded [dict get $run peak vce_$role]
+            set high [expr {max($idle, $loaded)}]
+            set low [expr {min($idle, $loaded)}]
+            lappend table [list $name burst_$role $high $peak [expr {$peak - $high}]] \
+                [list $name dip_$role $low $least [expr {$low - $least}]]
         }
     }
     return $table
@@ -1167,7 +1393,7 @@ proc elavi::size::rejudge {figures margins} {
     variable checks
     dict for {name item} $figures {
         set values [dict get $item values]
-        foreach {figure bound limit kind} $checks {
+        foreach {figure bound limit kind keys} $checks {
             set held [margin $figure [dict get $values $figure] $margins]
             if {[dict exists $values bare]} {
                 set held [expr {min($held, [margin $figure [dict get $values bare $figure] $margins])}]
@@ -1186,6 +1412,23 @@ proc elavi::size::describe {candidate} {
 }
 
 # REPORT
+
+# The largest prediction and simulation over rows of a table, and the error
+# of largest size among them
+proc elavi::size::class_rows {table rows} {
+    set predicted -Inf
+    set simulated -Inf
+    set worst 0.0
+    foreach item $table {
+        lassign $item name row model spice error
+        if {$row in $rows} {
+            set predicted [expr {max($predicted, $model)}]
+            set simulated [expr {max($simulated, $spice)}]
+            set worst [expr {abs($error) > abs($worst) ? $error : $worst}]
+        }
+    }
+    list $predicted $simulated $worst
+}
 
 proc elavi::size::bound_text {item} {
     format "%s at %s, %.4g past its limit and the model's error" [dict get $item figure] [dict get $item case] [dict get $item margin]
@@ -1213,10 +1456,10 @@ proc elavi::size::report {result cases seconds probe_seconds} {
     }
 
     lappend lines "" "Prediction for the choice on the benches' grid, with the parasitic budget and, after the slash, without it.\
-        The least margin is the lesser of the two models'. VCE(T1) at the input peak lies below the characterised\
-        0.85 V, where the DC model holds the table's values at 0.85 V." ""
-    lappend lines "| Case | zt dBOhm | bw GHz | gd ps | noise pA/sqrt(Hz) | idd mA | VCE V | sink margin V | damping | VCE(T1) at 400 uA V | least margin |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|"
+        The least margin is the lesser of the two models'. At 400 uA, VCE(T1) must stay at 0.3 V or more and half 2\
+        at the least current at which T2 is characterised or more (its margin in mA)." ""
+    lappend lines "| Case | zt dBOhm | bw GHz | gd ps | noise pA/sqrt(Hz) | idd mA | VCE V | sink margin V | damping | VCE(T1) at 400 uA V | half 2 margin mA | least margin |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|"
     foreach name $cases {
         set values [dict get $result predicted $name values]
         lassign [least [dict get $result predicted $name held]] figure margin
@@ -1224,7 +1467,7 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         foreach {figure_name digits} {zt_dbohm 2 bw_ghz 2 gd_var_ps 2 in_avg_pa 2} {
             lappend cells [format "%.${digits}f / %.${digits}f" [dict get $values $figure_name] [dict get $values bare $figure_name]]
         }
-        foreach {figure_name digits} {idd_ma 2 vce_max_v 3 sink_margin_v 3 zeta 3 vce_t1_peak_v 3} {
+        foreach {figure_name digits} {idd_ma 2 vce_max_v 3 sink_margin_v 3 zeta 3 vce_t1_peak_v 3 half2_margin_ma 3} {
             lappend cells [format %.${digits}f [dict get $values $figure_name]]
         }
         lappend cells "$figure [format %.3g $margin]"
@@ -1259,22 +1502,38 @@ proc elavi::size::report {result cases seconds probe_seconds} {
 
     set rounds [dict get $result rounds]
     if {[llength $rounds]} {
-        lappend lines "" "VCE of each class of half 1 with no input, the choice's model against the probe run of its last round\
-            (the vce bench's operating point at ipp 0):" ""
-        lappend lines "| Class | Largest predicted V | Largest simulated V | Largest error V |" "|---|---|---|---|"
-        foreach {role label} {t1 "T1, T2" d1 "D1, D2" t3 "T3, T4" t5 "T5, T6" d5 "D5, D6"} {
-            set predicted 0.0
-            set simulated 0.0
-            set worst 0.0
-            foreach item [dict get [lindex $rounds end] table] {
-                lassign $item name row model spice error
-                if {$row eq "vce_$role"} {
-                    set predicted [expr {max($predicted, $model)}]
-                    set simulated [expr {max($simulated, $spice)}]
-                    set worst [expr {abs($error) > abs($worst) ? $error : $worst}]
-                }
+        set table [dict get [lindex $rounds end] table]
+        lappend lines "" "VCE of each class of both halves, the choice's DC model against the probe runs of its last round\
+            with no input (the vce bench's operating point at ipp 0) and with 400 uA steady into in:" ""
+        lappend lines "| Class | Input | Largest predicted V | Largest simulated V | Largest error V |" "|---|---|---|---|---|"
+        foreach {label roles} {"T1, T2" {t1 t2} "D1, D2" {d1 d2} "T3, T4" {t3 t4} "T5, T6" {t5 t6} "D5, D6" {d5 d6}} {
+            foreach {input suffix} {none "" "400 uA" _peak} {
+                set rows [lmap role $roles {string cat vce_ $role $suffix}]
+                lassign [class_rows $table $rows] predicted simulated worst
+                lappend lines [format "| %s | %s | %.3f | %.3f | %+.4f |" $label $input $predicted $simulated $worst]
             }
-            lappend lines [format "| %s | %.3f | %.3f | %+.4f |" $label $predicted $simulated $worst]
+        }
+
+        lappend lines "" "The PRBS7 burst of the vce bench at 400 uApp over the higher of the two probes, by class and case, in mV.\
+            The largest of each class over the cases, never below zero, widens that class's VCE check at 400 uA\
+            (burst_input to burst_bias) and the largest of all the sink check at 400 uA (burst_v). The followers'\
+            least VCE in the burst under the lower probe widens the VCB check (dip_followers)." ""
+        set classes {"T1, T2" {t1 t2} "D1, D2" {d1 d2} "T3, T4" {t3 t4} "T5, T6" {t5 t6} "D5, D6" {d5 d6}
+            "bias cell" {q1 q2 dh qh ds1 ds2}}
+        lappend lines "| Case | [join [dict keys $classes] { | }] |" "|---[string repeat |--- [dict size $classes]]|"
+        foreach name $cases {
+            set cells [list $name]
+            dict for {label roles} $classes {
+                set excess -Inf
+                foreach item $table {
+                    lassign $item case row model spice error
+                    if {$case eq $name && [string range $row 6 end] in $roles && [string match burst_* $row]} {
+                        set excess [expr {max($excess, $error)}]
+                    }
+                }
+                lappend cells [format %+.1f [expr {$excess * 1e3}]]
+            }
+            lappend lines "| [join $cells { | }] |"
         }
     }
 
@@ -1288,9 +1547,9 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         lappend lines "| $key | [dict get $counts $key] |"
     }
 
-    set runs [expr {[llength $cases] * (1 + 4 * [llength [dict get $result rounds]])}]
+    set runs [expr {[llength $cases] * (1 + 5 * [llength [dict get $result rounds]])}]
     set brute [expr {[dict get $result candidates] * [llength $cases] * ([dict get $result replicas] + 4)}]
-    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s, and in each round two probes, with no input and with the input peak, an ac run and a noise run a case),\
+    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s, and in each round two probes, with no input and with the input peak, an ac run, a noise run and the vce bench's burst a case),\
         %d candidates with %d replica values, %d case evaluations, %.1f s in all. A brute-force grid would need %d runs (each candidate at each case:\
         ac for each replica value, noise, dc, vce and sinks), %.0f times as many." \
         $runs $probe_seconds [dict get $result candidates] [dict get $result replicas] \

@@ -19,8 +19,11 @@ namespace eval elavi::spice {
 
 # ENVIRONMENT
 
+# nproc takes OMP_NUM_THREADS and OMP_THREAD_LIMIT as a cap, and the runner
+# sets one thread for each ngspice run anyway, so only the affinity counts
 proc elavi::spice::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count] || $count < 1} {
         error "can't count the cores this process may use: $count"
     }
     return $count
@@ -359,6 +362,23 @@ proc elavi::spice::run {folder deck args} {
 }
 
 proc elavi::spice::run_many {items args} {
+    set values {}
+    set failures {}
+    foreach outcome [run_each $items {*}$args] {
+        lassign $outcome status value
+        if {$status} {
+            lappend failures $value
+        }
+        lappend values $value
+    }
+    if {[llength $failures]} {
+        error "[llength $failures] of [llength $items] ngspice runs failed:\n[join $failures "\n"]"
+    }
+    return $values
+}
+
+# As run_many, but each run's {status values-or-message}, in job order, and no error for a failed run
+proc elavi::spice::run_each {items args} {
     if {[llength $args] % 2} {
         error "option [lindex $args end] has no value"
     }
@@ -380,17 +400,5 @@ proc elavi::spice::run_many {items args} {
     foreach job $jobs {
         prepare $job
     }
-    set values {}
-    set failures {}
-    foreach outcome [schedule $jobs $workers] {
-        lassign $outcome status value
-        if {$status} {
-            lappend failures $value
-        }
-        lappend values $value
-    }
-    if {[llength $failures]} {
-        error "[llength $failures] of [llength $jobs] ngspice runs failed:\n[join $failures "\n"]"
-    }
-    return $values
+    schedule $jobs $workers
 }

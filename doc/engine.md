@@ -29,7 +29,16 @@ The corners of the limits file move the MOS, resistor, MIM and HBT sections toge
 
 ## Characterisation
 
-One deck a corner holds the whole grid, so the nine corners and two crossings are eleven ngspice runs. The grid is Nx 1 to 10, collector currents of 0.1, 0.2, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6 and 8 mA, and VCE of 0.85 V (the input pair and D1 at tt_27) and 1.1 V (the followers). Points above 3 mA per emitter are left out, because the kit states the model only up to there. That leaves 230 points a corner. VCE is the same at every corner, although T1's VCE follows its VBE (about 0.89 V at -40 C in the plan's budget).
+The grid covers every point that a candidate of the sizing can ask of any class, at every corner and crossing. It is Nx 1 to 10, collector currents of 0.1, 0.2, 0.5, 1, 1.5, 2, 2.5, 3, 4, 5, 6, 8 and 10 mA, and VCE levels of 0.3, 0.4, 0.55, 0.7, 0.85, 1.1 and 1.4 V. The widest candidate of the next sizing (input Nx 10, a 24-finger tail, the load diode at its largest Nx, the followers at their largest sinks) asks at most 8.4 mA of T1 and D1 (the whole tail of 8.45 mA at fast_125, less half 2, with 400 uA into `in`) and at most 2.85 mA of a follower (an 8-finger output sink at fast_125). The levels reach down to the 0.3 V that the sizing allows T1 at the 400 uA peak (T1 sits near 0.68 V idle at 125 C and near 0.4 V at the peak at slow_125) and up to 1.4 V, the VCE row less its least margin. Points above 3 mA per emitter are left out, because the kit states the model only up to there. Below 0.55 V the cap is 2 mA per emitter, because the wcs device cannot carry 3 mA per emitter at 0.3 V (quasi-saturation), and ngspice then finds no operating point. That leaves 842 points a case.
+
+| VCE levels | Currents | Cap per emitter |
+|---|---|---|
+| 0.3 and 0.4 V | 0.1 to 10 mA | 2 mA |
+| 0.55, 0.7, 0.85, 1.1 and 1.4 V | 0.1 to 10 mA | 3 mA |
+
+The range of each table is stated in its header, one line a level. A lookup outside it, in current or in VCE, stops with a message that names the device, the case and the value (for example "T5 (Nx 4) at tt_27: VCE 3.486 V lies outside the characterised 0.3 to 1.4 V"), and no value is extrapolated. In the sizing such a stop refuses the candidate.
+
+The grid runs in decks of at most 40 points, each at one VCE level, 26 decks a case. At 125 C a deck's time grows faster than its size (a deck of 230 points took 149 s against 43 s for 115, and 36 points about 2 s), so the small decks cost less in all than one deck a case did. One device that finds no operating point fails the deck it shares, and at the extremes of the grid (0.3 V and 1.4 V at 125 C) a deck sometimes fails where each of its points alone does not. A deck that fails, in ngspice or in the extraction, therefore runs again as two halves, down to single points, and a single point that fails stops the characterisation. In the run of the engine notes one deck of the 286 was split (fast_125 at 1.4 V), and both halves passed.
 
 Each point has two copies of the lone subcircuit. The emitter current is forced by a current source and the emitter is held at AC ground by 1 F, so the operating point needs no servo loop. A CCCS adds the base current (read in the base's 0 V meter) to the forced current, so the collector carries the grid's current exactly. The collector and substrate sources ride on the emitter through a unity VCVS, and the substrate sits 1.1 V below the emitter, as T1's substrate sits below the tail. Copy a has 1 V AC on its base and gives y11 and y21. Copy b has 1 V AC on its collector and gives y12, y22 and the current in the substrate lead. One `.op` gives the operating point and the intrinsic VBIC values, and one `ac dec 1 1e9 10e9` gives the admittances at 1 GHz and 10 GHz.
 
@@ -133,7 +142,7 @@ The three 125 C decks set the wall time on eight cores. The `make` target runs t
 
 ## Half-circuit model
 
-`bin/elavi model` prints both models at every corner. Each corner has one operating point of the schematic netlist around the dc bench's elements (its source, loads and no input), so `bin/elavi model` runs nine ngspice runs and no bench. It gives IC, IB and VCE of T1, D1, T3, T5 and D5, and probe copies of the record's rppd resistors and replica give their values at the corner, so nothing is read from the netlist but the bias. The terminal values of each device come from its corner's table at the record's Nx, linear between the grid's currents and between its two VCE, and held at the nearer VCE outside them. A current outside the characterised range stops the run.
+`bin/elavi model` prints both models at every corner. Each corner has one operating point of the schematic netlist around the dc bench's elements (its source, loads and no input), so `bin/elavi model` runs nine ngspice runs and no bench. It gives IC, IB and VCE of T1, D1, T3, T5 and D5, and probe copies of the record's rppd resistors and replica give their values at the corner, so nothing is read from the netlist but the bias. The terminal values of each device come from its corner's table at the record's Nx, linear between the grid's currents and between its VCE levels. A point outside the characterised range stops the run with the device, the case and the value.
 
 The paper's model takes T1's values into Eq. 4 to 8 and writes Eq. 3 as Ao Reff / (1 + a s + b s^2), with a = Reff (tau_c / R'f + Ct) and b = tau_c Ct Reff. Ct holds the 100 fF photodiode, and tau_c takes T1's Cmu twice, as the paper's 2 Cmu + Ccs does. The engine prints the two poles, the damping, the natural frequency and the exact -3 dB frequency of that polynomial. At the drawn values the damping is 1.22 to 1.29, so the block is overdamped, as the plan says of its starting values. Eq. 10 as the paper prints it, 1.07 Ao / (2 pi Reff Ct), gives 62 to 103 GHz, 6.9 to 8.3 times the exact value, because Reff already carries the loop's 1 + Ao. With RF in place of Reff the same form gives 7.3 to 10.4 GHz, 17 to 20 % under the exact value. The engine prints both beside the exact one. The plan quotes a departure of 27 to 38 % for Eq. 10 at a damping of sqrt(3)/2, which fits the second reading and not the first.
 
@@ -167,9 +176,11 @@ tests/model.test checks the device's three noise densities and rbx against hand 
 
 ## Comparison against ngspice
 
-`bin/elavi compare` (and `make compare`) runs one probe run (the operating point with the sizing's probes), the ac bench and the noise bench on the schematic netlist at each corner, 27 ngspice runs, and compares both models with them. The bench decks are put together as signoff does (its title, the corner's model sections, temperature, supply and the netlist, then the bench's lines), with one `print` line before `.endc` so that the figures come to values.txt with ten digits. The extended model without the budget is held against the schematic, and the extended model with the budget against the extracted figures of the last signoff run in build/signoff/tia/spec/values.csv, where one exists. The budget alone costs 7.5 to 8.8 % of the model's bandwidth, so a table that mixed the two would measure the budget (review finding R3). The extended model here is the sizing's own, on its own DC solution, so the table measures the whole chain that sizes the block. Its supply current, largest VCE and least sink margin with no input are compared with the probe run too.
+`bin/elavi compare` (and `make compare`) runs two probe runs (the operating point with the sizing's probes, with no input and with 400 uA steady into `in`), the ac bench, the noise bench and the vce bench's operating point on the schematic netlist at each corner, 45 ngspice runs, and compares both models with them. The bench decks are put together as signoff does (its title, the corner's model sections, temperature, supply and the netlist, then the bench's lines), with one `print` line before `.endc` so that the figures come to values.txt with ten digits. The extended model without the budget is held against the schematic, and the extended model with the budget against the extracted figures of the last signoff run in build/signoff/tia/spec/values.csv, where one exists. The budget alone costs 7.5 to 8.8 % of the model's bandwidth, so a table that mixed the two would measure the budget (review finding R3). The extended model here is the sizing's own, on its own DC solution, so the table measures the whole chain that sizes the block. Its supply current, largest VCE and least sink margin with no input are compared with the probe run too.
 
-The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25 % of bandwidth and 20 % of noise power, each either way. Group delay and the operating point's figures are printed with no target. The table goes to build/elavi/compare.md, and the schematic part of it, one line a corner and figure with the error in the unit of its target, to build/elavi/compare.tsv, from which the sizing takes its margins. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
+The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25 % of bandwidth and 20 % of noise power, each either way. Group delay, the supply current and the least sink margin are printed with no target.
+
+The operating point is held device by device. The DC model's VCE of each npn13G2 of both halves (T1 to T6, D1, D2, D5, D6) and its five sink nodes (`tail`, F of each half, `outn`, `outp`) must lie within 30 mV of the probe runs, with no input and with 400 uA. So must the largest VCE with no input, against the probe run and against the operating point of the vce bench, which finds every npn13G2 of the netlist by itself. The 400 uA probe matters because a VCE row with no input sees no swing, so a model that drops Iin RF / 2, or books it on the wrong half, would pass it and show only as a sizing in which nothing holds. Three faults of signoff/tia.toml hold this: swing_wrong_half (the input current on half 2, 45 misses at the nine corners), vce_largest_min (the comparison's largest VCE taken with min, a miss of vce at each corner) and vce_t5_sum (T5's VCE with the output node added, which stops at the first lookup, "VCE 3.486 V lies outside the characterised 0.3 to 1.4 V"). Each fails `make compare` within its own run (about a minute). At 125 C with 400 uA, ngspice finds no operating point of some blocks from its own start. A probe with the input peak that fails is run once more from a .nodeset of the DC model's predicted nodes, which the sized record of the next section needed at slow_125 and the drawn block did not. The table goes to build/elavi/compare.md, and the schematic part of it, one line a corner and figure with the error in the unit of its target, to build/elavi/compare.tsv, from which the sizing takes its margins. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
 
 The whole run, `tclsh bin/elavi compare` in `make bench-size` on commit dd11585 under `taskset -c 0,1`, with the extracted figures of a `signoff run signoff/tia.toml --only spec` of commit 72181a6, whose block is the same:
 
