@@ -64,11 +64,64 @@ test lookup-between {halfway between two currents gives the mean, whatever the o
     list [format %.5f [dict get $forward gm_s]] [format %.5f [dict get $backward gm_s]]
 } -result {0.04138 0.04138}
 
-test lookup-vce {a VCE between the two levels blends them, and one above the top is held there} -body {
+test lookup-vce {a VCE between the two levels blends them, and each level gives its own row} -body {
     list [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 0.975] gm_s]] \
-        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 1.4] gm_s]] \
-        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 0.7] gm_s]]
+        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 1.1] gm_s]] \
+        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 0.85] gm_s]]
 } -result {0.05611 0.05711 0.05511}
+
+test lookup-vce-slack {a VCE within one part in 1e9 of either level is held at that level} -body {
+    list [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 [expr {1.1 * (1 + 0.5e-9)}]] gm_s]] \
+        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3e-3 [expr {0.85 * (1 - 0.5e-9)}]] gm_s]]
+} -result {0.05711 0.05511}
+
+# Each lookup just past the range stops with the range code, naming the
+# device, its case and the value
+proc range_error {args} {
+    set status [catch {elavi::halfcircuit::lookup {*}$args} message options]
+    list $status [dict get $options -errorcode] $message
+}
+
+set device [elavi::halfcircuit::device_name t1 4 slow_125]
+
+test device-name {a device is named by role, Nx and case} -body {
+    list $device [elavi::halfcircuit::device_name d5 2 {its case}]
+} -result {{T1 (Nx 4) at slow_125} {D5 (Nx 2) at its case}}
+
+test lookup-vce-above {a VCE just above the highest level stops naming the device, its case and the VCE} -body {
+    range_error $rows 4 3e-3 1.1001 $device
+} -result {1 {ELAVI RANGE} {T1 (Nx 4) at slow_125: VCE 1.1 V lies outside the characterised 0.85 to 1.1 V}}
+
+test lookup-vce-below {a VCE just below the lowest level stops naming the device, its case and the VCE} -body {
+    range_error $rows 4 3e-3 0.8499 $device
+} -result {1 {ELAVI RANGE} {T1 (Nx 4) at slow_125: VCE 0.8499 V lies outside the characterised 0.85 to 1.1 V}}
+
+test lookup-vce-far {a VCE well past the levels in either direction stops} -body {
+    list [lrange [range_error $rows 4 3e-3 1.4 $device] 0 1] [lrange [range_error $rows 4 3e-3 0.4 $device] 0 1]
+} -result {{1 {ELAVI RANGE}} {1 {ELAVI RANGE}}}
+
+test lookup-current-above {a current just above the top stops naming the device, its case and the current} -body {
+    list [range_error $rows 4 3.0031e-3 0.85 $device] \
+        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 3.0029e-3 0.85 $device] gm_s]]
+} -result {{1 {ELAVI RANGE} {T1 (Nx 4) at slow_125: Nx 4 at 0.003003 A lies outside the characterised 0.001 to 0.003 A}} 0.05511}
+
+test lookup-current-below {a current just below the bottom stops naming the device, its case and the current} -body {
+    list [range_error $rows 4 0.9989e-3 1.1 $device] \
+        [format %.5f [dict get [elavi::halfcircuit::lookup $rows 4 0.9991e-3 1.1 $device] gm_s]]
+} -result {{1 {ELAVI RANGE} {T1 (Nx 4) at slow_125: Nx 4 at 0.0009989 A lies outside the characterised 0.001 to 0.003 A}} 0.02865}
+
+test lookup-unnamed {with no device given the range error carries the bare message} -body {
+    range_error $rows 4 3e-3 1.2
+} -result {1 {ELAVI RANGE} {VCE 1.2 V lies outside the characterised 0.85 to 1.1 V}}
+
+test lookup-nx-code {an Nx with no rows is no range error and keeps its own message} -body {
+    lrange [range_error $rows 6 1e-3 0.85 $device] 1 2
+} -result {NONE {no characterisation for Nx 6}}
+
+test levels-order {the levels around a VCE and the fraction between them, the outer levels held exactly} -body {
+    list [elavi::halfcircuit::levels {0.3 0.4 0.55 0.7} 0.5] [elavi::halfcircuit::levels {0.3 0.4 0.55 0.7} 0.3] \
+        [elavi::halfcircuit::levels {0.3 0.4 0.55 0.7} 0.7]
+} -result [list [list 0.4 0.55 [expr {(0.5 - 0.4) / (0.55 - 0.4)}]] {0.3 0.3 0.0} {0.7 0.7 0.0}]
 
 test lookup-above {a current past the characterised range fails} -body {
     elavi::halfcircuit::lookup $rows 4 3.1e-3 0.85
@@ -255,8 +308,14 @@ test noise-rf-paper {Eq. 11 with every source but RF at zero is 4kT/RF} -body {
     near $half [expr {4 * $kt27 / 800.0}] 1e-12
 } -result 1
 
-set tables [list [row 4 1e-3 0.85] [row 4 3e-3 0.85] [row 4 1e-3 1.1] [row 4 3e-3 1.1] \
-    [row 2 1e-3 0.85] [row 2 3e-3 0.85] [row 2 1e-3 1.1] [row 2 3e-3 1.1]]
+# Rows of Nx 2 and 4 at every VCE level, the same values at each, so that
+# the DC model's VCE moves no terminal value
+set tables {}
+foreach nx {4 2} {
+    foreach vce {0.3 0.4 0.55 0.7 0.85 1.1 1.4} {
+        lappend tables [row $nx 1e-3 $vce] [row $nx 3e-3 $vce]
+    }
+}
 set full [dict merge $point {ic_d1 3e-3 ib_d1 6e-6 vce_d1 0.9 ic_d5 2e-3 ib_d5 4e-6 vce_d5 0.9
     ohm_r3 130.0 ohm_r5 50.0 vbic_rbx 1.0}]
 set whole_record {nx {input 4 load_diode 2 feedback_follower 2 output_follower 4 output_diode 2}}
@@ -293,6 +352,21 @@ test noise-paper-hand {Eq. 11 to 13 at a point worked by hand} -body {
     near [elavi::noise::paper_half $values $point 5e9] $hand 1e-9
 } -result 1
 
+test circuit-range-case {a device of the half circuit outside the levels stops naming its role, Nx and the point's case} -body {
+    set status [catch {elavi::halfcircuit::circuit [dict merge $full {vce_t5 1.45 case slow_125}] $tables $whole_record} message options]
+    list $status [dict get $options -errorcode] $message
+} -result {1 {ELAVI RANGE} {T5 (Nx 4) at slow_125: VCE 1.45 V lies outside the characterised 0.3 to 1.4 V}}
+
+test circuit-range-no-case {a point with no case is said to be at its case} -body {
+    catch {elavi::halfcircuit::circuit [dict merge $full {vce_d1 0.25}] $tables $whole_record} message
+    return $message
+} -result {D1 (Nx 2) at its case: VCE 0.25 V lies outside the characterised 0.3 to 1.4 V}
+
+test paper-range-case {the paper's model stops on T1 outside the characterisation, naming the case} -body {
+    set status [catch {elavi::halfcircuit::paper [dict merge $point {ic_t1 3.1e-3 case fast_m40}] $tables $record} message options]
+    list $status [dict get $options -errorcode] $message
+} -result {1 {ELAVI RANGE} {T1 (Nx 4) at fast_m40: Nx 4 at 0.0031 A lies outside the characterised 0.001 to 0.003 A}}
+
 # BUDGET
 
 test budget-nodes {the budget adds exactly the plan's six capacitors, and the loads are there without it} -body {
@@ -320,9 +394,13 @@ set probe [dict merge $full {
     rw_5 6e-6 rl_5 1e-6 rr_5 55.0 rw_6 6e-6 rl_6 8e-6 rr_6 357.0
     cs_1 6e-6 cc_1 5.5e-14 cs_2 12e-6 cc_2 2.18e-13
     vce_q1 0.8 vce_q2 0.9 vce_dh 0.8 vce_qh 0.8 vce_ds1 0.8 vce_ds2 0.8
+    ic_t2 3e-3 vce_t2 0.85 ic_d2 3e-3 vce_d2 0.9 ic_t4 1.5e-3 vce_t4 1.1 ic_t6 2e-3 vce_t6 1.1 ic_d6 2e-3 vce_d6 0.9
+    node_tail 1.15 node_f1 2.0 node_f2 2.0 node_outn 1.17 node_outp 1.17
 }]
 set limits_file [file join [file dirname $here] signoff tia.limits.toml]
 
+# Four figures of each netlist are compared, and the largest VCE, which the
+# node target holds
 test report-budget {the extracted table holds the budgeted model and the schematic table the bare one} -body {
     set run [dict create point $probe ac {zt_dbohm 57.0 bw_ghz 9.0 gd_var_ps 8.0} noise {in_avg_pa 8.0 sens_uapp 17.0}]
     set extracted [dict create tt_27 {transimpedance 57.0 bandwidth 9.0 group_delay 8.0 noise 8.0}]
@@ -336,8 +414,9 @@ test report-budget {the extracted table holds the budgeted model and the schemat
         [expr {[string first [format "| %.3g |" $bare] [string range $text 0 $split]] >= 0}] \
         [expr {[string first [format "| %.3g |" $budgeted] [string range $text $split end]] >= 0}] \
         [expr {[string first [format "| %.3g |" $bare] [string range $text $split end]] >= 0}] \
-        [llength [dict get $report compared]]
-} -result {1 1 1 0 8}
+        [llength [dict get $report compared]] \
+        [lmap row {vce supply_current sink_margin} {expr {"engine:tt_27:$row" in [dict get $report compared]}}]
+} -result {1 1 1 0 9 {1 0 0}}
 
 # ERRORS AND TARGETS
 

@@ -310,9 +310,51 @@ test job-workers-zero {no workers is refused} -body {
     elavi::spice::run_many [list [list [folder zero] [case_text spice_divider.sp]]] -workers 0
 } -returnCodes error -result {workers 0 is not a whole number of 1 or more}
 
-test cores-count {cores is the count nproc gives} -body {
-    expr {[elavi::spice::cores] == [exec nproc]}
+# The CPUs of the process's affinity, read from the kernel's own list
+proc affinity {} {
+    set handle [open /proc/self/status]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^Cpus_allowed_list:\s*(\S+)$} $text -> list]} {
+        error "no Cpus_allowed_list in /proc/self/status"
+    }
+    set cpus {}
+    foreach range [split $list ,] {
+        lassign [split $range -] first last
+        if {$last eq ""} {
+            set last $first
+        }
+        for {set cpu $first} {$cpu <= $last} {incr cpu} {
+            lappend cpus $cpu
+        }
+    }
+    return $cpus
+}
+
+test cores-count {cores is the count of the process's affinity} -body {
+    expr {[elavi::spice::cores] == [llength [affinity]]}
 } -result 1
+
+test cores-omp-equal {with OMP_NUM_THREADS=1 the worker count equals the affinity's} -setup {
+    set kept [array get env OMP_*]
+    set env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[elavi::spice::cores] == [llength [affinity]]}
+} -cleanup {
+    unset -nocomplain env(OMP_NUM_THREADS)
+    array set env $kept
+} -result 1
+
+test cores-taskset {a child held to two CPUs counts two, whatever OMP_NUM_THREADS says} -body {
+    set script [file join [temporaryDirectory] cores.tcl]
+    set handle [open $script w]
+    puts $handle "source [list [file join $here .. lib elavi spice.tcl]]"
+    puts $handle {puts [elavi::spice::cores]}
+    close $handle
+    exec env OMP_NUM_THREADS=1 taskset -c [join [lrange [affinity] 0 1] ,] [info nameofexecutable] $script
+} -cleanup {
+    file delete $script
+} -result 2
 
 # MANY RUNS
 

@@ -102,6 +102,25 @@ test deck-probes {the deck saves the probed nets and the supply, and measures ev
         [regexp -all -line {uic} $deck]
 } -result {1 1 1 1 1 1 1 2 2 1 0}
 
+test deck-op {an operating point alone runs op, with no tran line and no index into a scalar} -body {
+    lassign [vce::tia_devices [case_text vce_two_npn.spice]] ports devices
+    set deck [vce::deck /tmp/header.spice /tmp/cells.spice 0 $ports $devices op]
+    list [regexp -all -line {^op$} $deck] [regexp -all -line {^tran } $deck] [string first {[0]} $deck] \
+        [regexp -all -line {^let dc\d+ = vce\d+$} $deck] [regexp -line {^let supply = -i\(vcc\)$} $deck] \
+        [regexp -all -line {^let peak\d+ = vecmax\(vce\d+\)$} $deck]
+} -result {1 0 -1 2 1 2}
+
+test deck-tran-named {tran named outright writes the same deck as the default} -body {
+    lassign [vce::tia_devices [case_text vce_two_npn.spice]] ports devices
+    string equal [vce::deck /tmp/header.spice /tmp/cells.spice 400e-6 $ports $devices tran] \
+        [vce::deck /tmp/header.spice /tmp/cells.spice 400e-6 $ports $devices]
+} -result 1
+
+test deck-analysis-unknown {an analysis other than tran or op fails} -body {
+    lassign [vce::tia_devices [case_text vce_two_npn.spice]] ports devices
+    vce::deck /tmp/header.spice /tmp/cells.spice 0 $ports $devices dc
+} -returnCodes error -result {analysis dc is not tran or op}
+
 # STIMULUS
 
 test number-suffix {the at values are read with their prefixes} -body {

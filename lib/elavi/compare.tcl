@@ -364,7 +364,7 @@ proc elavi::compare::error_text {row error} {
         transimpedance { format "%+.2f dB" $error }
         group_delay { format "%+.2f ps" $error }
         supply_current { format "%+.3f mA" $error }
-        vce - sink_margin { format "%+.3f V" $error }
+        sink_margin { format "%+.3f V" $error }
         default {
             if {[voltage_row $row]} {
                 return [format "%+.1f mV" [expr {$error * 1e3}]]

@@ -99,10 +99,13 @@ proc elavi::hbt::chunks {points} {
     }
     set chunks {}
     dict for {vce group} $by_level {
-        set count [expr {int(ceil([llength $group] / double($chunk)))}]
-        set size [expr {int(ceil([llength $group] / double($count)))}]
-        for {set first 0} {$first < [llength $group]} {incr first $size} {
-            lappend chunks [lrange $group $first [expr {$first + $size - 1}]]
+        set total [llength $group]
+        set count [expr {int(ceil($total / double($chunk)))}]
+        set first 0
+        for {set index 1} {$index <= $count} {incr index} {
+            set last [expr {($total * $index + $count - 1) / $count}]
+            lappend chunks [lrange $group $first $last-1]
+            set first $last
         }
     }
     return $chunks

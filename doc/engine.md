@@ -180,7 +180,9 @@ tests/model.test checks the device's three noise densities and rbx against hand 
 
 The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25 % of bandwidth and 20 % of noise power, each either way. Group delay, the supply current and the least sink margin are printed with no target.
 
-The operating point is held device by device. The DC model's VCE of each npn13G2 of both halves (T1 to T6, D1, D2, D5, D6) and its five sink nodes (`tail`, F of each half, `outn`, `outp`) must lie within 30 mV of the probe runs, with no input and with 400 uA. So must the largest VCE with no input, against the probe run and against the operating point of the vce bench, which finds every npn13G2 of the netlist by itself. The 400 uA probe matters because a VCE row with no input sees no swing, so a model that drops Iin RF / 2, or books it on the wrong half, would pass it and show only as a sizing in which nothing holds. Three faults of signoff/tia.toml hold this: swing_wrong_half (the input current on half 2, 45 misses at the nine corners), vce_largest_min (the comparison's largest VCE taken with min, a miss of vce at each corner) and vce_t5_sum (T5's VCE with the output node added, which stops at the first lookup, "VCE 3.486 V lies outside the characterised 0.3 to 1.4 V"). Each fails `make compare` within its own run (about a minute). At 125 C with 400 uA, ngspice finds no operating point of some blocks from its own start. A probe with the input peak that fails is run once more from a .nodeset of the DC model's predicted nodes, which the sized record of the next section needed at slow_125 and the drawn block did not. The table goes to build/elavi/compare.md, and the schematic part of it, one line a corner and figure with the error in the unit of its target, to build/elavi/compare.tsv, from which the sizing takes its margins. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
+The operating point is held device by device. The DC model's VCE of each npn13G2 of both halves (T1 to T6, D1, D2, D5, D6) and its five sink nodes (`tail`, F of each half, `outn`, `outp`) must lie within 30 mV of the probe runs, with no input and with 400 uA. So must the largest VCE with no input, against the probe run and against the operating point of the vce bench, which finds every npn13G2 of the netlist by itself. The 400 uA probe matters because a VCE row with no input sees no swing, so a model that drops Iin RF / 2, or books it on the wrong half, would pass it and show only as a sizing in which nothing holds. Three faults of signoff/tia.toml hold this: swing_wrong_half (the input current on half 2, 45 misses at the nine corners), vce_largest_min (the comparison's largest VCE taken with min, a miss of vce at each corner) and vce_t5_sum (T5's VCE with the output node added, which stops at the first lookup, "VCE 3.486 V lies outside the characterised 0.3 to 1.4 V"). Each fails `make compare` within its own run (about a minute). At 125 C with 400 uA, ngspice finds no operating point of some blocks from its own start. A probe with the input peak that fails is run once more from a .nodeset of the DC model's predicted nodes, which the sized record of the next section needed at slow_125 and the drawn block did not.
+
+Two random draws of mutants were made outside the project at commit a00f8a8, as scores and not gates. Of ten mutants of lib/elavi (seed 2026122301), the comparison of that commit missed D5's base current with the wrong sign (ib_d5 as ic5 plus icd5), which moves the predicted noise by at most 2e-7 of its value. Test dc-base-currents of tests/size.test now holds every device's base current against its collector current and D1 and D5 against the current of the device above them, and on a copy with that mutant it fails. Three of eight mutants of the sized record's schematic (seed 2026122302) survived every row, because nothing yet holds the drawn schematic to the record, and they stand on the pending list as `draw:2026122302:*`. The table goes to build/elavi/compare.md, and the schematic part of it, one line a corner and figure with the error in the unit of its target, to build/elavi/compare.tsv, from which the sizing takes its margins. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
 
 The whole run, `tclsh bin/elavi compare` in `make bench-size` on commit dd11585 under `taskset -c 0,1`, with the extracted figures of a `signoff run signoff/tia.toml --only spec` of commit 72181a6, whose block is the same:
 
@@ -267,23 +269,34 @@ A candidate holds when, at every case, each figure passes its limit by at least 
 | averaged noise | at most 15 pA/sqrt(Hz) | the prediction over sqrt(1 less the power error) |
 | group-delay variation | at most 10 ps | error in ps, added |
 | supply current | at most 25 mA | error in mA, added |
-| largest VCE, no input and 400 uA | at most 1.5 V | error in V, added, and never less than 0.1 V |
-| least sink margin, no input and 400 uA | at least 0 V | error in V, added |
-| VCE less VBE of T3, T4, T5 and T6 at 400 uA | at least 0 V | none |
+| largest VCE, no input | at most 1.5 V | error in V, added, and never less than 0.1 V |
+| largest VCE of each class at 400 uA (input pair, load diodes, feedback followers, output followers, output diodes, bias cell) | at most 1.5 V | the same, plus the class's burst excess |
+| least sink margin, no input | at least 0 V | error in V, added |
+| least sink margin at 400 uA | at least 0 V | the same, plus the largest burst excess of any class |
+| VCE less VBE of T3, T4, T5 and T6 at 400 uA | at least 0 V | the followers' dip in the burst |
+| VCE(T1) at 400 uA | at least 0.3 V | none |
+| half 2's current at 400 uA over the least at which T2 is characterised | at least 0 | none |
 | damping of Eq. 3 | at least 0.707 | none |
 
-Each figure must hold in both the model with the parasitic budget and the one without it, because the budget cuts the band short and so can lower the group-delay variation that the schematic shows. The margins start from build/elavi/compare.tsv, the drawn block's table. The candidates are searched in order of supply current at tt_27 on a coarse ac grid of 50 points a decade, and a case that refuses a candidate is tried first for the next. The search keeps the first two that hold, once every candidate of the first one's current has been tried, and a tie goes to the larger least margin. The choice is then held to every check on the benches' own grids and, in a round of its own, simulated on the schematic at every case: a probe with no input, a probe with 400 uA, the ac bench and the noise bench. The errors of the sizing's own prediction against that run widen the margins. If the choice still holds, the sizing ends. Otherwise only its replica value is refused, and the next round searches from the top, skipping every candidate that an earlier search refused, since margins only grow.
+The two checks of the 400 uA peak without a margin keep the DC model inside the characterisation. When a pass of the DC model puts T1 below 0.3 V, or when no split of the tail joins the halves with half 2 at or above T2's least characterised current, the model stops with the check's name, the case and the figure, and the candidate is refused by that check. Any other lookup outside the characterisation refuses it as outside the characterisation. The split of the tail is searched from an even split upward, and a share at which the model stops is taken as past the root, so an extreme share tried on the way never refuses a candidate whose own split is inside the range.
+
+Each figure must hold in both the model with the parasitic budget and the one without it, because the budget cuts the band short and so can lower the group-delay variation that the schematic shows. The margins start from build/elavi/compare.tsv, the drawn block's table. The candidates are searched in order of supply current at tt_27 on a coarse ac grid of 50 points a decade, and a case that refuses a candidate is tried first for the next. The search keeps the first two that hold, once every candidate of the first one's current has been tried, and a tie goes to the larger least margin. The choice is then held to every check on the benches' own grids and, in a round of its own, simulated on the schematic at every case: a probe with no input, a probe with 400 uA, the ac bench, the noise bench and the vce bench's PRBS7 burst at 400 uApp. The errors of the sizing's own prediction against that run widen the margins. If the choice still holds, the sizing ends. Otherwise only its replica value is refused, and the next round searches from the top, skipping every candidate that an earlier search refused, since margins only grow.
+
+The burst's excess over the 400 uA probe is a margin of its own. For each npn13G2 the round takes the peak of its VCE in the burst over the higher of its two probes (no input and 400 uA), and the least in the burst under the lower. The largest excess of each class over the cases, never below zero, widens that class's VCE check at 400 uA. The sink drains fall as the VCE above them rises, so the largest excess of any class widens the sink check at 400 uA, and the followers' dip widens the VCB check. The drawn block's comparison runs no burst, so the first round searches with these margins at zero. The report prints them with a table of the excess by class and case. The DC model is also held in each round against both probes device by device, as the comparison holds it, and the report prints the largest VCE of each class with no input and at 400 uA beside the probe's.
 
 The choice is written to build/elavi/sizing.tcl in the form of design/tia/sizing.tcl, with a first line naming the command, and the report to build/elavi/size.md. A missing or garbled characterisation, limits file, record or prediction table stops the sizing with a message, and so does a list in which nothing holds (naming the figure and case of the refusal that came nearest). The old record and report are deleted first, so nothing stale is left beside a failure.
 
-The sizing of commit dd11585 (`make bench-size` under `taskset -c 0,1`) chose Nx 2, RF 800 Ohm, a tail of 6 fingers (1.39 mA), feedback and output sinks of 3 fingers (0.74 and 0.70 mA) and a replica of 8.03 um square, 4.785 mA at tt_27 with the bias cell. RC came out at 10.94 um (485 Ohm at tt_27) and R3 and R5 at their 0.5 um floor (50 Ohm). The least margin is group delay at slow_125, 0.09 ps past 10 ps less the model's error. The runner-up, at the same current, has RF 750 Ohm and is bound by transimpedance at the crossing with slow HBTs and fast passives. It took two rounds: the first held the same candidate at another replica value and widened the group-delay margin from 1.36 to 2.32 ps, the noise power margin from 0.107 to 0.173, the supply-current margin from 0 to 0.084 mA and the sink margin from 2.4 to 17 mV, which refused that replica value at slow_125. The second round widened the margins a little more (2.54 ps and 0.179) and held.
+The sizing of commit 47626a2 (`tclsh bin/elavi size` on eight cores) chose input Nx 4, RF 750 Ohm, a tail of 10 fingers (2.31 mA), feedback and output sinks of 3 fingers (0.74 and 0.70 mA) and a replica of 8.275 um square, 5.710 mA at tt_27 with the bias cell. RC came out at 6.415 um and R3 and R5 at their 0.5 um floor. The least margin is group delay at the crossing with slow HBTs and fast passives, 0.03 ps past 10 ps less the model's error, and the runner-up (feedback sinks of 4 fingers, 6.204 mA) is bound by VCB at slow_m40. It took two rounds. The first simulated the least-current record of commit dd11585 (Nx 2, RF 800 Ohm, a 6-finger tail, 4.785 mA) and found the burst's excess at 74 to 134 mV for T1 and T2, 19 to 41 mV for T5 and T6 and up to 13 mV for T3 and T4, and the followers' dip at 52 mV. With those margins that record misses VCB at slow_m40 (2 mV past) and group delay at slow_125, so it is refused, and the second round holds the choice above. The search took 228 case evaluations against 53 before, because the wider margins refuse every candidate below 5.7 mA, most of them by half 2's current at tt_m40 and slow_m40 (133) and by VCB at the cold cases (58).
 
 | Run | ngspice runs | Candidates | Case evaluations | Wall time |
 |---|---|---|---|---|
 | `make bench-size` on commit dd11585, two cores | 99 (11 probes, and 44 in each of two rounds) | 4800, at 9 replica values | 53 | 109 s |
+| `tclsh bin/elavi size` on commit 47626a2, eight cores | 121 (11 probes, and 55 in each of two rounds) | 4800, at 9 replica values | 228 | 294 s |
 | brute-force grid over the same candidates | 686400 (each candidate at each case: ac at each replica value, noise, dc, vce and sinks) | | | |
 
-The VCE of each class of half 1 with no input, predicted from the DC model's nodes with the characterised VBE, lies within 10 mV of the last round's probe run (the vce bench's operating point at ipp 0) at every case: 1.6 mV for T1 and T2, 2.7 mV for the diodes, 9.9 mV for T3 and T4 and 8.6 mV for T5 and T6, all under (size report of `make bench-size` on the code of commit 41e5313, which made the same choice). The sizing runs 1/6933 of the grid's runs, within the two minutes asked. Most of its time goes to the two rounds' 88 runs and to the model on the benches' grids. In the CI run of commit f3c723c, `make size` made the same choice in 72 s, with its two cores to itself.
+The DC model of the choice lies within 17 mV of the last round's probes for every class, with no input and with 400 uA (T3 and T4 16.4 mV under at 400 uA, T5 and T6 15.9 mV), and its largest VCE at 400 uA within 25 mV of the vce bench's burst, against the 0.11 to 0.20 V that the model of commit a00f8a8 ran under the burst on wider records. Most of the sizing's time goes to the model in Tcl, one process, so a second core does not shorten it.
+
+`bin/elavi prove` holds every binding row of that record at the nine corners and both crossings on its schematic: 55.43 dBOhm at worst (the crossing with slow HBTs and fast passives), 11.62 GHz at worst (slow_m40), group delay 8.01 ps at worst (the same crossing), noise 9.99 pA/sqrt(Hz) at worst (fast_125), supply 8.7 mA at worst, VCE 1.363 V at 400 uA (slow_125) and a sink headroom of 0.320 V at least (slow_125). The sensitivity (stretch) is 16.1 to 22.6 uApp.
 
 The model is held at one more point by a sweep of the drawn block's replica (tests/size/replica.test, `make size-check`): four replica sides at fast_m40 and slow_m40, the ac bench against the model on each.
 

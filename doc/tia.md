@@ -316,6 +316,9 @@ Each fault is a patch applied by signoff to a copy of the project, and each entr
 | emitter_cut | emitter_cut.patch | T1, T2 at Nx=1 in tia.sch, tia_start.spice and the layout | spec:noise (listed miss, not caught) |
 | emitter_cut_compare | emitter_cut.patch | the same, sizing.tcl untouched | `make compare`, which must print "unlisted miss of noise" |
 | noise_factor | noise_factor.patch | lib/elavi/noise.tcl takes the full circuit's noise as one half's | `make compare`, which must print "unlisted miss of noise" |
+| swing_wrong_half | swing_wrong_half.patch | lib/elavi/size.tcl puts the input current on half 2 of the DC model once the tail is split | `make compare`, which must print "unlisted miss of vce_t1_peak" |
+| vce_largest_min | vce_largest_min.patch | lib/elavi/compare.tcl takes the probe's largest VCE with min | `make compare`, which must print "unlisted miss of vce at" |
+| vce_t5_sum | vce_t5_sum.patch | lib/elavi/size.tcl adds the output node to T5's collector node for its VCE | `make compare`, which must print "lies outside the characterised" |
 
 ## CI time and CPU budget
 
