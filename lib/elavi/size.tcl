@@ -720,18 +720,14 @@ proc elavi::size::candidates {choices reference drawn typical_data} {
 
 # RECORD OF A CANDIDATE
 
-# The record with a candidate's input Nx, load diode (where it gives one),
-# currents and RF, RC solved for the Bessel damping at the typical case, R3
-# and R5 the least that hold the VCE row, and a replica capacitance at the
-# typical case
+# The record with a candidate's Nx, currents and RF, RC solved for the
+# Bessel damping at the typical case, R3 and R5 the least that hold the VCE
+# row, and a replica capacitance at the typical case
 proc elavi::size::record_of {setup reference candidate margins replica} {
     variable typical
     set data [dict get $setup $typical]
     set record $reference
     dict set record nx input [dict get $candidate nx]
-    if {[dict exists $candidate diode]} {
-        dict set record nx load_diode [dict get $candidate diode]
-    }
     dict set record currents [dict get $candidate currents]
     set width [dict get $reference resistors rf w]
     dict set record resistors rf l [length_for $data $width [dict get $candidate rf]]

@@ -2,7 +2,7 @@
 
 Elavi sizes shunt-feedback transimpedance front ends on IHP SG13G2 and proves the numbers on a real block. The reference block is `tia`, a fully differential 10 Gbit/s photodiode TIA for a 3.3 V supply. It is drawn in xschem with the kit's devices, laid out in Magic from the kit's KLayout PCells, and judged after RC extraction over nine corners by the sign-off command.
 
-The block is drawn at its starting values, with the bias repaired after the first review. Its benches cover transimpedance, bandwidth, group delay, noise and sensitivity, supply current, VCE, start-up and sink headroom. The sizing engine (`bin/elavi`) characterises npn13G2 at every corner and at the crossings of design/tia/crossings.tcl, evaluates the model of both halves and its noise, compares them with the ngspice benches, and sizes the block for the least supply current that holds every binding row at every case. The sized record (build/elavi/sizing.tcl) is proved on its schematic at every corner and crossing, but it is not drawn yet, and the eye and s22 benches are not built. signoff/pending lists every part of the specification that is open, with its reason.
+The block is drawn at its starting values, with the bias repaired after the first review. Its benches cover transimpedance, bandwidth, group delay, noise and sensitivity, supply current, VCE, start-up and sink headroom. The sizing engine (`bin/elavi`) characterises npn13G2 at every corner and at the crossings of design/tia/crossings.tcl (VCE 0.3 to 1.4 V, up to 10 mA, each table stating its range), evaluates the model of both halves and its noise, compares them with the ngspice benches, and sizes the block for the least supply current that holds every binding row at every case, with the 400 uA peak held by named checks and by the PRBS burst's excess as a margin. The sized record (build/elavi/sizing.tcl) is proved on its schematic at every corner and crossing, but it is not drawn yet, and the eye and s22 benches are not built. signoff/pending lists every part of the specification that is open, with its reason.
 
 ## Commands
 
@@ -10,7 +10,7 @@ The block is drawn at its starting values, with the bias repaired after the firs
 |---|---|
 | `make` | builds the netlist of `tia` from its xschem schematic, draws its layout into build/gds/ and characterises npn13G2 at every corner into build/elavi/ |
 | `make test` | runs the unit tests, does all that `make` does, runs `signoff run signoff/tia.toml`, prints signoff/pending, and runs `make compare`, `make size-check` and `make prove` |
-| `make compare` | runs the ac and noise benches on the schematic at every corner beside the engine's model, writes build/elavi/compare.md and fails on a miss that signoff/pending does not list |
+| `make compare` | runs the ac and noise benches, the vce bench's operating point and probes with no input and with 400 uA on the schematic at every corner beside the engine's model, writes build/elavi/compare.md and fails on a miss that signoff/pending does not list (each device's VCE and each sink node are held within 30 mV) |
 | `make size` | runs `make compare` and then the sizing, which writes build/elavi/sizing.tcl and build/elavi/size.md; `make` never sizes |
 | `make size-check` | sizes, then runs the tests in tests/size that need the written record and the characterisation |
 | `make prove` | sizes, then runs `bin/elavi prove` on the written record and fails on a binding row missed at any corner or crossing |
