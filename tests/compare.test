@@ -194,4 +194,8 @@ test vce-deck-no-npn {a netlist without npn13G2 fails} -body {
         [file join [temporaryDirectory] compare_no_npn] 0 op
 } -returnCodes error -match glob -result {no npn13G2 instance*}
 
+foreach name {print header analysis no_npn} {
+    file delete -force [file join [temporaryDirectory] compare_$name]
+}
+
 cleanupTests

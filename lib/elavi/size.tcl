@@ -25,14 +25,13 @@ namespace eval elavi::size {
         ds1 XDS1 h2  h1
         ds2 XDS2 h1  vss
     }
-    # Half 2 as drawn, as the probe measures it: role, instance, collector,
-    # emitter, and the role of its twin in half 1
+    # Half 2 as drawn, as the probe measures it: role, instance, collector, emitter
     variable other_half {
-        t2 XT2 c2 tail t1
-        d2 XD2 a2 c2   d1
-        t4 XT4 k4 f2   t3
-        t6 XT6 k6 outp t5
-        d6 XD6 j6 k6   d5
+        t2 XT2 c2 tail
+        d2 XD2 a2 c2
+        t4 XT4 k4 f2
+        t6 XT6 k6 outp
+        d6 XD6 j6 k6
     }
     # Drain nodes of the sinks: the probe's name and the DC model's, by half
     variable sink_nodes {
@@ -113,7 +112,7 @@ proc elavi::size::probe_deck {corner model_lines netlist record elements base {n
     lappend names idd
 
     # HALF 2 AND THE SINK NODES
-    foreach {role instance collector emitter twin} $other_half {
+    foreach {role instance collector emitter} $other_half {
         set device q.xdut.[string tolower $instance].qnpn13g2
         lappend measures "let ic_$role = @$device\[ic\]" \
             "let vce_$role = v([elavi::halfcircuit::probe_net $collector]) - v([elavi::halfcircuit::probe_net $emitter])"

@@ -63,7 +63,7 @@ The results are in build/elavi/npn13G2/CORNER.tsv, one row a point, with the col
 
 ### Starting the operating point
 
-At 125 C VBIC's thermal node reports a NaN on the way to the operating point, even for one device biased by a fixed VBE, and the deck of 460 devices finds its point only through dynamic gmin stepping. From zero, the first Newton attempt met singular matrices before the stepping began. Newton now starts every device near one VBE and near its self-heating rise (the model card's Rth times IC VCE), given as nodesets, and the warnings that remain come inside a gmin stepping that completes. The runner takes a singular matrix there as part of ngspice's search, and one anywhere else as an error. The reviewer ran the three points named in those warnings alone, without nodesets, and their values agreed with the deck's to ten digits. A deck at 125 C costs 70 to 95 s against 11 to 12 s at the other corners.
+At 125 C VBIC's thermal node reports a NaN on the way to the operating point, even for one device biased by a fixed VBE, and a deck finds its point only through dynamic gmin stepping. From zero, the first Newton attempt met singular matrices before the stepping began. Newton now starts every device near one VBE and near its self-heating rise (the model card's Rth times IC VCE), given as nodesets, and the warnings that remain come inside a gmin stepping that completes. The runner takes a singular matrix there as part of ngspice's search, and one anywhere else as an error. The reviewer ran the three points named in those warnings alone, without nodesets, and their values agreed with the deck's to ten digits. One deck of the whole narrow grid (460 devices) cost 70 to 95 s at 125 C against 11 to 12 s at the other corners. A deck of 36 to 43 points costs 2 to 6 s at 125 C and about 2 s elsewhere (probe runs on eight busy cores, not kept).
 
 ## Terminal values
 
@@ -130,15 +130,17 @@ Each of these stops with a message that names the corner and the value, and leav
 
 ## Run time
 
-`make bench-engine` prints the number of ngspice runs, the points and the wall time. It runs as many decks at once as the process has cores, and `bin/elavi characterise --workers N` sets fewer.
+`make bench-engine` prints the number of ngspice runs, the points and the wall time. It runs as many decks at once as the process has cores (the CPUs of its affinity, whatever OMP_NUM_THREADS says, because each ngspice run keeps one thread), and `bin/elavi characterise --workers N` sets fewer.
 
 | Run | ngspice runs | Points | Wall time | User CPU time |
 |---|---|---|---|---|
 | `make bench-engine` on commit 2a81c2f, eight cores | 9 | 2070 (230 a corner) | 98.8 s | 325 s |
 | `bin/elavi characterise` in `taskset -c 0,1 bash .ci/run` on commit 89f8968 | 9 | 2070 | 181.2 s | |
 | the same on commit f3c723c, with the two crossings | 11 | 2530 | 183.8 s | |
+| `tclsh bin/elavi characterise` on commit 47626a2 (the working tree), eight cores, the wide grid in decks of 40 | 286 (one deck split) | 9262 (842 a case) | 231.1 s | 476 s |
+| `make` under `taskset -c 6,7` on a clone of commit 47626a2 | 292 (six decks split) | 9262 | 164.3 s | |
 
-The three 125 C decks set the wall time on eight cores. The `make` target runs the characterisation only when lib/elavi, bin/elavi, the limits file or the crossings file change, behind a stamp (build/elavi/npn13G2/complete) that only a run of every corner and crossing over the whole grid writes. The hand checks in tests/hand.test cost four small decks, about a second.
+The wide grid costs less than the narrow one did, because the 125 C decks of 40 points settle in a few seconds each where one deck of 230 took 70 to 95 s. On eight cores the retried halves, which run after the first round, set the wall time. The `make` target runs the characterisation only when lib/elavi, bin/elavi, the limits file or the crossings file change, behind a stamp (build/elavi/npn13G2/complete) that only a run of every corner and crossing over the whole grid writes. The hand checks in tests/hand.test cost four small decks, about a second.
 
 ## Half-circuit model
 
