@@ -500,6 +500,32 @@ test split-corner {a point that fails alone at one corner leaves every corner's 
     list $status [alone $message {*/run/slow_125/1: *no convergence*}] $unchanged $temporaries $elavi::hbt::runs
 } -result {1 1 1 {} 2}
 
+# Five decks of two points, every one failing: no operating point explains
+# that, so the run stops after its first round
+test split-common {failures in most decks of a round stop the run before any deck is split} -setup {
+    set kept $elavi::hbt::chunk
+    set elavi::hbt::chunk 2
+} -body {
+    set ten [lmap nx {1 2 3 4 5 6 7 8 9 10} {list $nx 1e-3 0.85}]
+    lassign [split_characterise common {1 2 3 4 5} $ten] status message unchanged temporaries
+    list $status [string match "5 of 5 decks of the characterisation failed at once:*no convergence*" $message] \
+        $unchanged $temporaries $elavi::hbt::runs [decks common]
+} -cleanup {
+    set elavi::hbt::chunk $kept
+} -result {1 1 1 {} 5 {1 2 3 4 5}}
+
+# Four of five decks failing is within the bound of four, so they are split
+test split-four {four failing decks of five are split and run again} -setup {
+    set kept $elavi::hbt::chunk
+    set elavi::hbt::chunk 2
+} -body {
+    set ten [lmap nx {1 2 3 4 5 6 7 8 9 10} {list $nx 1e-3 0.85}]
+    lassign [split_characterise four {1 2 3 4} $ten] status message
+    list $status $elavi::hbt::runs
+} -cleanup {
+    set elavi::hbt::chunk $kept
+} -result {0 13}
+
 test command-nx {the command refuses Nx 11 before any run} -body {
     elavi::command::main {characterise --nx 11 --out /nonexistent/elavi}
 } -returnCodes error -match glob -result {Nx 11 is out of range*}

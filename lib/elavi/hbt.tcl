@@ -477,7 +477,9 @@ proc elavi::hbt::characterise {limits corner_names folder {points {}} {workers 0
 
     # A deck that fails, in ngspice or in its extraction, runs again as two
     # halves, down to one point, because one device that finds no operating
-    # point fails the deck it shares. A single point that fails stops the run.
+    # point fails the deck it shares. A single point that fails stops the run,
+    # and so do failures in more than a tenth of a round's decks (at least
+    # four), which no device's operating point explains.
     variable runs
     set runs 0
     set found [dict create]
@@ -491,6 +493,7 @@ proc elavi::hbt::characterise {limits corner_names folder {points {}} {workers 0
         }]
         set again {}
         set failures {}
+        set messages {}
         foreach piece $pieces outcome [elavi::spice::run_each $jobs {*}$options] {
             lassign $piece name label chunk
             lassign $outcome status values
@@ -504,6 +507,9 @@ proc elavi::hbt::characterise {limits corner_names folder {points {}} {workers 0
                     }
                 } values]
             }
+            if {$status} {
+                lappend messages $values
+            }
             if {!$status} {
                 foreach point $chunk row $rows {
                     dict set found $name $point $row
@@ -515,6 +521,10 @@ proc elavi::hbt::characterise {limits corner_names folder {points {}} {workers 0
                 lappend again [list $name $label.1 [lrange $chunk 0 $half-1]] \
                     [list $name $label.2 [lrange $chunk $half end]]
             }
+        }
+        set failed [expr {[llength $failures] + [llength $again] / 2}]
+        if {$failed > max(4, [llength $pieces] / 10)} {
+            error "$failed of [llength $pieces] decks of the characterisation failed at once:\n[join [lrange $messages 0 2] \n]"
         }
         if {[llength $failures]} {
             error "[llength $failures] points of the characterisation have no operating point alone:\n[join $failures \n]"
