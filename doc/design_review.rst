@@ -714,9 +714,9 @@ One reviewer with no part in the plan read the requirements and the whole plan, 
      - The characterisation had VCE levels of 0.85 and 1.1 V only, and the lookup held the values at 0.85 V below it, while T1 sits near 0.68 V idle at 125 C and near 0.40 V at 400 uA at slow_125. Its currents stopped at 8 mA, and half 2 of a steered pair fell towards the 0.12 mA floor of the DC solution.
      - medium
      - Levels from 0.3 to 1.4 V and currents to 10 mA (at most 2 mA per emitter below 0.55 V, 3 mA above), with the range in each table's header. A lookup outside it stops with the device, the case and the value. Two named checks at 400 uA, VCE(T1) at least 0.3 V and half 2 at least T2's least characterised current, each refusing with its name, the case and the figure.
-     - tests/size/range.test (the tables reach the widest candidate's tail and sinks at every case, and 0.3 to 1.4 V). The lookup and check tests in tests/model.test and tests/size.test. The size report of commit 47626a2: VCE(T1) at 400 uA 0.377 to 0.563 V, half 2's margin 0.17 to 1.15 mA, and 133 candidates refused by half 2's current.
+     - tests/size/range.test (the tables reach the widest candidate's tail and sinks at every case, and 0.3 to 1.4 V). tests/model.test, lookup-vce-above, lookup-vce-below, lookup-current-above and lookup-current-below. tests/size.test, peak-vce-t1-inside, peak-vce-t1-past, peak-half2-inside, peak-half2-past, refusal-check and search-evaluator-check. tests/hbt.test, grid-cap-low, grid-cap-saturated and file-range. The size report of commit 47626a2: VCE(T1) at 400 uA 0.377 to 0.563 V, half 2's margin 0.17 to 1.15 mA, and 133 candidates refused by half 2's current.
    * - F4
      - A VCE row with no input sees no swing, so a model that drops Iin RF / 2 or books it on the wrong half passes it, and a margin taken from the burst would absorb its error.
      - medium
      - ``make compare`` holds each npn13G2 of both halves and each sink node against probes with no input and with 400 uA, and the largest VCE with no input against the vce bench's operating point, each within 30 mV. The burst's excess over the probes is a margin of its own, by class, in the sizing's rounds.
-     - Faults swing_wrong_half, vce_largest_min and vce_t5_sum, each a ``make compare`` on a patched copy (CI). On commit 47626a2 the drawn block's model lies within 15.2 mV of the probes at every corner (T5 at 400 uA at slow_125), and the sized choice's within 17 mV in its last round.
+     - Faults swing_wrong_half, vce_largest_min and vce_t5_sum, each a ``make compare`` on a patched copy (CI, caught in the two-core run of commit 70c333a). tests/compare.test, target-device-peak, target-node, target-bench, target-largest and rows-swapped. tests/size.test, widen-burst-order and margin-peak-burst. On commit 47626a2 the drawn block's model lies within 15.2 mV of the probes at every corner (T5 at 400 uA at slow_125), and the sized choice's within 17 mV in its last round.

@@ -184,6 +184,8 @@ The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25
 
 The operating point is held device by device. The DC model's VCE of each npn13G2 of both halves (T1 to T6, D1, D2, D5, D6) and its five sink nodes (`tail`, F of each half, `outn`, `outp`) must lie within 30 mV of the probe runs, with no input and with 400 uA. So must the largest VCE with no input, against the probe run and against the operating point of the vce bench, which finds every npn13G2 of the netlist by itself. The 400 uA probe matters because a VCE row with no input sees no swing, so a model that drops Iin RF / 2, or books it on the wrong half, would pass it and show only as a sizing in which nothing holds. Three faults of signoff/tia.toml hold this: swing_wrong_half (the input current on half 2, 45 misses at the nine corners), vce_largest_min (the comparison's largest VCE taken with min, a miss of vce at each corner) and vce_t5_sum (T5's VCE with the output node added, which stops at the first lookup, "VCE 3.486 V lies outside the characterised 0.3 to 1.4 V"). Each fails `make compare` within its own run (about a minute). At 125 C with 400 uA, ngspice finds no operating point of some blocks from its own start. A probe with the input peak that fails is run once more from a .nodeset of the DC model's predicted nodes, which the sized record of the next section needed at slow_125 and the drawn block did not.
 
+In the two-core CI run of commit 70c333a the drawn block's DC model lies within 2.9 mV of the probe with no input for every device and node, within 15.2 mV at 400 uA (T5 at slow_125, 14.5 mV for T3 there, 11.6 mV for F), and within 0.42 mV of the vce bench's largest VCE with no input. The model's VCE of T3 and T5 at 400 uA runs under the probe at every corner, by 4.9 to 15.2 mV, most at the slow corners.
+
 Two random draws of mutants were made outside the project at commit a00f8a8, as scores and not gates. Of ten mutants of lib/elavi (seed 2026122301), the comparison of that commit missed D5's base current with the wrong sign (ib_d5 as ic5 plus icd5), which moves the predicted noise by at most 2e-7 of its value. Test dc-base-currents of tests/size.test now holds every device's base current against its collector current and D1 and D5 against the current of the device above them, and on a copy with that mutant it fails. Three of eight mutants of the sized record's schematic (seed 2026122302) survived every row, because nothing yet holds the drawn schematic to the record, and they stand on the pending list as `draw:2026122302:*`. The table goes to build/elavi/compare.md, and the schematic part of it, one line a corner and figure with the error in the unit of its target, to build/elavi/compare.tsv, from which the sizing takes its margins. Every figure outside its target must stand in signoff/pending as `engine:CORNER:FIGURE` (with `_extracted` for the second table), and `make compare` exits non-zero, printing "unlisted miss of FIGURE at CORNER", on a miss that is not listed, and also when a listed row of a corner it ran is met.
 
 The whole run, `tclsh bin/elavi compare` in `make bench-size` on commit dd11585 under `taskset -c 0,1`, with the extracted figures of a `signoff run signoff/tia.toml --only spec` of commit 72181a6, whose block is the same:
@@ -294,6 +296,7 @@ The sizing of commit 47626a2 (`tclsh bin/elavi size` on eight cores) chose input
 |---|---|---|---|---|
 | `make bench-size` on commit dd11585, two cores | 99 (11 probes, and 44 in each of two rounds) | 4800, at 9 replica values | 53 | 109 s |
 | `tclsh bin/elavi size` on commit 47626a2, eight cores | 121 (11 probes, and 55 in each of two rounds) | 4800, at 9 replica values | 228 | 294 s |
+| `make size` in the two-core run of commit 70c333a | 121 | 4800, at 9 replica values | 228 | 298 s |
 | brute-force grid over the same candidates | 686400 (each candidate at each case: ac at each replica value, noise, dc, vce and sinks) | | | |
 
 The DC model of the choice lies within 17 mV of the last round's probes for every class, with no input and with 400 uA (T3 and T4 16.4 mV under at 400 uA, T5 and T6 15.9 mV), and its largest VCE at 400 uA within 25 mV of the vce bench's burst, against the 0.11 to 0.20 V that the model of commit a00f8a8 ran under the burst on wider records. Most of the sizing's time goes to the model in Tcl, one process, so a second core does not shorten it.

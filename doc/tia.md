@@ -324,35 +324,36 @@ Each fault is a patch applied by signoff to a copy of the project, and each entr
 
 CI must end within 60 minutes on a two-core machine, and we hold each change to 40 minutes there so that a slower machine still fits. The figures below come from whole `taskset -c 0,1 bash .ci/run` runs on fresh clones, on this machine with no other simulation on those two cores: commit 7b38fa0, before the vce bench was changed, commit 4ee7a78 after it, commit 537ccae with the bias repairs, the sinks and startup benches and the fault startup_weak, commit 89f8968 with the engine's characterisation (in an emptied environment, with a review's ngspice runs on cores 4 to 7 for part of it), commit 8303024 with the noise bench and the fault emitter_cut (in an emptied environment, with other ngspice runs on cores 2 to 4), commit b07fc61 with the engine's model and comparison and the faults emitter_cut_compare and noise_factor (in an emptied environment, with another CI run on cores 4 and 5 for most of it), and commit f3c723c with the crossings, the sizing, its checks and the proof of the sized record (in an emptied environment, with a test run on cores 4 and 5 for a minute of it). Run time is taken from each run folder's command and log files. Every ngspice run is single-threaded and has a core to itself, so run time is CPU time. signoff runs the spec benches two at a time, and runs the faults and their simulations two at a time.
 
-| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 | 8303024 | b07fc61 | f3c723c |
-|---|---|---|---|---|---|---|---|
-| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) | 998 s (16.6 min) | 987 s (16.5 min) | 1158 s (19.3 min) |
-| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken | not taken | not taken | not taken |
-| engine characterisation, 9 runs (11 with the crossings), wall time | | | | 181 s | 168 s | 182 s | 184 s |
-| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s | 576 s | 532 s | 533 s |
-| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) | 465 s (8.1 s a run) | 409 s (7.2 s a run) | |
-| ac, 39 runs | 88 s | 90 s | 86 s | 95 s | 89 s | 92 s | |
-| dc, 39 runs | 20 s | 21 s | 22 s | 24 s | 24 s | 19 s | |
-| noise, 9 runs | | | | | 11 s (0.9 to 1.6 s a run) | 12 s | |
-| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s | 532 s | 504 s | |
-| sinks, 9 runs | | | 10 s | 9 s | 12 s | 7 s | |
-| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s | 16 s | 20 s | |
-| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s | 240 s | 237 s | 262 s |
-| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation | 213 s wall, 402 s of simulation | 182 s wall | |
-| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation | 186 s wall, 338 s of simulation | 175 s wall | |
-| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s | 30 s | 24 s | |
-| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s | 20 s | 19 s | |
-| emitter_cut (build, pex and 9 noise runs) | | | | | 18 s wall, 22 s of simulation | 16 s wall | |
-| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s | 2 s | 1 s | |
-| clean `make compare` that signoff runs for the command faults | | | | | | 17 s | |
-| emitter_cut_compare (netlist and `make compare`) | | | | | | 17 s | |
-| noise_factor (`make compare`) | | | | | | 17 s | |
-| `make compare` after signoff, 27 runs | | | | | | 14 s (9 s of ngspice) | 19 s (10 s of ngspice) |
-| `make size`, 99 runs | | | | | | | 72 s |
-| `make size-check`, 8 ac and 8 probe runs | | | | | | | 16 s |
-| `make prove`, 11 probes and 55 bench runs | | | | | | | 43 s |
+| Part | 7b38fa0 | 4ee7a78 | 537ccae | 89f8968 | 8303024 | b07fc61 | f3c723c | a00f8a8, again | 70c333a |
+|---|---|---|---|---|---|---|---|---|---|
+| whole run, wall time | 2602 s (43.4 min) | 489 s (8.2 min) | 796 s (13.3 min) | 984 s (16.4 min) | 998 s (16.6 min) | 987 s (16.5 min) | 1158 s (19.3 min) |2278 s (38.0 min) | 2509 s (41.8 min) |
+| whole run, user CPU time | 3987 s | 793 s | 1518 s | not taken | not taken | not taken | not taken |not taken | not taken |
+| engine characterisation, 9 runs (11 with the crossings), wall time | | | | 181 s | 168 s | 182 s | 184 s |383 s | 234 s (292 runs of the wide grid) |
+| spec stage, wall time | 1362 s | 276 s | 537 s | 549 s | 576 s | 532 s | 533 s |1074 s | 1112 s |
+| vce, 57 runs | 2601 s (45.6 s a run) | 422 s (7.4 s a run) | 403 s (7.1 s a run) | 428 s (7.5 s a run) | 465 s (8.1 s a run) | 409 s (7.2 s a run) | |798 s | 832 s |
+| ac, 39 runs | 88 s | 90 s | 86 s | 95 s | 89 s | 92 s | |158 s | 166 s |
+| dc, 39 runs | 20 s | 21 s | 22 s | 24 s | 24 s | 19 s | |31 s | 39 s |
+| noise, 9 runs | | | | | 11 s (0.9 to 1.6 s a run) | 12 s | |18 s | 19 s |
+| startup, 9 runs | | | 537 s (34 to 142 s a run) | 522 s | 532 s | 504 s | |1101 s | 1120 s |
+| sinks, 9 runs | | | 10 s | 9 s | 12 s | 7 s | |14 s | 17 s |
+| drc, lvs and pex | 16 s | 22 s | 16 s | 19 s | 16 s | 20 s | || 35 s |
+| fault stage, wall time | 1232 s | 204 s | 250 s | 237 s | 240 s | 237 s | 262 s |473 s | 620 s |
+| diode_shorted (build, pex and 27 vce runs) | 1231 s | 204 s | 213 s wall, 404 s of simulation | 198 s wall, 377 s of simulation | 213 s wall, 402 s of simulation | 182 s wall | |367 s wall | 381 s wall |
+| startup_weak (build, pex and 9 startup runs) | | | 199 s wall, 367 s of simulation | 185 s wall, 339 s of simulation | 186 s wall, 338 s of simulation | 175 s wall | |354 s wall | 429 s wall |
+| rf_tripled (build, pex and 9 ac runs) | 25 s | 26 s | 27 s | 27 s | 30 s | 24 s | |44 s | 41 s |
+| rf_shorted_layout_zt (build, pex and 9 ac runs) | 21 s | 19 s | 21 s | 21 s | 20 s | 19 s | |33 s | 33 s |
+| emitter_cut (build, pex and 9 noise runs) | | | | | 18 s wall, 22 s of simulation | 16 s wall | |27 s | 29 s |
+| rf_shorted_layout (build and lvs) | 4 s | 2 s | 2 s | 2 s | 2 s | 1 s | |3 s | 2 s |
+| clean `make compare` that signoff runs for the command faults | | | | | | 17 s | || |
+| emitter_cut_compare (netlist and `make compare`) | | | | | | 17 s | |37 s | 48 s |
+| noise_factor (`make compare`) | | | | | | 17 s | |36 s | 49 s |
+| swing_wrong_half, vce_largest_min and vce_t5_sum (`make compare` each) | | | | | | | | | 50 s, 58 s and 41 s |
+| `make compare` after signoff, 27 runs | | | | | | 14 s (9 s of ngspice) | 19 s (10 s of ngspice) |35 s (16 s of ngspice) | 62 s in 45 runs (31 s of ngspice) |
+| `make size`, 99 runs | | | | | | | 72 s |150 s | 298 s in 121 runs |
+| `make size-check`, 8 ac and 8 probe runs | | | | | | | 16 s |53 s | 54 s |
+| `make prove`, 11 probes and 55 bench runs | | | | | | | 43 s |55 s | 60 s |
 
-For f3c723c only the stages and the engine's steps were taken, from CI's output and the times of the build folders. All seven runs ended SIGNOFF OPEN with every open item on the pending list, and 46, 46, 135, 280, 298, 416 and 567 unit tests passed (the last four with one listed miss). In the seventh, `make size-check` passed 7 tests with two listed misses and `make prove` found every binding row held at every corner and crossing. Every fault was caught in the first four. In the fifth and sixth, emitter_cut was not caught, as the review of the plan expected, and it is listed on the pending list. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
+The last two columns are one session's machine, which ran a00f8a8 in 38.0 minutes where the machine of its own session took 19.3 minutes, so the two are compared with each other and not with the columns before them. Both ran at the same time on their own two cores (cores 2 and 3, and cores 0 and 1, of eight), with a timing run of 47626a2 on cores 6 and 7 for most of it. For f3c723c only the stages and the engine's steps were taken, from CI's output and the times of the build folders. All seven runs ended SIGNOFF OPEN with every open item on the pending list, and 46, 46, 135, 280, 298, 416 and 567 unit tests passed (the last four with one listed miss). In the seventh, `make size-check` passed 7 tests with two listed misses and `make prove` found every binding row held at every corner and crossing. Every fault was caught in the first four. In the fifth and sixth, emitter_cut was not caught, as the review of the plan expected, and it is listed on the pending list. The vce figures of the second run lie within 1.61 mV of the first and never below them. The third run's figures are in the section on the figures after extraction.
 
 Before the vce bench changed, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies redo only what the patch touched, and the layout faults skip the device cells (0.5 s against 2.6 s).
 
@@ -376,6 +377,13 @@ Each bench and fault still to come is charged below. The estimates for the new b
 | characterisation of the two crossings (built, f3c723c) | 2 | 4 s of wall time on two cores, set by the 125 C decks | |
 | `make size`, `make size-check` and `make prove` (built, f3c723c) | 181 | 262 s | 2.2 min |
 | total | | about 2780 s | about 24 min |
+| wide characterisation, 842 points a case in decks of 40 (built, 70c333a) | 286 to 292 | 149 s less wall time than the narrow grid on the same two cores | -2.5 min |
+| `make compare` with the probes at 400 uA and the vce bench's operating point, after signoff and in the seven command-fault runs (built, 70c333a) | 18 a run more | about 27 s more a run | about 1.5 min |
+| swing_wrong_half, vce_largest_min and vce_t5_sum (built, 70c333a) | 45 each | about 150 s | in the fault stage, 2.5 min with the longer compare |
+| `make size` with the burst of the vce bench in each round and the wider margins (built, 70c333a) | 22 more | 148 s more | 2.5 min |
+| total on the machine of 70c333a | | | 41.8 min, against 38.0 min for a00f8a8 there |
+
+The range of the engine's characterisation (0.3 to 1.4 V and up to 10 mA) costs less than the narrow grid did, because decks of 40 points settle at 125 C in a few seconds where one deck of 230 points took minutes. The comparison's hold on the operating point and the three faults that guard it cost about 4 minutes of two-core wall time on the machine of 70c333a, and the sizing's burst margin 2.5 minutes, most of it in a second search whose wider margins refuse 175 more candidates one by one in Tcl. The whole run there took 41.8 minutes, 1.8 minutes over the 40 that we hold to, on a machine that takes 38.0 minutes for the code before the change. That stands on the pending list as budget:ci. The startup bench, 1120 s of it, is the largest share, and the sizing's search is replaced by the screened front of the next issue, whose aim is 5 minutes on two cores.
 
 The noise bench adds 11 s of CPU to the spec stage and emitter_cut about 25 s to the fault stage (3 s of build, pex and 22 s in nine noise runs), so together they add about 0.3 minutes of two-core wall time. The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
