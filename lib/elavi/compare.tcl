@@ -236,7 +236,7 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
 # from the probe run with no input
 proc elavi::compare::peak_nodeset {limits tables record name point} {
     set data [elavi::size::digest [elavi::kit::corner $limits $name] $point [dict get $tables $name] $record]
-    elavi::size::nodeset [dict get [elavi::size::dc $data $record 1] halves_peak]
+    elavi::size::nodeset [dict get [elavi::halves::dc $data $record 1] halves_peak]
 }
 
 # PREDICTION
@@ -257,7 +257,7 @@ proc elavi::compare::predict {limits name point rows record {with_budget 0} {pea
     set paper_figures [dict merge $figures [elavi::noise::figures [list elavi::noise::paper $values $point]]]
 
     set data [elavi::size::digest [elavi::kit::corner $limits $name] $point $rows $record]
-    set dc [elavi::size::dc $data $record $peak]
+    set dc [elavi::halves::dc $data $record $peak]
     lassign [elavi::size::ac $data $record $dc [list [dict get $point cap_cr]] $with_budget] by_replica noise
     set extended [dict merge [lindex $by_replica 0] $noise \
         [dict filter $dc key idd_ma vce_idle_v sink_idle_v vce_peak_v sink_peak_v halves_idle halves_peak]]

@@ -18,7 +18,7 @@ proc probe {name} {
 }
 
 proc table {name} {
-    elavi::size::index [elavi::hbt::read_rows [file join $::root build elavi npn13G2 $name.tsv]]
+    elavi::halves::index [elavi::hbt::read_rows [file join $::root build elavi npn13G2 $name.tsv]]
 }
 
 # A sink of a class at the most fingers of the candidate list, at a case
@@ -40,7 +40,7 @@ test range-vce {every table reaches down to VCE(T1)'s floor at the peak and up t
     set short {}
     foreach name $cases {
         set levels [lsort -real [dict keys [dict get [table $name] 4]]]
-        if {[lindex $levels 0] > $elavi::size::vce_t1_floor
+        if {[lindex $levels 0] > $elavi::halves::vce_t1_floor
                 || [lindex $levels end] < $elavi::size::vce_limit - $elavi::size::vce_floor} {
             lappend short $name $levels
         }
@@ -84,7 +84,7 @@ test range-followers {the followers' largest sinks lie within the table of the r
 test range-refused {a lookup past the table stops with the device and the case, and is not extrapolated} -body {
     set table [table slow_125]
     lassign [span $table 2] least greatest
-    set above [catch {elavi::size::junction $table 2 [expr {$greatest * 1.01}] 0.85 "T1 (Nx 2) at slow_125"} message options]
+    set above [catch {elavi::halves::junction $table 2 [expr {$greatest * 1.01}] 0.85 "T1 (Nx 2) at slow_125"} message options]
     list $above [dict get $options -errorcode] [string match "T1 (Nx 2) at slow_125: Nx 2 at *" $message]
 } -result {1 {ELAVI RANGE} 1}
 

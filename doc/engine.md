@@ -13,7 +13,8 @@ The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 
 | halfcircuit.tcl | `elavi::halfcircuit` | the operating-point deck, the paper's two-pole model, the extended nodal model and the ac bench's figures from either |
 | noise.tcl | `elavi::noise` | Eq. 11 to 13, the extended model's noise, the doubling for the full circuit and the noise bench's band figures |
 | compare.tcl | `elavi::compare` | the bench decks as signoff builds them, the errors against their targets, the report and the pending list |
-| size.tcl | `elavi::size` | the probe deck of a case, the DC model of both halves, the AC model of both halves joined through the tail, the checks with their margins, the candidates and the search, and the written record |
+| halves.tcl | `elavi::halves` | the DC model of both halves joined through the tail, with the passives of each case |
+| size.tcl | `elavi::size` | the probe deck of a case, the AC model of both halves joined through the tail, the checks with their margins, the candidates and the search, and the written record |
 | proof.tcl | `elavi::proof` | the schematic netlist of a sizing record, the signoff configuration that runs it at the corners and crossings, and the table of its figures against the limits |
 | command.tcl | `elavi::command` | `bin/elavi characterise`, `table`, `check`, `model`, `compare`, `size` and `prove` |
 
