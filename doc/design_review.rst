@@ -699,7 +699,7 @@ A helper with no part in the sizing was given the work order, the plan's sizing 
 Cases from the review of the sizing objective and front
 -------------------------------------------------------
 
-One reviewer with no part in the plan read the requirements and the whole plan, worked cases on the objective and the front, and timed the engine's own procedures on the flat tables of its tests (Design review of the architecture, Review of the sizing objective and front). F3 and F4 are met here. F1, F2, F5 and the low item belong to the front, which is not built yet.
+One reviewer with no part in the plan read the requirements and the whole plan, worked cases on the objective and the front, and timed the engine's own procedures on the flat tables of its tests (Design review of the architecture, Review of the sizing objective and front). F3 and F4 are met by the engine's range, F1, F2, F5 and the low item by the front.
 
 .. list-table::
    :header-rows: 1
@@ -720,3 +720,23 @@ One reviewer with no part in the plan read the requirements and the whole plan, 
      - medium
      - ``make compare`` holds each npn13G2 of both halves and each sink node against probes with no input and with 400 uA, and the largest VCE with no input against the vce bench's operating point, each within 30 mV. The burst's excess over the probes is a margin of its own, by class, in the sizing's rounds.
      - Faults swing_wrong_half, vce_largest_min and vce_t5_sum, each a ``make compare`` on a patched copy (CI, caught in the two-core run of commit 70c333a). tests/compare.test, target-device-peak, target-node, target-bench, target-largest and rows-swapped. tests/size.test, widen-burst-order and margin-peak-burst. On commit 47626a2 the drawn block's model lies within 15.2 mV of the probes at every corner (T5 at 400 uA at slow_125), and the sized choice's within 17 mV in its last round.
+   * - F1
+     - A front that judges every candidate can't run in CI: about 0.32 s of Tcl a case evaluation, and lists widened to RF 1.5 kOhm, tails from 2 fingers and a load-diode choice give some 128000 candidates, 14 hours.
+     - high
+     - Sets of input Nx, RF, tail and load diode screened with the noise model alone at the worst case, RC solved once a set, a set judged in full only when its screen beats the best sensitivity held at no more than its least current, its candidates held to the DC checks before any ac, and the sets shared among worker processes. RF ends at 1000 Ohm, the first step past the bound that the 400 uA swing sets.
+     - tests/front.test, front-screen-count (37 of 100 stub sets judged, under the stated 50), front-screen-skip, front-screen-refused and the pool tests. tests/size/bound.test (the DC model holds 950 Ohm and refuses 1000 Ohm, under the hand figure of 1035 Ohm). ``make bench-size`` prints the sets, the screened and judged counts and the wall time.
+   * - F2
+     - The 5 % window is narrower than the spread of the model's sensitivity error, so the model's order can pass over the point that ngspice ranks best.
+     - medium
+     - The noise bench runs at the worst case on the best point and on every point within 5 % and the spread of the best, and the rule is applied to those runs.
+     - tests/front.test, window-spread, choose-five, choose-simulated-order, choose-unsimulated and choose-none.
+   * - F5
+     - The rounds judged only the choice again, so a widening that removes the front's best left a stale front and choice.
+     - low to medium
+     - Each judged set keeps its figures. After every widening the whole front is built again: a point whose kept figures still hold keeps its place, one that does not is judged again from its supply current on, pruned sets are screened against the new front, and the choice is taken again. The sizing ends when the choice is the record last confirmed and still holds.
+     - tests/front.test, widening-moves, rejudge-held, rejudge-widened and rejudge-sensitivity.
+   * - Low
+     - Input Nx 2, a 2-finger sink and load-diode Nx 1 have no next step for a check to refuse.
+     - low
+     - A physical floor is a named reason for a choice on the low end of those lists. Every other end that the choice touches is probed one step past it, and an end whose next step holds stops the sizing.
+     - tests/front.test, edges-floor, edges-best-end, edges-low-rf and edges-no-reason.

@@ -403,7 +403,7 @@ set limits_file [file join [file dirname $here] signoff tia.limits.toml]
 # node target holds
 test report-budget {the extracted table holds the budgeted model and the schematic table the bare one} -body {
     set run [dict create point $probe ac {zt_dbohm 57.0 bw_ghz 9.0 gd_var_ps 8.0} noise {in_avg_pa 8.0 sens_uapp 17.0}]
-    set extracted [dict create tt_27 {transimpedance 57.0 bandwidth 9.0 group_delay 8.0 noise 8.0}]
+    set extracted [dict create tt_27 {transimpedance 57.0 bandwidth 9.0 group_delay 8.0 noise 8.0 sensitivity 17.0}]
     set report [elavi::compare::report $limits_file tt_27 [dict create tt_27 $tables] $record_file \
         [dict create tt_27 $run] $extracted [case compare_values.csv]]
     set bare [dict get [elavi::compare::predict $limits_file tt_27 $probe $tables $record_file 0] extended bw_ghz]
@@ -416,7 +416,7 @@ test report-budget {the extracted table holds the budgeted model and the schemat
         [expr {[string first [format "| %.3g |" $bare] [string range $text $split end]] >= 0}] \
         [llength [dict get $report compared]] \
         [lmap row {vce supply_current sink_margin} {expr {"engine:tt_27:$row" in [dict get $report compared]}}]
-} -result {1 1 1 0 9 {1 0 0}}
+} -result {1 1 1 0 11 {1 0 0}}
 
 # ERRORS AND TARGETS
 

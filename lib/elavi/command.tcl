@@ -6,7 +6,7 @@ namespace eval elavi::command {
   check ?--corner NAME? ?--nx N? ?--ic A? ?--vce V? ?--out DIR?
   model ?--corner NAME ...? ?--workers N?
   compare ?--corner NAME ...? ?--workers N?
-  size ?--workers N?
+  size ?--workers N? ?--objective sensitivity|current?
   prove ?--record PATH?}
 }
 
@@ -308,7 +308,11 @@ proc elavi::command::probed {cases tables reference folder workers} {
 }
 
 proc elavi::command::size {arguments} {
-    set options [options $arguments {workers}]
+    set options [options $arguments {workers objective}]
+    set objective [option $options objective sensitivity]
+    if {$objective ni {sensitivity current}} {
+        error "unknown objective $objective: current or sensitivity"
+    }
     set start [clock milliseconds]
     set written [file join [output] sizing.tcl]
     file delete $written [file join [output] size.md]
@@ -324,7 +328,19 @@ proc elavi::command::size {arguments} {
     set base [elavi::spice::read_file [project design tia tia_start.spice]]
     set confirm [list elavi::size::confirm $limits $cases $tables $reference $base [project benches] \
         [file join [output] size confirm] [workers $options]]
-    set result [elavi::size::run $setup $reference $base $margins $confirm]
+    set count [workers $options]
+    if {$count == 0} {
+        set count [elavi::spice::cores]
+    }
+    set pool [elavi::pool::start $count {info patchlevel}]
+    set simulate [list elavi::front::noise_bench $limits $reference $base [project benches] \
+        [file join [output] size window] [workers $options]]
+    set status [catch {elavi::size::run $setup $reference $base $margins $confirm [dict create objective $objective \
+        pool $pool simulate $simulate folder [file join [output] size front]]} result run_options]
+    elavi::pool::stop $pool
+    if {$status} {
+        return -options $run_options $result
+    }
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
 
     set text [elavi::size::record_text [dict get $result record] [elavi::spice::read_file $reference_path] \

@@ -9,6 +9,7 @@ namespace eval elavi::compare {
         bandwidth      ac    bw_ghz    GHz
         group_delay    ac    gd_var_ps ps
         noise          noise in_avg_pa pA/sqrt(Hz)
+        sensitivity    noise sens_uapp uApp
     }
 
     # Figures of the operating point, from the probe run of each corner:
@@ -319,9 +320,9 @@ proc elavi::compare::error_of {row predicted simulated} {
             }
             return [expr {$predicted / $simulated - 1}]
         }
-        noise {
+        noise - sensitivity {
             if {$simulated <= 0} {
-                error "noise: ngspice gives $simulated pA/sqrt(Hz)"
+                error "$row: ngspice gives $simulated"
             }
             return [expr {($predicted / $simulated) ** 2 - 1}]
         }
@@ -517,7 +518,7 @@ proc elavi::compare::report {limits corners tables record runs extracted values_
     variable input_peak
     set operating [dict create]
     set lines [list "# Prediction against ngspice" "" \
-        "The paper's model takes T1's operating point from one .op of the schematic a corner. The extended model is the sizing's: both halves joined through the tail, with the replica at its corner value, on its own DC solution from the characterisation and the probes of the same run (sink density, rppd and cap_cmim). It is the one the sizing uses, and its targets are [target_text transimpedance] of transimpedance, [target_text bandwidth] of bandwidth and [target_text noise] of noise power. Group delay has no target. Errors are the prediction less ngspice, as a ratio for bandwidth and for noise power." \
+        "The paper's model takes T1's operating point from one .op of the schematic a corner. The extended model is the sizing's: both halves joined through the tail, with the replica at its corner value, on its own DC solution from the characterisation and the probes of the same run (sink density, rppd and cap_cmim). It is the one the sizing uses, and its targets are [target_text transimpedance] of transimpedance, [target_text bandwidth] of bandwidth and [target_text noise] of noise power. Group delay and sensitivity have no target. Errors are the prediction less ngspice, as a ratio for bandwidth and for the power of noise and sensitivity." \
         "" "## Without the parasitic budget, against the schematic" "" \
         "| Corner | Figure | ngspice | Paper | Error | Extended | Error | Target | Verdict |" \
         "|---|---|---|---|---|---|---|---|---|"]

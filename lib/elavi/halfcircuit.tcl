@@ -224,7 +224,7 @@ proc elavi::halfcircuit::hbt {circuit name collector base emitter values current
         dict lappend circuit g [list $collector $emitter [dict get $values go_s]]
     }
     dict lappend circuit c [list $inner $emitter $cpi] [list $inner $collector $cmu] \
-        [list $collector 0 [substrate $values]]
+        [list $collector 0 [named "$name at IC [format %.4g $current] A" {substrate $values}]]
     dict lappend circuit gm [list $collector $emitter $inner $emitter $gm]
 
     # The fitted rb and gm are what the terminals see, but the noise comes
@@ -271,7 +271,8 @@ proc elavi::halfcircuit::substrate {values} {
     set own [expr {[lindex $y22 1] / $w}]
     set left [expr {[dict get $values cout_f] - $own}]
     if {$left < 0} {
-        error [format "the hybrid-pi alone gives %.3g F at the collector, above cout %.3g F" $own [dict get $values cout_f]]
+        return -code error -errorcode {ELAVI RANGE} [format "the hybrid-pi alone gives %.3g F at the collector,\
+            above cout %.3g F, so the model does not hold there" $own [dict get $values cout_f]]
     }
     return $left
 }

@@ -299,14 +299,17 @@ proc elavi::size::ac {data record dc replicas budget {density {}}} {
 # CANDIDATES
 
 namespace eval elavi::size {
-    # The short list: input Nx (even, for the common-centroid quad), RF at
-    # the typical case, and fingers of each sink class at the record's density
+    # The lists: input Nx (even, for the common-centroid quad), RF at the
+    # typical case up to the first step past the bound that the input peak
+    # sets, fingers of each sink class at the record's density, and the
+    # load diode's Nx
     variable choices {
-        nx       {2 4 6 8}
-        rf       {600 650 700 750 800}
-        tail     {6 8 10 12 14 16 18 20 22 24}
-        feedback {3 4 5 6}
-        output   {3 4 5 6 7 8}
+        nx       {2 4 6 8 10}
+        rf       {600 650 700 750 800 850 900 950 1000}
+        tail     {2 4 6 8 10 12 14 16 18 20 22 24}
+        feedback {2 3 4 5 6}
+        output   {2 3 4 5 6 7 8}
+        diode    {1 2 4 6 8 10}
     }
     variable replicas {92e-15 94e-15 96e-15 98e-15 100e-15 102e-15 104e-15 106e-15 108e-15}
 }
@@ -321,10 +324,27 @@ proc elavi::size::fingers_drawn {base} {
     return $fingers
 }
 
-# Every candidate of the short list with its supply current at the typical
-# case, least first. Equal currents keep the list's order.
-proc elavi::size::candidates {choices reference drawn typical_data} {
+# One candidate: its input Nx, RF, sink fingers by class and load-diode
+# Nx, with each sink's current and the supply current at the typical case
+proc elavi::size::candidate {nx rf fingers diode reference drawn typical_data} {
     variable sinks
+    set currents [dict create]
+    set total [dict get $typical_data bias_a]
+    foreach {class transistor degeneration source drain keys} $sinks {
+        foreach key $keys {
+            set current [expr {[dict get $reference currents $key] * [dict get $fingers $class] \
+                / double([dict get $drawn $class])}]
+            dict set currents $key $current
+            set total [expr {$total + $current}]
+        }
+    }
+    dict create nx $nx rf $rf diode $diode fingers $fingers currents $currents supply_a $total
+}
+
+# Every candidate of the lists with its supply current at the typical
+# case, least first. Equal currents keep the lists' order. Without a list
+# of load-diode Nx the reference's is the one choice.
+proc elavi::size::candidates {choices reference drawn typical_data} {
     foreach key {nx rf tail feedback output} {
         if {![dict exists $choices $key] || [llength [dict get $choices $key]] == 0} {
             error "the candidates give no $key"
@@ -335,24 +355,22 @@ proc elavi::size::candidates {choices reference drawn typical_data} {
             error "input Nx $nx is not even and at least 2, which the common-centroid quad needs"
         }
     }
+    set diodes [expr {[dict exists $choices diode] ? [dict get $choices diode] : [dict get $reference nx load_diode]}]
+    foreach diode $diodes {
+        if {![string is integer -strict $diode] || $diode < 1} {
+            error "load-diode Nx $diode is not a whole number of at least 1"
+        }
+    }
     set list {}
     foreach nx [dict get $choices nx] {
         foreach rf [dict get $choices rf] {
             foreach tail [dict get $choices tail] {
-                foreach feedback [dict get $choices feedback] {
-                    foreach output [dict get $choices output] {
-                        set fingers [dict create tail $tail feedback $feedback output $output]
-                        set currents [dict create]
-                        set total [dict get $typical_data bias_a]
-                        foreach {class transistor degeneration source drain keys} $sinks {
-                            foreach key $keys {
-                                set current [expr {[dict get $reference currents $key] * [dict get $fingers $class] \
-                                    / double([dict get $drawn $class])}]
-                                dict set currents $key $current
-                                set total [expr {$total + $current}]
-                            }
+                foreach diode $diodes {
+                    foreach feedback [dict get $choices feedback] {
+                        foreach output [dict get $choices output] {
+                            set fingers [dict create tail $tail feedback $feedback output $output]
+                            lappend list [candidate $nx $rf $fingers $diode $reference $drawn $typical_data]
                         }
-                        lappend list [dict create nx $nx rf $rf fingers $fingers currents $currents supply_a $total]
                     }
                 }
             }
@@ -364,20 +382,35 @@ proc elavi::size::candidates {choices reference drawn typical_data} {
 
 # RECORD OF A CANDIDATE
 
-# The record with a candidate's Nx, currents and RF, RC solved for the
-# Bessel damping at the typical case, R3 and R5 the least that hold the VCE
-# row, and a replica capacitance at the typical case
+# The record of a candidate: RC the length it carries (the one solved for
+# its set) or solved for the Bessel damping at the typical case, R3 and R5
+# the least that hold the VCE row, and a replica capacitance at the typical
+# case
 proc elavi::size::record_of {setup reference candidate margins replica} {
+    set record [base_record $setup $reference $candidate $replica]
+    if {[dict exists $candidate rc]} {
+        dict set record resistors rc l [dict get $candidate rc]
+    } else {
+        set record [solve_rc $setup $record]
+    }
+    solve_followers $setup $record $margins
+}
+
+# The record with a candidate's Nx, load diode, currents, RF and replica,
+# before RC, R3 and R5 are solved
+proc elavi::size::base_record {setup reference candidate replica} {
     variable typical
     set data [dict get $setup $typical]
     set record $reference
     dict set record nx input [dict get $candidate nx]
+    if {[dict exists $candidate diode]} {
+        dict set record nx load_diode [dict get $candidate diode]
+    }
     dict set record currents [dict get $candidate currents]
     set width [dict get $reference resistors rf w]
     dict set record resistors rf l [elavi::halves::length_for $data $width [dict get $candidate rf]]
     dict set record replica [dict create w [elavi::halves::side_for $data $replica] l [elavi::halves::side_for $data $replica]]
-    set record [solve_rc $setup $record]
-    solve_followers $setup $record $margins
+    return $record
 }
 
 # Zeta of Eq. 3's polynomial at the typical case falls as RC raises Ao
@@ -605,18 +638,18 @@ proc elavi::size::refusal {options message case} {
 }
 
 # Candidates in order of supply current. Each case that refuses one moves
-# to the front, so that most refusals take one case. The first two kept
-# are the choice and the runner-up, once every candidate of the choice's
-# current has been tried, and the one with the larger least margin wins a
-# tie. evaluator is called as {*}evaluator case record sides.
-proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} {
+# to the front, so that most refusals take one case. The first keep held
+# (two: the choice and the runner-up) are kept once every candidate of the
+# last one's current has been tried, and the one with the larger least
+# margin wins a tie. evaluator is called as {*}evaluator case record sides.
+proc elavi::size::search {cases candidates build sides evaluator {excluded {}} {keep 2}} {
     set order $cases
     set kept {}
     set refused {}
     set evaluations 0
     foreach candidate $candidates {
         set supply [dict get $candidate supply_a]
-        if {[llength $kept] >= 2 && $supply > [dict get [lindex $kept 1] candidate supply_a]} {
+        if {[llength $kept] >= $keep && $supply > [dict get [lindex $kept $keep-1] candidate supply_a]} {
             break
         }
         set own $sides
@@ -632,6 +665,7 @@ proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} 
         }
         set alive $own
         set bound [dict create]
+        set seen [dict create]
         set verdict ""
         foreach name $order {
             incr evaluations
@@ -644,6 +678,7 @@ proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} 
             set best {}
             foreach side $alive result $results {
                 lassign $result figures held
+                dict set seen $side $name [dict create values $figures held $held]
                 set worst [least $held]
                 if {[lindex $worst 1] >= 0} {
                     lappend survivors $side
@@ -677,7 +712,7 @@ proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} 
         }
         lassign [dict get $bound $choice] figure margin ratio case
         lappend kept [dict create candidate $candidate record $record side $choice \
-            figure $figure case $case margin $margin relative $ratio]
+            figure $figure case $case margin $margin relative $ratio cases [dict get $seen $choice]]
         set kept [lsort -command [list apply {{a b} {
             set sa [dict get $a candidate supply_a]
             set sb [dict get $b candidate supply_a]
@@ -687,7 +722,7 @@ proc elavi::size::search {cases candidates build sides evaluator {excluded {}}} 
             expr {[dict get $a relative] > [dict get $b relative] ? -1 : [dict get $a relative] < [dict get $b relative]}
         }}] $kept]
     }
-    dict create kept [lrange $kept 0 1] refused $refused evaluations $evaluations
+    dict create kept [lrange $kept 0 $keep-1] refused $refused evaluations $evaluations order $order
 }
 
 # MARGINS
@@ -712,6 +747,7 @@ namespace eval elavi::size {
         idd_ma        supply_current
         vce_max_v     vce
         sink_margin_v sink_margin
+        sens_uapp     sensitivity
     }
 }
 
@@ -767,6 +803,18 @@ proc elavi::size::widen {margins table {source "the comparison"}} {
         dict set widened $figure $value
     }
     dict set widened vce_max_v [expr {max($vce_floor, [dict get $widened vce_max_v])}]
+
+    # The spread of the model's sensitivity over ngspice's between the
+    # table's lines, as a fraction of the sensitivity
+    set ratios [lmap item $table {
+        lassign $item case row predicted simulated error
+        expr {$row eq "sensitivity" ? sqrt(1 + $error) : [continue]}
+    }]
+    set spread [expr {[tcl::mathfunc::max {*}$ratios] - [tcl::mathfunc::min {*}$ratios]}]
+    if {[dict exists $margins sens_spread]} {
+        set spread [expr {max($spread, [dict get $margins sens_spread])}]
+    }
+    dict set widened sens_spread $spread
 
     # The burst's excess over the steady probes by class of device, never
     # below none: above the higher for each class's VCE and, the largest of
@@ -842,77 +890,142 @@ proc elavi::size::record_text {record reference_text command} {
 
 # SIZING
 
-# Searches the short list on the coarse ac grid, then holds the choice to
-# every check again on the benches' own grid. A choice that fails there is
-# refused and the search goes on past it.
-proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {replicas {}}} {
+# The front of the lists on the coarse ac grid, the choice of the objective
+# held to every check again on the benches' own grid, and confirmed on the
+# schematic. Every widening of a margin judges the front again from the
+# figures kept for each point, and the sizing ends when the choice is the
+# one last confirmed and still holds. options: objective (sensitivity or
+# current), choices, replicas, pool (elavi::pool, or none to judge here),
+# simulate ({*}simulate points, giving key -> the noise bench's sensitivity
+# at each point's worst case) and folder (for the workers' inputs).
+proc elavi::size::run {setup reference base margins {confirm {}} {options {}}} {
     variable typical
-    variable search_density
-    if {$choices eq ""} {
-        set choices $elavi::size::choices
+    set objective [expr {[dict exists $options objective] ? [dict get $options objective] : "sensitivity"}]
+    if {$objective ni {sensitivity current}} {
+        error "unknown objective $objective: current or sensitivity"
     }
-    if {$replicas eq ""} {
-        set replicas $elavi::size::replicas
+    set choices [expr {[dict exists $options choices] ? [dict get $options choices] : $elavi::size::choices}]
+    set replicas [expr {[dict exists $options replicas] ? [dict get $options replicas] : $elavi::size::replicas}]
+    set pool [expr {[dict exists $options pool] ? [dict get $options pool] : ""}]
+    if {$objective eq "sensitivity" && ![dict exists $options simulate]} {
+        error "the sensitivity objective needs the noise bench"
     }
     set data [dict get $setup $typical]
-    set candidates [candidates $choices $reference [fingers_drawn $base] $data]
+    set drawn [fingers_drawn $base]
     set sides [lsort -real -unique [lmap replica $replicas {elavi::halves::side_for $data $replica}]]
+    set worst [worst_case $setup $reference]
 
-    # A candidate refused by a search stays refused, because margins only
-    # grow. A choice that misses after its own comparison loses only the
-    # replica side it was compared at, and every round searches from the top.
+    # Every worker, and this process for the edges, takes the same inputs
+    set inputs [elavi::front::inputs $setup $reference $drawn $choices $sides $worst]
+    set folder [expr {[dict exists $options folder] ? [dict get $options folder] : [file join [pwd] build elavi size front]}]
+    file mkdir $folder
+    set path [file join $folder inputs.tcl]
+    elavi::spice::write_file $path $inputs
+    elavi::front::load $path
+    if {$pool ne ""} {
+        elavi::pool::run $pool [lrepeat [elavi::pool::size $pool] [list elavi::front::load $path]]
+    }
+
+    # SCREEN
+    set sets [elavi::front::sets $choices $reference $drawn $data]
+    set keys [lmap item $sets {dict get $item key}]
+    set chunks {}
+    for {set first 0} {$first < [llength $keys]} {incr first 40} {
+        lappend chunks [list elavi::front::screen_many [lrange $keys $first $first+39]]
+    }
+    set screens [concat {*}[elavi::front::remote $pool $chunks]]
+    set sets [lmap item $sets screen $screens {
+        lassign $screen status value
+        if {$status} {
+            dict set item raw $value
+        } else {
+            dict set item screen ""
+            dict set item refusal $value
+        }
+        set item
+    }]
+
+    # ROUNDS
+    set known [dict create]
+    set excluded [dict create]
+    set simulated [dict create]
+    set rounds {}
+    set confirmed ""
+    set judged 0
     set evaluations 0
     set refused {}
-    set rounds {}
-    set gone [dict create]
-    set excluded [dict create]
     while 1 {
-        set build [list apply {{setup reference margins candidate} {
-            elavi::size::record_of $setup $reference $candidate $margins 100e-15
-        }} $setup $reference $margins]
-        set evaluator [list apply {{setup margins density name record sides} {
-            elavi::size::evaluate [dict get $setup $name] $record $sides $margins $density
-        }} $setup $margins $search_density]
-        set remaining [lmap candidate $candidates {expr {[dict exists $gone $candidate] ? [continue] : $candidate}}]
-        set result [search [dict keys $setup] $remaining $build $sides $evaluator $excluded]
-        incr evaluations [dict get $result evaluations]
-        foreach item [dict get $result refused] {
-            dict set gone [dict get $item candidate] 1
-            lappend refused $item
+        # The screen is widened by the model's sensitivity error as the points are
+        set widening [expr {1 / sqrt(1 - [dict get $margins sens_uapp])}]
+        set sets [lmap item $sets {
+            if {[dict exists $item raw]} {
+                dict set item screen [expr {[dict get $item raw] * $widening}]
+            }
+            set item
+        }]
+        set judge [list elavi::front::judge_known $pool $margins $excluded]
+        set elavi::front::known $known
+        set elavi::front::counts {judged 0 evaluations 0}
+        set built [elavi::front::build $sets $judge]
+        set known $elavi::front::known
+        incr judged [dict get $elavi::front::counts judged]
+        incr evaluations [dict get $elavi::front::counts evaluations]
+        set front [dict get $built front]
+        if {![llength $front]} {
+            nothing_held [llength $sets] [concat $refused [dict get $built refused]]
         }
-        set kept [dict get $result kept]
-        if {![llength $kept]} {
-            break
+        set windowed {}
+        set choice_current [elavi::front::choose $front current]
+        if {$objective eq "sensitivity"} {
+            set windowed [elavi::front::window_points $front [dict get $margins sens_spread]]
+            set wanted [lmap point $windowed {
+                expr {[dict exists $simulated [simulation_key $point]] ? [continue] : $point}
+            }]
+            if {[llength $wanted]} {
+                set values [{*}[dict get $options simulate] $wanted]
+                if {[llength $values] != [llength $wanted]} {
+                    error "the noise bench gave [llength $values] figures for [llength $wanted] points"
+                }
+                foreach point $wanted value $values {
+                    dict set simulated [simulation_key $point] $value
+                }
+            }
+            set runs [dict create]
+            foreach point $windowed {
+                dict set runs [dict get $point key] [dict get $simulated [simulation_key $point]]
+            }
+            set choice [elavi::front::choose $windowed sensitivity $runs]
+        } else {
+            set choice $choice_current
         }
-        set choice [lindex $kept 0]
         set record [dict get $choice record]
         dict set record replica [dict create w [dict get $choice side] l [dict get $choice side]]
 
         set figures [predict $setup $record $margins]
         set missed [first_miss $figures]
-        if {$missed eq "" && $confirm ne ""} {
+        if {$missed eq "" && $confirm ne "" && $record ne $confirmed} {
             set table [{*}$confirm $setup $record $figures]
             set widened [widen $margins $table]
             lappend rounds [dict create candidate [dict get $choice candidate] side [dict get $choice side] \
                 before $margins after $widened table $table]
+            set confirmed $record
             if {$widened ne $margins} {
                 set margins $widened
-                set figures [rejudge $figures $margins]
-                set missed [first_miss $figures]
+                continue
             }
         }
         if {$missed eq ""} {
             break
         }
         dict lappend excluded [dict get $choice candidate] [dict get $choice side]
+        dict set known [dict get $choice key] [dict create held 0 again 1 from [dict get $choice supply_a]]
         lappend refused [dict create candidate [dict get $choice candidate] figure [lindex $missed 1] \
             case [lindex $missed 0] margin [lindex $missed 2] \
             reason "replica side [dict get $choice side] missed on the benches' grid or with its own comparison's margins"]
     }
-    if {![llength $kept]} {
-        nothing_held [llength $candidates] $refused
-    }
-    set runner [expr {[llength $kept] > 1 ? [lindex $kept 1] : {}}]
+
+    set edges [elavi::front::edges [dict merge [dict get $choice candidate] [dict get $choice candidate fingers]] $choices \
+        [list elavi::front::probe [dict get $choice candidate] $margins]]
     set paper [dict create]
     dict for {name data} $setup {
         set point [dict get [elavi::halves::dc $data $record 0] point]
@@ -925,8 +1038,32 @@ proc elavi::size::run {setup reference base margins {confirm {}} {choices {}} {r
             set bound [dict create figure $figure case $name margin $margin relative $ratio]
         }
     }
-    dict create choice $choice bound $bound runner $runner record $record predicted $figures candidates [llength $candidates] \
-        replicas [llength $sides] evaluations $evaluations refused $refused margins $margins rounds $rounds paper $paper
+    dict create choice $choice objective $objective current $choice_current front $front windowed $windowed \
+        simulated $simulated bound $bound record $record predicted $figures sets [llength $sets] \
+        screened [dict get $built screened] judged $judged candidates [expr {[llength $sets] * \
+        [llength [dict get $choices feedback]] * [llength [dict get $choices output]]}] \
+        replicas [llength $sides] evaluations $evaluations refused [concat $refused [dict get $built refused]] \
+        margins $margins rounds $rounds paper $paper edges $edges worst $worst
+}
+
+# The case at which the reference record's model sensitivity is worst, at
+# which the front is screened
+proc elavi::size::worst_case {setup reference} {
+    set worst ""
+    dict for {name data} $setup {
+        set dc [elavi::halves::dc $data $reference 0]
+        set systems [systems $data $reference $dc 1]
+        set value [dict get [elavi::noise::figures [list elavi::noise::extended [dict get $systems circuit] \
+            [dict get $systems differential]] 10] sens_uapp]
+        if {$worst eq "" || $value > [lindex $worst 1]} {
+            set worst [list $name $value]
+        }
+    }
+    lindex $worst 0
+}
+
+proc elavi::size::simulation_key {point} {
+    list [dict get $point key] [dict get $point record] [dict get $point case]
 }
 
 # Stops the sizing, naming the refusal that came nearest to holding
@@ -986,6 +1123,7 @@ proc elavi::size::confirm {limits cases tables reference base benches folder wor
                 bandwidth [dict get $values bw_ghz] [dict get $run ac bw_ghz] \
                 group_delay [dict get $values gd_var_ps] [dict get $run ac gd_var_ps] \
                 noise [dict get $values in_avg_pa] [dict get $run noise in_avg_pa] \
+                sensitivity [dict get $values sens_uapp] [dict get $run noise sens_uapp] \
                 supply_current [dict get $values idd_ma] [dict get $measured idd_ma] \
                 vce [dict get $dc vce_idle_v] [dict get $measured vce_idle_v] \
                 vce [dict get $dc vce_peak_v] [dict get $measured_peak vce_idle_v] \
@@ -1046,9 +1184,15 @@ proc elavi::size::rejudge {figures margins} {
 
 proc elavi::size::describe {candidate} {
     set fingers [dict get $candidate fingers]
-    format "Nx %d, RF %g Ohm, fingers tail %d, feedback %d, output %d, %.3f mA" [dict get $candidate nx] \
+    set diode [expr {[dict exists $candidate diode] ? ", load diode Nx [dict get $candidate diode]" : ""}]
+    format "Nx %d, RF %g Ohm, fingers tail %d, feedback %d, output %d%s, %.3f mA" [dict get $candidate nx] \
         [dict get $candidate rf] [dict get $fingers tail] [dict get $fingers feedback] [dict get $fingers output] \
-        [expr {[dict get $candidate supply_a] * 1e3}]
+        $diode [expr {[dict get $candidate supply_a] * 1e3}]
+}
+
+# The point that the sensitivity objective took, or nothing when it did not run
+proc elavi::size::sensitivity_choice {result} {
+    expr {[dict get $result objective] eq "sensitivity" ? [dict get $result choice] : ""}
 }
 
 # REPORT
@@ -1079,14 +1223,50 @@ proc elavi::size::report {result cases seconds probe_seconds} {
     set choice [dict get $result choice]
     set record [dict get $result record]
     set lines [list "# Sizing" ""]
-    lappend lines "Choice: [describe [dict get $choice candidate]], replica side [format %.3f [expr {[dict get $record replica w] * 1e6}]] um." \
+    lappend lines "Choice of the [dict get $result objective] objective: [describe [dict get $choice candidate]],\
+        replica side [format %.3f [expr {[dict get $record replica w] * 1e6}]] um." \
         "Bound by [bound_text [dict get $result bound]], on the benches' grid with the last margins."
-    set runner [dict get $result runner]
-    if {$runner ne ""} {
-        lappend lines "Runner-up: [describe [dict get $runner candidate]], replica side\
-            [format %.3f [expr {[dict get $runner side] * 1e6}]] um, bound by [bound_text $runner], on the search's grid with the margins of its round."
-    } else {
-        lappend lines "Runner-up: none held every check."
+    foreach {label item} [list "Least current" [dict get $result current] "Sensitivity" [sensitivity_choice $result]] {
+        if {$item eq ""} {
+            lappend lines "$label: not simulated, because the sizing ran on the current objective."
+            continue
+        }
+        lappend lines [format "%s: %s, worst sensitivity %.2f uApp at %s (model, widened by its error)." $label \
+            [describe [dict get $item candidate]] [dict get $item sens] [dict get $item case]]
+    }
+
+    lappend lines "" "Edges of the lists that the choice sits on:" "" "| List | Value | End | Reason |" "|---|---|---|---|"
+    foreach edge [dict get $result edges] {
+        lappend lines "| [dict get $edge key] | [dict get $edge value] | [dict get $edge end] | [dict get $edge reason] |"
+    }
+    if {![llength [dict get $result edges]]} {
+        lappend lines "| none | | | |"
+    }
+
+    lappend lines "" [format "Front of supply current at %s against the worst sensitivity over every case and both models,\
+        widened by the model's own error of it (%.3g of its power). Each point holds every binding row, the sink margin and\
+        the checks at 400 uA at every case with their margins. The noise bench ran at the worst case on the points within\
+        %.0f %% and the model's spread (%.3g) of the best." $typical [dict get $result margins sens_uapp] \
+        [expr {$elavi::front::window * 100}] [dict get $result margins sens_spread]] ""
+    lappend lines "| Supply mA | Nx | RF Ohm | Tail | Diode | Feedback | Output | Sensitivity uApp | Case | ngspice uApp | Least zt dBOhm | Least bw GHz | Binding figure |" \
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    foreach point [dict get $result front] {
+        set candidate [dict get $point candidate]
+        set key [simulation_key $point]
+        set simulated [expr {[dict exists $result simulated $key] ? [format %.2f [dict get $result simulated $key]] : ""}]
+        set zt Inf
+        set bw Inf
+        dict for {name item} [dict get $point cases] {
+            foreach values [list [dict get $item values] [dict get $item values bare]] {
+                set zt [expr {min($zt, [dict get $values zt_dbohm])}]
+                set bw [expr {min($bw, [dict get $values bw_ghz])}]
+            }
+        }
+        lappend lines [format "| %.3f | %d | %g | %d | %d | %d | %d | %.2f | %s | %s | %.2f | %.2f | %s at %s |" \
+            [expr {[dict get $point supply_a] * 1e3}] [dict get $candidate nx] [dict get $candidate rf] \
+            [dict get $candidate fingers tail] [dict get $candidate diode] [dict get $candidate fingers feedback] \
+            [dict get $candidate fingers output] [dict get $point sens] [dict get $point case] $simulated $zt $bw \
+            [dict get $point figure] [dict get $point bound_case]]
     }
     set typical_figures [dict get $result predicted $typical values]
     lappend lines "" "Margins, the model's largest error in the prediction table and in the rounds below:" ""
@@ -1187,12 +1367,15 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         lappend lines "| $key | [dict get $counts $key] |"
     }
 
-    set runs [expr {[llength $cases] * (1 + 5 * [llength [dict get $result rounds]])}]
+    set noise_runs [dict size [dict get $result simulated]]
+    set runs [expr {[llength $cases] * (1 + 5 * [llength [dict get $result rounds]]) + $noise_runs}]
     set brute [expr {[dict get $result candidates] * [llength $cases] * ([dict get $result replicas] + 4)}]
-    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s, and in each round two probes, with no input and with the input peak, an ac run, a noise run and the vce bench's burst a case),\
+    lappend lines "" [format "%d ngspice runs (one probe a case, %.1f s, in each round two probes, with no input and with the input peak, an ac run, a noise run and the vce bench's burst a case,\
+        and %d noise runs on points of the front), %d sets of input Nx, RF, tail and load diode, %d of them screened with the noise model at %s and %d judged in full,\
         %d candidates with %d replica values, %d case evaluations, %.1f s in all. A brute-force grid would need %d runs (each candidate at each case:\
         ac for each replica value, noise, dc, vce and sinks), %.0f times as many." \
-        $runs $probe_seconds [dict get $result candidates] [dict get $result replicas] \
+        $runs $probe_seconds $noise_runs [dict get $result sets] [dict get $result screened] [dict get $result worst] \
+        [dict get $result judged] [dict get $result candidates] [dict get $result replicas] \
         [dict get $result evaluations] $seconds $brute [expr {double($brute) / $runs}]]
     return "[join $lines \n]\n"
 }

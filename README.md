@@ -2,7 +2,7 @@
 
 Elavi sizes shunt-feedback transimpedance front ends on IHP SG13G2 and proves the numbers on a real block. The reference block is `tia`, a fully differential 10 Gbit/s photodiode TIA for a 3.3 V supply. It is drawn in xschem with the kit's devices, laid out in Magic from the kit's KLayout PCells, and judged after RC extraction over nine corners by the sign-off command.
 
-The block is drawn at its starting values, with the bias repaired after the first review. Its benches cover transimpedance, bandwidth, group delay, noise and sensitivity, supply current, VCE, start-up and sink headroom. The sizing engine (`bin/elavi`) characterises npn13G2 at every corner and at the crossings of design/tia/crossings.tcl (VCE 0.3 to 1.4 V, up to 10 mA, each table stating its range), evaluates the model of both halves and its noise, compares them with the ngspice benches, and sizes the block for the least supply current that holds every binding row at every case, with the 400 uA peak held by named checks and by the PRBS burst's excess as a margin. The sized record (build/elavi/sizing.tcl) is proved on its schematic at every corner and crossing, but it is not drawn yet, and the eye and s22 benches are not built. signoff/pending lists every part of the specification that is open, with its reason.
+The block is drawn at its starting values, with the bias repaired after the first review. Its benches cover transimpedance, bandwidth, group delay, noise and sensitivity, supply current, VCE, start-up and sink headroom. The sizing engine (`bin/elavi`) characterises npn13G2 at every corner and at the crossings of design/tia/crossings.tcl (VCE 0.3 to 1.4 V, up to 10 mA, each table stating its range), evaluates the model of both halves and its noise, compares them with the ngspice benches, and sizes the block from a front of supply current against worst-case sensitivity over the candidates that hold every binding row at every case, with the 400 uA peak held by named checks and by the PRBS burst's excess as a margin. By default it takes the least current within 5 % of the best sensitivity on the noise bench (`bin/elavi size --objective sensitivity`); `--objective current` takes the least current. The sized record (build/elavi/sizing.tcl) is proved on its schematic at every corner and crossing, but it is not drawn yet, and the eye and s22 benches are not built. signoff/pending lists every part of the specification that is open, with its reason.
 
 ## Commands
 
@@ -14,7 +14,7 @@ The block is drawn at its starting values, with the bias repaired after the firs
 | `make size` | runs `make compare` and then the sizing, which writes build/elavi/sizing.tcl and build/elavi/size.md; `make` never sizes |
 | `make size-check` | sizes, then runs the tests in tests/size that need the written record and the characterisation |
 | `make prove` | sizes, then runs `bin/elavi prove` on the written record and fails on a binding row missed at any corner or crossing |
-| `make bench-size` | sizes and prints its ngspice runs, candidates and wall time against a brute-force grid |
+| `make bench-size` | sizes and prints its ngspice runs, the sets screened and judged in full for the front, and its wall time against a brute-force grid |
 | `tclsh bin/elavi prove ?--record PATH?` | writes the schematic netlist of a sizing record, runs the ac, dc, noise, vce and sinks benches on it at every corner and crossing with `signoff sim`, and writes build/elavi/proof.md |
 | `make bench-engine` | runs the engine's whole characterisation and prints its ngspice runs, points and wall time |
 
@@ -28,7 +28,7 @@ The block is drawn at its starting values, with the bias repaired after the firs
 
 | Path | Contents |
 |---|---|
-| bin/elavi, lib/elavi/ | the sizing engine: kit and corners, ngspice runner, sizing record reader, characterisation of npn13G2 and its hand checks, half-circuit model, noise, comparison, the sizing and the proof of a record (`bin/elavi model`, `compare`, `size`, `prove`) |
+| bin/elavi, lib/elavi/ | the sizing engine: kit and corners, ngspice runner, sizing record reader, characterisation of npn13G2 and its hand checks, half-circuit model, noise, comparison, the sizing with its front and worker pool, and the proof of a record (`bin/elavi model`, `compare`, `size`, `prove`) |
 | design/tia/ | sizing record (sizing.tcl), crossings (crossings.tcl), schematic (tia.sch), its netlist script, the starting values it is drawn from and the script that draws it |
 | layout/ | device cells from the kit's PCells (devices.py), placement and wiring in Magic (tia.tcl) |
 | benches/ | ngspice decks, the vce, sinks and startup command benches, and hbt_wires, the stand-in for the wire resistance at the HBTs that the extraction leaves out |

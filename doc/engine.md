@@ -1,6 +1,6 @@
 # Sizing engine
 
-The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 8.6 and tcllib. It characterises npn13G2 at every corner of the specification and every crossing as the subcircuit's terminals see it, evaluates the half-circuit model and its noise at each case, compares the predictions with the ngspice benches, and sizes the block: it chooses the input Nx, RF, RC, R3, R5, the replica and the sink currents that hold every binding row at every case with the least supply current. The sized record goes to build/elavi/sizing.tcl, and nothing in the build reads it yet.
+The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 8.6 and tcllib. It characterises npn13G2 at every corner of the specification and every crossing as the subcircuit's terminals see it, evaluates the half-circuit model and its noise at each case, compares the predictions with the ngspice benches, and sizes the block: it chooses the input Nx, RF, RC, R3, R5, the load diode, the replica and the sink currents from a front of supply current against worst-case sensitivity, among the candidates that hold every binding row at every case. The sized record goes to build/elavi/sizing.tcl, and nothing in the build reads it yet.
 
 | File | Namespace | Role |
 |---|---|---|
@@ -14,7 +14,9 @@ The engine is the Tcl package `elavi` in lib/elavi, run by bin/elavi with tclsh 
 | noise.tcl | `elavi::noise` | Eq. 11 to 13, the extended model's noise, the doubling for the full circuit and the noise bench's band figures |
 | compare.tcl | `elavi::compare` | the bench decks as signoff builds them, the errors against their targets, the report and the pending list |
 | halves.tcl | `elavi::halves` | the DC model of both halves joined through the tail, with the passives of each case |
-| size.tcl | `elavi::size` | the probe deck of a case, the AC model of both halves joined through the tail, the checks with their margins, the candidates and the search, and the written record |
+| size.tcl | `elavi::size` | the probe deck of a case, the AC model of both halves joined through the tail, the checks with their margins, the candidates and the search of a set's sinks, the rounds, the report and the written record |
+| front.tcl | `elavi::front` | the sets, their screen, the front, the objective's choice, the list ends and the noise bench on points of the front |
+| pool.tcl, worker.tcl | `elavi::pool` | worker processes of tclsh, one a core, that run the front's screens and judgements |
 | proof.tcl | `elavi::proof` | the schematic netlist of a sizing record, the signoff configuration that runs it at the corners and crossings, and the table of its figures against the limits |
 | command.tcl | `elavi::command` | `bin/elavi characterise`, `table`, `check`, `model`, `compare`, `size` and `prove` |
 
@@ -252,18 +254,46 @@ Each run writes its decks under build/elavi/compare/CORNER/{op,ac,noise}, and `b
 
 ## Sizing
 
-`bin/elavi size` (`make size`, after `make compare`) chooses the block's values. One probe run of the drawn block a case (the nine corners and the two crossings) gives the sink scale, floors and drain admittance, the passives' fits, the bias cell's current and VCE. The candidates are every combination of this short list:
+`bin/elavi size` (`make size`, after `make compare`) chooses the block's values. One probe run of the drawn block a case (the nine corners and the two crossings) gives the sink scale, floors and drain admittance, the passives' fits, the bias cell's current and VCE. The candidates are every combination of these lists:
 
-| Choice | Values |
+| Choice | Values | Lower end |
+|---|---|---|
+| input Nx | 2 to 10, even (the pair is to be drawn as a common-centroid quad) | physical floor |
+| RF at tt_27 | 600 to 1000 Ohm in steps of 50 Ohm | transimpedance refuses 550 Ohm |
+| tail sink fingers | 2 to 24 in steps of 2 (0.46 to 5.55 mA) | physical floor |
+| load diode Nx | 1, 2, 4, 6, 8 and 10 | physical floor |
+| feedback sink fingers | 2 to 6 (0.49 to 1.48 mA each) | physical floor |
+| output sink fingers | 2 to 8 (0.47 to 1.87 mA each) | physical floor |
+| replica at tt_27 | 92 to 108 fF in steps of 2 fF | |
+
+A sink keeps the drawn block's current density, so its current is the drawn current times its fingers over the drawn fingers, and its degeneration's width scales with it. For each set of input Nx, RF, tail and load diode, RC is solved once, by bisection on the paper's Eq. 3 to 8 at T1's predicted point, for a damping of sqrt(3)/2 at tt_27 with the fewest follower sinks, and its length put on the 5 nm grid. Every candidate of the set keeps that RC. R3 and R5 then take the least length (0.5 um at least) that keeps VCE(T3) and VCE(T5) below 1.5 V less the VCE margin at every case with 400 uA into `in`. The replica is the sizing's to choose: the transimpedance of both halves costs nothing more for a second replica value, so each candidate is judged at every value on the list and keeps those that hold.
+
+### Bound on RF
+
+With 400 uA into `in`, half 1's output falls and half 2's rises by about s = Iin RF / 2, so VCE(T3) of half 1 rises by s and VCB(T4) of half 2 falls by s. R3 moves both the same way. The ceiling binds at slow_125 and the floor at slow_m40, so RF has a bound that no current moves. From the DC model at Nx 4, a 10-finger tail and RF 800 Ohm (the probes of `make size`, read off by tests/size/bound.test's record):
+
+| Figure | Value |
 |---|---|
-| input Nx | 2, 4, 6, 8 (even, because the pair is to be drawn as a common-centroid quad) |
-| RF at tt_27 | 600, 650, 700, 750, 800 Ohm |
-| tail sink fingers | 6 to 24 in steps of 2 (1.39 to 5.55 mA) |
-| feedback sink fingers | 3 to 6 (0.74 to 1.48 mA each) |
-| output sink fingers | 3 to 8 (0.70 to 1.87 mA each) |
-| replica at tt_27 | 92 to 108 fF in steps of 2 fF |
+| rise of VCE(T3), half 1, slow_125, per Iin RF / 2 | 1.02 |
+| fall of VCB(T4), half 2, slow_m40, per Iin RF / 2 | 1.06 |
+| VCE(T3) at slow_125, no input, R3 0.5 um | 1.205 V (room under 1.4 V: 0.195 V) |
+| VCB(T4) at slow_m40, no input, R3 0.5 um | 0.228 V |
+| slope of VCE(T3) with R3 at slow_125 | -67.4 mV/um |
+| slope of VCB(T4) with R3 at slow_m40 | -35.7 mV/um |
 
-A sink keeps the drawn block's current density, so its current is the drawn current times its fingers over the drawn fingers, and its degeneration's width scales with it. For each candidate RC is solved, by bisection on the paper's Eq. 3 to 8 at T1's predicted point, for a damping of sqrt(3)/2 at tt_27, and its length put on the 5 nm grid. R3 and R5 then take the least length (0.5 um at least) that keeps VCE(T3) and VCE(T5) below 1.5 V less the VCE margin at every case with 400 uA into `in`. The replica is the sizing's to choose: the transimpedance of both halves costs nothing more for a second replica value, so each candidate is judged at every value on the list and keeps those that hold.
+Eliminating R3, with u = Iin RF / 2, both hold when 1.02 u + 1.888 x 1.06 u <= 0.195 + 1.888 x 0.228, that is u <= 0.207 V, so RF <= 2 u / Iin = 1035 Ohm at the typical case for the least VCE margin of 0.1 V. The DC model itself holds RF 950 Ohm with some R3 and refuses 1000 Ohm with every R3 from 0.5 to 10 um, at Nx 4 with a 10-finger tail and at Nx 2 with a 6-finger tail alike, 4 to 9 % under the hand figure because T3's VBE rises with the swing. The RF list therefore ends at 1000 Ohm, the first step past the bound, and tests/size/bound.test (`make size-check`) holds the bound against the DC model. At 1000 Ohm T1's own floor of 0.3 V at slow_125 also binds for the smaller load diodes.
+
+### Front and objective
+
+The sizing works out a front of supply current at tt_27 against the worst sensitivity over every case and both models, among the candidates that hold every check below at every case with their margins. The sensitivity is widened by the model's own largest error of it in the prediction table, taken as a power error as the noise is. The front is screened on the four choices that set the sensitivity (input Nx, RF, tail and load diode): each set's sensitivity is worked out with the noise model alone at the case where the drawn block's model sensitivity is worst (slow_125), with its fewest follower sinks, and widened the same way. The sets are taken in order of their least supply current (the fewest follower sinks), the better screen first, and a set is judged in full only when its screen, less 2 %, beats the best sensitivity already held at no more than its least current. Sets are judged in batches of eight, each batch chosen on what the batches before it held, so the count of full judgements does not depend on the number of workers.
+
+A set judged in full takes its candidates in order of supply current. Each is held first to the DC checks at every case and then, the first that passes them, to every check. The set's richest sinks are held to the DC checks first, and a refusal there on a figure that fewer follower sinks cannot mend (transimpedance, noise, damping, bandwidth, the VCE ceilings, T1's VCE and half 2's current at 400 uA, or a lookup outside the characterisation) refuses the set at once, as does a refusal on transimpedance, noise or damping of the first candidate that passes the DC checks. The sets are shared among worker processes (lib/elavi/pool.tcl, one tclsh a core of the process's affinity), each set going to the worker of its place in the batch, so that each worker keeps the figures of its own sets.
+
+`bin/elavi size --objective sensitivity` (the default) takes the least current whose worst-case sensitivity lies within 5 % of the best on the front, judged on the noise bench's figures. The model's sensitivity ran 6 to 12 % under ngspice on the drawn block, and the spread of that error between cases is wider than the 5 % window, so the noise bench runs on the schematic at the worst case of the best point and of every point within 5 % and the spread of the best, and the rule is applied to those runs. `--objective current` takes the least current on the front. The report prints both choices with the front, and an unknown objective stops with a message before any work.
+
+Every widening of a margin in the confirm rounds judges the whole front again: a point keeps its place where its kept figures still hold under the new margins, a point that no longer holds is judged again from its own supply current on, and sets that the old front pruned are screened again against the new one. The choice is then taken again, and the sizing ends only when the choice is the record last confirmed on the schematic and still holds.
+
+A choice must not sit on an end of a list unless a check refuses the next step, or the end is a physical floor (input Nx 2, a 2-finger sink, load-diode Nx 1). The report names every end that the choice touches with its reason, found by judging the candidate with that one value stepped past the end. An end whose next step holds stops the sizing, because the list is cut short.
 
 A candidate holds when, at every case, each figure passes its limit by at least the model's largest error for that figure:
 
@@ -285,7 +315,7 @@ A candidate holds when, at every case, each figure passes its limit by at least 
 
 The two checks of the 400 uA peak without a margin keep the DC model inside the characterisation. When a pass of the DC model puts T1 below 0.3 V, or when no split of the tail joins the halves with half 2 at or above T2's least characterised current, the model stops with the check's name, the case and the figure, and the candidate is refused by that check. Any other lookup outside the characterisation refuses it as outside the characterisation. The split of the tail is searched from an even split upward, and a share at which the model stops is taken as past the root, so an extreme share tried on the way never refuses a candidate whose own split is inside the range.
 
-Each figure must hold in both the model with the parasitic budget and the one without it, because the budget cuts the band short and so can lower the group-delay variation that the schematic shows. The margins start from build/elavi/compare.tsv, the drawn block's table. The candidates are searched in order of supply current at tt_27 on a coarse ac grid of 50 points a decade, and a case that refuses a candidate is tried first for the next. The search keeps the first two that hold, once every candidate of the first one's current has been tried, and a tie goes to the larger least margin. The choice is then held to every check on the benches' own grids and, in a round of its own, simulated on the schematic at every case: a probe with no input, a probe with 400 uA, the ac bench, the noise bench and the vce bench's PRBS7 burst at 400 uApp. The errors of the sizing's own prediction against that run widen the margins. If the choice still holds, the sizing ends. Otherwise only its replica value is refused, and the next round searches from the top, skipping every candidate that an earlier search refused, since margins only grow.
+Each figure must hold in both the model with the parasitic budget and the one without it, because the budget cuts the band short and so can lower the group-delay variation that the schematic shows. The margins start from build/elavi/compare.tsv, the drawn block's table. Candidates are judged on a coarse ac grid of 50 points a decade, and a case that refuses a candidate is tried first for the next on the same worker. The choice is then held to every check on the benches' own grids and, in a round of its own, simulated on the schematic at every case: a probe with no input, a probe with 400 uA, the ac bench, the noise bench and the vce bench's PRBS7 burst at 400 uApp. The errors of the sizing's own prediction against that run widen the margins, and the front is judged again. A choice that misses on the benches' grid loses only its replica value, and its set is judged again from its own supply current on. A candidate refused once stays refused, since margins only grow.
 
 The burst's excess over the 400 uA probe is a margin of its own. For each npn13G2 the round takes the peak of its VCE in the burst over the higher of its two probes (no input and 400 uA), and the least in the burst under the lower. The largest excess of each class over the cases, never below zero, widens that class's VCE check at 400 uA. The sink drains fall as the VCE above them rises, so the largest excess of any class widens the sink check at 400 uA, and the followers' dip widens the VCB check. The drawn block's comparison runs no burst, so the first round searches with these margins at zero. The report prints them with a table of the excess by class and case. The DC model is also held in each round against both probes device by device, as the comparison holds it, and the report prints the largest VCE of each class with no input and at 400 uA beside the probe's.
 
