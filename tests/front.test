@@ -106,6 +106,31 @@ test front-screen-skip {a set whose screen does not beat the best held below its
     set ::judged
 } -result {a b c}
 
+# The judge is told the least current of a point held at a sensitivity
+# that the set's screen, less the slack, does not beat
+test front-cap {a set is judged with the current from which its candidates are dominated} -body {
+    set ::caps {}
+    set judge [list apply {{sets} {
+        lmap item $sets {
+            lappend ::caps [expr {[dict get $item cap] eq "" ? "none" : [format %.1f [expr {[dict get $item cap] * 1e3}]]}]
+            set key [dict get $item key]
+            set figures {a {4.0 19.0} b {6.0 18.0}}
+            if {[dict exists $figures $key]} {
+                lassign [dict get $figures $key] supply sens
+                dict create held 1 supply_a [expr {$supply * 1e-3}] sens $sens case slow_125
+            } else {
+                dict create held 0 figure gd_var_ps case slow_125 margin -0.5
+            }
+        }
+    }}]
+    elavi::front::build [list [set_of a 4 19] [set_of b 5 18]] $judge
+    set one $::caps
+    set ::caps {}
+    set fillers [lmap name {c d e f g h} {set_of $name 5.2 18.4}]
+    elavi::front::build [list [set_of a 4 19] [set_of b 5 18] {*}$fillers [set_of x 5.5 18.6]] $judge
+    list $one $::caps
+} -result {{none none} {none none none none none none none none 6.0}}
+
 # OBJECTIVE
 
 set front [list [dict create key a supply_a 4e-3 sens 20.0] [dict create key b supply_a 5e-3 sens 19.0] \
@@ -210,7 +235,7 @@ test rejudge-sensitivity {the model's sensitivity error widens the point's figur
 # points from their figures, judges the dropped one again, and the choice moves
 test widening-moves {a widening that removes the best point moves the sensitivity choice} -setup {
     rename elavi::front::judge judge_saved
-    proc elavi::front::judge {key margins excluded from} {
+    proc elavi::front::judge {key margins excluded from {cap {}}} {
         lappend ::judged $key
         dict create held 0 evaluations 1 nearest {figure gd_var_ps case slow_m40 margin -0.01}
     }

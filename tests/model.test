@@ -114,9 +114,9 @@ test lookup-unnamed {with no device given the range error carries the bare messa
     range_error $rows 4 3e-3 1.2
 } -result {1 {ELAVI RANGE} {VCE 1.2 V lies outside the characterised 0.85 to 1.1 V}}
 
-test lookup-nx-code {an Nx with no rows is no range error and keeps its own message} -body {
+test lookup-nx-code {an Nx with no rows lies outside the characterisation, and the device is named} -body {
     lrange [range_error $rows 6 1e-3 0.85 $device] 1 2
-} -result {NONE {no characterisation for Nx 6}}
+} -result {{ELAVI RANGE} {T1 (Nx 4) at slow_125: no characterisation for Nx 6}}
 
 test levels-order {the levels around a VCE and the fraction between them, the outer levels held exactly} -body {
     list [elavi::halfcircuit::levels {0.3 0.4 0.55 0.7} 0.5] [elavi::halfcircuit::levels {0.3 0.4 0.55 0.7} 0.3] \

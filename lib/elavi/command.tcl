@@ -315,7 +315,7 @@ proc elavi::command::size {arguments} {
     }
     set start [clock milliseconds]
     set written [file join [output] sizing.tcl]
-    file delete $written [file join [output] size.md]
+    file delete $written [file join [output] size.md] [file join [output] size front least.tcl] [file join [output] size front best.tcl]
 
     set limits [limits]
     set cases [elavi::kit::cases $limits]
@@ -347,6 +347,15 @@ proc elavi::command::size {arguments} {
         "bin/elavi size (make size) from design/tia/sizing.tcl"]
     set report [elavi::size::report $result $cases $seconds [expr {($probe_end - $start) / 1000.0}]]
     elavi::spice::write_file [file join [output] size.md] $report
+
+    # The front's least current and best sensitivity as records of their own, for bin/elavi prove --record
+    set best [lindex [lsort -real -index 0 [lmap point [dict get $result front] {list [dict get $point sens] $point}]] 0 1]
+    foreach {name point} [list least [dict get $result current] best $best] {
+        set record [dict get $point record]
+        dict set record replica [dict create w [dict get $point side] l [dict get $point side]]
+        elavi::spice::write_file [file join [output] size front $name.tcl] [elavi::size::record_text $record \
+            [elavi::spice::read_file $reference_path] "bin/elavi size (make size), the front's $name point"]
+    }
     elavi::spice::write_file $written.tmp $text
     file rename -force $written.tmp $written
     puts -nonewline $report

@@ -93,6 +93,7 @@ proc elavi::front::build {sets judge} {
             incr position
             set best [best_below $points [dict get $item least_a]]
             if {$best eq "" || [dict get $item screen] * (1 - $slack) < $best} {
+                dict set item cap [cap_of $points [expr {[dict get $item screen] * (1 - $slack)}]]
                 lappend chosen $item
             }
         }
@@ -118,12 +119,26 @@ proc elavi::front::build {sets judge} {
                 }
                 lappend points $result
             } else {
+                if {[dict exists $result nearest]} {
+                    set result [dict merge $result [dict get $result nearest]]
+                }
                 lappend refused $result
             }
         }
     }
     dict create front [pareto $points] points $points refused $refused screened $screened judged $judged \
         sets [llength $sets]
+}
+
+# The least current of the points held at no more than a sensitivity, or nothing
+proc elavi::front::cap_of {points sensitivity} {
+    set cap ""
+    foreach point $points {
+        if {[dict get $point sens] <= $sensitivity && ($cap eq "" || [dict get $point supply_a] < $cap)} {
+            set cap [dict get $point supply_a]
+        }
+    }
+    return $cap
 }
 
 # The best sensitivity of the points held at no more than a current
@@ -319,9 +334,21 @@ proc elavi::front::screen_many {keys} {
 # sinks are held to the DC checks first, and a refusal there on a figure
 # that fewer follower sinks can't mend refuses the set at once, as does a
 # refusal on transimpedance, noise or damping once the DC checks pass.
-# excluded holds replica sides that earlier rounds took from candidates, and
-# from the least supply current of the candidates still to try.
-proc elavi::front::judge {key margins {excluded {}} {from {}}} {
+# excluded holds replica sides that earlier rounds took from candidates,
+# from the least supply current of the candidates still to try, and cap the
+# current of a point of the front whose sensitivity the set's screen does not
+# beat: the candidates from there on are dominated, and the set is judged
+# again from there in a later round. The DC figures are kept while the set
+# is judged.
+proc elavi::front::judge {key margins {excluded {}} {from {}} {cap {}}} {
+    variable state
+    set ::elavi::halves::memo [dict create]
+    set status [catch {judge_set $key $margins $excluded $from $cap} result options]
+    unset ::elavi::halves::memo
+    return -options $options $result
+}
+
+proc elavi::front::judge_set {key margins excluded from cap} {
     variable state
     variable set_figures
     variable order
@@ -358,6 +385,11 @@ proc elavi::front::judge {key margins {excluded {}} {from {}}} {
         return [dict create held 0 evaluations $evaluations nearest $richest whole 1]
     }
     foreach candidate $candidates {
+        if {$cap ne "" && [dict get $candidate supply_a] >= $cap} {
+            return [dict create held 0 evaluations $evaluations again 1 from [dict get $candidate supply_a] \
+                nearest [dict create figure "dominated" case "the front" margin 0 reason \
+                    [format "a point of the front at %.3f mA holds a sensitivity its screen can't beat" [expr {$cap * 1e3}]]]]
+        }
         set refusal [dc_refusal $candidate $rc $margins evaluations]
         if {$refusal ne ""} {
             lappend refused $refusal
@@ -382,6 +414,9 @@ proc elavi::front::judge {key margins {excluded {}} {from {}}} {
         if {[dict get $refusal figure] in {zt_dbohm in_avg_pa zeta}} {
             return [dict create held 0 evaluations $evaluations nearest $refusal whole 1]
         }
+    }
+    if {![llength $refused]} {
+        return [dict create held 0 evaluations $evaluations nearest {figure "no replica side left" case none}]
     }
     dict create held 0 evaluations $evaluations nearest [nearest $refused]
 }
@@ -574,7 +609,8 @@ proc elavi::front::judge_known {pool margins excluded sets} {
                 dict set own $candidate $sides
             }
         }
-        lappend commands [list elavi::front::judge $key $margins $own $from]
+        lappend commands [list elavi::front::judge $key $margins $own $from \
+            [expr {[dict exists $item cap] ? [dict get $item cap] : ""}]]
     }
     if {[llength $commands]} {
         foreach {index key} $wanted result [remote $pool $commands] {

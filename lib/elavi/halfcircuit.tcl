@@ -114,7 +114,7 @@ proc elavi::halfcircuit::lookup {rows nx current vce {device ""}} {
         dict lappend by_vce [dict get $row vce_v] $row
     }
     if {![dict size $by_vce]} {
-        error "no characterisation for Nx $nx"
+        named $device {error "no characterisation for Nx $nx" {} {ELAVI RANGE}}
     }
     named $device {
         lassign [levels [lsort -real [dict keys $by_vce]] $vce] low high fraction

@@ -66,7 +66,7 @@ proc elavi::halves::index {rows} {
 # VBE and DC current gain at a point, as elavi::halfcircuit::lookup blends them
 proc elavi::halves::junction {table nx current vce {device ""}} {
     if {![dict exists $table $nx]} {
-        error "no characterisation for Nx $nx"
+        elavi::halfcircuit::named $device {error "no characterisation for Nx $nx" {} {ELAVI RANGE}}
     }
     set levels [dict get $table $nx]
     elavi::halfcircuit::named $device {
@@ -84,7 +84,7 @@ proc elavi::halves::junction {table nx current vce {device ""}} {
 # The least current and VCE at which an Nx is characterised
 proc elavi::halves::floor {table nx} {
     if {![dict exists $table $nx]} {
-        error "no characterisation for Nx $nx"
+        return -code error -errorcode {ELAVI RANGE} "no characterisation for Nx $nx"
     }
     set levels [dict get $table $nx]
     set least [tcl::mathfunc::min {*}[lmap {level rows} $levels {dict get [lindex $rows 0] ic_a}]]
@@ -285,6 +285,20 @@ proc elavi::halves::pair_gap {data table record ohms currents collector input sh
 # (as op_deck gives it), supply current, largest VCE with no input and with
 # the input peak, and the least sink margin over both
 proc elavi::halves::dc {data record {peak 1}} {
+    variable memo
+    if {[info exists memo]} {
+        set id [list [dict get $data corner name] $peak $record]
+        if {![dict exists $memo $id]} {
+            dict set memo $id [solve $data $record $peak]
+        }
+        return [dict get $memo $id]
+    }
+    solve $data $record $peak
+}
+
+# The DC figures themselves. A caller that judges many records of one set
+# may keep them in memo (id -> figures) for as long as it needs.
+proc elavi::halves::solve {data record peak} {
     variable input_peak
     namespace upvar ::elavi::size sinks sinks
     set table [dict get $data table]

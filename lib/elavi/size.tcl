@@ -950,6 +950,7 @@ proc elavi::size::run {setup reference base margins {confirm {}} {options {}}} {
     set excluded [dict create]
     set simulated [dict create]
     set rounds {}
+    set builds {}
     set confirmed ""
     set judged 0
     set evaluations 0
@@ -970,6 +971,7 @@ proc elavi::size::run {setup reference base margins {confirm {}} {options {}}} {
         set known $elavi::front::known
         incr judged [dict get $elavi::front::counts judged]
         incr evaluations [dict get $elavi::front::counts evaluations]
+        lappend builds $elavi::front::counts
         set front [dict get $built front]
         if {![llength $front]} {
             nothing_held [llength $sets] [concat $refused [dict get $built refused]]
@@ -1043,7 +1045,7 @@ proc elavi::size::run {setup reference base margins {confirm {}} {options {}}} {
         screened [dict get $built screened] judged $judged candidates [expr {[llength $sets] * \
         [llength [dict get $choices feedback]] * [llength [dict get $choices output]]}] \
         replicas [llength $sides] evaluations $evaluations refused [concat $refused [dict get $built refused]] \
-        margins $margins rounds $rounds paper $paper edges $edges worst $worst
+        margins $margins rounds $rounds paper $paper edges $edges worst $worst builds $builds
 }
 
 # The case at which the reference record's model sensitivity is worst, at
@@ -1367,6 +1369,11 @@ proc elavi::size::report {result cases seconds probe_seconds} {
         lappend lines "| $key | [dict get $counts $key] |"
     }
 
+    set counts [lmap build [dict get $result builds] {
+        format "%d sets (%d case evaluations)" [dict get $build judged] [dict get $build evaluations]
+    }]
+    lappend lines "" "Full judgements in each build of the front, the first under the comparison's margins and each\
+        later one after a widening: [join $counts {, }]."
     set noise_runs [dict size [dict get $result simulated]]
     set runs [expr {[llength $cases] * (1 + 5 * [llength [dict get $result rounds]]) + $noise_runs}]
     set brute [expr {[dict get $result candidates] * [llength $cases] * ([dict get $result replicas] + 4)}]
