@@ -724,7 +724,7 @@ One reviewer with no part in the plan read the requirements and the whole plan, 
      - A front that judges every candidate can't run in CI: about 0.32 s of Tcl a case evaluation, and lists widened to RF 1.5 kOhm, tails from 2 fingers and a load-diode choice give some 128000 candidates, 14 hours.
      - high
      - Sets of input Nx, RF, tail and load diode screened with the noise model alone at the worst case, RC solved once a set, a set judged in full only when its screen beats the best sensitivity held at no more than its least current, its candidates held to the DC checks before any ac, and the sets shared among worker processes. RF ends at 1000 Ohm, the first step past the bound that the 400 uA swing sets.
-     - tests/front.test, front-screen-count (37 of 100 stub sets judged, under the stated 50), front-screen-skip, front-screen-refused and the pool tests. tests/size/bound.test (the DC model holds 950 Ohm and refuses 1000 Ohm, under the hand figure of 1035 Ohm). ``make bench-size`` prints the sets, the screened and judged counts and the wall time.
+     - tests/front.test, front-screen-count (37 of 100 stub sets judged, under the stated 50), front-screen-skip, front-screen-refused, front-cap and the pool tests. The sizing of commit 4fe1927 judged 2233 of 3240 sets in 384 s on eight cores, over the aim of 5 minutes on two (budget:size on the pending list). tests/size/bound.test (the DC model holds 950 Ohm and refuses 1000 Ohm, under the hand figure of 1035 Ohm). ``make bench-size`` prints the sets, the screened and judged counts and the wall time.
    * - F2
      - The 5 % window is narrower than the spread of the model's sensitivity error, so the model's order can pass over the point that ngspice ranks best.
      - medium

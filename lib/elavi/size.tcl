@@ -973,6 +973,8 @@ proc elavi::size::run {setup reference base margins {confirm {}} {options {}}} {
         incr evaluations [dict get $elavi::front::counts evaluations]
         lappend builds $elavi::front::counts
         set front [dict get $built front]
+        progress [format "front %d: %d points, %d sets judged in full" [llength $builds] [llength $front] \
+            [dict get $elavi::front::counts judged]]
         if {![llength $front]} {
             nothing_held [llength $sets] [concat $refused [dict get $built refused]]
         }
@@ -1011,6 +1013,10 @@ proc elavi::size::run {setup reference base margins {confirm {}} {options {}}} {
             lappend rounds [dict create candidate [dict get $choice candidate] side [dict get $choice side] \
                 before $margins after $widened table $table]
             set confirmed $record
+            set moved [lmap {figure value} $widened {
+                expr {[dict exists $margins $figure] && $value == [dict get $margins $figure] ? [continue] : "$figure [format %.4g $value]"}
+            }]
+            progress "confirmed [describe [dict get $choice candidate]]; margins widened: [join $moved {, }]"
             if {$widened ne $margins} {
                 set margins $widened
                 continue
@@ -1046,6 +1052,11 @@ proc elavi::size::run {setup reference base margins {confirm {}} {options {}}} {
         [llength [dict get $choices feedback]] * [llength [dict get $choices output]]}] \
         replicas [llength $sides] evaluations $evaluations refused [concat $refused [dict get $built refused]] \
         margins $margins rounds $rounds paper $paper edges $edges worst $worst builds $builds
+}
+
+# A line on the sizing's progress, on standard error
+proc elavi::size::progress {text} {
+    puts stderr "elavi size: $text"
 }
 
 # The case at which the reference record's model sensitivity is worst, at

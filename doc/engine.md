@@ -321,6 +321,33 @@ The burst's excess over the 400 uA probe is a margin of its own. For each npn13G
 
 The choice is written to build/elavi/sizing.tcl in the form of design/tia/sizing.tcl, with a first line naming the command, and the report to build/elavi/size.md. A missing or garbled characterisation, limits file, record or prediction table stops the sizing with a message, and so does a list in which nothing holds (naming the figure and case of the refusal that came nearest). The old record and report are deleted first, so nothing stale is left beside a failure.
 
+### Front of commit 4fe1927
+
+`tclsh bin/elavi size --workers 6` on eight cores at commit 4fe1927 screened 2370 of the 3240 sets (the rest were refused by their own screen, most of them outside the characterisation or by half 2's current), judged 2233 in full under the comparison's margins and 306 again after the one widening, in 24879 case evaluations, 72 ngspice runs and 384 s of wall time (927 s of CPU). The front has four points, all at slow_125:
+
+| Supply mA | Nx | RF Ohm | Tail | Load diode | Feedback | Output | Model, widened, uApp | Noise bench uApp | Binding figure |
+|---|---|---|---|---|---|---|---|---|---|
+| 4.318 | 2 | 850 | 6 | 10 | 3 | 2 | 27.97 | | VCE(T3) at 400 uA, slow_125 |
+| 4.780 | 4 | 900 | 8 | 10 | 3 | 2 | 24.38 | 22.18 | VCB at slow_m40 |
+| 5.243 | 4 | 850 | 10 | 2 | 3 | 2 | 24.11 | 21.98 | VCE(T5) at 400 uA, slow_125 |
+| 7.190 | 4 | 850 | 10 | 1 | 6 | 3 | 24.04 | 21.98 | VCE(T3) at 400 uA, slow_125 |
+
+The front is flat above 4.8 mA. The model's figure is widened by its own error (0.225 of the power, from the comparison), so it reads 9 to 10 % over the bench here, where the raw model reads 6 to 12 % under it. The bench ran on the three points within 5 % and the spread (0.064) of the best, and the sensitivity objective took the 4.780 mA point, 0.9 % over the best simulated figure. `--objective current` takes the 4.318 mA point. The choice is bound by VCB at slow_m40, 1.9 mV past the limit and the model's error, and sits on two list ends: load diode Nx 10, whose next step lies outside the characterisation, and 2 output fingers, a physical floor. One confirm round widened the margins (the burst's excess over the probe 123 mV for T1 and T2, 41 mV for T5 and T6, the followers' dip 18 mV), the front was judged again with the same choice, and the sizing ended.
+
+`bin/elavi prove --record` held every binding row of the three points at the nine corners and both crossings (about 30 s each on eight cores):
+
+| Point | Supply, worst | Transimpedance, worst | Bandwidth, worst | Group delay, worst | Noise, worst | VCE at 400 uA | Sink headroom | Sensitivity, ngspice | Model error of sensitivity |
+|---|---|---|---|---|---|---|---|---|---|
+| least current, 4.318 mA | 6.57 mA | 56.49 dBOhm | 13.32 GHz | 9.22 ps | 10.41 pA/sqrt(Hz) | 1.420 V | 0.294 V | 18.10 to 25.97 uApp | -13.9 to -6.6 % |
+| chosen knee, 4.780 mA | 7.29 mA | 57.04 dBOhm | 9.36 GHz | 8.65 ps | 9.33 pA/sqrt(Hz) | 1.374 V | 0.326 V | 15.62 to 22.18 uApp | -11.2 to -4.8 % |
+| best sensitivity, 7.190 mA | 10.91 mA | 56.62 dBOhm | 10.62 GHz | 8.27 ps | 9.42 pA/sqrt(Hz) | 1.412 V | 0.218 V | 15.43 to 21.98 uApp | -11.8 to -4.9 % |
+
+The model's error is the raw model's sensitivity less ngspice's over ngspice's, over the eleven cases. The sensitivity row is unmet at every point. benches/noise_breakdown.tcl on the drawn block at slow_125 puts T1 and T2 at 59.2 % of the output noise power and RF1 and RF2 at 24.0 %, so the input pair alone gives about 15 uApp there, and the front stops near 22 uApp at slow_125 because every set of a 12-finger tail and more at the higher RF is refused before it is judged: solve_followers starts R3 and R5 at 0.5 um, where T3's VCE lies above the characterised 1.4 V, and the DC model has nothing to solve from (test:size:follower-above on the pending list).
+
+![Front](front.png)
+
+The picture is drawn from the report by `python3 doc/plot_front.py build/elavi/size.md doc/front.png`: supply current in mA across, worst sensitivity in uApp up, the least-current choice ringed in blue and the sensitivity choice in red.
+
 The sizing of commit 47626a2 (`tclsh bin/elavi size` on eight cores) chose input Nx 4, RF 750 Ohm, a tail of 10 fingers (2.31 mA), feedback and output sinks of 3 fingers (0.74 and 0.70 mA) and a replica of 8.275 um square, 5.710 mA at tt_27 with the bias cell. RC came out at 6.415 um and R3 and R5 at their 0.5 um floor. The least margin is group delay at the crossing with slow HBTs and fast passives, 0.03 ps past 10 ps less the model's error, and the runner-up (feedback sinks of 4 fingers, 6.204 mA) is bound by VCB at slow_m40. It took two rounds. The first simulated the least-current record of commit dd11585 (Nx 2, RF 800 Ohm, a 6-finger tail, 4.785 mA) and found the burst's excess at 74 to 134 mV for T1 and T2, 19 to 41 mV for T5 and T6 and up to 13 mV for T3 and T4, and the followers' dip at 52 mV. With those margins that record misses VCB at slow_m40 (2 mV past) and group delay at slow_125, so it is refused, and the second round holds the choice above. The search took 228 case evaluations against 53 before, because the wider margins refuse every candidate below 5.7 mA, most of them by half 2's current at tt_m40 and slow_m40 (133) and by VCB at the cold cases (58).
 
 | Run | ngspice runs | Candidates | Case evaluations | Wall time |
