@@ -342,7 +342,7 @@ The front is flat above 4.8 mA. The model's figure is widened by its own error (
 | chosen knee, 4.780 mA | 7.29 mA | 57.04 dBOhm | 9.36 GHz | 8.65 ps | 9.33 pA/sqrt(Hz) | 1.374 V | 0.326 V | 15.62 to 22.18 uApp | -11.2 to -4.8 % |
 | best sensitivity, 7.190 mA | 10.91 mA | 56.62 dBOhm | 10.62 GHz | 8.27 ps | 9.42 pA/sqrt(Hz) | 1.412 V | 0.218 V | 15.43 to 21.98 uApp | -11.8 to -4.9 % |
 
-The model's error is the raw model's sensitivity less ngspice's over ngspice's, over the eleven cases. The sensitivity row is unmet at every point. benches/noise_breakdown.tcl on the drawn block at slow_125 puts T1 and T2 at 59.2 % of the output noise power and RF1 and RF2 at 24.0 %, so the input pair alone gives about 15 uApp there, and the front stops near 22 uApp at slow_125 because every set of a 12-finger tail and more at the higher RF is refused before it is judged: solve_followers starts R3 and R5 at 0.5 um, where T3's VCE lies above the characterised 1.4 V, and the DC model has nothing to solve from (test:size:follower-above on the pending list).
+The model's error is the raw model's sensitivity less ngspice's over ngspice's, over the eleven cases. The sensitivity row is unmet at every point. `tclsh benches/noise_breakdown.tcl build/elavi/size/front/best.tcl slow_125 FOLDER` puts T1 and T2 of the best point at 61.9 % of the output noise power from 1 MHz to 20 GHz and RF1 and RF2 at 21.2 %, so the input pair alone gives about 17.3 uApp of its 21.98 uApp there (on the drawn block 59.2 % and 24.0 %). The front stops near 22 uApp at slow_125 because every set of a 12-finger tail and more at the higher RF is refused before it is judged: solve_followers starts R3 and R5 at 0.5 um, where T3's VCE lies above the characterised 1.4 V, and the DC model has nothing to solve from (test:size:follower-above on the pending list).
 
 ![Front](front.png)
 
