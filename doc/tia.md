@@ -383,7 +383,17 @@ Each bench and fault still to come is charged below. The estimates for the new b
 | `make size` with the burst of the vce bench in each round and the wider margins (built, 70c333a) | 22 more | 148 s more | 2.5 min |
 | total on the machine of 70c333a | | | 41.8 min, against 38.0 min for a00f8a8 there |
 
-The range of the engine's characterisation (0.3 to 1.4 V and up to 10 mA) costs less than the narrow grid did, because decks of 40 points settle at 125 C in a few seconds where one deck of 230 points took minutes. The comparison's hold on the operating point and the three faults that guard it cost about 4 minutes of two-core wall time on the machine of 70c333a, and the sizing's burst margin 2.5 minutes, most of it in a second search whose wider margins refuse 175 more candidates one by one in Tcl. The whole run there took 41.8 minutes, 1.8 minutes over the 40 that we hold to, on a machine that takes 38.0 minutes for the code before the change. That stands on the pending list as budget:ci. The startup bench, 1120 s of it, is the largest share, and the sizing's search is replaced by the screened front of the next issue, whose aim is 5 minutes on two cores.
+The range of the engine's characterisation (0.3 to 1.4 V and up to 10 mA) costs less than the narrow grid did, because decks of 40 points settle at 125 C in a few seconds where one deck of 230 points took minutes. The comparison's hold on the operating point and the three faults that guard it cost about 4 minutes of two-core wall time on the machine of 70c333a, and the sizing's burst margin 2.5 minutes, most of it in a second search whose wider margins refuse 175 more candidates one by one in Tcl. The whole run there took 41.8 minutes, 1.8 minutes over the 40 that we hold to, on a machine that takes 38.0 minutes for the code before the change. That stood on the pending list as budget:ci until the runs of commits 555eeb7, 81de880 and 3786828 on a quieter machine took 21.8, 22.0 and 29.2 minutes. The startup bench, 1120 s of it, is the largest share, and the sizing's search is replaced by the screened front of the next issue, whose aim is 5 minutes on two cores.
+
+The sizing's front replaces the least-current search. In the two-core CI run of commit 3786828 on a fresh clone (1750 s, 29.2 min, in an emptied environment, with a noise-breakdown run and the session's tests on other cores for part of it) `make size` took 615 s of wall time against 175 s for the search in the run of commit 81de880 on the same machine (1321 s, 22.0 min), so the front adds about 7.3 minutes. The run of commit 555eeb7 there took 1309 s. The front's 2232 full judgements and 24785 case evaluations are Tcl on the two workers, and its 72 ngspice runs (11 probes, two rounds of 55 less the second round's, and 6 noise runs on the window's points) cost little. Its aim of 5 minutes on two cores is missed, and stands on the pending list as budget:size. The counts differ by one set and about 0.4 % of the case evaluations from the eight-core run of the same code, because each worker tries first the case that last refused on it, and which figure refuses first decides whether a set is refused at once.
+
+| Part | 555eeb7 | 81de880 | 3786828 |
+|---|---|---|---|
+| whole run, wall time | 1309 s (21.8 min) | 1321 s (22.0 min) | 1750 s (29.2 min) |
+| engine characterisation | 167 s | 160 s | 151 s |
+| spec stage | 490 s | 497 s | 491 s |
+| fault stage | 328 s | 335 s | 336 s |
+| `make size` | 169 s, 121 runs | 175 s, 121 runs | 615 s, 72 runs, 2232 sets judged in full |
 
 The noise bench adds 11 s of CPU to the spec stage and emitter_cut about 25 s to the fault stage (3 s of build, pex and 22 s in nine noise runs), so together they add about 0.3 minutes of two-core wall time. The fault stage is set by its longer lane. diode_shorted and startup_weak now fill about 3.5 minutes each, and the faults still to come add about 3 minutes of CPU.
 
