@@ -94,6 +94,22 @@ proc startup::runs {} {
         ramp_1ms $slow_ramp_time $slow_ramp_time 0]
 }
 
+# Every run, or with ramp_only 1 the 10 us ramp alone. The mismatch rows at the crossing ask for
+# the ramp alone, because the release and the slow ramp cost over a minute a sample.
+proc startup::chosen_runs {ramp_only} {
+    switch -exact -- [string trim $ramp_only] {
+        "" - 0 {
+            return [runs]
+        }
+        1 {
+            return [lrange [runs] 0 3]
+        }
+        default {
+            error "SIGNOFF_RAMP_ONLY is '$ramp_only', not 0 or 1"
+        }
+    }
+}
+
 # The dc bench's circuit, with the supply as given, the leakage into pg when asked for, and more lines
 proc startup::circuit {header netlist name supply leak extra} {
     variable leakage
@@ -403,20 +419,27 @@ proc startup::simulate {folder name deck {waveform 1}} {
 
 # The settling reference: an operating point kicked onto the live state seeds the nodesets of
 # the reference, with the leakage, and of the dc bench's operating point, without it.
-# Returns {failure supply rs}, where failure is "" when the reference can serve.
+# Returns {failure supply rs su}, where failure is "" when the reference can serve and su is
+# v(su) at the dc bench's operating point, or "" when the netlist has no su.
 proc startup::reference {folder header netlist seeded} {
     set points {}
     set nodes {}
+    set su ""
     foreach {name kicked leak} {reference_kick 1 1 reference 0 1 reference_dc 0 0} {
-        set printed [expr {$kicked ? $seeded : {}}]
+        set printed [expr {$kicked ? $seeded : [lsearch -all -inline -exact $seeded su]}]
         set deck [operating_deck $header $netlist $name $kicked $leak $nodes $printed]
         lassign [simulate $folder $name $deck 0] abort output
         if {$abort ne ""} {
-            return [list "$name: the operating point did not converge ($abort)" 0 0]
+            return [list "$name: the operating point did not converge ($abort)" 0 0 ""]
         }
         lassign [log_operating $output] supply rs found
         if {$kicked} {
             set nodes $found
+        } elseif {"su" in $printed} {
+            if {![dict exists $found su]} {
+                error "$name printed no v(su)"
+            }
+            set su [dict get $found su]
         }
         lappend points $supply $rs
     }
@@ -427,7 +450,7 @@ proc startup::reference {folder header netlist seeded} {
     if {$problem ne ""} {
         set problem "reference: $problem"
     }
-    return [list $problem $supply $rs]
+    return [list $problem $supply $rs $su]
 }
 
 proc startup::main {} {
@@ -441,12 +464,17 @@ proc startup::main {} {
     check_nets $instances
     set present [nets $instances]
     set seeded [lmap net $seeded_nets {expr {$net in $present ? $net : [continue]}}]
+    set planned [chosen_runs [expr {[info exists ::env(SIGNOFF_RAMP_ONLY)] ? $::env(SIGNOFF_RAMP_ONLY) : ""}]]
     set results {}
-    lassign [reference $folder $header $netlist $seeded] problem reference rs_reference
+    lassign [reference $folder $header $netlist $seeded] problem reference rs_reference su
     if {$problem ne ""} {
         lappend results reference [list failure $problem]
     } else {
-        foreach {name ramp event hold} [runs] {
+        # The start-up must let go of pg once the cell runs, so su is printed at the live point
+        if {$su ne ""} {
+            puts "su_v = [format %.4f $su]"
+        }
+        foreach {name ramp event hold} $planned {
             lassign [simulate $folder $name [deck $header $netlist $name $ramp $event $hold]] abort output samples
             if {$abort eq ""} {
                 set abort [ends_early $samples [expr {$event + $window}]]

@@ -600,6 +600,16 @@ for {set tie 44} {$tie < $right - 1.5} {incr tie 11} {
     place NT$tie ntap_1x1 $tie 43.5
 }
 
+# CSU, the start-up's compensation, right of the bias cell
+# Top plate down onto the bias rail, bottom plate up onto the su track
+device CSU 110.0 8.0
+rect m6 111.5 3.9 126.5 9.0
+via via5 112.0 4.4 126.0 6.1
+via {via1 via2 via3 via4} 112.0 4.4 126.0 6.1
+rect m5 111.5 26.0 113.5 28.4
+via {via2 via3 via4} 112.2 27.85 112.8 28.15
+lappend span(su) 112.5
+
 # vss track to the bias rail
 via via2 0.6 [expr {$track(vss) - 0.15}] 2.4 [expr {$track(vss) + 0.15}]
 lappend span(vss) 0.6 2.4

@@ -319,7 +319,7 @@ test record-keys {the record reads into its four parts} -body {
 
 test netlist-devices {the netlist parser finds every instance of tia_start.spice} -body {
     model_counts [netlist_devices [project_text design/tia/tia_start.spice]]
-} -result {cap_cmim 1 npn13G2 16 rppd 16 sg13_hv_nmos 9 sg13_hv_pmos 5}
+} -result {cap_cmim 2 npn13G2 16 rppd 16 sg13_hv_nmos 9 sg13_hv_pmos 5}
 
 test netlist-instance {the parser splits an instance into nets, model and parameters} -body {
     dict get [netlist_devices [project_text design/tia/tia_start.spice]] RF1

@@ -189,6 +189,27 @@ test runs {the three runs: the 10 us ramp, the release 20 us after it, and the 1
     }
 } -result {ramp_10us 1e-05 1e-05 0 release 1e-05 3e-05 1 ramp_1ms 0.001 0.001 0}
 
+test runs-chosen-none {no choice keeps all three runs} -body {
+    expr {[startup::chosen_runs ""] eq [startup::runs]}
+} -result 1
+
+test runs-chosen-zero {ramp_only 0 keeps all three runs} -body {
+    expr {[startup::chosen_runs 0] eq [startup::runs]}
+} -result 1
+
+test runs-chosen-one {ramp_only 1 keeps the 10 us ramp alone} -body {
+    lassign [startup::chosen_runs 1] name ramp event hold
+    list [llength [startup::chosen_runs 1]] $name [format %g $ramp] [format %g $event] $hold
+} -result {4 ramp_10us 1e-05 1e-05 0}
+
+test runs-chosen-past {ramp_only 2 fails} -body {
+    startup::chosen_runs 2
+} -returnCodes error -result {SIGNOFF_RAMP_ONLY is '2', not 0 or 1}
+
+test runs-chosen-garbled {a ramp_only that is not a number fails} -body {
+    startup::chosen_runs ramp_10us
+} -returnCodes error -result {SIGNOFF_RAMP_ONLY is 'ramp_10us', not 0 or 1}
+
 # NETLIST CHECKS
 
 test nets-split {split nets pass when pg and rs are on their devices} -body {
@@ -267,7 +288,7 @@ test deck-slow {the slow ramp lasts 1 ms} -body {
 
 # Runs benches/startup.tcl on a case at tt_27 and returns {status output}.
 # With a stub, the bench finds that script first on PATH as its ngspice.
-proc run_bench {name {stub ""}} {
+proc run_bench {name {stub ""} {settings {}}} {
     set work [file join [tcltest::temporaryDirectory] $name]
     file delete -force $work
     file mkdir $work
@@ -281,7 +302,7 @@ proc run_bench {name {stub ""}} {
     close $handle
     set saved [array get ::env]
     array set ::env [list SIGNOFF_HEADER $header SIGNOFF_NETLIST [file join $::here cases $name.spice] \
-        SIGNOFF_DIR $work SIGNOFF_VDD 3.3]
+        SIGNOFF_DIR $work SIGNOFF_VDD 3.3 {*}$settings]
     catch {unset ::env(SPICE_USERINIT_DIR)}
     if {$stub ne ""} {
         file mkdir [file join $work bin]
@@ -304,6 +325,36 @@ test bench-known {su charged through 1 us sets the release's settle time near 0.
     list [expr {$value > 0.65 && $value < 0.75}] [regexp -line {^# worst release$} $output] \
         [regexp -line {^# ramp_10us settle 0\.000 us$} $output] [regexp -line {^# ramp_1ms settle 0\.000 us$} $output]
 } -result {1 1 1 1}
+
+# su is charged from vcc through 1 MOhm into MSU's gate alone, so it sits at the full 3.3 V,
+# where pg, pulled down by MSU, sits near ground
+test bench-su {v(su) at the dc bench's operating point is printed} -body {
+    lassign [run_bench startup_known] status output
+    if {$status} {
+        error $output
+    }
+    regexp -line {^su_v = (\S+)$} $output -> value
+    expr {abs($value - 3.3) < 1e-3}
+} -result 1
+
+test bench-su-missing {an operating point that prints no v(su) stops the bench} -body {
+    lassign [run_bench startup_known startup_stub_no_su.sh] status output
+    list $status [regexp -line {^startup: reference printed no v\(su\)$} $output] [regexp {settle_us|su_v} $output]
+} -result {1 1 0}
+
+test bench-runs-one {SIGNOFF_RAMP_ONLY=1 runs the 10 us ramp alone} -body {
+    lassign [run_bench startup_known "" {SIGNOFF_RAMP_ONLY 1}] status output
+    if {$status} {
+        error $output
+    }
+    list [regexp -line {^# ramp_10us settle 0\.000 us$} $output] [regexp {release|ramp_1ms} $output] \
+        [regexp -line {^settle_us = 0\.000$} $output] [regexp -line {^su_v = } $output]
+} -result {1 0 1 1}
+
+test bench-runs-garbled {a garbled SIGNOFF_RAMP_ONLY stops the bench before any run} -body {
+    lassign [run_bench startup_known "" {SIGNOFF_RAMP_ONLY yes}] status output
+    list $status [regexp -line {^startup: SIGNOFF_RAMP_ONLY is 'yes', not 0 or 1$} $output] [regexp {settle_us|su_v} $output]
+} -result {1 1 0}
 
 test bench-unaided {a cell that starts with su held low prints the failing value} -body {
     lassign [run_bench startup_unaided] status output

@@ -165,6 +165,8 @@ N 2420 130 2440 130 {lab=pg}
 N 2360 160 2380 160 {lab=su}
 N 2420 190 2440 190 {lab=vss}
 N 2420 160 2440 160 {lab=vss}
+N 2620 110 2620 130 {lab=vss}
+N 2620 190 2620 210 {lab=su}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=in}
 C {ipin.sym} -300 40 0 0 {name=p2 lab=inr}
 C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
@@ -601,7 +603,7 @@ C {lab_pin.sym} 2440 -30 0 1 {name=l145 sig_type=std_logic lab=vcc}
 C {lab_pin.sym} 2440 0 0 1 {name=l146 sig_type=std_logic lab=vcc}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2620 0 0 0 {name=MND
 l=2u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -621,3 +623,11 @@ C {lab_pin.sym} 2440 130 0 1 {name=l151 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2360 160 0 0 {name=l152 sig_type=std_logic lab=su}
 C {lab_pin.sym} 2440 190 0 1 {name=l153 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2440 160 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2620 160 0 0 {name=CSU
+model=cap_cmim
+w=18e-6
+l=18e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 2620 110 0 1 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 210 0 1 {name=l156 sig_type=std_logic lab=su}

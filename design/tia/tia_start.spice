@@ -50,6 +50,7 @@ XMN nb nb rs vss sg13_hv_nmos w=4u l=0.5u ng=1 m=1
 XRR rs vss vss rppd w=1e-6 l=6.595e-6 m=1 b=0
 * start-up
 XMPU su vss vcc vcc sg13_hv_pmos w=0.5u l=8u ng=1 m=1
-XMND su nb vss vss sg13_hv_nmos w=1u l=2u ng=1 m=1
+XMND su nb vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1
 XMSU pg su vss vss sg13_hv_nmos w=0.5u l=2u ng=1 m=1
+XCSU vss su cap_cmim w=18e-6 l=18e-6 m=1
 .ends

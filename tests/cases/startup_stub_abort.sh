@@ -6,6 +6,7 @@ reference*)
     echo "Circuit: * startup"
     echo "startup_op 1.0e-02 3.0e-01"
     echo "startup_node pg 2.5"
+    echo "startup_node su 0.05"
     exit 0 ;;
 *)
     echo "Circuit: * startup"

@@ -7,6 +7,7 @@ reference*)
     echo "Circuit: * startup"
     echo "startup_op 1.0e-02 3.0e-01"
     echo "startup_node pg 2.5"
+    echo "startup_node su 0.05"
     exit 0 ;;
 ramp_1ms)
     event=1.0e-03 ;;
