@@ -179,11 +179,11 @@ proc differences {record devices} {
         }
     }
 
-    # Other rppd resistors (sinks, PTAT cell) are not in the record
+    # Other rppd resistors (sinks, PTAT cell) and the start-up's CSU are not in the record
     set models [dict values $elavi::sizing::models]
     dict for {name device} $devices {
         set model [dict get $device model]
-        if {$model in $models && $model ne "rppd" && $name ni $claimed} {
+        if {$model in $models && $model ne "rppd" && $name ni $claimed && $name ni {CSU}} {
             lappend found [list $name $model "of no role"]
         }
     }
@@ -379,6 +379,12 @@ test netlist-no-role {an npn13G2 that no role sizes} -body {
     netlist_differences [record] $text
 } -result {{T7 npn13G2 {of no role}}}
 
+test netlist-cap-no-role {a cap_cmim other than the replica and CSU that no role sizes} -body {
+    set text [string map {"* start-up\n" "* start-up\nXCX su vss cap_cmim w=18e-6 l=18e-6 m=1\n"} \
+        [project_text design/tia/tia_start.spice]]
+    netlist_differences [record] $text
+} -result {{CX cap_cmim {of no role}}}
+
 test netlist-replica {the replica drawn at another width} -body {
     set text [changed_netlist [project_text design/tia/tia_start.spice] CR w 8.2e-6]
     netlist_differences [record] $text
@@ -399,7 +405,7 @@ test schematic-devices {the schematic holds the netlist's instances and models} 
         }
     }
     list [llength [dict keys $listed]] $parted
-} -result {47 {}}
+} -result {48 {}}
 
 test schematic-equal {the record equals tia.sch device by device} -body {
     schematic_differences [record] [project_text design/tia/tia.sch]
