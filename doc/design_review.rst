@@ -369,6 +369,11 @@ A helper with no part in the startup bench was given its requirements and the pl
      - low
      - The held cell is judged against 5 % of its live v(rs).
      - tests/startup.test, cases held-just-past and held-just-within.
+   * - U10
+     - Fast transistors, slow passives, -40 C, 3.465 V: MND could not pull ``su`` below MSU's threshold, and the start-up loop rang.
+     - high
+     - MND at 4u/2u, CSU on ``su``.
+     - Rows startup_release, startup_mismatch and startup_release_mismatch at corner fast_slow_passives_m40 (CI).
 
 Cases from the failed CI run of commit 6f83682
 -----------------------------------------------

@@ -194,6 +194,14 @@ test vce-deck-no-npn {a netlist without npn13G2 fails} -body {
         [file join [temporaryDirectory] compare_no_npn] 0 op
 } -returnCodes error -match glob -result {no npn13G2 instance*}
 
+test retry-lines {a peak probe's retry adds its nodesets and 10 GOhm from every node} -body {
+    elavi::compare::retry_lines ".nodeset v(xdut.a1)=3.0100"
+} -result ".nodeset v(xdut.a1)=3.0100\n.options rshunt=1e+10"
+
+test retry-lines-garbled {a retry without a .nodeset line fails} -body {
+    elavi::compare::retry_lines "v(xdut.a1)=3.0100"
+} -returnCodes error -result {a peak probe's retry needs a .nodeset line, not 'v(xdut.a1)=3.0100'}
+
 foreach name {print header analysis no_npn} {
     file delete -force [file join [temporaryDirectory] compare_$name]
 }

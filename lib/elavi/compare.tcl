@@ -24,6 +24,7 @@ namespace eval elavi::compare {
     # input and with the input peak, and the largest VCE with no input
     # against the vce bench's operating point, in V
     variable node_target 0.030
+    variable retry_shunt 1e10           ;# Ohm from every node to ground in a peak probe's retry
 
     # Devices of the DC model by half, as the probe names them
     variable halves {
@@ -211,7 +212,7 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
             continue
         }
         set corner [elavi::kit::corner $limits $name]
-        set nodeset [{*}$nodesets $name [dict get $runs $name point]]
+        set nodeset [retry_lines [{*}$nodesets $name [dict get $runs $name point]]]
         lassign [elavi::size::probe_deck $corner [elavi::kit::model_lines $limits $name] $netlist $record \
             $peak_elements $base $nodeset] deck expect
         lappend again [list [file join $folder $name peak_nodeset] $deck -osdi $osdi -expect $expect] $name
@@ -231,6 +232,18 @@ proc elavi::compare::simulate {limits corners netlist record benches folder {wor
         error "[llength $failures] of [llength $jobs] ngspice runs failed:\n[join $failures \n]"
     }
     return $runs
+}
+
+# The lines that a peak probe's retry adds: its .nodeset line and a shunt on
+# every node. The nodesets alone failed on the emitter_cut copy at tt_27,
+# tt_m40 and slow_m40, where T1's self-heating ran away, and 10 GOhm to
+# ground (0.3 nA at 3 V) let every such probe converge.
+proc elavi::compare::retry_lines {nodeset} {
+    variable retry_shunt
+    if {![string match ".nodeset *" $nodeset]} {
+        error "a peak probe's retry needs a .nodeset line, not '$nodeset'"
+    }
+    return "$nodeset\n.options rshunt=[format %g $retry_shunt]"
 }
 
 # The .nodeset line of the DC model's nodes with the input peak at a corner,

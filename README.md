@@ -1,6 +1,6 @@
 # Elavi
 
-Elavi sizes shunt-feedback transimpedance front ends on IHP SG13G2 and proves the numbers on a real block. The reference block is `tia`, a fully differential 10 Gbit/s photodiode TIA for a 3.3 V supply. It is drawn in xschem with the kit's devices, laid out in Magic from the kit's KLayout PCells, and judged after RC extraction over nine corners by the sign-off command.
+Elavi sizes shunt-feedback transimpedance front ends on IHP SG13G2 and proves the numbers on a real block. The reference block is `tia`, a fully differential 10 Gbit/s photodiode TIA for a 3.3 V supply. It is drawn in xschem with the kit's devices, laid out in Magic from the kit's KLayout PCells, and judged after RC extraction by the sign-off command over nine corners and a corner of the project's own, fast transistors against slow passives at -40 C and the high supply, where the start-up's rows run over mismatch.
 
 The block is drawn at its starting values, with the bias repaired after the first review. Its benches cover transimpedance, bandwidth, group delay, noise and sensitivity, supply current, VCE, start-up and sink headroom. The sizing engine (`bin/elavi`) characterises npn13G2 at every corner and at the crossings of design/tia/crossings.tcl (VCE 0.3 to 1.4 V, up to 10 mA, each table stating its range), evaluates the model of both halves and its noise, compares them with the ngspice benches, and sizes the block from a front of supply current against worst-case sensitivity over the candidates that hold every binding row at every case, with the 400 uA peak held by named checks and by the PRBS burst's excess as a margin. By default it takes the least current within 5 % of the best sensitivity on the noise bench (`bin/elavi size --objective sensitivity`); `--objective current` takes the least current. The sized record (build/elavi/sizing.tcl) is proved on its schematic at every corner and crossing, but it is not drawn yet, and the eye and s22 benches are not built. signoff/pending lists every part of the specification that is open, with its reason.
 

@@ -185,7 +185,7 @@ tests/model.test checks the device's three noise densities and rbx against hand 
 
 The targets, which apply to the extended model, are 1.5 dB of transimpedance, 25 % of bandwidth and 20 % of noise power, each either way. Group delay, the supply current and the least sink margin are printed with no target.
 
-The operating point is held device by device. The DC model's VCE of each npn13G2 of both halves (T1 to T6, D1, D2, D5, D6) and its five sink nodes (`tail`, F of each half, `outn`, `outp`) must lie within 30 mV of the probe runs, with no input and with 400 uA. So must the largest VCE with no input, against the probe run and against the operating point of the vce bench, which finds every npn13G2 of the netlist by itself. The 400 uA probe matters because a VCE row with no input sees no swing, so a model that drops Iin RF / 2, or books it on the wrong half, would pass it and show only as a sizing in which nothing holds. Three faults of signoff/tia.toml hold this: swing_wrong_half (the input current on half 2, 45 misses at the nine corners), vce_largest_min (the comparison's largest VCE taken with min, a miss of vce at each corner) and vce_t5_sum (T5's VCE with the output node added, which stops at the first lookup, "VCE 3.486 V lies outside the characterised 0.3 to 1.4 V"). Each fails `make compare` within its own run (about a minute). At 125 C with 400 uA, ngspice finds no operating point of some blocks from its own start. A probe with the input peak that fails is run once more from a .nodeset of the DC model's predicted nodes, which the sized record of the next section needed at slow_125 and the drawn block did not.
+The operating point is held device by device. The DC model's VCE of each npn13G2 of both halves (T1 to T6, D1, D2, D5, D6) and its five sink nodes (`tail`, F of each half, `outn`, `outp`) must lie within 30 mV of the probe runs, with no input and with 400 uA. So must the largest VCE with no input, against the probe run and against the operating point of the vce bench, which finds every npn13G2 of the netlist by itself. The 400 uA probe matters because a VCE row with no input sees no swing, so a model that drops Iin RF / 2, or books it on the wrong half, would pass it and show only as a sizing in which nothing holds. Three faults of signoff/tia.toml hold this: swing_wrong_half (the input current on half 2, 45 misses at the nine corners), vce_largest_min (the comparison's largest VCE taken with min, a miss of vce at each corner) and vce_t5_sum (T5's VCE with the output node added, which stops at the first lookup, "VCE 3.486 V lies outside the characterised 0.3 to 1.4 V"). Each fails `make compare` within its own run (about a minute). At 125 C with 400 uA, ngspice finds no operating point of some blocks from its own start. A probe with the input peak that fails is run once more from a .nodeset of the DC model's predicted nodes, with 10 GOhm from every node to ground (`rshunt`, 0.3 nA at 3 V). The sized record of the next section needed the retry at slow_125. The drawn block at commit eb922a3 did not, but its emitter_cut copy failed at tt_27, tt_m40 and slow_m40 from the nodesets alone, where T1's self-heating ran away, and converged at all three with the shunt.
 
 In the two-core CI run of commit 70c333a the drawn block's DC model lies within 2.9 mV of the probe with no input for every device and node, within 15.2 mV at 400 uA (T5 at slow_125, 14.5 mV for T3 there, 11.6 mV for F), and within 0.42 mV of the vce bench's largest VCE with no input. The model's VCE of T3 and T5 at 400 uA runs under the probe at every corner, by 4.9 to 15.2 mV, most at the slow corners.
 

@@ -28,7 +28,7 @@
 | mirror | MP1 to MP4 | sg13_hv_pmos 40u/2u (MP4 80u/2u) |
 | helper | QH, DH, DS1, DS2, RH | npn13G2 Nx=1, rppd 0.5u x 400u |
 | cascode, reference | MC, MN, RR | sg13_hv_nmos 40u/0.5u and 4u/0.5u, rppd 1.76 kOhm |
-| start-up | MPU, MND, MSU | sg13_hv_pmos 0.5u/8u, sg13_hv_nmos 1u/2u and 0.5u/2u |
+| start-up | MPU, MND, MSU, CSU | sg13_hv_pmos 0.5u/8u, sg13_hv_nmos 4u/2u and 0.5u/2u, cap_cmim 18u x 18u (0.49 pF) |
 
 The schematic design/tia/tia.sch was written by design/tia/draw_schematic.py from design/tia/tia_start.spice, so a change of value is made in the .spice file and the schematic is written again. `make` turns the schematic into build/netlist/tia.spice with xschem and draws the layout from that netlist.
 
@@ -38,7 +38,9 @@ The PTAT cell holds Q1 and Q2 at equal currents with the pmos mirror, so RP carr
 
 Where the plan left the helper's collector and the cascode's gate open, we put both on h2, a stack of two diode-connected npn13G2 fed by MP4. QH then runs at about one VBE, and Q2's collector sits at h2 minus VGS(MC). With the helper's collector on vcc its VCE would be about 2.5 V.
 
-RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. After start, MSU carries 0.07 fA to 68 pA, and MPU and MND keep drawing 3.6 to 8.4 uA (operating points with the bench's leakage on the extracted netlist of commit fae3eb1, before the sink resistors changed).
+RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. MPU holds `su` up with a few microamps, most with a fast pmos at the high supply and cold. MND is a 4u/2u copy of MN on `nb`, so in the live cell it sinks MPU's whole current with `su` near ground and MSU off. After start `su` sits at SU_RANGE, MSU carries at most MSU_MAX, and MPU and MND keep drawing MPU_RANGE (operating points without the bench's leakage on the extracted netlist of commit eb922a3, at the nine corners and at fast_slow_passives_m40).
+
+CSU (0.49 pF from `su` to vss) is the dominant pole of the start-up loop, which runs from `pg` through MP3, `nb`, MND and `su` back to MSU. The loop is closed only while MSU conducts, during a start, but there its other poles at `pg` and `nb` (the sinks' gate bus) lie within a decade of each other. Without CSU the loop rings, and a slow supply ramp drives it through hundreds of cycles before the cell starts.
 
 The sinks were first drawn at l=1u as in the starting values. At 125 C nb reaches 2.4 V and the tail and output sinks left saturation (VDS 0.64 V against vdss 0.96 V at slow_125), so they are now l=0.5u at twice the width.
 
@@ -48,9 +50,9 @@ With the layout's ground repaired the sinks carry their full ratio, and their dr
 
 The startup bench proves the start-up against a stated leakage. A diode from `pg` to vcc with a saturation current of 30 nA and no temperature dependence stands for MP1's drain junction, the only junction on `pg` that pushes the mirror off. The drains of MC and MSU on `pg` leak out of it and help the start. Like the junction, the diode passes its 30 nA once `pg` is a few VT below vcc, and next to nothing while the cell is dead and `pg` sits at vcc. The kit's models give MP1's drain junction, as the schematic draws it, at fast_125 (the worst corner) 11 pA at 50 mV of reverse bias, 0.116 nA at 1 V, 0.164 nA at 1.5 V and 0.59 nA at 3 V. `pg` is at most 1.34 V below vcc in the live cell at fast_125, so the stated leakage is about 190 times the junction at any bias that `pg` reaches, and 50 times the junction with 3 V across it. The leakage lowers the live supply current by about 5 uA.
 
-The start-up has a wide margin over that leakage. With `pg` at full supply, MSU sinks 46 uA at slow_125 and up to 136 uA at fast_m40, 1500 to 4500 times the leakage. A constant pull held on `pg` must be at least 1 uA (3 uA at fast_m40) to start the cell at full supply, and 0.3 uA starts it at no corner. Even with no leakage at all, the cell stays dead at all nine corners while `su` is held low, because RH holds the zero state. The figures of this paragraph and the next come from runs on the extracted netlist of commit fae3eb1.
+The start-up has a wide margin over that leakage. With `pg` at full supply, MSU sinks 46 uA at slow_125 and up to 136 uA at fast_m40, 1500 to 4500 times the leakage. A constant pull held on `pg` must be at least 1 uA (3 uA at fast_m40) to start the cell at full supply, and 0.3 uA starts it at no corner. Even with no leakage at all, the cell stays dead at all nine corners while `su` is held low, because RH holds the zero state. The figures of this paragraph come from runs on the extracted netlist of commit fae3eb1.
 
-The start-up lets go when MN carries only about 1 % of its live current, close to the cell's own point of regeneration. Slow ramps of the supply therefore show a fold in the DC curve (at slow_125 v(rs) jumps from 3.0 to 49.6 mV between 1.1600 and 1.1605 V of supply), and at tt_m40, slow_27 and slow_m40 the cell and the start-up go through 37 to 136 cycles of a relaxation oscillation between 0.73 and 1.05 V before the cell starts. The cell starts at every corner, but the oscillation costs simulation time and makes the runs sensitive to the solver's settings. A release threshold that does not fall with the supply would remove it, and we have not worked one out.
+The start-up lets go once MN carries enough current for MND to sink MPU's. We ran the bench's 1 ms ramp on the schematic of commit eb922a3 with `su` saved. `su` rises above 0.5 V once the supply passes 0.56 to 0.86 V, and it falls below 0.3 V for good between 1.24 V (fast_125) and 1.56 V (slow_125), with v(rs) then at 2.5 to 52 % of its live value. At tt_27, tt_m40, slow_27, slow_m40, fast_27, fast_m40 and fast_slow_passives_m40 it crosses 0.5 V once each way, and at tt_125, slow_125 and fast_125 it crosses it 3 to 7 times each way before it falls. Each run takes 9 to 15 s. The same ramp drives `su` across 0.5 V 864 times at tt_27 and 786 times at fast_m40 on the schematic of commit 03d741e with MND at 4u/2u and no CSU (270 s at tt_27), and 190 times at slow_m40 with that commit's MND at 1u/2u (73 s).
 
 ### Sink headroom
 
@@ -103,7 +105,7 @@ The device cells are drawn by the kit's KLayout PCells from layout/devices.py, w
 
 `make` draws the device cells and the placement in two steps, so a change to tia.tcl reruns only Magic (0.4 s) and not the PCells (2.1 s).
 
-The input pair sits on the mirror axis with RF and RC beside it, the followers and outputs on the outer edges, and the sinks and the bias cell along the bottom. The input pair is drawn as two whole devices; the common-centroid quad, its dummies and the guard ring are not drawn yet.
+The input pair sits on the mirror axis with RF and RC beside it, the followers and outputs on the outer edges, and the sinks and the bias cell along the bottom. CSU lies right of the bias cell, with its top plate down on the bias rail and its bottom plate up on the `su` track. The input pair is drawn as two whole devices; the common-centroid quad, its dummies and the guard ring are not drawn yet.
 
 ### Ground return and bias wiring
 
@@ -286,7 +288,7 @@ The bench used to ramp vdd over 10 us from zero with `uic` and settle to 14 us a
 
 - benches/sinks.tcl finds every sg13_hv_nmos finger whose gate is on nb and whose drain is on `tail`, f1, f2, `outn` or `outp`, in nested cells and in the pieces of an extracted net. It runs two operating points in one ngspice run, with no input and with 400 uA into `in`, reads each finger's vds, vdss and current from the PSP model and prints the least VDS - vdss as sink_margin_v, with one line per finger in its log. It refuses a run with no sink on one of the five drain nets, a value that is not a number, or a supply current below 1 mA.
 
-- benches/startup.tcl runs three transients per corner with the 30 nA leakage into `pg`: the 10 us ramp of vdd, a 1 ms ramp, and the 10 us ramp with `su` held low through a 1 mS conductance for 20 us after it and then released. Each run goes on for 20 us after the end of its ramp or its release. The settling reference is the supply current at an operating point held on the live state. A first operating point pulls 10 uA from `pg`, which starts the cell at every corner, and its bias nets seed the nodesets of the reference, with the leakage, and of the dc bench's operating point, without it. The reference must lie within 0.5 % of the latter, and v(rs) at both points must be above 50 mV (the dead state has none). A run counts as started only when v(rs) ends above half its value at the reference. The held run fails if v(rs) reaches 5 % of that value while `su` is held. A run that ngspice aborts, interrupts or cuts short fails. Any failure prints a settle time of 1000 us. Otherwise the bench prints the longest time from the end of a ramp or the release until the supply current stays within 2 % of the reference. The transients use backward Euler at reltol 1e-5 with a 100 ns step bound. The trapezoidal rule stopped with "Timestep too small" 10 to 30 ns after the release at the hot corners, and at the default reltol, or with a 200 ns bound, the slow ramp stopped at the fold where the start-up lets go.
+- benches/startup.tcl runs three transients per corner with the 30 nA leakage into `pg`: the 10 us ramp of vdd, a 1 ms ramp, and the 10 us ramp with `su` held low through a 1 mS conductance for 20 us after it and then released. Each run goes on for 20 us after the end of its ramp or its release. The settling reference is the supply current at an operating point held on the live state. A first operating point pulls 10 uA from `pg`, which starts the cell at every corner, and its bias nets seed the nodesets of the reference, with the leakage, and of the dc bench's operating point, without it. The reference must lie within 0.5 % of the latter, and v(rs) at both points must be above 50 mV (the dead state has none). A run counts as started only when v(rs) ends above half its value at the reference. The held run fails if v(rs) reaches 5 % of that value while `su` is held. A run that ngspice aborts, interrupts or cuts short fails. Any failure prints a settle time of 1000 us. Otherwise the bench prints the longest time from the end of a ramp or the release until the supply current stays within 2 % of the reference. The transients use backward Euler at reltol 1e-5 with a 100 ns step bound. The trapezoidal rule stopped with "Timestep too small" 10 to 30 ns after the release at the hot corners, and at the default reltol, or with a 200 ns bound, the slow ramp stopped at the fold where the start-up lets go. At the live reference without the leakage the bench also prints su_v, the voltage on `su`, which the project's row startup_release holds at 0.2 V or less at every corner. MSU alone at 2.3 V of drain voltage passes 0.41 nA at 0.2 V of gate voltage with the ff section at 125 C, the most of the nine mos sections and temperatures, so a start-up that meets the row draws less from `pg` than the stated leakage. With ramp_only = 1 (SIGNOFF_RAMP_ONLY) the bench runs the 10 us ramp alone, the startup row's own run, which the mismatch rows at fast_slow_passives_m40 ask for because the release and the slow ramp cost about a minute a sample. Backward Euler at a 100 ns step damps any ring of the start-up loop, so the settle time does not show one. On the extracted block of commit 03d741e (MND at 1u/2u) at fast_slow_passives_m40 every one of the 30 samples settled on the 10 us ramp, while su_v was 0.31 to 1.12 V, and only su_v failed its row.
 
 tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance.
 
