@@ -38,7 +38,7 @@ The PTAT cell holds Q1 and Q2 at equal currents with the pmos mirror, so RP carr
 
 Where the plan left the helper's collector and the cascode's gate open, we put both on h2, a stack of two diode-connected npn13G2 fed by MP4. QH then runs at about one VBE, and Q2's collector sits at h2 minus VGS(MC). With the helper's collector on vcc its VCE would be about 2.5 V.
 
-RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. MPU holds `su` up with a few microamps, most with a fast pmos at the high supply and cold. MND is a 4u/2u copy of MN on `nb`, so in the live cell it sinks MPU's whole current with `su` near ground and MSU off. After start `su` sits at SU_RANGE, MSU carries at most MSU_MAX, and MPU and MND keep drawing MPU_RANGE (operating points without the bench's leakage on the extracted netlist of commit eb922a3, at the nine corners and at fast_slow_passives_m40).
+RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. MPU holds `su` up with a few microamps, most with a fast pmos at the high supply and cold. MND is a 4u/2u copy of MN on `nb`, so in the live cell it sinks MPU's whole current with `su` near ground and MSU off. After start `su` sits at 21 to 54 mV, MSU carries at most 12 pA (fast_125), and MPU and MND keep drawing 3.6 to 8.5 uA (operating points without the bench's leakage on the extracted netlist of commit eb922a3, at the nine corners and at fast_slow_passives_m40).
 
 CSU (0.49 pF from `su` to vss) is the dominant pole of the start-up loop, which runs from `pg` through MP3, `nb`, MND and `su` back to MSU. The loop is closed only while MSU conducts, during a start, but there its other poles at `pg` and `nb` (the sinks' gate bus) lie within a decade of each other. Without CSU the loop rings, and a slow supply ramp drives it through hundreds of cycles before the cell starts.
 
