@@ -186,6 +186,25 @@ The largest VCE of each class of npn13G2 over the nine corners and the three ipp
 
 The start-up figure at every corner is the release from a held dead state, because the cell starts within both ramps and the supply current is inside 2 % of its reference before the ramps end. The startup bench's reference lies 0.029 to 0.063 % below the dc bench's idd_ma at the same corner, which is the leakage, and its own operating point without the leakage equals idd_ma within 0.001 %. A helper that had no part in the bench checked its settle times against its own script on the waveforms of each corner and found them within 1 ns.
 
+### Start-up release and the project corner
+
+signoff/tia.toml adds the corner fast_slow_passives_m40 (mos ff, npn13G2 bcs, resistors and capacitors wcs, -40 C, 3.465 V), where every row of the specification runs, and three rows of its own. startup_release holds v(su) at the live point at 0.2 V or less at every corner. startup_mismatch and startup_release_mismatch hold the startup row and v(su) over 30 mismatch samples at the new corner, on the 10 us ramp alone. The figures below come from `make test` on a fresh clone of commit e9942f1 on six of this machine's cores.
+
+| Corner | v(su) (mV) | Start-up (us) |
+|---|---|---|
+| tt_27 | 31.0 | 0.205 |
+| tt_m40 | 41.9 | 0.180 |
+| tt_125 | 24.5 | 0.233 |
+| slow_27 | 26.0 | 0.253 |
+| slow_m40 | 34.5 | 0.221 |
+| slow_125 | 21.0 | 0.296 |
+| fast_27 | 35.8 | 0.168 |
+| fast_m40 | 49.5 | 0.148 |
+| fast_125 | 27.9 | 0.186 |
+| fast_slow_passives_m40 | 53.9 | 0.169 |
+
+Over the 30 samples at fast_slow_passives_m40, v(su) lies between 48.6 and 62.9 mV, and the supply current is within 2 % of its reference by the end of the 10 us ramp in every sample. The start-up figure at each corner is again the release from a held dead state. It is longer than the 0.055 to 0.066 us of commit 537ccae, which we put down to MND discharging CSU (0.49 pF) after the release, and it stays far inside the 5 us row. At the new corner the block gives 58.39 dBOhm, 11.10 GHz, 8.15 ps of group-delay variation, 6.30 pA/sqrt(Hz), 8.662 mA, a largest VCE of 1.297 V with 400 uApp and a sink margin of 823 mV. Its sensitivity, 14.05 uApp, is the only figure of the stretch row that meets it.
+
 ### Noise
 
 The noise row is met at every corner with at least 5.5 pA/sqrt(Hz) to spare. The input-referred density is nearly flat up to about 1 GHz and then rises, because the input node's capacitance turns the input stage's voltage noise into a current that grows with frequency. Sensitivity integrates that rise up to 14 GHz, and about 70 % of its power lies above 7 GHz, so it misses its stretch row at every corner while the averaged row has wide margin. The figures below come from the same run of commit f40b8bd. The density columns were read from each corner's run folder by a copy of the deck that also prints the spectrum at four of its points.
