@@ -13,6 +13,8 @@
 | vcc | supply | 3.3 V |
 | vss | ground | substrate and ground |
 
+Every figure holds with 100 fF on each output. Into 50 Ohm through 30 Ohm series resistors, the output followers' VCE exceeds 1.5 V at slow_125 with 400 uApp.
+
 ## Devices
 
 | Group | Devices | Values |
