@@ -94,8 +94,9 @@ proc startup::runs {} {
         ramp_1ms $slow_ramp_time $slow_ramp_time 0]
 }
 
-# Every run, or with ramp_only 1 the 10 us ramp alone. The mismatch rows at the crossing ask for
-# the ramp alone, because the release and the slow ramp cost over a minute a sample.
+# Every run, or with ramp_only 1 the 10 us ramp alone. The mismatch rows at the project corner
+# fast_slow_passives_m40 ask for the ramp alone, because the release and the slow ramp cost several
+# times as much.
 proc startup::chosen_runs {ramp_only} {
     switch -exact -- [string trim $ramp_only] {
         "" - 0 {
@@ -169,8 +170,8 @@ proc startup::deck {header netlist name ramp event hold} {
 
     # Backward Euler, reltol 1e-5 and a 100 ns step bound. With the trapezoidal rule the release
     # at full supply stops with "Timestep too small". At the default reltol, or with a 200 ns
-    # bound, the slow ramp can stop at the fold where the start-up lets go near the cell's own
-    # threshold.
+    # bound, the slow ramp stopped where the start-up let go near the cell's own threshold, with
+    # MND at 1u/2u.
     lappend lines ".control" "set num_threads=1" "option klu"
     lappend lines "option method=gear" "option maxord=1" "option reltol=1e-5"
     lappend lines "tran [seconds $max_step] [seconds $stop] 0 [seconds $max_step]"
@@ -464,7 +465,14 @@ proc startup::main {} {
     check_nets $instances
     set present [nets $instances]
     set seeded [lmap net $seeded_nets {expr {$net in $present ? $net : [continue]}}]
-    set planned [chosen_runs [expr {[info exists ::env(SIGNOFF_RAMP_ONLY)] ? $::env(SIGNOFF_RAMP_ONLY) : ""}]]
+    set ramp_only ""
+    if {[info exists ::env(SIGNOFF_RAMP_ONLY)]} {
+        set ramp_only $::env(SIGNOFF_RAMP_ONLY)
+    }
+    set planned [chosen_runs $ramp_only]
+    if {[llength $planned] < [llength [runs]]} {
+        puts "# runs: [join [lmap {name ramp event hold} $planned {set name}] {, }] alone (SIGNOFF_RAMP_ONLY=$ramp_only)"
+    }
     set results {}
     lassign [reference $folder $header $netlist $seeded] problem reference rs_reference su
     if {$problem ne ""} {
@@ -473,6 +481,8 @@ proc startup::main {} {
         # The start-up must let go of pg once the cell runs, so su is printed at the live point
         if {$su ne ""} {
             puts "su_v = [format %.4f $su]"
+        } else {
+            puts stderr "startup: the netlist has no net su, so su_v is not printed"
         }
         foreach {name ramp event hold} $planned {
             lassign [simulate $folder $name [deck $header $netlist $name $ramp $event $hold]] abort output samples

@@ -300,10 +300,10 @@ Cases found while building the startup bench
      - Backward Euler (``method=gear``, ``maxord=1``) for the transients.
      - Row startup at nine corners (CI).
    * - S2
-     - The start-up lets go when MN carries about 1 % of its live current, close to the cell's own regeneration point. A slow ramp meets a fold in the DC curve there, and at tt_m40, slow_27 and slow_m40 a relaxation oscillation of 37 to 136 cycles before the cell starts. At the default reltol, or with a step bound of 200 ns or more, ngspice stopped at the fold on ramps of 1 to 2 ms.
+     - With MND at 1u/2u the start-up let go when MN carried about 1 % of its live current, close to the cell's own regeneration point. A slow ramp met a fold in the DC curve there, and at tt_m40, slow_27 and slow_m40 a relaxation oscillation of 37 to 136 cycles before the cell started. At the default reltol, or with a step bound of 200 ns or more, ngspice stopped at the fold on ramps of 1 to 2 ms.
      - medium
-     - reltol 1e-5 and a 100 ns step bound, which pass ramps of 1.0 to 2.0 ms at the three 125 C corners. The circuit is unchanged; a release threshold that does not fall with the supply is not worked out.
-     - Row startup on the 1 ms ramp at nine corners (CI). The oscillation is named on the pending row ``bench:loop_gain``.
+     - reltol 1e-5 and a 100 ns step bound, which pass ramps of 1.0 to 2.0 ms at the three 125 C corners. MND at 4u/2u and CSU on ``su`` (row X1) leave 3 to 7 crossings of 0.5 V at the 125 C corners on the schematic.
+     - Row startup on the 1 ms ramp at nine corners (CI). The remaining cycles are named on the pending row ``bench:loop_gain``.
    * - S3
      - The weakest MSU the kit's PCell draws (0.3u/10u) still sinks 6.1 to 16.8 uA at full supply, 200 to 560 times the 30 nA leakage and more than the 1 to 3 uA the cell needs, so a fault that only shrinks MSU cannot fall below the leakage.
      - medium
@@ -369,11 +369,6 @@ A helper with no part in the startup bench was given its requirements and the pl
      - low
      - The held cell is judged against 5 % of its live v(rs).
      - tests/startup.test, cases held-just-past and held-just-within.
-   * - U10
-     - Fast transistors, slow passives, -40 C, 3.465 V: MND could not pull ``su`` below MSU's threshold, and the start-up loop rang.
-     - high
-     - MND at 4u/2u, CSU on ``su``.
-     - Rows startup_release, startup_mismatch and startup_release_mismatch at corner fast_slow_passives_m40 (CI).
 
 Cases from the failed CI run of commit 6f83682
 -----------------------------------------------
@@ -442,7 +437,7 @@ E1 to E4 were found while the characterisation was built and run. E5 to E9 come 
    * - E7
      - A deck's own ``.options`` line after the runner's overrides its seed and iteration limits, and ngspice ignores unknown option names without a word.
      - low
-     - None yet; the engine's decks carry no ``.options`` line.
+     - None yet. The engine's decks carry no ``.options`` line but the peak probe's retry, which adds ``rshunt`` alone after the runner's line.
      - Open.
    * - E8
      - The engine loads the nominal sections only, while signoff's mismatch samples load the ``*_mismatch`` sections, so the engine's figures match signoff's nominal corner runs only.
@@ -745,3 +740,23 @@ One reviewer with no part in the plan read the requirements and the whole plan, 
      - low
      - A physical floor is a named reason for a choice on the low end of those lists. Every other end that the choice touches is probed one step past it, and an end whose next step holds stops the sizing.
      - tests/front.test, edges-floor, edges-best-end, edges-low-rf and edges-no-reason.
+
+Cases from the project corner of fast transistors and slow passives
+---------------------------------------------------------------------
+
+X1 was found by a session's run of the startup bench outside CI at that crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 30
+
+   * - No.
+     - Case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - mos ff, resistors and capacitors wcs, -40 C, 3.465 V: MND could not pull ``su`` below MSU's threshold, and mismatch samples rang.
+     - high
+     - MND at 4u/2u, CSU on ``su``.
+     - Rows startup_release and startup_release_mismatch at fast_slow_passives_m40 (CI). The ring: open, bench:loop_gain.

@@ -206,6 +206,10 @@ test runs-chosen-past {ramp_only 2 fails} -body {
     startup::chosen_runs 2
 } -returnCodes error -result {SIGNOFF_RAMP_ONLY is '2', not 0 or 1}
 
+test runs-chosen-leading-zero {a ramp_only of 01 is not taken for 1} -body {
+    startup::chosen_runs 01
+} -returnCodes error -result {SIGNOFF_RAMP_ONLY is '01', not 0 or 1}
+
 test runs-chosen-garbled {a ramp_only that is not a number fails} -body {
     startup::chosen_runs ramp_10us
 } -returnCodes error -result {SIGNOFF_RAMP_ONLY is 'ramp_10us', not 0 or 1}
@@ -348,8 +352,9 @@ test bench-runs-one {SIGNOFF_RAMP_ONLY=1 runs the 10 us ramp alone} -body {
         error $output
     }
     list [regexp -line {^# ramp_10us settle 0\.000 us$} $output] [regexp {release|ramp_1ms} $output] \
-        [regexp -line {^settle_us = 0\.000$} $output] [regexp -line {^su_v = } $output]
-} -result {1 0 1 1}
+        [regexp -line {^settle_us = 0\.000$} $output] [regexp -line {^su_v = } $output] \
+        [regexp -line {^# runs: ramp_10us alone \(SIGNOFF_RAMP_ONLY=1\)$} $output]
+} -result {1 0 1 1 1}
 
 test bench-runs-garbled {a garbled SIGNOFF_RAMP_ONLY stops the bench before any run} -body {
     lassign [run_bench startup_known "" {SIGNOFF_RAMP_ONLY yes}] status output

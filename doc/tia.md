@@ -42,7 +42,7 @@ Where the plan left the helper's collector and the cascode's gate open, we put b
 
 RH pulls the helper's emitter down with a few microamps. Without it, ngspice's operating point diverged at every corner above about 70 C, and it also failed with nodesets and other solver options. The price is that the zero-current state is now stable, so the start-up alone starts the cell. MSU pulls the mirror's gate `pg` down while `su` is high, and MND releases it once `nb` rises. MPU holds `su` up with a few microamps, most with a fast pmos at the high supply and cold. MND is a 4u/2u copy of MN on `nb`, so in the live cell it sinks MPU's whole current with `su` near ground and MSU off. After start `su` sits at 21 to 54 mV, MSU carries at most 12 pA (fast_125), and MPU and MND keep drawing 3.6 to 8.5 uA (operating points without the bench's leakage on the extracted netlist of commit eb922a3, at the nine corners and at fast_slow_passives_m40).
 
-CSU (0.49 pF from `su` to vss) is the dominant pole of the start-up loop, which runs from `pg` through MP3, `nb`, MND and `su` back to MSU. The loop is closed only while MSU conducts, during a start, but there its other poles at `pg` and `nb` (the sinks' gate bus) lie within a decade of each other. Without CSU the loop rings, and a slow supply ramp drives it through hundreds of cycles before the cell starts.
+CSU (0.49 pF from `su` to vss) slows `su`, the one small node of the start-up loop, which runs from `pg` through MP3, `nb`, MND and `su` back to MSU. The loop is closed only while MSU conducts, during a start. Without CSU a slow supply ramp drives `su` through hundreds of cycles before the cell starts (figures below). The loop's gain and phase margin are not measured (bench:loop_gain on the pending list).
 
 The sinks were first drawn at l=1u as in the starting values. At 125 C nb reaches 2.4 V and the tail and output sinks left saturation (VDS 0.64 V against vdss 0.96 V at slow_125), so they are now l=0.5u at twice the width.
 
@@ -190,7 +190,7 @@ The start-up figure at every corner is the release from a held dead state, becau
 
 ### Start-up release and the project corner
 
-signoff/tia.toml adds the corner fast_slow_passives_m40 (mos ff, npn13G2 bcs, resistors and capacitors wcs, -40 C, 3.465 V), where every row of the specification runs, and three rows of its own. startup_release holds v(su) at the live point at 0.2 V or less at every corner. startup_mismatch and startup_release_mismatch hold the startup row and v(su) over 30 mismatch samples at the new corner, on the 10 us ramp alone. The figures below come from `make test` on a fresh clone of commit e9942f1 on six of this machine's cores.
+signoff/tia.toml adds the corner fast_slow_passives_m40 (mos ff, npn13G2 bcs, resistors and capacitors wcs, -40 C, 3.465 V), where every row of the specification runs but the mismatch rows, which signoff runs at tt_27, and three rows of its own. startup_release holds v(su) at the live point at 0.2 V or less at every corner. startup_mismatch and startup_release_mismatch hold the startup row and v(su) over 30 mismatch samples at the new corner, on the 10 us ramp alone. The figures below come from `make test` on a fresh clone of commit e9942f1 on six of this machine's cores.
 
 | Corner | v(su) (mV) | Start-up (us) |
 |---|---|---|
@@ -205,7 +205,7 @@ signoff/tia.toml adds the corner fast_slow_passives_m40 (mos ff, npn13G2 bcs, re
 | fast_125 | 27.9 | 0.186 |
 | fast_slow_passives_m40 | 53.9 | 0.169 |
 
-Over the 30 samples at fast_slow_passives_m40, v(su) lies between 48.6 and 62.9 mV, and the supply current is within 2 % of its reference by the end of the 10 us ramp in every sample. The start-up figure at each corner is again the release from a held dead state. It is longer than the 0.055 to 0.066 us of commit 537ccae, which we put down to MND discharging CSU (0.49 pF) after the release, and it stays far inside the 5 us row. At the new corner the block gives 58.39 dBOhm, 11.10 GHz, 8.15 ps of group-delay variation, 6.30 pA/sqrt(Hz), 8.662 mA, a largest VCE of 1.297 V with 400 uApp and a sink margin of 823 mV. Its sensitivity, 14.05 uApp, is the only figure of the stretch row that meets it.
+Over the 30 samples at fast_slow_passives_m40, v(su) lies between 48.6 and 62.9 mV, and the supply current is within 2 % of its reference by the end of the 10 us ramp in every sample. The start-up figure at each corner is again the release from a held dead state. It is longer than the 0.055 to 0.066 us of commit 537ccae, and we have not traced which part of the release CSU slows. It stays far inside the 5 us row. At the new corner the block gives 58.39 dBOhm, 11.10 GHz, 8.15 ps of group-delay variation, 6.30 pA/sqrt(Hz), 8.662 mA, a largest VCE of 1.297 V with 400 uApp and a sink margin of 823 mV. Its sensitivity of 14.05 uApp meets the stretch row, which no locked corner does.
 
 ### Noise
 
@@ -309,7 +309,8 @@ The bench used to ramp vdd over 10 us from zero with `uic` and settle to 14 us a
 
 - benches/sinks.tcl finds every sg13_hv_nmos finger whose gate is on nb and whose drain is on `tail`, f1, f2, `outn` or `outp`, in nested cells and in the pieces of an extracted net. It runs two operating points in one ngspice run, with no input and with 400 uA into `in`, reads each finger's vds, vdss and current from the PSP model and prints the least VDS - vdss as sink_margin_v, with one line per finger in its log. It refuses a run with no sink on one of the five drain nets, a value that is not a number, or a supply current below 1 mA.
 
-- benches/startup.tcl runs three transients per corner with the 30 nA leakage into `pg`: the 10 us ramp of vdd, a 1 ms ramp, and the 10 us ramp with `su` held low through a 1 mS conductance for 20 us after it and then released. Each run goes on for 20 us after the end of its ramp or its release. The settling reference is the supply current at an operating point held on the live state. A first operating point pulls 10 uA from `pg`, which starts the cell at every corner, and its bias nets seed the nodesets of the reference, with the leakage, and of the dc bench's operating point, without it. The reference must lie within 0.5 % of the latter, and v(rs) at both points must be above 50 mV (the dead state has none). A run counts as started only when v(rs) ends above half its value at the reference. The held run fails if v(rs) reaches 5 % of that value while `su` is held. A run that ngspice aborts, interrupts or cuts short fails. Any failure prints a settle time of 1000 us. Otherwise the bench prints the longest time from the end of a ramp or the release until the supply current stays within 2 % of the reference. The transients use backward Euler at reltol 1e-5 with a 100 ns step bound. The trapezoidal rule stopped with "Timestep too small" 10 to 30 ns after the release at the hot corners, and at the default reltol, or with a 200 ns bound, the slow ramp stopped at the fold where the start-up lets go. At the live reference without the leakage the bench also prints su_v, the voltage on `su`, which the project's row startup_release holds at 0.2 V or less at every corner. MSU alone at 2.3 V of drain voltage passes 0.41 nA at 0.2 V of gate voltage with the ff section at 125 C, the most of the nine mos sections and temperatures, so a start-up that meets the row draws less from `pg` than the stated leakage. With ramp_only = 1 (SIGNOFF_RAMP_ONLY) the bench runs the 10 us ramp alone, the startup row's own run, which the mismatch rows at fast_slow_passives_m40 ask for because the release and the slow ramp cost about a minute a sample. Backward Euler at a 100 ns step damps any ring of the start-up loop, so the settle time does not show one. On the extracted block of commit 03d741e (MND at 1u/2u) at fast_slow_passives_m40 every one of the 30 samples settled on the 10 us ramp, while su_v was 0.31 to 1.12 V, and only su_v failed its row.
+- benches/startup.tcl runs three transients per corner with the 30 nA leakage into `pg`: the 10 us ramp of vdd, a 1 ms ramp, and the 10 us ramp with `su` held low through a 1 mS conductance for 20 us after it and then released. Each run goes on for 20 us after the end of its ramp or its release. The settling reference is the supply current at an operating point held on the live state. A first operating point pulls 10 uA from `pg`, which starts the cell at every corner, and its bias nets seed the nodesets of the reference, with the leakage, and of the dc bench's operating point, without it. The reference must lie within 0.5 % of the latter, and v(rs) at both points must be above 50 mV (the dead state has none). A run counts as started only when v(rs) ends above half its value at the reference. The held run fails if v(rs) reaches 5 % of that value while `su` is held. A run that ngspice aborts, interrupts or cuts short fails. Any failure prints a settle time of 1000 us. Otherwise the bench prints the longest time from the end of a ramp or the release until the supply current stays within 2 % of the reference. The transients use backward Euler at reltol 1e-5 with a 100 ns step bound. The trapezoidal rule stopped with "Timestep too small" 10 to 30 ns after the release at the hot corners, and at the default reltol, or with a 200 ns bound, the slow ramp stopped where the start-up let go with MND at 1u/2u.
+- At the live reference without the leakage benches/startup.tcl also prints su_v, the voltage on `su`, which the project's row startup_release holds at 0.2 V or less at every corner. MSU alone at 2.3 V of drain voltage passes 0.41 nA at 0.2 V of gate voltage with the ff section at 125 C, the most of the nine mos sections and temperatures (a one-device sweep on this machine, not kept), so a start-up that meets the row draws less from `pg` than the stated leakage. With ramp_only = 1 (SIGNOFF_RAMP_ONLY) the bench runs the 10 us ramp alone, the startup row's own run, which the mismatch rows at fast_slow_passives_m40 ask for because the release and the slow ramp cost several times the 10 us ramp. Backward Euler at a 100 ns step damps any ring of the start-up loop, so the settle time does not show one. On the extracted block of commit 03d741e (MND at 1u/2u) at fast_slow_passives_m40 every one of the 30 samples settled on the 10 us ramp, while su_v was 0.31 to 1.12 V, and only su_v failed its row.
 
 tests/bench_ac.test runs the ac deck on two netlists with known answers (one pole at 5 GHz, and two poles with Q = 1 whose delay peaks inside the band) and checks that the reference point is 100 MHz, that transimpedance, bandwidth and group-delay variation lie within 2 % of the hand calculation, and that swapped outputs print a failing transimpedance.
 
