@@ -381,7 +381,9 @@ The last two columns are one session's machine, which ran a00f8a8 in 38.0 minute
 
 Before the vce bench changed, diode_shorted ran its 27 vce runs one after another on one core for 20 minutes, while the other three faults ended within a minute on the other. The builds of the fault copies redo only what the patch touched, and the layout faults skip the device cells (0.5 s against 2.6 s).
 
-The startup bench costs 34 to 43 s a corner, except at the cold and slow corners, where the cell and the start-up go through a relaxation oscillation on the 1 ms ramp before the cell starts (tt_m40 65 s, slow_27 104 s, slow_m40 142 s). It takes 537 s for nine corners against the 360 s it was allowed, 177 s over, or about 1.5 minutes of wall time on two cores. startup_weak takes 19 to 48 s a corner (367 s), because the dead cell neither snaps on nor oscillates.
+In the run of commit 537ccae, with MND at 1u/2u, the startup bench cost 34 to 43 s a corner, except at the cold and slow corners, where the cell and the start-up went through a relaxation oscillation on the 1 ms ramp before the cell started (tt_m40 65 s, slow_27 104 s, slow_m40 142 s). It took 537 s for nine corners against the 360 s it was allowed. startup_weak takes 19 to 48 s a corner (367 s), because the dead cell neither snaps on nor oscillates.
+
+The project corner fast_slow_passives_m40 and its mismatch rows add one corner to every bench and 30 runs of the startup bench's 10 us ramp. We took their cost from the spec stage of a two-core run of commit 200c981 on a fresh clone (`taskset -c 0,1 bash .ci/run` in an emptied environment, alone on the machine), which was stopped in that stage to run the final commit. This machine was slower that day than in the runs above: the vce bench took 14.4 s a run (866 s for 60 runs) against 7.2 to 8.1 s before. The startup bench took 74 to 117 s a corner (95 s at the new corner), where the ramps no longer cycle at the cold corners, and 22 to 31 s a sample on the ramp alone (491 s for the first 21 samples). The new corner costs about 150 s of CPU in the spec stage (startup 95 s, three vce runs 43 s, ac, dc and noise about 10 s) and about as much again in the faults that run the startup, vce and ac rows there. The 30 samples cost about 700 s. Together that is about 1000 s of CPU, or 8 to 9 minutes of wall time on two cores. The whole run's time on the final commit is not in these notes, because that run was made after they were written.
 
 ### Budget
 
